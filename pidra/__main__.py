@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# __main__.py : python -m pidra STAGE
+# ----------------------------------------------------------------------------
+import argparse
+import sys
+
+from . import flow, kit
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m pidra")
+    parser.add_argument("stage", choices=["netlist", "i0", "corners", "characterise",
+                                          "sample", "libraries"])
+    parser.add_argument("--cells", nargs="*", help="cells to run (default: every cell)")
+    parser.add_argument("--scope", choices=["sample", "release"], default="sample")
+    args = parser.parse_args(argv)
+    build = kit.BUILD
+    try:
+        if args.stage == "netlist":
+            from . import netlist
+            netlist.stage(args.cells or list(flow.load_toml("cells.toml")["cells"]), build)
+        elif args.stage == "i0":
+            from . import ageing
+            ageing.stage_i0(build)
+        elif args.stage == "corners":
+            from . import ageing
+            ageing.stage_corners(build)
+        elif args.stage == "characterise":
+            flow.characterise(build, args.cells, scope=args.scope)
+        elif args.stage == "sample":
+            result = flow.choose_sample(build)
+            print(f"sample corner {result['chosen']} at {result['resistance']:.6g} Ohm")
+        elif args.stage == "libraries":
+            for path in flow.libraries(build, args.scope):
+                print(f"wrote {path}")
+    except (flow.FlowError, kit.KitError, RuntimeError) as error:
+        print(f"pidra {args.stage}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,217 @@
+# ----------------------------------------------------------------------------
+# flow.py : stage wiring, worker pool and sample corner
+# ----------------------------------------------------------------------------
+import csv
+import json
+import multiprocessing
+import os
+import tomllib
+
+from . import kit, liberty, session
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def load_toml(name):
+    path = kit.CONFIG / name
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise FlowError(f"{path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise FlowError(f"{path} cannot be read: {error}") from None
+
+
+def _need(path, stage):
+    if not path.is_file():
+        raise FlowError(f"{path} is missing; run `python -m pidra {stage}` first")
+    return path
+
+
+def _sites(build):
+    path = _need(build / "sites.csv", "netlist")
+    with open(path, newline="") as handle:
+        rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
+    if not rows or set(rows[0]) != {"cell", "site", "kind", "gate", "terminal", "devices"}:
+        raise FlowError(f"{path} does not have the columns cell,site,kind,gate,terminal,devices")
+    return rows
+
+
+def _corners(build):
+    path = _need(build / "ageing" / "corners.csv", "corners")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise FlowError(f"{path} lists no corner")
+    for row in rows:
+        row["resistance"] = float(row["resistance"])
+        row["years"] = float(row["years"])
+        row["gr"] = float(row["gr"])
+    return rows
+
+
+def _simulations(corners):
+    """Distinct resistances of the corner list, one per simulation id."""
+    result = {}
+    for row in corners:
+        result.setdefault(row["simulation"], row["resistance"])
+    return result
+
+
+def workers():
+    return int(os.environ.get("PIDRA_WORKERS", os.cpu_count() or 1))
+
+
+def _record_path(build, cell, site):
+    return build / "records" / cell / f"{site or 'fresh'}.json"
+
+
+# ---------------------------------------------------------------- characterise
+def jobs(build, cells=None, timed=None, scope="sample"):
+    config = load_toml("cells.toml")
+    method = load_toml("method.toml")
+    ageing = load_toml("ageing.toml")
+    specs = config["cells"]
+    cells = cells or list(specs)
+    timed = set(config["timed"] if timed is None else timed)
+    for name in cells:
+        if name not in specs:
+            raise FlowError(f"cell {name} is not in config/cells.toml")
+    corners = _corners(build)
+    simulations = _simulations(corners)
+    sample = sample_corner(corners, ageing)
+    result = []
+    for name in cells:
+        spec = specs[name]
+        netlist = _need(build / "netlists" / f"{name}.sp", "netlist")
+        result.append(session.Job(cell=name, spec=spec, method=method, netlist=netlist,
+                                  run_dir=build / "run" / name / "fresh",
+                                  record=_record_path(build, name, None),
+                                  runs=[("fresh", None, name in timed)]))
+        for site in [row for row in _sites(build) if row["cell"] == name]:
+            runs = []
+            for simulation, resistance in simulations.items():
+                timed_here = name in timed and (scope == "release" or simulation == sample["simulation"])
+                runs.append((simulation, resistance, timed_here))
+            result.append(session.Job(cell=name, spec=spec, method=method, netlist=netlist,
+                                      run_dir=build / "run" / name / site["site"],
+                                      record=_record_path(build, name, site["site"]),
+                                      site=site, runs=runs))
+    result.sort(key=lambda job: -sum(1 for run in job.runs if run[2]))
+    return result
+
+
+def _run_job(job):
+    try:
+        return str(session.run(job)), None
+    except Exception as error:
+        return None, f"{job.name}: {error}"
+
+
+def characterise(build, cells=None, timed=None, scope="sample"):
+    todo = jobs(build, cells, timed, scope)
+    with multiprocessing.get_context("spawn").Pool(workers(), maxtasksperchild=1) as pool:
+        results = pool.map(_run_job, todo, chunksize=1)
+    errors = [error for _, error in results if error]
+    if errors:
+        raise FlowError("characterisation stopped:\n  " + "\n  ".join(errors))
+    return [path for path, _ in results]
+
+
+# ---------------------------------------------------------------- sample corner
+def sample_corner(corners, ageing):
+    name = ageing.get("sample")
+    for row in corners:
+        if row["name"] == name:
+            return row
+    raise FlowError(f"the sample corner {name!r} of config/ageing.toml is not in the corner list")
+
+
+def choose_sample(build):
+    """Oldest default corner at which every site of every cell holds logic levels."""
+    corners = _corners(build)
+    ageing = load_toml("ageing.toml")
+    specs = load_toml("cells.toml")["cells"]
+    failing = {}
+    for name in specs:
+        for site in [row for row in _sites(build) if row["cell"] == name]:
+            path = _need(_record_path(build, name, site["site"]), "characterise")
+            record = json.loads(path.read_text())
+            for run in record["runs"]:
+                if not run["works"]:
+                    bad = [row for row in run["dc"] if not row["works"]]
+                    failing.setdefault(run["simulation"], []).append(
+                        {"cell": name, "site": site["site"], "states": bad})
+    working = [row for row in corners if row["simulation"] not in failing]
+    if not working:
+        raise FlowError("no default corner keeps every site working")
+    # the lowest resistance that still works, named by its fastest growth rate
+    best = min(working, key=lambda row: (row["resistance"], -row["gr"]))
+    configured = sample_corner(corners, ageing)
+    result = {"chosen": best["name"], "configured": configured["name"],
+              "resistance": best["resistance"], "failing": failing}
+    (build / "ageing").mkdir(parents=True, exist_ok=True)
+    (build / "ageing" / "sample.json").write_text(json.dumps(result, indent=1))
+    if best["simulation"] != configured["simulation"]:
+        raise FlowError(f"the DC scan picks {best['name']} as the sample corner, while "
+                        f"config/ageing.toml names {configured['name']}")
+    return result
+
+
+# ---------------------------------------------------------------- libraries
+def _area(cell):
+    from .netlist import cell_area
+    return cell_area(cell)
+
+
+def libraries(build, scope="sample"):
+    from .netlist import read_subckt, write_site_netlist
+    config = load_toml("cells.toml")
+    specs = config["cells"]
+    timed = config["timed"]
+    corners = _corners(build)
+    ageing = load_toml("ageing.toml")
+    written = []
+
+    # fresh library
+    entries = []
+    for name in timed:
+        record = json.loads(_need(_record_path(build, name, None), "characterise").read_text())
+        entries.append((name, name, specs[name], _area(name), record["runs"][0], None))
+    path = build / "lib" / f"{kit.CORNER}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(liberty.library(kit.CORNER, kit.CORNER, entries,
+                                    "Generated by python -m pidra libraries from fresh ngspice runs"))
+    written.append(path)
+
+    # site libraries, one per corner in scope
+    chosen = [sample_corner(corners, ageing)] if scope == "sample" else corners
+    for corner in chosen:
+        entries, missing = [], []
+        for name in timed:
+            cell = read_subckt(name, build / "netlists" / f"{name}.sp")
+            for site in [row for row in _sites(build) if row["cell"] == name]:
+                record = json.loads(_need(_record_path(build, name, site["site"]), "characterise").read_text())
+                run = next((r for r in record["runs"] if r["simulation"] == corner["simulation"]), None)
+                site_name = f"{name}__sbd_{site['site']}"
+                if run is None or "arcs" not in run:
+                    if run is not None and not run["works"]:
+                        missing.append(f"{site_name}: fails the DC check "
+                                       + json.dumps([r for r in run["dc"] if not r["works"]]))
+                        continue
+                    raise FlowError(f"{site_name} has no timing at {corner['name']}")
+                netlist = build / "netlists" / "sites" / corner["name"] / f"{site_name}.sp"
+                netlist.parent.mkdir(parents=True, exist_ok=True)
+                write_site_netlist(cell, session._site_object_from(name, site), corner["resistance"], netlist)
+                comment = f"Rsbd {site['gate']} to {site['terminal']}, {corner['resistance']:.6g} Ohm"
+                entries.append((site_name, name, specs[name], _area(name), run, comment))
+        path = build / "lib" / "sites" / f"{corner['name']}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(liberty.library(corner["name"], corner["name"], entries,
+                                        "Generated by python -m pidra libraries from site ngspice runs"))
+        (path.with_suffix(".missing")).write_text("".join(line + "\n" for line in missing))
+        written.append(path)
+    return written

@@ -1,0 +1,195 @@
+# ----------------------------------------------------------------------------
+# liberty.py : Liberty writer in the kit's units and thresholds
+# ----------------------------------------------------------------------------
+import math
+
+from . import kit
+
+NS = 1e9
+PF = 1e12
+NW = 1e9
+
+
+class LibertyError(RuntimeError):
+    pass
+
+
+def _number(value):
+    if value is None or not math.isfinite(value):
+        raise LibertyError(f"value {value!r} cannot go into a table")
+    return f"{value:.7g}"
+
+
+def _index(values):
+    return ", ".join(_number(v) for v in values)
+
+
+def _template_name(cell):
+    return f"delay_{cell.split('__')[-1]}"
+
+
+def header(name, corner, vdd, temp, process="tt"):
+    return f"""library ("{name}") {{
+    technology ("cmos");
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    leakage_power_unit : "1nW";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit (1.0, "pf");
+    default_cell_leakage_power : 0.0;
+    default_fanout_load : 1.0;
+    default_inout_pin_cap : 0.0;
+    default_input_pin_cap : 0.0;
+    default_output_pin_cap : 0.0;
+    default_max_transition : 1.5;
+    input_threshold_pct_fall : 50.0;
+    input_threshold_pct_rise : 50.0;
+    output_threshold_pct_fall : 50.0;
+    output_threshold_pct_rise : 50.0;
+    slew_derate_from_library : 1.0;
+    slew_lower_threshold_pct_fall : 20.0;
+    slew_lower_threshold_pct_rise : 20.0;
+    slew_upper_threshold_pct_fall : 80.0;
+    slew_upper_threshold_pct_rise : 80.0;
+    nom_process : 1.0;
+    nom_temperature : {_number(temp)};
+    nom_voltage : {_number(vdd)};
+    default_operating_conditions : "{corner}";
+    operating_conditions ("{corner}") {{
+        process : 1.0;
+        temperature : {_number(temp)};
+        voltage : {_number(vdd)};
+        tree_type : "balanced_tree";
+    }}
+    voltage_map ("VPWR", {_number(vdd)});
+    voltage_map ("VPB", {_number(vdd)});
+    voltage_map ("VGND", 0.0);
+    voltage_map ("VNB", 0.0);
+"""
+
+
+def template(cell, slews, loads):
+    return f"""    lu_table_template ("{_template_name(cell)}") {{
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("{_index(slews)}");
+        index_2 ("{_index(loads)}");
+    }}
+"""
+
+
+def _table(kind, template_name, slews, loads, values):
+    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+        raise LibertyError(f"{kind} table is not {len(slews)} by {len(loads)}")
+    rows = ", \\\n                        ".join(
+        '"' + ", ".join(_number(v * NS) for v in row) + '"' for row in values)
+    return f"""                {kind} ("{template_name}") {{
+                    index_1 ("{_index(slews)}");
+                    index_2 ("{_index(loads)}");
+                    values ({rows});
+                }}
+"""
+
+
+_PG = """        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+"""
+
+
+def cell(name, base, spec, area, run, comment=None):
+    """One cell from one resistance of a record (or the envelope of several)."""
+    slews, loads = spec["slews"], spec["loads"]
+    template_name = _template_name(base)
+    leakage = run["leakage"]
+    if not leakage:
+        raise LibertyError(f"{name} has no leakage states")
+    lines = [f'    cell ("{name}") {{\n']
+    if comment:
+        lines.append(f"        /* {comment} */\n")
+    lines.append(f"        area : {_number(area)};\n")
+    mean = sum(row["power"] for row in leakage) / len(leakage)
+    lines.append(f"        cell_leakage_power : {_number(mean * NW)};\n")
+    for row in leakage:
+        lines.append(f'        leakage_power () {{\n            value : {_number(row["power"] * NW)};\n'
+                     f'            when : "{row["state"]}";\n        }}\n')
+    lines.append(_PG)
+    for pin in spec["inputs"]:
+        caps = run["capacitance"].get(pin)
+        if caps is None:
+            raise LibertyError(f"{name}: pin {pin} has no capacitance")
+        rise, fall = caps["rise"] * PF, caps["fall"] * PF
+        lines.append(f"""        pin ("{pin}") {{
+            direction : "input";
+            capacitance : {_number((rise + fall) / 2)};
+            rise_capacitance : {_number(rise)};
+            fall_capacitance : {_number(fall)};
+            max_transition : {_number(max(slews))};
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }}
+""")
+    output = spec["output"]
+    lines.append(f"""        pin ("{output}") {{
+            direction : "output";
+            function : "({spec['function']})";
+            max_capacitance : {_number(max(loads))};
+            max_transition : {_number(max(slews))};
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+""")
+    if spec.get("three_state"):
+        lines.append(f'            three_state : "{spec["three_state"]}";\n')
+    by_pin = {}
+    for arc in run["arcs"]:
+        by_pin.setdefault(arc["pin"], []).append(arc)
+    for pin, arcs in by_pin.items():
+        senses = {arc["sense"] for arc in arcs}
+        if len(senses) != 1:
+            raise LibertyError(f"{name}: arcs from {pin} disagree on sense")
+        lines.append(f"""            timing () {{
+                related_pin : "{pin}";
+                timing_sense : "{senses.pop()}";
+                timing_type : "combinational";
+""")
+        for arc in sorted(arcs, key=lambda a: a["output_edge"]):
+            edge = arc["output_edge"]
+            lines.append(_table(f"cell_{edge}", template_name, slews, loads, arc["delay"]))
+            lines.append(_table(f"{edge}_transition", template_name, slews, loads, arc["transition"]))
+        lines.append("            }\n")
+    lines.append("        }\n    }\n")
+    return "".join(lines)
+
+
+def library(name, corner, cells, note, vdd=kit.VDD, temp=kit.TEMP):
+    """`cells` holds (cell name, base cell, spec, area, run, comment)."""
+    text = [f"/* {note} */\n", header(name, corner, vdd, temp)]
+    seen = set()
+    for entry in cells:
+        base, spec = entry[1], entry[2]
+        if base not in seen:
+            text.append(template(base, spec["slews"], spec["loads"]))
+            seen.add(base)
+    for entry in cells:
+        text.append(cell(*entry))
+    text.append("}\n")
+    return "".join(text)
