@@ -10,7 +10,7 @@ from . import flow, kit
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pidra")
     parser.add_argument("stage", choices=["netlist", "i0", "corners", "characterise",
-                                          "sample", "libraries"])
+                                          "sample", "libraries", "gridcheck"])
     parser.add_argument("--cells", nargs="*", help="cells to run (default: every cell)")
     parser.add_argument("--scope", choices=["sample", "release"], default="sample")
     args = parser.parse_args(argv)
@@ -30,6 +30,13 @@ def main(argv=None):
         elif args.stage == "sample":
             result = flow.choose_sample(build)
             print(f"sample corner {result['chosen']} at {result['resistance']:.6g} Ohm")
+        elif args.stage == "gridcheck":
+            for row in flow.grid_check(build, args.cells):
+                slew, load, table, simulated = row["at"] or (0, 0, 0, 0)
+                print(f"{row['cell']} {row['site']:6s} {row['pin']} {row['edge']:4s} "
+                      f"{row['kind']:10s} worst {row['ratio']:.2f} of the bound at slew "
+                      f"{slew:.4g} ns load {load:.4g} pF: table {table * 1e12:.2f} ps, "
+                      f"ngspice {simulated * 1e12:.2f} ps")
         elif args.stage == "libraries":
             for path in flow.libraries(build, args.scope):
                 print(f"wrote {path}")

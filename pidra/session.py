@@ -291,7 +291,7 @@ def characterise_arcs(bench, site):
                 "delay_side": [[None] * len(loads) for _ in slews],
             })
             after = {**edge.side, pin: 1 if edge.direction == "rise" else 0}
-            final_level = levels[when(after)]
+            final_level = levels[when({name: after[name] for name in spec["inputs"]})]
             neighbour = None
             row_start = None
             for i, slew in enumerate(slews):
@@ -372,8 +372,7 @@ def run(job):
         if job.site:
             bench.resistor(OPEN)
         reference_drive = enabled_drive(bench) if job.spec.get("three_state") else None
-        runs = job.runs if job.site else [("fresh", None, True)]
-        for simulation, resistance, timed in runs:
+        for simulation, resistance, timed in job.runs:
             if job.site:
                 bench.resistor(resistance)
             entry = {"simulation": simulation, "resistance": resistance}
