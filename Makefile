@@ -1,14 +1,22 @@
 # ----------------------------------------------------------------------------
 # Makefile : PIDRA flow, tests and sign-off
 # ----------------------------------------------------------------------------
-PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
-PIDRA  := $(PYTHON) -m pidra
+PYTHON   := .venv/bin/python
+VENV     := .venv/installed
+PIDRA    := $(PYTHON) -m pidra
+PACKAGES := numpy scipy liberty-parser==0.0.29 pytest
 
-.PHONY: all netlist i0 corners characterise sample libraries test signoff check bench clean
+.PHONY: all netlist i0 corners characterise sample libraries gridcheck test signoff check bench clean
 
 all: libraries
 
-netlist:
+# python packages that the project imports
+$(VENV):
+	python3 -m venv .venv
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir $(PACKAGES)
+	touch $@
+
+netlist: $(VENV)
 	$(PIDRA) netlist
 
 i0: netlist
@@ -26,17 +34,23 @@ sample: characterise
 libraries: sample
 	$(PIDRA) libraries
 
-test:
+gridcheck: libraries
+	$(PIDRA) gridcheck
+
+test: $(VENV)
 	$(PYTHON) -m pytest -q
 
+# both configurations run whole, then the unmet list is printed
 signoff: libraries
-	signoff run signoff/sky130_fresh.toml
-	signoff run signoff/sky130_aged.toml
-	$(PYTHON) -m pidra.pending signoff/pending
+	status=0; \
+	signoff run signoff/sky130_fresh.toml || status=1; \
+	signoff run signoff/sky130_aged.toml || status=1; \
+	$(PYTHON) -m pidra.pending signoff/pending || status=1; \
+	exit $$status
 
 check: libraries test signoff
 
-bench:
+bench: $(VENV)
 	$(PYTHON) benchmarks/transient.py
 
 clean:

@@ -1,0 +1,179 @@
+===========================
+PIDRA design review table
+===========================
+
+The design of the first release was reviewed before it was built. The
+findings of that review, and the cases of a second review of the plan, are kept
+here with the fix and the test or run that covers each. A part that is not
+built yet is covered by its row on the unmet list (``signoff/pending``) until
+it is.
+
+1. First review
+===============
+
+The findings of the design review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R1
+     - I0 read 1.92 pA at the default gmin of 1e-12, of which 1.8 pA was gmin;
+       every corner age was early by ln(15)/GR.
+     - high
+     - ``decks/i0.sp`` runs at gmin 1e-18 and 1e-21 and fails when the two
+       differ by more than 1%. The fresh inv_4 leakage in state !A per NMOS
+       must lie within a factor of 2 of I0.
+     - ``tests/test_ageing.py``: ``test_i0_bench_at_two_gmin``,
+       ``test_gmin_dominated_reading_fails``, ``test_gmin_just_past_limit_fails``,
+       ``test_inv_4_leakage_per_nmos``. The run of ``make`` read 0.12319 pA at
+       both values and 1.0001 I0 per NMOS.
+   * - R2
+     - A gate-to-drain site pulls a weak output off the rail at low R, and the
+       plan stopped the whole cell on the missing crossing.
+     - high
+     - A DC check per site, state and resistance comes first. A site off the
+       rail by more than 10% is recorded as failed at that resistance, gets no
+       timing, and is left out of that corner's site library with its level.
+     - ``tests/test_session.py``:
+       ``test_site_fails_just_below_its_edge_and_works_just_above`` (inv_4
+       ``X0_gd`` at 1% either side of 10505.15 Ohm). The report of each cell's
+       age of first failure is on the unmet list as ``pidra:report``.
+   * - R3
+     - The ebufn_2 disable bench pulled Z through 1 kOhm, which the enabled
+       driver cannot hold against.
+     - high
+     - Disable delay is taken on the driver current into Z held at Vdd/2,
+       falling to 10% of its enabled value.
+     - Not built: ``pidra:arc:three_state_disable`` and ``pidra:disable``.
+   * - R4
+     - The planted faults could not move an inv_4 arc.
+     - high
+     - The envelope bench shares nothing with characterisation, and the faults
+       move to buf_8, nand3_1 and mux2i_1.
+     - Not built: ``pidra:envelope`` and the three ``pidra:fault:*`` rows.
+   * - R5
+     - Ages rounded to 0.1 year fell outside the sweep, and every corner ran
+       its own resistance over full grids.
+     - high
+     - No out-of-sweep rule. Corners of equal t*GR share one simulation, and
+       the study sweep runs at three reference points only.
+     - ``tests/test_ageing.py``: ``test_equal_products_share_one_simulation``,
+       ``test_distinct_products_get_distinct_simulations``,
+       ``test_default_ages``. The default list has 9 distinct resistances, not
+       the 7 that the design's budget counts, because the widening adds 8.0 and
+       12.0 years to the 7 ages inside the span. The release time is on the
+       unmet list as ``pidra:corners``.
+   * - R6
+     - The CI sample broke its budget, and a buf_8 output at 5 pF needs a
+       window past a fixed 6.4 ns.
+     - high
+     - CI sessions time the sample corner only. The window is set per point
+       from the neighbouring point, and a point that misses is rerun once with
+       the window doubled.
+     - ``.ci/run`` prints its wall time. ``benchmarks/transient.py`` times one
+       transient at the longest window of each cell (buf_8: 80.2 ns window,
+       413 ms). ``tests/test_session.py``:
+       ``test_measurement_that_never_crosses_stops_the_cell``.
+   * - R7
+     - OpenSTA picks a cell-delay derate by the arc's input edge, and ratios at
+       near-zero fresh delays blew up.
+     - medium
+     - Factors keyed by input edge, formed only where the fresh delay is at
+       least 20 ps.
+     - Not built: ``pidra:derate``.
+   * - R8
+     - ngspice keeps every plot, so a long session grows by gigabytes.
+     - medium
+     - ``destroy all`` after each analysis, and only the measured vectors are
+       saved.
+     - ``tests/test_memory.py``: ``test_inv_4_session_after_1000_transients``.
+       The benchmark read 107.1 MB after 1,000 transients.
+   * - R9
+     - Charge over swing at an input-pin site counts the resistor's current.
+     - medium
+     - The resistor's conduction charge at the pin is subtracted, and the
+       value must hold with the window doubled (section 2 of the method
+       amendments). Where signoff's figure then differs by more than its
+       factor, ``models.differs`` is set for capacitance with the measured
+       reason.
+     - ``tests/test_second_simulation.py``:
+       ``test_pin_capacitance_against_a_batch_integral`` on fresh inv_4 and on
+       ``X0_gs`` at 186.4 kOhm. Signoff's capacitance item of the site library
+       at the sample corner passed in the ``make check`` run (8.23 fF against
+       signoff's 7.56 fF at ``X0_gs``).
+   * - R10
+     - The grid stopped at 1.5 ns, while the kit's buf_8 slews reach 5 ns.
+     - medium
+     - Every grid spans at least the kit's range for its cell.
+     - ``tests/test_grids.py``: ``test_grid_spans_kit_range`` for each cell,
+       ``test_buf_8_slews_reach_5_ns``.
+
+2. Second review
+================
+
+The second review worked cases through the plan without simulating. Each case
+was then run in the shortest simulation that shows it. The results are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - S1
+     - Pin capacitance by charge over swing counts the resistor's DC current.
+       At 67.85 kOhm from A to VGND the inv_4 input read 21.7 fF over a 1 ns
+       window and 36.5 fF over 2 ns, against 8.23 fF fresh.
+     - high
+     - The resistor's conduction charge at the pin is subtracted (8.226 fF at
+       both windows), the value must agree within 2% with the window doubled,
+       and the aged library takes the largest over sites.
+     - ``tests/test_second_simulation.py``; the doubled-window check runs in
+       every session at the capacitance reference point.
+   * - S2
+     - Breakdown at an input pin loads the real driver. buf_8 ``X13_gs`` at
+       24.7 kOhm behind nand3_1 holds A at 1.49 V (17% low) and rises 14%
+       late; behind mux2i_1 A sits at 1.20 V and the rise is 47% late. An
+       ideal source shows no change.
+     - high
+     - Input-pin sites are simulated behind the weakest library driver
+       (mux2i_1) at every aged corner, with the DC rule at the pin and the path
+       against OpenSTA within 10% (section 5 of the method amendments).
+     - Not built: ``pidra:input_pin_sites``.
+   * - S3
+     - ``make release`` writes corners that no check reads.
+     - high
+     - ``make release`` runs signoff, the envelope bench and the aged checks on
+       every corner that it writes, and refuses the release unless all pass.
+     - Not built: ``pidra:release_checks``.
+   * - S4
+     - Internal energy of inv_4 with 67.85 kOhm from A to Y: subtracting the
+       starting state's leakage left 201.5 fJ (5 ns window) and 436.6 fJ
+       (10 ns), the mean of the states 83.9 and 201.5 fJ, against 18.6 fJ
+       fresh.
+     - high
+     - Each state's supply power is subtracted for its time, split at the
+       output's 50% crossing (16.8 fJ at both windows), with a second run at
+       twice the window.
+     - Not built: ``pidra:power:internal``.
+   * - S5
+     - A disabled ebufn_2 output is judged by its level. With 24.7 kOhm from
+       the output NMOS gate to Z, Z floats to 1.80 V (passes) but sits at
+       1.37 V behind 100 kOhm to ground (fails).
+     - medium
+     - In disabled states Z is held at each rail by an ideal source, and the
+       site fails when the current exceeds 10% of the enabled drive (section 3
+       of the method amendments).
+     - The DC scan of the ``make`` run: ebufn_2 ``X1_gs``, ``X1_gd`` and
+       ``X5_gd`` fail this rule at 67.9 kOhm, and every site passes at
+       186.4 kOhm.

@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------------
+# test_measure.py : crossings, delays, slews and charges
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from pidra import measure
+
+VDD = 1.8
+
+
+def ramp(start, length, rising=True, stop=1e-9, points=2001):
+    time = np.linspace(0, stop, points)
+    share = np.clip((time - start) / length, 0, 1)
+    return time, VDD * (share if rising else 1 - share)
+
+
+def test_crossing_on_a_ramp():
+    time, wave = ramp(100e-12, 200e-12)
+    assert measure.crossing(time, wave, 0.9, "rise") == pytest.approx(200e-12, rel=1e-9)
+
+
+def test_delay_and_transition_of_two_ramps():
+    time, stimulus = ramp(100e-12, 100e-12)
+    _, response = ramp(180e-12, 300e-12, rising=False)
+    # 50% at 150 ps in, 330 ps out; 80% to 20% takes 0.6 of 300 ps
+    assert measure.delay(time, stimulus, response, VDD, "rise", "fall") == pytest.approx(180e-12)
+    assert measure.transition(time, response, VDD, "fall") == pytest.approx(180e-12)
+
+
+def test_negative_delay_is_kept():
+    time, stimulus = ramp(100e-12, 600e-12)
+    _, response = ramp(150e-12, 100e-12, rising=False)
+    assert measure.delay(time, stimulus, response, VDD, "rise", "fall") == pytest.approx(-200e-12)
+
+
+def test_no_crossing_fails():
+    time, wave = ramp(100e-12, 200e-12)
+    with pytest.raises(measure.MeasureError, match="no fall crossing"):
+        measure.crossing(time, wave, 0.9, "fall")
+    with pytest.raises(measure.MeasureError, match="no rise crossing"):
+        measure.crossing(time, 0.4 * wave, 0.9, "rise")
+
+
+def test_garbled_waveforms_fail():
+    time, wave = ramp(100e-12, 200e-12)
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.crossing(time, np.where(time > 5e-10, np.nan, wave), 0.9, "rise")
+    with pytest.raises(measure.MeasureError, match="points against"):
+        measure.crossing(time[:-1], wave, 0.9, "rise")
+    with pytest.raises(measure.MeasureError, match="not increasing"):
+        measure.crossing(time[::-1], wave, 0.9, "rise")
+    with pytest.raises(measure.MeasureError, match="edge must be"):
+        measure.crossing(time, wave, 0.9, "up")
+
+
+def test_integral_interpolates_its_ends():
+    time = np.linspace(0, 1e-9, 11)
+    current = 2e-3 * time / 1e-9
+    # integral of a line from 0.25 to 0.75 ns
+    expected = 1e-3 * (0.75 ** 2 - 0.25 ** 2) * 1e-9
+    assert measure.integral(time, current, 0.25e-9, 0.75e-9) == pytest.approx(expected, rel=1e-12)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.integral(time, current, 0.5e-9, 2e-9)
+
+
+def test_settled_just_inside_and_just_past():
+    time = np.linspace(0, 1e-9, 101)
+    wave = np.full_like(time, 1.8)
+    assert measure.settled(time, wave - 0.0359, 1.8, 0.036)
+    assert not measure.settled(time, wave - 0.0361, 1.8, 0.036)

@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------------
+# test_second_simulation.py : leakage and pin capacitance against batch decks
+# ----------------------------------------------------------------------------
+import json
+import re
+import subprocess
+
+import pytest
+
+from pidra import flow, kit
+from conftest import run_jobs
+from test_session import CELL, job
+
+SAMPLE_OHMS = 186401.68     # tt_025C_1v80_gr6p4_9y, from the corners stage
+START = 20e-12
+SLEW = 0.07e-9
+LOAD = 2.2e-15
+
+
+def small_spec():
+    spec = flow.load_toml("cells.toml")["cells"][CELL]
+    # the capacitance reference point (slew index 3, load index 2) is 70 ps, 2.2 fF
+    return dict(spec, slews=[0.005, 0.0125, 0.03, 0.07], loads=[0.0004, 0.0012, 0.0022])
+
+
+def batch(tmp_path, name, body):
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text(f"""* second simulation: {name}
+.lib {kit.model_lib()} tt
+.include {kit.cell_spice()}
+.temp 25
+{body}
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            cwd=tmp_path, env={"OMP_NUM_THREADS": "1", "PATH": "/usr/bin:/bin:/usr/local/bin"})
+    values = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M))
+    if result.returncode != 0 or not values:
+        raise AssertionError(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return {key: float(value) for key, value in values.items()}
+
+
+def cell_line(rsbd):
+    if rsbd is None:
+        return f"X1 a 0 0 vpwr vpwr y {CELL}"
+    # the kit's inv_4 with the resistor beside it: gate A to VGND, the X0_gs site
+    return f"X1 a 0 0 vpwr vpwr y {CELL}\nRsbd a 0 {rsbd}"
+
+
+def measured_charge(tmp_path, name, rsbd, rising):
+    ramp = SLEW / 0.6
+    low, high = (0, 1.8) if rising else (1.8, 0)
+    stop = 3e-9
+    resistor = (f"let ir = v(a) / {rsbd}\nmeas tran qr integ ir from={START} to={stop}"
+                if rsbd else "let qr = 0")
+    return batch(tmp_path, name, f"""
+Vdd vpwr 0 1.8
+Va a 0 pulse({low} {high} {START} {ramp} {ramp} 1 2)
+{cell_line(rsbd)}
+Cl y 0 {LOAD}
+.control
+tran 0.2p {stop}
+meas tran qa integ i(Va) from={START} to={stop}
+{resistor}
+print qa
+print qr
+.endc
+""")
+
+
+@pytest.fixture(scope="module")
+def records(fresh_netlists):
+    build = fresh_netlists
+    jobs = [job(build, "second_fresh", None, [("fresh", None, True)], small_spec()),
+            job(build, "second_gs", "X0_gs", [("sample", SAMPLE_OHMS, True)], small_spec())]
+    results = run_jobs(jobs)
+    assert all(error is None for _, error in results), results
+    return [json.loads(open(path).read())["runs"][0] for path, _ in results]
+
+
+@pytest.mark.spice
+def test_fresh_leakage_against_a_batch_operating_point(records, tmp_path):
+    fresh = records[0]
+    for state, level in (("A", 1.8), ("!A", 0.0)):
+        values = batch(tmp_path, f"leak_{state.strip('!')}", f"""
+.option gmin=1e-18
+Vdd vpwr 0 1.8
+Va a 0 {level}
+{cell_line(None)}
+.control
+op
+let p = -1.8 * i(Vdd) - {level} * i(Va)
+print p
+.endc
+""")
+        ours = next(row["power"] for row in fresh["leakage"] if row["state"] == state)
+        assert ours == pytest.approx(values["p"], rel=1e-3)
+
+
+@pytest.mark.spice
+def test_site_leakage_against_vdd_squared_over_r(records):
+    site = records[1]
+    high = next(row["power"] for row in site["leakage"] if row["state"] == "A")
+    # A high across 186.4 kOhm: 1.8^2 / 186401.68 = 17.382 uW, plus picowatts of the cell
+    assert high == pytest.approx(1.8 ** 2 / SAMPLE_OHMS, rel=1e-3)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("rising", [True, False])
+def test_pin_capacitance_against_a_batch_integral(records, tmp_path, rising):
+    edge = "rise" if rising else "fall"
+    for run, rsbd in ((records[0], None), (records[1], SAMPLE_OHMS)):
+        values = measured_charge(tmp_path, f"cap_{edge}_{bool(rsbd)}", rsbd, rising)
+        # charge into the pin is -i(Va); the resistor's share leaves through Rsbd
+        charge = -values["qa"] - values["qr"]
+        expected = (charge if rising else -charge) / 1.8
+        assert run["capacitance"]["A"][edge] == pytest.approx(expected, rel=5e-3)

@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# test_session.py : DC check, failed measurements and the record
+# ----------------------------------------------------------------------------
+import json
+
+import pytest
+
+from pidra import flow, session
+from conftest import run_jobs
+
+CELL = "sky130_fd_sc_hd__inv_4"
+# X0_gd pulls Y to 1.62 V, 10% below Vdd, in state !A at 10505.15 Ohm (bisection run)
+EDGE_OHMS = 10505.15
+
+
+def job(build, name, site=None, runs=(), spec=None, method=None):
+    specs = flow.load_toml("cells.toml")["cells"]
+    row = None
+    if site:
+        row = next(r for r in flow._sites(build) if r["cell"] == CELL and r["site"] == site)
+    return session.Job(cell=CELL, spec=spec or specs[CELL], method=method or flow.load_toml("method.toml"),
+                       netlist=build / "netlists" / f"{CELL}.sp", run_dir=build / "run" / name,
+                       record=build / "records" / f"{name}.json", site=row, runs=list(runs))
+
+
+@pytest.mark.spice
+def test_site_fails_just_below_its_edge_and_works_just_above(fresh_netlists):
+    build = fresh_netlists
+    runs = [("below", EDGE_OHMS * 0.99, False), ("above", EDGE_OHMS * 1.01, False)]
+    [(path, error)] = run_jobs([job(build, "edge", "X0_gd", runs)])
+    assert error is None
+    below, above = json.loads(open(path).read())["runs"]
+    assert not below["works"] and above["works"]
+    failing = [row for row in below["dc"] if not row["works"]]
+    assert [row["state"] for row in failing] == ["!A"]
+    assert failing[0]["level"] < 1.62 < next(r for r in above["dc"] if r["state"] == "!A")["level"]
+    # no timing is measured where the site fails
+    assert "arcs" not in below
+
+
+@pytest.mark.spice
+def test_measurement_that_never_crosses_stops_the_cell(fresh_netlists):
+    build = fresh_netlists
+    specs = flow.load_toml("cells.toml")["cells"]
+    spec = dict(specs[CELL], slews=[0.05, 0.1], loads=[0.5, 0.6])
+    method = flow.load_toml("method.toml")
+    # a window far too short for the output to reach 50%, even when doubled
+    method["transient"] = dict(method["transient"], first_settle=1e-13)
+    [(path, error)] = run_jobs([job(build, "short", None, [("fresh", None, True)], spec, method)])
+    assert path is None
+    assert "with the window doubled" in error
+    assert "slew 0.05 ns load 0.5 pF" in error
+    assert "bench.sp" in error and "ngspice.log" in error

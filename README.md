@@ -1,0 +1,103 @@
+# PIDRA
+
+PIDRA writes end-of-life Liberty views of sky130_fd_sc_hd interface cells. Soft
+oxide breakdown in one NMOS is modelled as a resistor from its gate to its
+source or drain, R_SBD = Vdd / I0 * exp(-t * GR). Each cell is characterised in
+ngspice with the resistor at each breakdown site in turn, and one Liberty file
+is written per aged corner beside the fresh library that it is compared with.
+
+## 1. Commands
+
+Two commands serve a fresh machine, from the repository's root.
+
+| command | what it does |
+|---|---|
+| `make` | the main job: netlists, I0, corners, the DC scan of all 29 sites, inv_4 fresh and at the CI sample corner, and their libraries |
+| `make check` | the test command, which `.ci/run` calls: the main job, the pytest suite, both signoff configurations and the unmet list |
+
+`make` creates `.venv` and installs the Python packages that the project imports
+(numpy, scipy, liberty-parser 0.0.29 and pytest) from PyPI. Every package is
+served under its own name, and none is substituted. Stages can be run alone as
+`.venv/bin/python -m pidra STAGE`, where STAGE is one of `netlist`, `i0`,
+`corners`, `characterise`, `sample`, `libraries` and `gridcheck`. Each stage
+reads only what an earlier stage wrote under `build/`. `make bench` runs the
+benchmarks of section 5.
+
+## 2. Tools
+
+The project needs these tools on PATH, as the machine image provides them.
+
+| tool | use |
+|---|---|
+| ngspice 45 with libngspice | every simulation |
+| `signoff` | the project's sign-off of both libraries |
+| OpenSTA (`sta`) and Yosys | read the libraries inside signoff |
+| `$PDK_ROOT/sky130A` | kit SPICE, LEF and Liberty, and the combined device models |
+
+Signoff is run on `signoff/sky130_fresh.toml` and `signoff/sky130_aged.toml`.
+Only its last line, SIGNOFF PASS, is signed off. The unmet list is
+`signoff/pending`, which CI prints, and no release is cut while it holds a row.
+
+## 3. Method
+
+The design is kept in the project's architecture document, and
+`doc/method.rst` gives the rules added since. The review table is
+`doc/design_review.rst`. In brief, `pidra/netlist.py` writes each cell from
+the kit's SPICE, `pidra/sites.py` derives the breakdown sites, `decks/i0.sp`
+measures the defect current I0, and `pidra/session.py` runs one ngspice
+session per cell and site. The session loads the models once and then steps
+through resistances, input states, slews and loads with `alter`. The growth
+rates are the three that the ring-oscillator study assumes (Analysis of
+Performance Degradation of Integrated Circuits due to Transistor Aging Effects
+in Nano-Scale, section III). They are not fitted to sky130.
+
+## 4. Results
+
+The figures below were made by `make check` on 2026-12-19, on the 8-core
+machine of this project, and are read from the files named beside them.
+
+| figure | value | source |
+|---|---|---|
+| I0 at gmin 1e-18 | 0.12319 pA (0.12319 pA at 1e-21, 0.003% apart) | `build/ageing/i0.json` |
+| fresh inv_4 leakage in state !A, per NMOS | 0.12321 pA, 1.0001 times I0 | `build/ageing/i0.json` |
+| Vdd / I0 | 14.61 TOhm | `build/ageing/i0.json` |
+| distinct resistances of the default corners | 9 (1.40 MOhm to 436 Ohm) | `build/ageing/corners.csv` |
+| CI sample corner | tt_025C_1v80_gr6p4_9y, R = 186.4 kOhm | `build/ageing/sample.json` |
+| kit median error, inv_4 fresh | 5.75% (signoff's `reference` figure; the specification allows 25%) | `build/signoff/sky130_fresh/report.json` |
+| worst miss between grid points, inv_4 | 0.80 of the 5% or 2 ps bound | `make gridcheck`, `build/checks/grid.json` |
+
+The sample corner is the oldest default corner at which every site of the five
+cells passes the DC check. One half-year step older (9.5 years at 6.4e-8, 68
+kOhm) mux2i_1 `X8_gd` and `X9_gd` settle at 1.58 V, and ebufn_2 `X1_gs`,
+`X1_gd` and `X5_gd` conduct more than 10% of the enabled drive while disabled.
+
+## 5. Benchmarks
+
+`make bench` writes `build/bench/transient.json`. The figures below come from
+one run on 2026-12-19 on the 8-core machine (Intel Xeon at 2.0 GHz), two
+sessions at a time while other simulations shared the machine. Each row is one
+transient at the largest slew and load of the cell's grid, with the window
+that the session's rule sets there.
+
+| cell | slew (ns) | load (pF) | window (ns) | transient (ms) |
+|---|---|---|---|---|
+| inv_4 | 1.6 | 0.6 | 23.4 | 201 |
+| nand3_1 | 1.6 | 0.16 | 24.7 | 127 |
+| mux2i_1 | 1.6 | 0.075 | 23.6 | 158 |
+| ebufn_2 | 1.6 | 0.14 | 19.6 | 237 |
+| buf_8 | 5.3 | 5.3 | 80.2 | 413 |
+
+One inv_4 session held 107.1 MB after 1,000 transients (106.5 MB once the
+models were loaded), and `tests/test_memory.py` holds it under 300 MB.
+
+## 6. Layout
+
+| folder | contents |
+|---|---|
+| `pidra/` | Python package, one module per stage |
+| `decks/` | SPICE deck templates |
+| `config/` | cells and grids, measurement rules, ageing corners, declared sites |
+| `signoff/` | signoff configurations, locked limits and the unmet list |
+| `tests/` | pytest tests; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere |
+| `benchmarks/` | transient time and session memory |
+| `doc/` | method amendments and the design review table |
