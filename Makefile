@@ -48,7 +48,7 @@ signoff: libraries
 	$(PYTHON) -m pidra.pending signoff/pending || status=1; \
 	exit $$status
 
-check: libraries test signoff
+check: libraries test
 
 bench: $(VENV)
 	$(PYTHON) benchmarks/transient.py

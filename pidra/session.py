@@ -269,6 +269,14 @@ def final_levels(bench):
     return levels
 
 
+def keep_slowest(table, i, j, delay, transition, label):
+    """Largest delay and largest transition over the side states of one point."""
+    if delay > table["delay"][i, j]:
+        table["delay"][i, j] = delay
+        table["delay_side"][i][j] = label
+    table["transition"][i, j] = max(table["transition"][i, j], transition)
+
+
 def characterise_arcs(bench, site):
     spec = bench.spec
     method = bench.job.method["transient"]
@@ -320,10 +328,8 @@ def characterise_arcs(bench, site):
                     neighbour = (value_delay, value_transition, load)
                     if j == 0:
                         row_start = neighbour
-                    if value_delay > table["delay"][i, j]:
-                        table["delay"][i, j] = value_delay
-                        table["delay_side"][i][j] = f"{edge.direction} {when(edge.side) or '-'}"
-                    table["transition"][i, j] = max(table["transition"][i, j], value_transition)
+                    keep_slowest(table, i, j, value_delay, value_transition,
+                                 f"{edge.direction} {when(edge.side) or '-'}")
                     if (i, j) == reference:
                         caps = capacitance.setdefault(pin, {"rise": [], "fall": []})
                         caps[edge.direction].append(value_cap)

@@ -15,14 +15,14 @@ CORNERS = [
 ]
 
 
-def scan(tmp_path, monkeypatch, works, sample="c_young"):
+def scan(tmp_path, monkeypatch, works, sample="c_young", corners=CORNERS):
     """Two cells of one site each; `works` maps (cell, simulation) to the DC verdict."""
     build = tmp_path
     (build / "ageing").mkdir()
     with open(build / "ageing" / "corners.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(CORNERS[0]))
         writer.writeheader()
-        writer.writerows(CORNERS)
+        writer.writerows(corners)
     with open(build / "sites.csv", "w") as handle:
         handle.write("cell,site,kind,gate,terminal,devices\nc1,X0_gd,gd,A,Y,X0\nc2,X0_gd,gd,A,Y,X0\n")
     for cell in ("c1", "c2"):
@@ -36,9 +36,17 @@ def scan(tmp_path, monkeypatch, works, sample="c_young"):
     return flow.choose_sample(build)
 
 
-def test_oldest_working_corner_is_chosen(tmp_path, monkeypatch):
+@pytest.mark.parametrize("order", [1, -1])
+def test_oldest_working_corner_is_chosen(tmp_path, monkeypatch, order):
     works = {("c1", "s1"): True, ("c1", "s2"): False, ("c2", "s1"): True, ("c2", "s2"): True}
-    assert scan(tmp_path, monkeypatch, works)["chosen"] == "c_young"
+    assert scan(tmp_path, monkeypatch, works, corners=CORNERS[::order])["chosen"] == "c_young"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fastest_rate_names_a_shared_simulation(tmp_path, monkeypatch, order):
+    works = {(c, s): s == "s1" for c in ("c1", "c2") for s in ("s1", "s2")}
+    result = scan(tmp_path, monkeypatch, works, sample="c_young_slow", corners=CORNERS[::order])
+    assert result["chosen"] == "c_young"
 
 
 @pytest.mark.parametrize("failing", ["c1", "c2"])

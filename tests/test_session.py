@@ -13,13 +13,13 @@ CELL = "sky130_fd_sc_hd__inv_4"
 EDGE_OHMS = 10505.15
 
 
-def job(build, name, site=None, runs=(), spec=None, method=None):
+def job(build, name, site=None, runs=(), spec=None, method=None, cell=CELL):
     specs = flow.load_toml("cells.toml")["cells"]
     row = None
     if site:
-        row = next(r for r in flow._sites(build) if r["cell"] == CELL and r["site"] == site)
-    return session.Job(cell=CELL, spec=spec or specs[CELL], method=method or flow.load_toml("method.toml"),
-                       netlist=build / "netlists" / f"{CELL}.sp", run_dir=build / "run" / name,
+        row = next(r for r in flow._sites(build) if r["cell"] == cell and r["site"] == site)
+    return session.Job(cell=cell, spec=spec or specs[cell], method=method or flow.load_toml("method.toml"),
+                       netlist=build / "netlists" / f"{cell}.sp", run_dir=build / "run" / name,
                        record=build / "records" / f"{name}.json", site=row, runs=list(runs))
 
 
@@ -39,6 +39,24 @@ def test_site_fails_just_below_its_edge_and_works_just_above(fresh_netlists):
 
 
 @pytest.mark.spice
+def test_disabled_output_just_past_its_release_share(fresh_netlists):
+    # ebufn_2 X1_gd: with TE_B high, Z held at a rail draws 10% of the enabled
+    # drive (106.8 uA at Vdd/2) at 166130.5 Ohm (bisection run)
+    edge = 166130.5
+    runs = [("below", edge * 0.99, False), ("above", edge * 1.01, False)]
+    [(path, error)] = run_jobs([job(fresh_netlists, "release", "X1_gd", runs,
+                                    cell="sky130_fd_sc_hd__ebufn_2")])
+    assert error is None
+    below, above = json.loads(open(path).read())["runs"]
+    assert not below["works"] and above["works"]
+    failing = [row for row in below["dc"] if not row["works"]]
+    assert [row["state"] for row in failing] == ["A&TE_B"]
+    assert failing[0]["current"] > 0.1 * failing[0]["drive"]
+    # enabled states keep the level rule
+    assert all(row["works"] for row in below["dc"] if row["expected"] != "z")
+
+
+@pytest.mark.spice
 def test_measurement_that_never_crosses_stops_the_cell(fresh_netlists):
     build = fresh_netlists
     specs = flow.load_toml("cells.toml")["cells"]
@@ -51,3 +69,17 @@ def test_measurement_that_never_crosses_stops_the_cell(fresh_netlists):
     assert "with the window doubled" in error
     assert "slew 0.05 ns load 0.5 pF" in error
     assert "bench.sp" in error and "ngspice.log" in error
+
+
+@pytest.mark.parametrize("first, second", [((30e-12, 20e-12), (40e-12, 10e-12)),
+                                           ((40e-12, 10e-12), (30e-12, 20e-12))])
+def test_slowest_side_state_is_kept_in_either_order(first, second):
+    import numpy as np
+    table = {"delay": np.full((1, 1), -np.inf), "transition": np.full((1, 1), -np.inf),
+             "delay_side": [[None]]}
+    session.keep_slowest(table, 0, 0, *first, "first")
+    session.keep_slowest(table, 0, 0, *second, "second")
+    # delay and transition are each the largest, from different side states here
+    assert table["delay"][0, 0] == 40e-12
+    assert table["transition"][0, 0] == 20e-12
+    assert table["delay_side"][0][0] == ("second" if second[0] == 40e-12 else "first")

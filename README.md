@@ -13,7 +13,7 @@ Two commands serve a fresh machine, from the repository's root.
 | command | what it does |
 |---|---|
 | `make` | the main job: netlists, I0, corners, the DC scan of all 29 sites, inv_4 fresh and at the CI sample corner, and their libraries |
-| `make check` | the test command, which `.ci/run` calls: the main job, the pytest suite, both signoff configurations and the unmet list |
+| `make check` | the test command, which `.ci/run` calls: the main job and the pytest suite |
 
 `make` creates `.venv` and installs the Python packages that the project imports
 (numpy, scipy, liberty-parser 0.0.29 and pytest) from PyPI. Every package is
@@ -34,8 +34,9 @@ The project needs these tools on PATH, as the machine image provides them.
 | OpenSTA (`sta`) and Yosys | read the libraries inside signoff |
 | `$PDK_ROOT/sky130A` | kit SPICE, LEF and Liberty, and the combined device models |
 
-Signoff is run on `signoff/sky130_fresh.toml` and `signoff/sky130_aged.toml`.
-Only its last line, SIGNOFF PASS, is signed off. The unmet list is
+Signoff is run on `signoff/sky130_fresh.toml` and `signoff/sky130_aged.toml`
+by `make signoff`, and by `.ci/run` after the test command. Only its last line,
+SIGNOFF PASS, is signed off. The unmet list is
 `signoff/pending`, which CI prints, and no release is cut while it holds a row.
 
 ## 3. Method
