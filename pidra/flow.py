@@ -248,9 +248,24 @@ def grid_jobs(build, cells):
     return result
 
 
+def worst_miss(slews, loads, table, middle_slews, middle_loads, simulated, share, floor):
+    """Largest miss of the table against runs between its points, as a share of the bound.
+
+    `slews` and `loads` are in seconds and farads, the middle axes in ns and pF."""
+    from .table import lookup
+    worst = (0.0, None)
+    for i, slew in enumerate(middle_slews):
+        for j, load in enumerate(middle_loads):
+            value = simulated[i][j]
+            looked_up = lookup(slews, loads, table, slew * 1e-9, load * 1e-12)
+            ratio = abs(looked_up - value) / max(share * abs(value), floor)
+            if ratio > worst[0]:
+                worst = (ratio, (slew, load, looked_up, value))
+    return worst
+
+
 def grid_check(build, cells=None):
     """Worst miss between grid points, as a share of the specification's bound."""
-    from .table import lookup
     share, floor = spec_limits()
     todo = grid_jobs(build, cells)
     with multiprocessing.get_context("spawn").Pool(workers(), maxtasksperchild=1) as pool:
@@ -271,17 +286,10 @@ def grid_check(build, cells=None):
                 base = next(a for a in reference["arcs"]
                             if a["pin"] == arc["pin"] and a["output_edge"] == arc["output_edge"])
                 for kind in ("delay", "transition"):
-                    worst = (0.0, None)
-                    for i, slew in enumerate(job.spec["slews"]):
-                        for j, load in enumerate(job.spec["loads"]):
-                            simulated = arc[kind][i][j]
-                            table = lookup(slews, loads, base[kind], slew * 1e-9, load * 1e-12)
-                            ratio = abs(table - simulated) / max(share * abs(simulated), floor)
-                            if ratio > worst[0]:
-                                worst = (ratio, (slew, load, table, simulated))
+                    ratio, at = worst_miss(slews, loads, base[kind], job.spec["slews"],
+                                           job.spec["loads"], arc[kind], share, floor)
                     report.append({"cell": job.cell, "site": site or "fresh", "pin": arc["pin"],
-                                   "edge": arc["output_edge"], "kind": kind, "ratio": worst[0],
-                                   "at": worst[1]})
+                                   "edge": arc["output_edge"], "kind": kind, "ratio": ratio, "at": at})
     path = build / "checks" / "grid.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(report, indent=1))

@@ -99,6 +99,7 @@ models were loaded), and `tests/test_memory.py` holds it under 300 MB.
 | `decks/` | SPICE deck templates |
 | `config/` | cells and grids, measurement rules, ageing corners, declared sites |
 | `signoff/` | signoff configurations, locked limits and the unmet list |
+| `lib/` | committed sample libraries, written by `python -m pidra libraries` and compared with the rebuilt ones by signoff's `rebuilt` check |
 | `tests/` | pytest tests; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere |
 | `benchmarks/` | transient time and session memory |
 | `doc/` | method amendments and the design review table |
