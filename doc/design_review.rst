@@ -99,9 +99,9 @@ The findings of the design review are listed in the following table.
      - medium
      - The resistor's conduction charge at the pin is subtracted, and the
        value must hold with the window doubled (section 2 of the method
-       amendments). Where signoff's figure then differs by more than its
-       factor, ``models.differs`` is set for capacitance with the measured
-       reason.
+       amendments). Where signoff's figure then misses its factor, that item
+       alone stands on the unmet list with a reason starting ``tool:`` and a
+       copy-driven second run stands in (row A5).
      - ``tests/test_second_simulation.py``:
        ``test_pin_capacitance_against_a_batch_integral`` on fresh inv_4 and on
        ``X0_gs`` at 186.4 kOhm. Signoff's capacitance item of the site library
@@ -177,3 +177,111 @@ in the following table.
      - The DC scan of the ``make`` run: ebufn_2 ``X1_gs``, ``X1_gd`` and
        ``X5_gd`` fail this rule at 67.9 kOhm, and every site passes at
        186.4 kOhm.
+
+3. Review of the method amendments
+==================================
+
+The amendments in ``doc/method.rst`` were given, with the requirements and
+nothing else, to a reviewer that had no part in them. The reviewer worked
+cases through them with ngspice and signoff runs, and reported only faults it
+could show. Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - A1
+     - ebufn_2 ``X5_gd`` at 186 kOhm passes the disabled-output rule (5.07 uA
+       against 10.7 uA), but behind the enable bench's 100 kOhm Z starts at
+       1.308 V, the enable delay reads 21% short and the 80% point is never
+       crossed.
+     - high
+     - Z is held at the other rail by an ideal source through a switch that
+       opens before the edge, and the cell stops when Z lies more than 2% of
+       Vdd off the rail (method amendments, section 5).
+     - Not built: ``pidra:arc:three_state_enable``.
+   * - A2
+     - The subtraction covers only a resistor on the pin's net. The ebufn_2 Z
+       pin with the driver off reads 18.5 fF over 3 ns and 34.0 fF over 6 ns
+       at ``X1_gs``, so the doubled-window check can never pass there.
+     - medium
+     - For the three-state output pin the pin's own DC current at its
+       instantaneous voltage is subtracted, from a DC sweep (2.29 and 2.69 fF
+       in the review run, equal at both windows). Input pins are gates and keep
+       the resistor subtraction.
+     - Not built: ``pidra:cell:sky130_fd_sc_hd__ebufn_2``.
+   * - A3
+     - Splitting the static power at the output's 50% crossing subtracts too
+       much during a slow ramp: inv_4 ``X0_gd`` at 68 kOhm and 1.5 ns gives
+       3.86 fJ for rise plus fall against 32.58 fJ fresh, equal at both
+       windows, so the doubled-window comparison passes.
+     - medium
+     - The site's extra static supply current at the instantaneous input
+       voltage is subtracted, from DC sweeps of the site and the fresh cell
+       (31.95 and 31.17 fJ in the review run).
+     - Not built: ``pidra:power:internal``.
+   * - A4
+     - "Window" was undefined for the time step. Read as the time after the
+       ramp, buf_8 at 5 ns needs 18,345 points and 3.46 s a transient.
+     - medium
+     - The step is the whole run over 2000, as the session does. Model loading
+       (9.5 to 12.4 s a session) counts in the budget.
+     - ``benchmarks/transient.py`` (about 2,000 points a transient on every
+       cell). The CI wall time of a clean-clone run was 481 s with four
+       workers.
+   * - A5
+     - The ``models.differs`` fallback for capacitance switches the item off
+       for every cell of the configuration, and its stand-in was the library's
+       own number. Signoff already removes most of the resistor current (7.56
+       fF at ``X0_gs``, 186 kOhm), but reads 4.1 to 4.3 fF at ``X0_gd`` at 68
+       kOhm against the project's 8.17 fF.
+     - medium
+     - A missed capacitance item stands alone on the unmet list with a reason
+       starting ``tool:``, and a second run with the resistor's pin end driven
+       by a copy of the input waveform stands in.
+     - ``tests/test_second_simulation.py``:
+       ``test_site_capacitance_against_a_copy_driven_resistor`` (``X0_gd`` at
+       186.4 kOhm). Signoff's capacitance items passed at the sample corner, so
+       no row stands now.
+   * - A6
+     - The release rule cannot pass on the default corners, because signoff
+       judges every listed cell at every corner and DC-failing cells make the
+       verdict OPEN.
+     - medium
+     - One configuration holds all corners, rows for the DC-failing cells are
+       written from the DC results, and a release passes on PASS or on OPEN
+       with only those rows.
+     - Not built: ``pidra:release_checks``.
+   * - A7
+     - The driver rule named gate-to-source sites and one driver. Gate-to-drain
+       sites load the driver as much (1.583 V against 1.581 V at 68 kOhm behind
+       mux2i_1), and holding a pin low needs nand3_1's pull-down (0.279 V at
+       25 kOhm).
+     - low
+     - Both site kinds, mux2i_1 for high levels and nand3_1 for low levels.
+     - Not built: ``pidra:input_pin_sites``.
+   * - A8
+     - The settled reference was undefined. Fresh ebufn_2 enabled high behind
+       100 kOhm to ground settles at 1.7229 V, 77 mV from the open-output
+       level, against the 36 mV rule.
+     - low
+     - The reference is the DC level of the bench circuit itself in the final
+       state, as the session takes it for the built arcs. The disable bench
+       checks its current instead.
+     - Built arcs: every transient of the ``make`` run. Three-state arcs: not
+       built, ``pidra:arc:three_state_enable``.
+
+The reviewer also worked cases that did not fail: the inv_4 input with the
+subtraction (8.23, 8.20 and 8.17 fF at both windows, and 24.9 fF without it,
+so the doubled-window check catches a missing subtraction), ebufn_2 ``X1_gd``
+whose resistor sits on Z, the disabled-output rule against signoff's logic
+check (which allows about 32 uA), the signed disable current, the sample-corner
+rule (9.0 years), and negative delays in the window rule.
+
+The session was built while this review ran, so the review did not precede all
+of the build. The faults it found in built parts (A4, A5, A8) are fixed above.

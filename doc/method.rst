@@ -30,9 +30,10 @@ input edge             starts at 20 ps, linear, 0 to 100% in slew / 0.6
 first point of an arc  3 ns after the ramp
 other points           6 times (abs(delay) + transition) of the neighbouring point,
                        scaled up by the load ratio where the load grows
-time step              at most the window over 2000
-settled                the last 5% of the window lies within 2% of Vdd of the
-                       output's DC level in the final input state
+time step              at most the whole run (start, ramp and settle) over 2000
+settled                the last 5% of the run lies within 2% of Vdd of the
+                       output's DC level, taken from the bench circuit itself
+                       with the hold source open, in the final input state
 rerun                  once with the window after the ramp doubled, then the cell
                        stops with the deck, the point and the log named
 =====================  ===========================================================
@@ -50,10 +51,17 @@ library a pin's capacitance is the largest over the cell's sites. This amends
 section 5 and section 6, and follows the second review's case on pin
 capacitance.
 
-Signoff measures charge over swing without the subtraction. Where a site library
-cell differs from signoff's figure by more than its factor, the aged
-configuration sets ``models.differs`` for capacitance with the measured reason,
-and the project's own figure at the reference point stands in.
+The subtraction covers a resistor on the pin's own net. An input pin is a gate,
+so no other DC path reaches it. Signoff removes most of the resistor's current
+as well. Its capacitance item read 7.56 fF at inv_4 ``X0_gs`` at 186.4 kOhm in
+the ``make check`` run, where a review run read 24.9 fF with none removed. At
+lower resistance its figure for ``X0_gd`` falls to about half of the project's
+(4.1 to 4.3 fF against 8.17 fF at 67.9 kOhm, review run A5 of the design review
+table). Where a site
+cell's capacitance item misses signoff's factor, that item alone stands on the
+unmet list with a reason starting ``tool:``. A second run then stands in, in
+which the resistor's pin end is driven by its own copy of the input waveform,
+so that the input source supplies no resistor current at all.
 
 3. DC check of a three-state output
 ===================================
@@ -84,20 +92,38 @@ unmet list until it is built.
 =========================  =====================================================
 part                       rule
 =========================  =====================================================
-input-pin sites behind a   Every gate-to-source site on an input pin is simulated
-real driver                behind the weakest driver of the library (mux2i_1,
-                           with two PMOS in series) at every aged corner. The DC
-                           rule applies at the pin, and the path delay is
-                           compared with OpenSTA within 10%. A miss leaves the
-                           receiving cell out of that corner's aged library.
+input-pin sites behind a   Every site on an input pin, gate-to-source and
+real driver                gate-to-drain, is simulated behind the weakest
+                           driver of the library at every aged corner: mux2i_1
+                           (two PMOS in series) for a high level and nand3_1
+                           (three NMOS in series) for a low one. The DC rule
+                           applies at the pin, and the path delay is compared
+                           with OpenSTA within 10%. A miss leaves the receiving
+                           cell out of that corner's aged library.
 release corners            ``make release`` runs signoff, the envelope bench and
                            the project's aged checks on every corner that it
-                           writes, and refuses the release unless all pass.
-internal energy            Each state's supply power is subtracted for the time
-                           spent in it, split at the output's 50% crossing. Only
-                           the supply sources count. One aged point is compared
-                           with a second run whose window is twice as long.
+                           writes, in one configuration that holds all corners.
+                           A cell that fails the DC check at a corner is left
+                           out and listed by a row written from the DC results.
+                           A release passes on SIGNOFF PASS, or on SIGNOFF OPEN
+                           with only those rows open.
+internal energy            The site's extra static supply current at the
+                           instantaneous input voltage is subtracted, taken from
+                           a DC sweep of the input on the site circuit less the
+                           same sweep on the fresh cell. Only the supply sources
+                           count. One aged point at the largest slew is compared
+                           with a second run that splits the static power at the
+                           output's 50% crossing, at a small slew where both
+                           rules hold.
+enable delay               Z is held at the other rail by an ideal source through
+                           a switch that opens before the edge, and the cell
+                           stops when Z lies more than 2% of Vdd off that rail
+                           before the edge.
+three-state output         The pin's own DC current at its instantaneous voltage,
+capacitance                from a DC sweep of the pin in the same input state, is
+                           subtracted before dividing by the swing.
 disable delay              The driver current into Z held at Vdd/2 is signed, so
                            that a disabled cell that conducts the other way does
-                           not hide the crossing.
+                           not hide the crossing, and the settle test is made on
+                           that current.
 =========================  =====================================================

@@ -211,7 +211,7 @@ def edges(function, pin):
 
 
 def transient(bench, edge, slew, load, settle, site, point):
-    """One edge; returns delay, transition, input charge and the waveform end."""
+    """One edge at one point; returns the saved waveforms."""
     method = bench.job.method["transient"]
     ramp = slew / method["ramp_share"]
     start = method["start"]

@@ -68,11 +68,31 @@ print qr
 """)
 
 
+def copy_driven_charge(tmp_path, name, rising):
+    """X0_gd with the resistor's A end on its own copy of the input waveform."""
+    ramp = SLEW / 0.6
+    low, high = (0, 1.8) if rising else (1.8, 0)
+    stop = 3e-9
+    return batch(tmp_path, name, f"""
+Vdd vpwr 0 1.8
+Va a 0 pulse({low} {high} {START} {ramp} {ramp} 1 2)
+Vcopy acopy 0 pulse({low} {high} {START} {ramp} {ramp} 1 2)
+X1 a 0 0 vpwr vpwr y {CELL}
+Rsbd acopy y {SAMPLE_OHMS}
+Cl y 0 {LOAD}
+.control
+tran 0.2p {stop}
+meas tran qa integ i(Va) from={START} to={stop}
+.endc
+""")
+
+
 @pytest.fixture(scope="module")
 def records(fresh_netlists):
     build = fresh_netlists
     jobs = [job(build, "second_fresh", None, [("fresh", None, True)], small_spec()),
-            job(build, "second_gs", "X0_gs", [("sample", SAMPLE_OHMS, True)], small_spec())]
+            job(build, "second_gs", "X0_gs", [("sample", SAMPLE_OHMS, True)], small_spec()),
+            job(build, "second_gd", "X0_gd", [("sample", SAMPLE_OHMS, True)], small_spec())]
     results = run_jobs(jobs)
     assert all(error is None for _, error in results), results
     return [json.loads(open(path).read())["runs"][0] for path, _ in results]
@@ -115,3 +135,14 @@ def test_pin_capacitance_against_a_batch_integral(records, tmp_path, rising):
         charge = -values["qa"] - values["qr"]
         expected = (charge if rising else -charge) / 1.8
         assert run["capacitance"]["A"][edge] == pytest.approx(expected, rel=5e-3)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("rising", [True, False])
+def test_site_capacitance_against_a_copy_driven_resistor(records, tmp_path, rising):
+    # the input source then supplies no resistor current at all, so its charge
+    # is the pin's own, with no subtraction in either computation
+    edge = "rise" if rising else "fall"
+    charge = -copy_driven_charge(tmp_path, f"copy_{edge}", rising)["qa"]
+    expected = (charge if rising else -charge) / 1.8
+    assert records[2]["capacitance"]["A"][edge] == pytest.approx(expected, rel=5e-3)
