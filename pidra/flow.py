@@ -180,7 +180,11 @@ def libraries(build, scope="sample"):
     entries = []
     for name in timed:
         record = json.loads(_need(_record_path(build, name, None), "characterise").read_text())
-        entries.append((name, name, specs[name], _area(name), record["runs"][0], None))
+        run = record["runs"][0]
+        if "arcs" not in run:
+            raise FlowError(f"fresh {name} has no timing: "
+                            + json.dumps([r for r in run["dc"] if not r["works"]]))
+        entries.append((name, name, specs[name], _area(name), run, None))
     path = build / "lib" / f"{kit.CORNER}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(liberty.library(kit.CORNER, kit.CORNER, entries,
