@@ -88,12 +88,6 @@ def _arc_edges(bench):
     return result
 
 
-def _after(bench, edge):
-    """`when` key of the state after the edge, in input order as final_levels keys it."""
-    state = {**edge.side, edge.pin: 1 if edge.direction == "rise" else 0}
-    return when({pin: state[pin] for pin in bench.spec["inputs"]})
-
-
 def _label(edge):
     return f"{edge.pin} {edge.direction} side {when(edge.side) or '-'}"
 
@@ -134,7 +128,7 @@ def cell_timing(build, cell):
         # probe every edge, keep the longest window
         slowest = None
         for edge in _arc_edges(bench):
-            final_level = levels[_after(bench, edge)]
+            final_level = levels[session.state_after(edge, bench.spec["inputs"])]
             point = f"{_label(edge)} slew {slew * 1e9:.4g} ns load {load * 1e12:.4g} pF"
             delay, transition, probe_settle = _probe(bench, edge, slew, load, final_level, point)
             settle = factor * (abs(delay) + transition)

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # flow.py : stage wiring, worker pool and sample corner
 # ----------------------------------------------------------------------------
-import csv
+import dataclasses
 import json
 import multiprocessing
 import os
@@ -32,25 +32,19 @@ def _need(path, stage):
 
 
 def _sites(build):
-    path = _need(build / "sites.csv", "netlist")
-    with open(path, newline="") as handle:
-        rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
-    if not rows or set(rows[0]) != {"cell", "site", "kind", "gate", "terminal", "devices"}:
-        raise FlowError(f"{path} does not have the columns cell,site,kind,gate,terminal,devices")
+    """Rows of sites.csv as dicts, devices space-separated as in the file."""
+    from .sites import read_sites_csv
+    rows = []
+    for site in read_sites_csv(_need(build / "sites.csv", "netlist")):
+        rows.append({"cell": site.cell, "site": site.name, "kind": site.kind, "gate": site.gate,
+                     "terminal": site.terminal, "devices": " ".join(site.devices)})
     return rows
 
 
 def _corners(build):
-    path = _need(build / "ageing" / "corners.csv", "corners")
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows:
-        raise FlowError(f"{path} lists no corner")
-    for row in rows:
-        row["resistance"] = float(row["resistance"])
-        row["years"] = float(row["years"])
-        row["gr"] = float(row["gr"])
-    return rows
+    from .ageing import read_corners_csv
+    return [dataclasses.asdict(corner)
+            for corner in read_corners_csv(_need(build / "ageing" / "corners.csv", "corners"))]
 
 
 def _simulations(corners):

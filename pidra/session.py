@@ -201,6 +201,12 @@ class Edge:
     output: str         # output edge
 
 
+def state_after(edge, inputs):
+    """`when` of the state that an edge leaves, in input order as final_levels keys it."""
+    state = {**edge.side, edge.pin: 1 if edge.direction == "rise" else 0}
+    return when({name: state[name] for name in inputs})
+
+
 def edges(function, pin):
     result = []
     for side in function.side_states(pin):
@@ -298,8 +304,7 @@ def characterise_arcs(bench, site):
                 "transition": np.full((len(slews), len(loads)), -np.inf),
                 "delay_side": [[None] * len(loads) for _ in slews],
             })
-            after = {**edge.side, pin: 1 if edge.direction == "rise" else 0}
-            final_level = levels[when({name: after[name] for name in spec["inputs"]})]
+            final_level = levels[state_after(edge, spec["inputs"])]
             neighbour = None
             row_start = None
             for i, slew in enumerate(slews):

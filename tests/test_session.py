@@ -83,3 +83,10 @@ def test_slowest_side_state_is_kept_in_either_order(first, second):
     assert table["delay"][0, 0] == 40e-12
     assert table["transition"][0, 0] == 20e-12
     assert table["delay_side"][0][0] == ("second" if second[0] == 40e-12 else "first")
+
+
+def test_state_after_an_edge_keeps_input_order():
+    edge = session.Edge(pin="A", direction="rise", side={"B": 1, "C": 1}, output="fall")
+    assert session.state_after(edge, ["A", "B", "C"]) == "A&B&C"
+    edge = session.Edge(pin="C", direction="fall", side={"A": 1, "B": 0}, output="rise")
+    assert session.state_after(edge, ["A", "B", "C"]) == "A&!B&!C"
