@@ -40,6 +40,17 @@ def _node(pin):
     return pin.lower()
 
 
+def _bench_node(net, spec):
+    """Bench node of a cell net: a pin, a supply, or an inner net of the instance."""
+    if net in spec["inputs"] or net == spec["output"]:
+        return _node(net)
+    if net in ("VGND", "VNB"):
+        return "vgnd"
+    if net in ("VPWR", "VPB"):
+        return "vpwr"
+    return f"xdut.{net.lower()}"
+
+
 # ---------------------------------------------------------------- deck
 def write_deck(job, netlist, subckt, ports):
     template = (kit.DECKS / "cell.sp").read_text()
@@ -81,8 +92,12 @@ class Bench:
         saved = [self.output, "vvpwr#branch", "vhold#branch"]
         for pin in job.spec["inputs"]:
             saved += [_node(pin), f"v{pin.lower()}#branch"]
+        self.site_nodes = None
         if job.site:
             saved.append("@r.xdut.rsbd[i]")
+            self.site_nodes = (_bench_node(job.site["gate"], job.spec),
+                               _bench_node(job.site["terminal"], job.spec))
+            saved += [node for node in self.site_nodes if node not in saved]
         self.spice.command("save " + " ".join(saved))
 
     def fail(self, point, message):
@@ -173,6 +188,11 @@ def dc_check(bench, rail_share, release_share, reference_drive):
         else:
             bench.op(f"dc {row['state']}")
             level = float(bench.spice.vector(bench.output)[0])
+            if bench.site_nodes:
+                gate, terminal = bench.site_nodes
+                row.update(rsbd_current=float(bench.spice.vector("@r.xdut.rsbd[i]")[0]),
+                           gate_level=float(bench.spice.vector(gate)[0]),
+                           terminal_level=float(bench.spice.vector(terminal)[0]))
             bench.spice.destroy()
             rail = bench.vdd * expected
             row.update(level=level, works=bool(abs(level - rail) <= rail_share * bench.vdd))
