@@ -6,9 +6,9 @@ VENV     := .venv/installed
 PIDRA    := $(PYTHON) -m pidra
 PACKAGES := numpy scipy liberty-parser==0.0.29 pytest
 
-.PHONY: all netlist i0 corners characterise sample libraries gridcheck test signoff check bench clean
+.PHONY: all netlist i0 corners characterise sample libraries envelope gridcheck test signoff check bench clean
 
-all: libraries
+all: envelope
 
 # python packages that the project imports
 $(VENV):
@@ -34,6 +34,9 @@ sample: characterise
 libraries: sample
 	$(PIDRA) libraries
 
+envelope: libraries
+	$(PIDRA) envelope
+
 gridcheck: libraries
 	$(PIDRA) gridcheck
 
@@ -41,14 +44,14 @@ test: $(VENV)
 	$(PYTHON) -m pytest -q
 
 # both configurations run whole, then the unmet list is printed
-signoff: libraries
+signoff: envelope
 	status=0; \
 	signoff run signoff/sky130_fresh.toml || status=1; \
 	signoff run signoff/sky130_aged.toml || status=1; \
 	$(PYTHON) -m pidra.pending signoff/pending || status=1; \
 	exit $$status
 
-check: libraries test
+check: envelope test
 
 bench: $(VENV)
 	$(PYTHON) benchmarks/transient.py

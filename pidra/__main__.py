@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import sys
+import time
 
 from . import flow, kit
 
@@ -10,11 +11,12 @@ from . import flow, kit
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pidra")
     parser.add_argument("stage", choices=["netlist", "i0", "corners", "characterise",
-                                          "sample", "libraries", "gridcheck"])
+                                          "sample", "libraries", "envelope", "gridcheck"])
     parser.add_argument("--cells", nargs="*", help="cells to run (default: every cell)")
     parser.add_argument("--scope", choices=["sample", "release"], default="sample")
     args = parser.parse_args(argv)
     build = kit.BUILD
+    started = time.monotonic()
     try:
         if args.stage == "netlist":
             from . import netlist
@@ -40,9 +42,14 @@ def main(argv=None):
         elif args.stage == "libraries":
             for path in flow.libraries(build, args.scope):
                 print(f"wrote {path}")
+        elif args.stage == "envelope":
+            from . import envelope
+            for path in envelope.stage(build, args.scope):
+                print(f"wrote {path}")
     except (flow.FlowError, kit.KitError, RuntimeError) as error:
         print(f"pidra {args.stage}: {error}", file=sys.stderr)
         return 1
+    print(f"pidra {args.stage}: {time.monotonic() - started:.0f} s")
     return 0
 
 

@@ -48,7 +48,8 @@ def test_a_missing_value_is_refused():
         liberty.library("probe", kit.CORNER, [(CELL, CELL, SPEC, 6.256, broken, None)], "test")
 
 
-@pytest.mark.parametrize("path", ["lib/tt_025C_1v80.lib", "lib/sites/tt_025C_1v80_gr6p4_9y.lib"])
+@pytest.mark.parametrize("path", ["lib/tt_025C_1v80.lib", "lib/sites/tt_025C_1v80_gr6p4_9y.lib",
+                                  "lib/tt_025C_1v80_gr6p4_9y.lib"])
 def test_built_libraries_parse(path):
     built = kit.BUILD / path
     assert built.is_file(), f"{built} is missing; run make first"

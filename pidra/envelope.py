@@ -1,0 +1,159 @@
+# ----------------------------------------------------------------------------
+# envelope.py : aged library, the slowest site per point
+# ----------------------------------------------------------------------------
+import json
+import math
+
+from . import flow, kit, liberty
+
+
+class EnvelopeError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- merge
+def _value(site, what, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise EnvelopeError(f"site {site}: {what} holds {value!r}, not a finite value")
+    return float(value)
+
+
+def _tables(site, run):
+    arcs = run.get("arcs")
+    if not arcs:
+        raise EnvelopeError(f"site {site} has no timing")
+    return {(arc["pin"], arc["output_edge"]): arc for arc in arcs}
+
+
+def _largest_table(sites, arcs, key, kind):
+    """Entry by entry, the largest value and the site that gives it."""
+    first = arcs[sites[0]][key][kind]
+    rows, columns = len(first), len(first[0])
+    values = [[-math.inf] * columns for _ in range(rows)]
+    origin = [[None] * columns for _ in range(rows)]
+    for site in sites:
+        table = arcs[site][key][kind]
+        if len(table) != rows or any(len(row) != columns for row in table):
+            raise EnvelopeError(f"site {site}: {key[0]} {key[1]} {kind} is not {rows} by {columns}")
+        for i in range(rows):
+            for j in range(columns):
+                value = _value(site, f"{key[0]} {key[1]} {kind} at point ({i}, {j})", table[i][j])
+                if value > values[i][j]:
+                    values[i][j] = value
+                    origin[i][j] = site
+    return values, origin
+
+
+def largest(runs):
+    """One run from the runs of a cell's sites, each entry the largest over them.
+
+    `runs` maps the site name to its run at one resistance. Delay, transition,
+    each leakage state and each pin capacitance are taken separately."""
+    if not runs:
+        raise EnvelopeError("no site run to take the largest of")
+    sites = list(runs)
+    arcs = {site: _tables(site, run) for site, run in runs.items()}
+    keys = set(arcs[sites[0]])
+    for site in sites[1:]:
+        if set(arcs[site]) != keys:
+            missing = sorted(keys ^ set(arcs[site]))
+            raise EnvelopeError(f"site {site} and site {sites[0]} differ in their arcs: {missing}")
+
+    # timing
+    result_arcs = []
+    for key in sorted(keys):
+        senses = {arcs[site][key]["sense"] for site in sites}
+        if len(senses) != 1:
+            raise EnvelopeError(f"sites disagree on the sense of {key[0]} to {key[1]}: {sorted(senses)}")
+        delay, delay_site = _largest_table(sites, arcs, key, "delay")
+        transition, transition_site = _largest_table(sites, arcs, key, "transition")
+        result_arcs.append({"pin": key[0], "output_edge": key[1], "sense": senses.pop(),
+                            "delay": delay, "transition": transition,
+                            "delay_site": delay_site, "transition_site": transition_site})
+
+    # leakage per state
+    states = [row["state"] for row in runs[sites[0]].get("leakage", [])]
+    if not states:
+        raise EnvelopeError(f"site {sites[0]} has no leakage states")
+    leakage = []
+    for state in states:
+        best = (-math.inf, None)
+        for site in sites:
+            found = [row["power"] for row in runs[site].get("leakage", []) if row["state"] == state]
+            if len(found) != 1:
+                raise EnvelopeError(f"site {site} has {len(found)} leakage values in state {state}")
+            value = _value(site, f"leakage in state {state}", found[0])
+            if value > best[0]:
+                best = (value, site)
+        leakage.append({"state": state, "power": best[0], "site": best[1]})
+    for site in sites:
+        extra = {row["state"] for row in runs[site]["leakage"]} - set(states)
+        if extra:
+            raise EnvelopeError(f"site {site} has leakage states {sorted(extra)} that {sites[0]} lacks")
+
+    # pin capacitance
+    capacitance = {}
+    pins = set(runs[sites[0]].get("capacitance", {}))
+    for site in sites:
+        if set(runs[site].get("capacitance", {})) != pins:
+            raise EnvelopeError(f"site {site} and site {sites[0]} differ in their pin capacitances")
+    for pin in sorted(pins):
+        capacitance[pin] = {edge: max(_value(site, f"pin {pin} {edge} capacitance",
+                                             runs[site]["capacitance"][pin][edge]) for site in sites)
+                            for edge in ("rise", "fall")}
+
+    return {"arcs": result_arcs, "leakage": leakage, "capacitance": capacitance}
+
+
+# ---------------------------------------------------------------- stage
+def _site_runs(build, cell, simulation):
+    """Runs of every site of a cell at one simulation, and the sites that fail the DC check."""
+    runs, failing = {}, {}
+    for row in [row for row in flow._sites(build) if row["cell"] == cell]:
+        path = flow._need(flow._record_path(build, cell, row["site"]), "characterise")
+        try:
+            record = json.loads(path.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise EnvelopeError(f"{path} cannot be read: {error}") from None
+        run = next((r for r in record.get("runs", []) if r.get("simulation") == simulation), None)
+        if run is None:
+            raise EnvelopeError(f"{path} holds no run of simulation {simulation}")
+        if not run["works"]:
+            failing[row["site"]] = [r for r in run["dc"] if not r["works"]]
+        elif "arcs" not in run:
+            raise EnvelopeError(f"{path} has no timing at simulation {simulation}")
+        else:
+            runs[row["site"]] = run
+    if not runs and not failing:
+        raise EnvelopeError(f"{cell} has no site in {build / 'sites.csv'}")
+    return runs, failing
+
+
+def stage(build=kit.BUILD, scope="sample"):
+    """Aged library of each corner in scope; a cell with a failing site is left out."""
+    config = flow.load_toml("cells.toml")
+    specs, timed = config["cells"], config["timed"]
+    corners = flow._corners(build)
+    chosen = [flow.sample_corner(corners, flow.load_toml("ageing.toml"))] if scope == "sample" else corners
+    written = []
+    for corner in chosen:
+        entries, ended = [], {}
+        for name in timed:
+            runs, failing = _site_runs(build, name, corner["simulation"])
+            if failing:
+                ended[name] = failing
+                continue
+            try:
+                run = largest(runs)
+            except EnvelopeError as error:
+                raise EnvelopeError(f"{name} at {corner['name']}: {error}") from None
+            comment = f"largest over sites {', '.join(runs)} at {corner['resistance']:.6g} Ohm"
+            entries.append((name, name, specs[name], flow._area(name), run, comment))
+        path = build / "lib" / f"{corner['name']}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(liberty.library(corner["name"], corner["name"], entries,
+                                        "Generated by python -m pidra envelope, the largest value "
+                                        "over the sites of each cell per point"))
+        path.with_suffix(".ended").write_text(json.dumps(ended, indent=1) + "\n")
+        written.append(path)
+    return written
