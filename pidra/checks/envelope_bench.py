@@ -1,0 +1,1136 @@
+# ----------------------------------------------------------------------------
+# envelope_bench.py : aged tables against direct ngspice runs
+# ----------------------------------------------------------------------------
+import argparse
+import concurrent.futures
+import csv
+import itertools
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
+
+from pidra.table import TableError, lookup
+
+# ---------------------------------------------------------------- settings
+CHECKS_FILE     = Path("config/checks.toml")
+SITES_FILE      = Path("config/sites.csv")
+I0_FILE         = Path("build/ageing/i0.json")
+AGED_LIBRARY    = "build/lib/{corner}.lib"
+SITE_LIBRARY    = "build/lib/sites/{corner}.lib"
+DETAIL_FILE     = "envelope.json"
+SITES_HEADER    = ["cell", "site", "kind", "gate", "terminal", "devices"]
+SITE_KINDS      = {"gs", "gd"}
+TABLE_NAMES     = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SECONDS_A_YEAR  = 365.25 * 86400
+LEAKAGE_GMIN    = 1e-18
+
+# transient window and step
+RAMP_START      = 20e-12    # s, quiet time before the input ramp
+WINDOW_SPAN     = 10        # multiples of delay + transition after the ramp
+WINDOW_LEAST    = 1e-9      # s
+WINDOW_STEPS    = 4000      # largest step is the window over this
+
+# The sites kept in a library are within 10% of the rail at DC, so an output
+# further off than that at the end of the window has not settled.
+SETTLE_SHARE    = 0.10      # of Vdd, end level from the rail
+DRIFT_SHARE     = 0.01      # of Vdd, change over the last tenth of the window
+
+# points inside an interval, as shares of its width
+INSIDE_LOW      = 0.2
+INSIDE_HIGH     = 0.8
+POINT_DIGITS    = 6
+
+# pg_type to a share of Vdd
+SUPPLY_LEVELS   = {"primary_power": 1.0, "nwell": 1.0,
+                   "primary_ground": 0.0, "pwell": 0.0}
+
+TIME_UNITS      = {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}
+CAPACITY_UNITS  = {"ff": 1e-15, "pf": 1e-12}
+POWER_UNITS     = {"pw": 1e-12, "nw": 1e-9, "uw": 1e-6, "mw": 1e-3}
+
+LOG_FAULTS      = re.compile(r"error|failed|abort|too small|singular|not converge",
+                             re.IGNORECASE)
+DONE_MARK       = "envelope bench done"
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- inputs
+@dataclass
+class Corner:
+    header: Path
+    netlist: Path
+    folder: Path
+    name: str
+    vdd: float
+    temp: float
+    years: float
+    gr: float
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise BenchError(f"{where} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{where} is not finite: {text!r}")
+    return value
+
+
+def read_corner(environment):
+    """The corner as signoff hands it over in the environment."""
+    def need(name):
+        value = environment.get(name, "").strip()
+        if not value:
+            raise BenchError(f"environment variable {name} is not set")
+        return value
+
+    header = Path(need("SIGNOFF_HEADER")).resolve()
+    netlist = Path(need("SIGNOFF_NETLIST")).resolve()
+    folder = Path(need("SIGNOFF_DIR")).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"no file at {path}")
+    return Corner(header=header, netlist=netlist, folder=folder,
+                  name=need("SIGNOFF_CORNER"),
+                  vdd=_number(need("SIGNOFF_VDD"), "SIGNOFF_VDD"),
+                  temp=_number(need("SIGNOFF_TEMP"), "SIGNOFF_TEMP"),
+                  years=_number(need("SIGNOFF_YEARS"), "SIGNOFF_YEARS"),
+                  gr=_number(need("SIGNOFF_GR"), "SIGNOFF_GR"))
+
+
+def read_settings(path, table, keys):
+    """Numbers of one TOML table; a missing key or a non-number stops the bench."""
+    path = Path(path)
+    try:
+        content = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"no settings file at {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{path} is not valid TOML: {error}") from None
+    if not isinstance(content.get(table), dict):
+        raise BenchError(f"{path} has no table [{table}]")
+    values = {}
+    for key in keys:
+        if key not in content[table]:
+            raise BenchError(f"{path} [{table}] has no key {key}")
+        value = content[table][key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise BenchError(f"{path} [{table}] {key} is not a number: {value!r}")
+        values[key] = value
+    return values
+
+
+@dataclass(frozen=True)
+class Site:
+    name: str
+    kind: str
+    gate: str
+    terminal: str
+
+
+def read_sites(path, cell):
+    """Declared sites of one cell, in file order."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise BenchError(f"no sites file at {path}") from None
+    numbered = [(number, line) for number, line in enumerate(lines, 1)
+                if line.strip() and not line.lstrip().startswith("#")]
+    if not numbered:
+        raise BenchError(f"{path} holds no header")
+    rows = list(csv.reader(line for _, line in numbered))
+    if [cell.strip() for cell in rows[0]] != SITES_HEADER:
+        raise BenchError(f"{path} line {numbered[0][0]}: header is not {','.join(SITES_HEADER)}")
+
+    sites = []
+    for (number, _), row in zip(numbered[1:], rows[1:]):
+        if len(row) != len(SITES_HEADER) or not all(value.strip() for value in row[:5]):
+            raise BenchError(f"{path} line {number}: expected {len(SITES_HEADER)} fields, "
+                             f"got {row}")
+        name, site, kind, gate, terminal = (value.strip() for value in row[:5])
+        if kind not in SITE_KINDS:
+            raise BenchError(f"{path} line {number}: kind {kind!r} is neither gs nor gd")
+        if name == cell:
+            sites.append(Site(site, kind, gate, terminal))
+    if not sites:
+        raise BenchError(f"{path} declares no site of {cell}")
+    names = [site.name for site in sites]
+    if len(set(names)) != len(names):
+        raise BenchError(f"{path} declares a site of {cell} twice")
+    return sites
+
+
+def read_i0(path):
+    """I0 and the supply it was taken at."""
+    path = Path(path)
+    try:
+        content = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"no I0 file at {path}") from None
+    except json.JSONDecodeError as error:
+        raise BenchError(f"{path} is not valid JSON: {error}") from None
+    if not isinstance(content, dict):
+        raise BenchError(f"{path} holds no object")
+    values = []
+    for key in ("i0", "vdd"):
+        if key not in content:
+            raise BenchError(f"{path} has no key {key}")
+        value = content[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise BenchError(f"{path} {key} is not a positive number: {value!r}")
+        values.append(float(value))
+    return tuple(values)
+
+
+def breakdown_resistance(vdd, i0, years, gr):
+    return vdd / i0 * math.exp(-years * SECONDS_A_YEAR * gr)
+
+
+def error_ratio(table, simulated, share, floor):
+    return abs(table - simulated) / max(share * abs(simulated), floor)
+
+
+# ---------------------------------------------------------------- logic
+OPERAND_START = re.compile(r"[A-Za-z_01(!]")
+TOKENS        = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]\.]*|[01])|([!'&*|+^()]))")
+
+
+def parse_function(text):
+    """Liberty function or when expression as a tree of tuples."""
+    tokens = []
+    position = 0
+    text = text.strip()
+    while position < len(text):
+        match = TOKENS.match(text, position)
+        if not match or match.end() == position:
+            raise BenchError(f"function {text!r}: cannot read from {text[position:]!r}")
+        tokens.append(match.group(1) or match.group(2))
+        position = match.end()
+        while position < len(text) and text[position].isspace():
+            position += 1
+    place = 0
+
+    def peek():
+        return tokens[place] if place < len(tokens) else None
+
+    def take():
+        nonlocal place
+        if place >= len(tokens):
+            raise BenchError(f"function {text!r} ends early")
+        place += 1
+        return tokens[place - 1]
+
+    def either():
+        node = both()
+        while peek() in ("|", "+"):
+            take()
+            node = ("or", node, both())
+        return node
+
+    def both():
+        node = exclusive()
+        while peek() is not None and (peek() in ("&", "*") or OPERAND_START.match(peek())):
+            if peek() in ("&", "*"):
+                take()
+            node = ("and", node, exclusive())
+        return node
+
+    def exclusive():
+        node = unary()
+        while peek() == "^":
+            take()
+            node = ("xor", node, unary())
+        return node
+
+    def unary():
+        if peek() == "!":
+            take()
+            return ("not", unary())
+        node = primary()
+        while peek() == "'":
+            take()
+            node = ("not", node)
+        return node
+
+    def primary():
+        token = take()
+        if token == "(":
+            node = either()
+            if take() != ")":
+                raise BenchError(f"function {text!r}: unbalanced parentheses")
+            return node
+        if token in ("0", "1"):
+            return ("const", token == "1")
+        if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_\[\]\.]*", token):
+            return ("pin", token)
+        raise BenchError(f"function {text!r}: unexpected {token!r}")
+
+    tree = either()
+    if place != len(tokens):
+        raise BenchError(f"function {text!r}: unexpected {tokens[place]!r}")
+    return tree
+
+
+def evaluate(tree, values):
+    kind = tree[0]
+    if kind == "const":
+        return tree[1]
+    if kind == "pin":
+        return values[tree[1]]
+    if kind == "not":
+        return not evaluate(tree[1], values)
+    left, right = evaluate(tree[1], values), evaluate(tree[2], values)
+    if kind == "and":
+        return left and right
+    if kind == "or":
+        return left or right
+    return left != right
+
+
+def function_pins(tree):
+    if tree[0] == "pin":
+        return {tree[1]}
+    if tree[0] == "const":
+        return set()
+    return set().union(*(function_pins(node) for node in tree[1:]))
+
+
+def side_states(tree, pin):
+    """Every state of the other pins under which pin moves the output.
+
+    Each entry is (state, sense), sense "positive" when the output follows pin.
+    """
+    others = sorted(function_pins(tree) - {pin})
+    states = []
+    for levels in itertools.product((False, True), repeat=len(others)):
+        state = dict(zip(others, levels))
+        low = evaluate(tree, {**state, pin: False})
+        high = evaluate(tree, {**state, pin: True})
+        if low != high:
+            states.append((state, "positive" if high else "negative"))
+    return states
+
+
+def when_state(text, inputs):
+    """The one input state that a when expression names."""
+    tree = parse_function(text)
+    unknown = function_pins(tree) - set(inputs)
+    if unknown:
+        raise BenchError(f"when {text!r} names {sorted(unknown)}, not inputs of the cell")
+    matches = []
+    for levels in itertools.product((False, True), repeat=len(inputs)):
+        state = dict(zip(inputs, levels))
+        if evaluate(tree, state):
+            matches.append(state)
+    if len(matches) != 1:
+        raise BenchError(f"when {text!r} holds {len(matches)} input states, not one")
+    return matches[0]
+
+
+# ---------------------------------------------------------------- liberty
+@dataclass
+class Table:
+    index_1: list
+    index_2: list
+    values: np.ndarray
+
+    def at(self, slew, load):
+        return lookup(self.index_1, self.index_2, self.values, slew, load)
+
+
+@dataclass
+class Arc:
+    output: str
+    related: str
+    sense: str
+    tables: dict
+
+
+@dataclass
+class CellView:
+    name: str
+    inputs: list
+    functions: dict
+    supplies: dict
+    arcs: list
+    leakage: dict = field(default_factory=dict)
+
+    def arc(self, output, related):
+        for arc in self.arcs:
+            if arc.output == output and arc.related == related:
+                return arc
+        return None
+
+
+@dataclass
+class LibraryView:
+    path: Path
+    group: object
+    time_scale: float
+    capacity_scale: float
+    power_scale: float
+    thresholds: dict
+    slew_derate: float
+    voltage: float | None
+    temperature: float | None
+
+
+def _text(value):
+    if isinstance(value, EscapedString):
+        return str(value.value)
+    return str(value)
+
+
+def _attribute(group, name, where):
+    value = group.get(name)
+    if value is None:
+        raise BenchError(f"{where} has no {name}")
+    return value
+
+
+def _unit(text, units, where):
+    match = re.fullmatch(r"\s*([0-9.eE+-]*)\s*([A-Za-z]+)\s*", text)
+    if not match or match.group(2).lower() not in units:
+        raise BenchError(f"{where}: unit {text!r} is not one of {sorted(units)}")
+    factor = _number(match.group(1), where) if match.group(1) else 1.0
+    return factor * units[match.group(2).lower()]
+
+
+def load_library(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise BenchError(f"no library at {path}") from None
+    try:
+        group = parse_liberty(text)
+    except Exception as error:
+        raise BenchError(f"{path} does not parse: {error}") from None
+    where = str(path)
+
+    capacity = _attribute(group, "capacitive_load_unit", where)
+    if not isinstance(capacity, list) or len(capacity) != 2:
+        raise BenchError(f"{where}: capacitive_load_unit {capacity!r} is not (number, unit)")
+    capacity_scale = _number(capacity[0], f"{where} capacitive_load_unit") \
+        * _unit(_text(capacity[1]), CAPACITY_UNITS, where)
+
+    thresholds = {}
+    for name in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                 "output_threshold_pct_rise", "output_threshold_pct_fall",
+                 "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                 "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
+        thresholds[name] = _number(_attribute(group, name, where), f"{where} {name}") / 100
+    for edge in ("rise", "fall"):
+        if thresholds[f"slew_upper_threshold_pct_{edge}"] <= thresholds[f"slew_lower_threshold_pct_{edge}"]:
+            raise BenchError(f"{where}: slew thresholds of {edge} are not increasing")
+    derate = group.get("slew_derate_from_library")
+    voltage = group.get("nom_voltage")
+    temperature = group.get("nom_temperature")
+    return LibraryView(
+        path=path, group=group,
+        time_scale=_unit(_text(_attribute(group, "time_unit", where)), TIME_UNITS, where),
+        capacity_scale=capacity_scale,
+        power_scale=_unit(_text(_attribute(group, "leakage_power_unit", where)), POWER_UNITS, where),
+        thresholds=thresholds,
+        slew_derate=1.0 if derate is None else _number(derate, f"{where} slew_derate_from_library"),
+        voltage=None if voltage is None else _number(voltage, f"{where} nom_voltage"),
+        temperature=None if temperature is None else _number(temperature, f"{where} nom_temperature"))
+
+
+def _templates(library):
+    templates = {}
+    for group in library.group.get_groups("lu_table_template"):
+        templates[_text(group.args[0])] = group
+    return templates
+
+
+def _read_table(group, templates, where):
+    template_name = _text(group.args[0]) if group.args else ""
+    template = templates.get(template_name)
+    if template is None:
+        raise BenchError(f"{where}: template {template_name!r} is not in the library")
+    variables = (_text(template.get("variable_1", "")), _text(template.get("variable_2", "")))
+    if variables != ("input_net_transition", "total_output_net_capacitance"):
+        raise BenchError(f"{where}: template {template_name} has variables {variables}, "
+                         "not input_net_transition by total_output_net_capacitance")
+    axes = []
+    for name in ("index_1", "index_2"):
+        source = group if group.get(name) is not None else template
+        if source.get(name) is None:
+            raise BenchError(f"{where}: no {name}")
+        axes.append([float(value) for value in np.asarray(source.get_array(name)).ravel()])
+    values = np.asarray(group.get_array("values"), dtype=float)
+    if values.shape != (len(axes[0]), len(axes[1])):
+        raise BenchError(f"{where}: values are {values.shape}, axes "
+                         f"{len(axes[0])} by {len(axes[1])}")
+    return Table(axes[0], axes[1], values)
+
+
+def read_cell(library, name):
+    """Pins, timing tables and leakage states of one cell."""
+    cells = [group for group in library.group.get_groups("cell") if _text(group.args[0]) == name]
+    if not cells:
+        raise BenchError(f"cell {name} is not in {library.path}")
+    if len(cells) > 1:
+        raise BenchError(f"cell {name} is in {library.path} more than once")
+    cell = cells[0]
+    where = f"{library.path} cell {name}"
+    templates = _templates(library)
+
+    supplies = {}
+    for group in cell.get_groups("pg_pin"):
+        pg_type = _text(_attribute(group, "pg_type", f"{where} pg_pin {group.args[0]}"))
+        if pg_type not in SUPPLY_LEVELS:
+            raise BenchError(f"{where}: pg_pin {group.args[0]} has pg_type {pg_type}")
+        supplies[_text(group.args[0])] = SUPPLY_LEVELS[pg_type]
+
+    inputs, functions, arcs = [], {}, []
+    for pin in cell.get_groups("pin"):
+        pin_name = _text(pin.args[0])
+        direction = _text(_attribute(pin, "direction", f"{where} pin {pin_name}"))
+        if direction == "input":
+            inputs.append(pin_name)
+            continue
+        if direction != "output":
+            raise BenchError(f"{where}: pin {pin_name} is {direction}, which the bench does not drive")
+        functions[pin_name] = _text(_attribute(pin, "function", f"{where} pin {pin_name}"))
+        for timing in pin.get_groups("timing"):
+            place = f"{where} pin {pin_name} timing"
+            timing_type = _text(timing.get("timing_type", "combinational"))
+            if timing_type != "combinational":
+                raise BenchError(f"{place}: timing_type {timing_type} is not combinational; "
+                                 "the bench handles combinational arcs only")
+            sense = _text(_attribute(timing, "timing_sense", place))
+            if sense not in ("positive_unate", "negative_unate", "non_unate"):
+                raise BenchError(f"{place}: timing_sense {sense} is not known")
+            tables = {}
+            for table_name in TABLE_NAMES:
+                groups = timing.get_groups(table_name)
+                if len(groups) > 1:
+                    raise BenchError(f"{place}: {table_name} appears twice")
+                if groups:
+                    tables[table_name] = _read_table(groups[0], templates, f"{place} {table_name}")
+            for related in _text(_attribute(timing, "related_pin", place)).split():
+                if any(arc.output == pin_name and arc.related == related for arc in arcs):
+                    raise BenchError(f"{place}: arc {related} to {pin_name} appears twice")
+                arcs.append(Arc(pin_name, related, sense, tables))
+
+    view = CellView(name, inputs, functions, supplies, arcs)
+    for group in cell.get_groups("leakage_power"):
+        when = _text(group.get("when", "")).strip()
+        if not when:
+            raise BenchError(f"{where}: leakage_power without when")
+        if when in view.leakage:
+            raise BenchError(f"{where}: leakage state {when} appears twice")
+        view.leakage[when] = _number(_attribute(group, "value", f"{where} leakage {when}"),
+                                     f"{where} leakage {when}")
+    return view
+
+
+def common_grid(cells):
+    """The one grid of every timing table of the cells."""
+    grid = None
+    for cell in cells:
+        for arc in cell.arcs:
+            for table_name, table in arc.tables.items():
+                axes = (tuple(table.index_1), tuple(table.index_2))
+                if grid is None:
+                    grid = axes
+                elif axes != grid:
+                    raise BenchError(f"cell {cell.name}: {table_name} of {arc.related} to "
+                                     f"{arc.output} is on another grid than the cell's other tables")
+    if grid is None:
+        raise BenchError(f"cell {cells[0].name} has no timing table")
+    return grid
+
+
+# ---------------------------------------------------------------- points
+def _significant(value):
+    return float(f"{value:.{POINT_DIGITS}g}")
+
+
+def choose_points(index_1, index_2, count, seed):
+    """Off-grid points, the four corner intervals first, the rest at random."""
+    count = int(count)
+    if count < 1:
+        raise BenchError(f"points is {count}; at least one is needed")
+    last_1, last_2 = len(index_1) - 2, len(index_2) - 2
+    if last_1 < 0 or last_2 < 0:
+        raise BenchError("an axis needs at least two points")
+    random = np.random.default_rng(int(seed))
+
+    corners = []
+    for pair in [(0, 0), (last_1, last_2), (0, last_2), (last_1, 0)]:
+        if pair not in corners:
+            corners.append(pair)
+    intervals = corners[:count]
+    others = [(i, j) for i in range(last_1 + 1) for j in range(last_2 + 1) if (i, j) not in corners]
+    wanted = count - len(intervals)
+    if wanted > 0:
+        if not others:
+            others = corners
+        picks = random.choice(len(others), size=wanted, replace=wanted > len(others))
+        intervals += [others[pick] for pick in picks]
+
+    points = []
+    for i, j in intervals:
+        u, v = random.uniform(INSIDE_LOW, INSIDE_HIGH, size=2)
+        slew = _significant(index_1[i] + u * (index_1[i + 1] - index_1[i]))
+        load = _significant(index_2[j] + v * (index_2[j + 1] - index_2[j]))
+        if not (index_1[i] < slew < index_1[i + 1] and index_2[j] < load < index_2[j + 1]):
+            raise BenchError(f"interval {i},{j} is too narrow for a point off the grid")
+        points.append((slew, load))
+    return points
+
+
+# ---------------------------------------------------------------- decks
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def read_netlist(path, depth=0):
+    """Netlist text with its .include lines replaced by the files they name."""
+    path = Path(path)
+    if depth > 8:
+        raise BenchError(f"{path}: .include nested too deep")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"netlist {path} cannot be read: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        words = line.split(None, 1)
+        if words and words[0].lower() == ".include":
+            if len(words) < 2:
+                raise BenchError(f"{path}: .include names no file")
+            target = Path(words[1].strip().strip('"').strip("'"))
+            lines.append(read_netlist(target if target.is_absolute() else path.parent / target,
+                                      depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def site_subcircuit(netlist_text, cell, name, gate, terminal, resistance):
+    """The kit subcircuit under a new name with Rsbd between two of its nets."""
+    lines = _logical_lines(netlist_text)
+    start = None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            if start is not None:
+                raise BenchError(f"netlist defines {cell} twice")
+            start = number
+    if start is None:
+        raise BenchError(f"netlist has no subcircuit {cell}")
+    end = next((number for number in range(start + 1, len(lines))
+                if lines[number].split()[:1] and lines[number].split()[0].lower() == ".ends"), None)
+    if end is None:
+        raise BenchError(f"subcircuit {cell} has no .ends")
+
+    ports = [word for word in lines[start].split()[2:] if "=" not in word]
+    nets = {port.lower() for port in ports}
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if words and not words[0].startswith("*"):
+            nets.update(word.lower() for word in words[1:] if "=" not in word)
+    for net in (gate, terminal):
+        if net.lower() not in nets:
+            raise BenchError(f"net {net} is not in subcircuit {cell}")
+
+    body = [" ".join([".subckt", name] + lines[start].split()[2:])]
+    body += lines[start + 1:end]
+    body.append(f"Rsbd {gate} {terminal} {resistance!r}")
+    body.append(f".ends {name}")
+    return ports, "\n".join(body) + "\n"
+
+
+@dataclass
+class Case:
+    key: str
+    output: str
+    related: str
+    output_edge: str
+    input_edge: str
+    state: dict
+    point: int
+    slew: float
+    load: float
+    window: float
+
+
+@dataclass
+class LeakageCase:
+    key: str
+    when: str
+    state: dict
+
+
+def _flip(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def transient_cases(aged, site_cells, points, library):
+    """Transients of every arc, output edge, side state and point."""
+    cases = []
+    trees = {output: parse_function(text) for output, text in aged.functions.items()}
+    for output, tree in trees.items():
+        unknown = function_pins(tree) - set(aged.inputs)
+        if unknown:
+            raise BenchError(f"function of {aged.name} {output} names {sorted(unknown)}, "
+                             "not inputs of the cell")
+    for arc in aged.arcs:
+        if arc.output not in trees or arc.related not in aged.inputs:
+            raise BenchError(f"{aged.name}: arc {arc.related} to {arc.output} is not between "
+                             "an input and an output with a function")
+        states = side_states(trees[arc.output], arc.related)
+        if not states:
+            raise BenchError(f"{aged.name}: {arc.related} never moves {arc.output}")
+        allowed = {"positive_unate": {"positive"}, "negative_unate": {"negative"},
+                   "non_unate": {"positive", "negative"}}[arc.sense]
+        against = [state for state, sense in states if sense not in allowed]
+        if against:
+            raise BenchError(f"{aged.name}: arc {arc.related} to {arc.output} is {arc.sense}, "
+                             f"but the function goes the other way under {against[0]}")
+        for output_edge in ("rise", "fall"):
+            names = (f"cell_{output_edge}", f"{output_edge}_transition")
+            if not any(name in arc.tables for name in names):
+                continue
+            for number, (slew, load) in enumerate(points):
+                delays, transitions = [], []
+                for cell in [aged] + site_cells:
+                    other = cell.arc(arc.output, arc.related)
+                    if other is None:
+                        continue
+                    if names[0] in other.tables:
+                        delays.append(abs(other.tables[names[0]].at(slew, load)))
+                    if names[1] in other.tables:
+                        transitions.append(other.tables[names[1]].at(slew, load))
+                ramp = _ramp(slew, _flip(output_edge), library)
+                window = RAMP_START + ramp + WINDOW_SPAN * library.time_scale \
+                    * (max(delays, default=0.0) + max(transitions, default=0.0))
+                for state, sense in states:
+                    input_edge = output_edge if sense == "positive" else _flip(output_edge)
+                    cases.append(Case(f"c{len(cases)}", arc.output, arc.related, output_edge,
+                                      input_edge, state, number, slew, load,
+                                      max(window, WINDOW_LEAST)))
+    return cases
+
+
+def leakage_cases(aged):
+    return [LeakageCase(f"l{number}", when, when_state(when, aged.inputs))
+            for number, when in enumerate(aged.leakage)]
+
+
+def _ramp(slew, edge, library):
+    """Full rail to rail time of an input whose library slew is slew."""
+    span = library.thresholds[f"slew_upper_threshold_pct_{edge}"] \
+        - library.thresholds[f"slew_lower_threshold_pct_{edge}"]
+    return slew * library.time_scale * library.slew_derate / span
+
+
+def _pulse(source, low, high, start, ramp):
+    # Width and period are far past any window, so the edge happens once.
+    return f"alter @{source}[pulse] = [ {low!r} {high!r} {start!r} {ramp!r} {ramp!r} 1 2 ]"
+
+
+def write_deck(path, corner, aged, site, subcircuit_name, ports, subcircuit, cases,
+               leaks, library, points):
+    """One deck that runs every transient and leakage state of one site."""
+    vdd = corner.vdd
+    lines = [f"* envelope bench: {aged.name} site {site.name}",
+             f".include {corner.header}",
+             "", subcircuit.rstrip(), "",
+             " ".join(["Xcell"] + ports + [subcircuit_name])]
+
+    # sources and loads
+    sources = {}
+    for port in ports:
+        if port in aged.supplies:
+            sources[port] = f"vsup_{port}".lower()
+            lines.append(f"{sources[port]} {port} 0 {aged.supplies[port] * vdd!r}")
+        elif port in aged.inputs:
+            sources[port] = f"vin_{port}".lower()
+            lines.append(f"{sources[port]} {port} 0 pulse(0 0 0 1p 1p 1 2)")
+        elif port in aged.functions:
+            lines.append(f"cload_{port} {port} 0 {points[0][1] * library.capacity_scale!r}".lower())
+        else:
+            raise BenchError(f"port {port} of {aged.name} is neither a pin nor a pg_pin "
+                             "of the aged cell")
+    missing = [pin for pin in aged.inputs + list(aged.functions) if pin not in ports]
+    if missing:
+        raise BenchError(f"pins {missing} of {aged.name} are not ports of its subcircuit")
+
+    lines += ["", ".control", "set num_threads=1"]
+    thresholds = library.thresholds
+    for case in cases:
+        ramp = _ramp(case.slew, case.input_edge, library)
+        for pin in aged.inputs:
+            if pin == case.related:
+                low, high = (0.0, vdd) if case.input_edge == "rise" else (vdd, 0.0)
+                lines.append(_pulse(sources[pin], low, high, RAMP_START, ramp))
+            else:
+                level = vdd if case.state.get(pin, False) else 0.0
+                lines.append(_pulse(sources[pin], level, level, RAMP_START, ramp))
+        lines.append(f"alter cload_{case.output.lower()} = {case.load * library.capacity_scale!r}")
+        step = case.window / WINDOW_STEPS
+        lines.append(f"tran {step!r} {case.window!r} 0 {step!r}")
+        crossing = f"{case.input_edge}=1"
+        lines.append(f"meas tran {case.key}_in when v({case.related})="
+                     f"{thresholds[f'input_threshold_pct_{case.input_edge}'] * vdd!r} {crossing}")
+        edge = case.output_edge
+        for label, name in (("mid", f"output_threshold_pct_{edge}"),
+                            ("lower", f"slew_lower_threshold_pct_{edge}"),
+                            ("upper", f"slew_upper_threshold_pct_{edge}")):
+            lines.append(f"meas tran {case.key}_{label} when v({case.output})="
+                         f"{thresholds[name] * vdd!r} {edge}=1")
+        # The last time point can land a hair before the stop time.
+        lines.append(f"meas tran {case.key}_end find v({case.output}) at={case.window - step!r}")
+        lines.append(f"meas tran {case.key}_late find v({case.output}) at={0.9 * case.window!r}")
+        lines.append("destroy all")
+
+    lines.append(f"option gmin={LEAKAGE_GMIN!r}")
+    for leak in leaks:
+        for pin in aged.inputs:
+            level = vdd if leak.state[pin] else 0.0
+            lines.append(_pulse(sources[pin], level, level, RAMP_START, 1e-12))
+        lines.append("op")
+        terms = " + ".join(f"v({port})*i({source})" for port, source in sources.items())
+        lines.append(f"let {leak.key}_power = -({terms})")
+        lines.append(f"print {leak.key}_power")
+        lines.append("destroy all")
+    lines += [f"echo {DONE_MARK}", ".endc", ".end", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+# ---------------------------------------------------------------- runs
+@dataclass
+class SiteRun:
+    site: Site
+    deck: Path
+    log: Path
+    arcs: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)
+    failures: list = field(default_factory=list)
+
+
+def describe(case, library):
+    state = ", ".join(f"{pin}={int(level)}" for pin, level in sorted(case.state.items()))
+    return (f"point {case.point} (slew {case.slew * library.time_scale / 1e-9:.6g} ns, "
+            f"load {case.load * library.capacity_scale / 1e-12:.6g} pF) "
+            f"{case.related} {case.input_edge} to {case.output} {case.output_edge}"
+            + (f" with {state}" if state else ""))
+
+
+def run_site(run, cases, leaks, library, vdd):
+    """One ngspice process for every case of one site; readings in SI units."""
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        with open(run.log, "w") as log:
+            # A .spiceinit in the folder or the home directory would change the deck.
+            result = subprocess.run(["ngspice", "-n", "-b", str(run.deck)], cwd=run.deck.parent,
+                                    stdout=log, stderr=subprocess.STDOUT, env=environment)
+    except FileNotFoundError:
+        run.failures.append("ngspice is not on PATH")
+        return run
+    text = run.log.read_text(errors="replace")
+    if result.returncode != 0:
+        run.failures.append(f"ngspice exited with {result.returncode}")
+    faults = [line.strip() for line in text.splitlines() if LOG_FAULTS.search(line)]
+    run.failures += [f"ngspice: {line}" for line in faults]
+    if DONE_MARK not in text:
+        run.failures.append("ngspice stopped before the end of the deck")
+
+    readings = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            readings[match.group(1).lower()] = match.group(2)
+
+    def reading(name):
+        if name not in readings:
+            raise BenchError(f"no reading {name}")
+        return _number(readings[name], f"reading {name}")
+
+    derate = library.slew_derate
+    for case in cases:
+        try:
+            start = reading(f"{case.key}_in")
+            delay = reading(f"{case.key}_mid") - start
+            lower, upper = reading(f"{case.key}_lower"), reading(f"{case.key}_upper")
+            transition = (upper - lower if case.output_edge == "rise" else lower - upper) / derate
+            end, late = reading(f"{case.key}_end"), reading(f"{case.key}_late")
+        except BenchError as error:
+            run.failures.append(f"{describe(case, library)}: {error}")
+            continue
+        rail = vdd if case.output_edge == "rise" else 0.0
+        if abs(end - rail) > SETTLE_SHARE * vdd or abs(end - late) > DRIFT_SHARE * vdd:
+            run.failures.append(f"{describe(case, library)}: output not settled, {late:.4g} V "
+                                f"at 0.9 of the window and {end:.4g} V at its end "
+                                f"({case.window:.4g} s)")
+            continue
+        for table_name, value in ((f"cell_{case.output_edge}", delay),
+                                  (f"{case.output_edge}_transition", transition)):
+            key = (case.output, case.related, table_name, case.point)
+            run.arcs[key] = max(run.arcs.get(key, -math.inf), value)
+    for leak in leaks:
+        try:
+            run.leakage[leak.when] = reading(f"{leak.key}_power")
+        except BenchError as error:
+            run.failures.append(f"leakage when {leak.when}: {error}")
+    return run
+
+
+def run_sites(runs, cases, leaks, library, vdd, jobs):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, len(runs)))) as pool:
+        futures = [pool.submit(run_site, run, cases, leaks, library, vdd) for run in runs]
+        return [future.result() for future in futures]
+
+
+# ---------------------------------------------------------------- comparison
+def largest_over_sites(values):
+    """Largest value and the site that gave it, from {site: value}."""
+    site = max(values, key=lambda name: values[name])
+    return values[site], site
+
+
+def compare(aged, site_cells, runs, points, library, limits, leakage_limits):
+    """Items of the detail file and the four ratios."""
+    time, power = library.time_scale, library.power_scale
+    arc_share, arc_floor = limits["arc_error_pct"] / 100, limits["arc_error_ps"] * 1e-12
+    leak_share, leak_floor = leakage_limits["leakage_pct"] / 100, leakage_limits["leakage_nw"] * 1e-9
+    by_site = dict(zip((run.site.name for run in runs), site_cells))
+    arcs, leakage, counts = [], [], []
+
+    for arc in aged.arcs:
+        for table_name, table in arc.tables.items():
+            compared = {aged.name: 0}
+            for number, (slew, load) in enumerate(points):
+                key = (arc.output, arc.related, table_name, number)
+                missing = [run.site.name for run in runs if key not in run.arcs]
+                if missing:
+                    raise BenchError(f"no simulated {table_name} of {arc.related} to {arc.output} "
+                                     f"at point {number} for sites {missing}")
+                simulated = {run.site.name: run.arcs[key] for run in runs}
+                largest, site = largest_over_sites(simulated)
+                value = table.at(slew, load) * time
+                sites = {}
+                for name, own in simulated.items():
+                    site_arc = by_site[name].arc(arc.output, arc.related)
+                    if site_arc is None or table_name not in site_arc.tables:
+                        raise BenchError(f"site cell {by_site[name].name} has no {table_name} "
+                                         f"of {arc.related} to {arc.output}")
+                    site_value = site_arc.tables[table_name].at(slew, load) * time
+                    sites[name] = {"simulated": own / 1e-9, "table": site_value / 1e-9,
+                                   "ratio": error_ratio(site_value, own, arc_share, arc_floor)}
+                    compared[by_site[name].name] = compared.get(by_site[name].name, 0) + 1
+                compared[aged.name] += 1
+                arcs.append({"cell": aged.name, "table": table_name, "pin": arc.output,
+                             "related_pin": arc.related, "slew_ns": slew * time / 1e-9,
+                             "load_pf": load * library.capacity_scale / 1e-12,
+                             "table_value": value / 1e-9, "simulated": largest / 1e-9,
+                             "ratio": error_ratio(value, largest, arc_share, arc_floor),
+                             "site": site, "sites": sites})
+            counts += [(count, f"{name} {arc.output} {table_name} from {arc.related}")
+                       for name, count in compared.items()]
+
+    for when, table_value in aged.leakage.items():
+        simulated = {run.site.name: run.leakage[when] for run in runs}
+        largest, site = largest_over_sites(simulated)
+        value = table_value * power
+        sites = {}
+        for name, own in simulated.items():
+            if when not in by_site[name].leakage:
+                raise BenchError(f"site cell {by_site[name].name} has no leakage state {when}")
+            site_value = by_site[name].leakage[when] * power
+            sites[name] = {"simulated": own / 1e-9, "table": site_value / 1e-9,
+                           "ratio": error_ratio(site_value, own, leak_share, leak_floor)}
+        leakage.append({"cell": aged.name, "table": "leakage_power", "when": when,
+                        "table_value": value / 1e-9, "simulated": largest / 1e-9,
+                        "ratio": error_ratio(value, largest, leak_share, leak_floor),
+                        "site": site, "sites": sites})
+    for cell in site_cells:
+        extra = set(cell.leakage) - set(aged.leakage)
+        if extra:
+            raise BenchError(f"site cell {cell.name} has leakage states {sorted(extra)} "
+                             "that the aged cell has not")
+    return arcs, leakage, min(counts, default=(0, "no timing table"))
+
+
+def _worst_aged(items):
+    return max(items, key=lambda item: item["ratio"], default=None)
+
+
+def _worst_site(items):
+    pairs = [(item, name) for item in items for name in item["sites"]]
+    return max(pairs, key=lambda pair: pair[0]["sites"][pair[1]]["ratio"], default=(None, None))
+
+
+def _where(item):
+    if item["table"] == "leakage_power":
+        return f"{item['cell']} leakage when {item['when']}", "nW"
+    return (f"{item['cell']} {item['pin']} {item['table']} from {item['related_pin']} "
+            f"at slew {item['slew_ns']:.6g} ns, load {item['load_pf']:.6g} pF"), "ns"
+
+
+def worst_lines(arcs, leakage):
+    lines = []
+    for figure, items in (("arc_error_ratio", arcs), ("leakage_error_ratio", leakage)):
+        item = _worst_aged(items)
+        if item is None:
+            lines.append(f"worst {figure}: nothing compared")
+            continue
+        where, unit = _where(item)
+        lines.append(f"worst {figure} {item['ratio']:.4g}: {where}: table {item['table_value']:.6g} "
+                     f"{unit}, simulated {item['simulated']:.6g} {unit} (largest at {item['site']})")
+    for figure, items in (("site_arc_error_ratio", arcs), ("site_leakage_error_ratio", leakage)):
+        item, name = _worst_site(items)
+        if item is None:
+            lines.append(f"worst {figure}: nothing compared")
+            continue
+        where, unit = _where(item)
+        own = item["sites"][name]
+        lines.append(f"worst {figure} {own['ratio']:.4g}: site {name}, {where}: table "
+                     f"{own['table']:.6g} {unit}, simulated {own['simulated']:.6g} {unit}")
+    return lines
+
+
+# ---------------------------------------------------------------- main
+def bench(cell_name, limits_path, environment, points_wanted=None, jobs=None):
+    """Run the bench; returns (figures, failures, detail path)."""
+    corner = read_corner(environment)
+    limits = read_settings(limits_path, "limits", ["arc_error_pct", "arc_error_ps"])
+    envelope = read_settings(CHECKS_FILE, "envelope",
+                             ["leakage_pct", "leakage_nw", "points", "seed"])
+    for key in ("points", "seed"):
+        if not float(envelope[key]).is_integer():
+            raise BenchError(f"{CHECKS_FILE} [envelope] {key} is not a whole number")
+    sites = read_sites(SITES_FILE, cell_name)
+    i0, i0_vdd = read_i0(I0_FILE)
+    resistance = breakdown_resistance(i0_vdd, i0, corner.years, corner.gr)
+
+    # libraries
+    aged_library = load_library(AGED_LIBRARY.format(corner=corner.name))
+    site_library = load_library(SITE_LIBRARY.format(corner=corner.name))
+    for library in (aged_library, site_library):
+        if library.voltage is not None and not math.isclose(library.voltage, corner.vdd):
+            raise BenchError(f"{library.path} is at {library.voltage} V, the corner at {corner.vdd} V")
+        if library.temperature is not None and not math.isclose(library.temperature, corner.temp):
+            raise BenchError(f"{library.path} is at {library.temperature} C, "
+                             f"the corner at {corner.temp} C")
+    for name in ("time_scale", "capacity_scale", "power_scale", "thresholds", "slew_derate"):
+        if getattr(aged_library, name) != getattr(site_library, name):
+            raise BenchError(f"aged and site libraries differ in {name}")
+    aged = read_cell(aged_library, cell_name)
+    site_cells = [read_cell(site_library, f"{cell_name}__sbd_{site.name}") for site in sites]
+    index_1, index_2 = common_grid([aged] + site_cells)
+
+    # points and cases
+    # the points come from the bench's own seed, never signoff's sample seed
+    seed = envelope["seed"]
+    count = envelope["points"] if points_wanted is None else points_wanted
+    points = choose_points(index_1, index_2, count, seed)
+    cases = transient_cases(aged, site_cells, points, aged_library)
+    leaks = leakage_cases(aged)
+
+    # decks
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    netlist_text = read_netlist(corner.netlist)
+    runs = []
+    for site, site_cell in zip(sites, site_cells):
+        subcircuit_name = f"{cell_name}__bench_{site.name}"
+        ports, subcircuit = site_subcircuit(netlist_text, cell_name, subcircuit_name,
+                                            site.gate, site.terminal, resistance)
+        deck = corner.folder / f"{site_cell.name}.sp"
+        write_deck(deck, corner, aged, site, subcircuit_name, ports, subcircuit, cases, leaks,
+                   aged_library, points)
+        runs.append(SiteRun(site, deck, deck.with_suffix(".log")))
+
+    runs = run_sites(runs, cases, leaks, aged_library, corner.vdd, jobs or os.cpu_count() or 1)
+    failures = [f"site {run.site.name}: {failure}; deck {run.deck}; log {run.log}"
+                for run in runs for failure in run.failures]
+    if failures:
+        return None, failures, None
+
+    arcs, leakage, (least, fewest) = compare(aged, site_cells, runs, points, aged_library,
+                                             limits, envelope)
+    figures = {
+        "arc_error_ratio":          max((item["ratio"] for item in arcs), default=0.0),
+        "leakage_error_ratio":      max((item["ratio"] for item in leakage), default=0.0),
+        "site_arc_error_ratio":     max((own["ratio"] for item in arcs
+                                         for own in item["sites"].values()), default=0.0),
+        "site_leakage_error_ratio": max((own["ratio"] for item in leakage
+                                         for own in item["sites"].values()), default=0.0),
+        "points":                   least,
+        "resistance_ohm":           resistance,
+    }
+    detail = corner.folder / DETAIL_FILE
+    detail.write_text(json.dumps({
+        "cell": cell_name, "corner": corner.name, "resistance_ohm": resistance,
+        "i0": i0, "i0_vdd": i0_vdd, "seed": seed,
+        "points": [{"slew_ns": slew * aged_library.time_scale / 1e-9,
+                    "load_pf": load * aged_library.capacity_scale / 1e-12} for slew, load in points],
+        "figures": figures,
+        "decks": {run.site.name: {"deck": str(run.deck), "log": str(run.log)} for run in runs},
+        "arcs": arcs, "leakage": leakage,
+    }, indent=1) + "\n")
+    lines = worst_lines(arcs, leakage)
+    lines.append(f"least points {least}: {fewest}")
+    lines.append(f"resistance_ohm {resistance:.7g}: I0 {i0:.7g} A at {i0_vdd:.7g} V, "
+                 f"{corner.years:.7g} years, growth rate {corner.gr:.7g} per second")
+    return figures, lines, detail
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m pidra.checks.envelope_bench",
+                                     description="aged tables against direct ngspice runs")
+    parser.add_argument("--cell", required=True, help="kit name of the cell")
+    parser.add_argument("--limits", required=True, help="TOML file with a [limits] table")
+    parser.add_argument("--points", type=int, help="points per table instead of config/checks.toml")
+    parser.add_argument("--jobs", type=int, help="ngspice processes at once, at most the CPU count")
+    args = parser.parse_args(argv)
+    jobs = min(args.jobs or os.cpu_count() or 1, os.cpu_count() or 1)
+
+    try:
+        figures, lines, detail = bench(args.cell, args.limits, os.environ, args.points, jobs)
+    except (BenchError, TableError) as error:
+        print(f"envelope_bench: {error}", file=sys.stderr)
+        return 1
+    if figures is None:
+        print(f"envelope_bench: {len(lines)} failures", file=sys.stderr)
+        for line in lines:
+            print(line, file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line, file=sys.stderr)
+    print(f"detail in {detail}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
