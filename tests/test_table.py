@@ -1,9 +1,17 @@
 # ----------------------------------------------------------------------------
 # test_table.py : table lookup off the grid and outside it
 # ----------------------------------------------------------------------------
+import os
+import re
+import shutil
+import subprocess
+
 import pytest
 
+from pidra.kit import ROOT
 from pidra.table import TableError, lookup
+
+STA_SCRIPT = ROOT / "sta" / "lookup.tcl"
 
 SLEWS = [0.01, 0.1, 1.0]
 LOADS = [0.001, 0.01, 0.1]
@@ -47,3 +55,45 @@ def test_bad_tables_fail():
         lookup([0.1, 0.01, 1.0], LOADS, VALUES, 0.1, 0.01)
     with pytest.raises(TableError, match="not finite"):
         lookup(SLEWS, LOADS, [[1, 2, 3], [4, float("nan"), 6], [7, 8, 9]], 0.1, 0.01)
+
+
+def sta_rise_delay(slew, load):
+    """Input slew, total load and delay of the A fall to Y rise arc, as OpenSTA reports them."""
+    if shutil.which("sta") is None:
+        pytest.fail("sta (OpenSTA) is not on PATH")
+    command = ["sta", "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)]
+    environment = {**os.environ, "PIDRA_SLEW": repr(slew), "PIDRA_LOAD": repr(load)}
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, env=environment, timeout=60)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"sta took over 60 s on {STA_SCRIPT}")
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        pytest.fail(f"sta exited {result.returncode} on {STA_SCRIPT}:\n{output[-2000:]}")
+
+    # the rise arc block
+    blocks = re.findall(r"^A v -> Y \^\n(.*?)^\.{10,}", result.stdout, re.M | re.S)
+    if len(blocks) != 1:
+        pytest.fail(f"sta printed {len(blocks)} blocks for the arc A v -> Y ^:\n{output[-2000:]}")
+    figures = {}
+    for name in ("input_net_transition", "total_output_net_capacitance", "Delay"):
+        found = re.findall(rf"^\W*{name} = ([-+0-9.eE]+)$", blocks[0], re.M)
+        if not found:
+            pytest.fail(f"sta printed no {name} line for the arc A v -> Y ^:\n{blocks[0]}")
+        figures[name] = float(found[0])
+    return figures["input_net_transition"], figures["total_output_net_capacitance"], figures["Delay"]
+
+
+@pytest.mark.sta
+@pytest.mark.parametrize("slew, load", [
+    (0.775, 0.0325),    # last interval of both axes
+    (2.0,   0.3),       # beyond both axes
+    (0.005, 0.0005),    # below both axes
+])
+def test_matches_opensta(slew, load):
+    used_slew, used_load, delay = sta_rise_delay(slew, load)
+
+    # OpenSTA prints six decimals
+    assert used_slew == pytest.approx(slew, abs=5e-7)
+    assert used_load == pytest.approx(load, abs=5e-7)
+    assert delay == pytest.approx(lookup(SLEWS, LOADS, VALUES, slew, load), rel=1e-4)
