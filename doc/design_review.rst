@@ -54,9 +54,19 @@ The findings of the design review are listed in the following table.
    * - R4
      - The planted faults could not move an inv_4 arc.
      - high
-     - The envelope bench shares nothing with characterisation, and the faults
-       move to buf_8, nand3_1 and mux2i_1.
-     - Not built: ``pidra:envelope`` and the three ``pidra:fault:*`` rows.
+     - The envelope bench shares nothing with characterisation but the library
+       under test. It places ``Rsbd`` between the nets of ``config/sites.csv``
+       inside the cell, computes R with its own expression from the corner's
+       years and growth rate, and takes its own largest over sites. The faults
+       move to buf_8, nand3_1 and mux2i_1 where inv_4 cannot show them.
+     - ``signoff/sky130_aged.toml``: the ``envelope`` bench judges the aged
+       inv_4 through binding rows, and the ``fastest_site`` fault
+       (``tests/faults/fastest_site.patch``) is caught on inv_4 A to Y fall
+       (``cell_fall``). In the ``signoff run`` of ``sky130_aged`` at the sample
+       corner the patched table gives -51.2 ps at 1.354 ns and 2.46 fF, where
+       the slowest site ``X0_gs`` gives -45.0 ps, 2.76 times the bound. The
+       ``gd_for_gs`` and ``growth_sign`` faults are not built
+       (``pidra:fault:*``).
    * - R5
      - Ages rounded to 0.1 year fell outside the sweep, and every corner ran
        its own resistance over full grids.
@@ -104,9 +114,16 @@ The findings of the design review are listed in the following table.
        copy-driven second run stands in (row A5).
      - ``tests/test_second_simulation.py``:
        ``test_pin_capacitance_against_a_batch_integral`` on fresh inv_4 and on
-       ``X0_gs`` at 186.4 kOhm. Signoff's capacitance item of the site library
-       at the sample corner passed in the ``make check`` run (8.23 fF against
-       signoff's 7.56 fF at ``X0_gs``).
+       ``X0_gs`` at 186.4 kOhm, and
+       ``test_site_capacitance_against_a_copy_driven_resistor`` on ``X0_gd``.
+       In the ``signoff run`` of ``sky130_aged`` at the sample corner,
+       signoff's capacitance items of the site library passed within its
+       factor of 1.35: 8.226 fF against its 7.557 to 7.561 fF at ``X0_gs``,
+       and 8.203 fF against 6.716 to 6.798 fF at ``X0_gd`` (1.21 times), so
+       ``models.differs`` is not set. The aged inv_4 takes the larger,
+       8.226 fF from ``X0_gs`` (``tests/test_envelope.py`` holds the rule);
+       signoff does not compare it, because the envelope bench stands in for
+       the aged cell.
    * - R10
      - The grid stopped at 1.5 ns, while the kit's buf_8 slews reach 5 ns.
      - medium

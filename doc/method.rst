@@ -127,3 +127,74 @@ disable delay              The driver current into Z held at Vdd/2 is signed, so
                            not hide the crossing, and the settle test is made on
                            that current.
 =========================  =====================================================
+
+6. Aged library
+===============
+
+The aged library of a corner is written by the ``envelope`` stage from the
+session records. It holds each timed cell under its kit name, and every
+entry is the largest value over the cell's sites at that resistance. Delay,
+transition, each leakage state and each pin's rise and fall capacitance are
+taken separately, so one table point can take its delay from one site and its
+transition from another. The stage records which site gave each delay and
+transition entry. A site that lacks an arc, a table point, a leakage state or
+a pin capacitance stops the stage with the site and the point named, and no
+value is filled in. A cell with any site that fails the DC check at the
+corner is left out of the aged library and listed in the ``.ended`` file
+beside it. Internal energy joins the rule when it is measured.
+
+7. Hand check of site currents
+==============================
+
+In every driven input state the session records the DC current through
+``Rsbd`` and the voltages of the site's two nets. The check compares the
+current with (V_gate - V_terminal) / R, worked out twice. From the site
+circuit's own node voltages the two must agree within 0.1%, which holds the
+resistor to its declared nets and to the corner's resistance. From the fresh
+cell's node voltages the same bound applies as the architecture sets it.
+Where the gate and the terminal sit at the same rail, the current must lie
+within 0.1% of Vdd / R of zero.
+
+8. Envelope bench
+=================
+
+The ``envelope`` bench (``pidra/checks/envelope_bench.py``) judges the aged
+cells of an aged signoff configuration. It imports nothing from the
+characterisation path. Signoff hands it the model header and the cell's fresh
+netlist, and the bench copies the subcircuit under a new name with ``Rsbd``
+between the two nets that ``config/sites.csv`` declares. R is computed in the
+bench as Vdd / I0 * exp(-years * 365.25 * 86400 * GR), from the corner's
+``years`` and ``gr`` parameters and the measured I0. The settings are listed
+in the following table.
+
+=====================  ===========================================================
+item                   setting
+=====================  ===========================================================
+points                 10 a table (``config/checks.toml``), fixed by its own seed,
+                       each strictly inside a grid interval. The first and last
+                       intervals of both axes are always among them.
+arcs                   every timing group of the aged cell, in every side state
+                       that sensitises it, by the bench's own reading of the
+                       Liberty function; the largest delay and the largest
+                       transition are kept separately
+input edge             linear, rail to rail in slew / 0.6, by the library's
+                       slew thresholds
+measurement            ngspice ``meas ... when`` at the library's thresholds
+window                 the ramp and 10 times (delay + transition) from the
+                       tables, at least 1 ns; step at most the window over 4000
+settled                the output ends within 10% of Vdd of its rail and moves
+                       less than 1% of Vdd over the last tenth of the window
+leakage                DC power from every source at gmin 1e-18 in each state
+                       that the aged cell lists
+=====================  ===========================================================
+
+The largest value over the sites at each point is compared with the aged
+table, and each site's own value with its site cell's table, both looked up
+as OpenSTA does. A miss is the difference over 5% of the simulated value or
+2 ps, whichever is larger (5% or 2 nW for leakage). The bench prints the worst
+miss of each comparison as a share of its bound (``arc_error_ratio``,
+``leakage_error_ratio``, ``site_arc_error_ratio``,
+``site_leakage_error_ratio``) and the least number of points in any table
+(``points``). Binding rows hold the shares at most 1 and the points at least
+8. The bench exits non-zero when any simulation fails, and its detail per
+point is left in ``envelope.json`` in the signoff run folder.

@@ -12,16 +12,16 @@ Two commands serve a fresh machine, from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: netlists, I0, corners, the DC scan of all 29 sites, inv_4 fresh and at the CI sample corner, and their libraries |
+| `make` | the main job: netlists, I0, corners, the DC scan of all 29 sites, inv_4 fresh and at the CI sample corner, and the fresh, site and aged libraries |
 | `make check` | the test command, which `.ci/run` calls: the main job and the pytest suite |
 
 `make` creates `.venv` and installs the Python packages that the project imports
 (numpy, scipy, liberty-parser 0.0.29 and pytest) from PyPI. Every package is
 served under its own name, and none is substituted. Stages can be run alone as
 `.venv/bin/python -m pidra STAGE`, where STAGE is one of `netlist`, `i0`,
-`corners`, `characterise`, `sample`, `libraries` and `gridcheck`. Each stage
-reads only what an earlier stage wrote under `build/`. `make bench` runs the
-benchmarks of section 5.
+`corners`, `characterise`, `sample`, `libraries`, `envelope` and `gridcheck`.
+Each stage reads only what an earlier stage wrote under `build/`, and prints
+its wall time. `make bench` runs the benchmarks of section 5.
 
 ## 2. Tools
 
@@ -31,12 +31,14 @@ The project needs these tools on PATH, as the machine image provides them.
 |---|---|
 | ngspice 45 with libngspice | every simulation |
 | `signoff` | the project's sign-off of both libraries |
-| OpenSTA (`sta`) and Yosys | read the libraries inside signoff |
+| OpenSTA (`sta`) and Yosys | read the libraries inside signoff; `sta` also looks up one table in `tests/test_table.py` |
 | `$PDK_ROOT/sky130A` | kit SPICE, LEF and Liberty, and the combined device models |
 
 Signoff is run on `signoff/sky130_fresh.toml` and `signoff/sky130_aged.toml`
 by `make signoff`, and by `.ci/run` after the test command. Only its last line,
-SIGNOFF PASS, is signed off. The unmet list is
+SIGNOFF PASS, is signed off. In `sky130_aged` it simulates the site cells and
+runs the project's envelope bench, which judges the aged cells, and it plants
+the `fastest_site` fault in a copy of the project. The unmet list is
 `signoff/pending`, which CI prints, and no release is cut while it holds a row.
 
 ## 3. Method
@@ -96,10 +98,12 @@ models were loaded), and `tests/test_memory.py` holds it under 300 MB.
 | folder | contents |
 |---|---|
 | `pidra/` | Python package, one module per stage |
+| `pidra/checks/` | the project's own checks, apart from characterisation: the envelope bench and the site-current hand check |
+| `sta/` | OpenSTA scripts |
 | `decks/` | SPICE deck templates |
 | `config/` | cells and grids, measurement rules, ageing corners, declared sites |
 | `signoff/` | signoff configurations, locked limits and the unmet list |
 | `lib/` | committed sample libraries, written by `python -m pidra libraries` and compared with the rebuilt ones by signoff's `rebuilt` check |
-| `tests/` | pytest tests; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere |
+| `tests/` | pytest tests; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere, `faults/` the planted faults |
 | `benchmarks/` | transient time and session memory |
 | `doc/` | method amendments and the design review table |
