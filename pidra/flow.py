@@ -56,7 +56,8 @@ def _simulations(corners):
 
 
 def workers():
-    return int(os.environ.get("PIDRA_WORKERS", os.cpu_count() or 1))
+    # the cores this process may use, which taskset and CI runners can narrow
+    return int(os.environ.get("PIDRA_WORKERS", len(os.sched_getaffinity(0))))
 
 
 def _record_path(build, cell, site):

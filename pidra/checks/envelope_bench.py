@@ -1019,6 +1019,10 @@ def worst_lines(arcs, leakage):
 
 
 # ---------------------------------------------------------------- main
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
 def bench(cell_name, limits_path, environment, points_wanted=None, jobs=None):
     """Run the bench; returns (figures, failures, detail path)."""
     corner = read_corner(environment)
@@ -1069,7 +1073,7 @@ def bench(cell_name, limits_path, environment, points_wanted=None, jobs=None):
                    aged_library, points)
         runs.append(SiteRun(site, deck, deck.with_suffix(".log")))
 
-    runs = run_sites(runs, cases, leaks, aged_library, corner.vdd, jobs or os.cpu_count() or 1)
+    runs = run_sites(runs, cases, leaks, aged_library, corner.vdd, jobs or cores())
     failures = [f"site {run.site.name}: {failure}; deck {run.deck}; log {run.log}"
                 for run in runs for failure in run.failures]
     if failures:
@@ -1112,7 +1116,7 @@ def main(argv=None):
     parser.add_argument("--points", type=int, help="points per table instead of config/checks.toml")
     parser.add_argument("--jobs", type=int, help="ngspice processes at once, at most the CPU count")
     args = parser.parse_args(argv)
-    jobs = min(args.jobs or os.cpu_count() or 1, os.cpu_count() or 1)
+    jobs = min(args.jobs or cores(), cores())
 
     try:
         figures, lines, detail = bench(args.cell, args.limits, os.environ, args.points, jobs)
