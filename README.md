@@ -69,10 +69,45 @@ machine of this project, and are read from the files named beside them.
 | kit median error, inv_4 fresh | 5.75% (signoff's `reference` figure; the specification allows 25%) | `build/signoff/sky130_fresh/report.json` |
 | worst miss between grid points, inv_4 | 0.80 of the 5% or 2 ps bound | `make gridcheck`, `build/checks/grid.json` |
 
+The envelope bench's figures for the aged inv_4 at the sample corner come
+from the `signoff run` of `sky130_aged` in the `.ci/run` of a clean clone on
+2026-12-20 (six cores of this machine), and are read from
+`build/signoff/sky130_aged/spec/envelope/tt_025C_1v80_gr6p4_9y/envelope.json`.
+They are listed in the following table, each as a share of its bound.
+
+| figure | value | worst point |
+|---|---|---|
+| `arc_error_ratio` | 0.489 | cell_fall at 0.193 ns and 5.17 fF: table 33.09 ps, largest over sites 34.07 ps (`X0_gs`) |
+| `leakage_error_ratio` | 3.5e-5 | state !A, 17284.6 nW (`X0_gd`) |
+| `site_arc_error_ratio` | 0.490 | `X0_gd`, cell_fall at the same point: table 32.22 ps, run 33.20 ps |
+| `site_leakage_error_ratio` | 3.5e-5 | `X0_gd`, state !A |
+| `points` | 10 a table | |
+| `resistance_ohm` | 186401.7 | the bench's own R |
+
+In the same run the `fastest_site` fault was caught by the bench on inv_4 A to
+Y fall, 2.76 times the bound, and signoff's capacitance items of the site
+cells read 7.557 to 7.561 fF at `X0_gs` and 6.716 to 6.798 fF at `X0_gd`,
+against the project's 8.226 and 8.203 fF, within signoff's factor of 1.35.
+OpenSTA's own lookup of one table equals `pidra/table.py` at three points, to
+the six decimals that it prints (`tests/test_table.py`).
+
 The sample corner is the oldest default corner at which every site of the five
 cells passes the DC check. One half-year step older (9.5 years at 6.4e-8, 68
 kOhm) mux2i_1 `X8_gd` and `X9_gd` settle at 1.58 V, and ebufn_2 `X1_gs`,
 `X1_gd` and `X5_gd` conduct more than 10% of the enabled drive while disabled.
+
+The `.ci/run` wall times of clean clones on 2026-12-20 are listed in the
+following table. Both runs were made at once on this 8-core machine, one
+pinned to six cores and the other to two with `taskset`.
+
+| step | six cores | two cores |
+|---|---|---|
+| `pidra characterise` | 83 s | 239 s |
+| pytest (216 passed, 1 listed miss) | 334 s | 344 s |
+| `make check` in all | 476 s | 650 s |
+| `signoff run` of `sky130_fresh` | 5 s | 4 s |
+| `signoff run` of `sky130_aged`, with the bench and the fault | 28 s | 26 s |
+| `.ci/run` in all | 509 s | 680 s |
 
 ## 5. Benchmarks
 
