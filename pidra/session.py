@@ -56,16 +56,10 @@ def write_deck(job, netlist, subckt, ports):
     template = (kit.DECKS / "cell.sp").read_text()
     inputs = job.spec["inputs"]
     sources = "\n".join(f"V{pin.lower()} {_node(pin)} 0 pulse(0 0 0 1p 1p 1 2)" for pin in inputs)
-    nets = []
-    for port in ports:
-        if port in inputs or port == job.spec["output"]:
-            nets.append(_node(port))
-        elif port in ("VGND", "VNB"):
-            nets.append("vgnd")
-        elif port in ("VPWR", "VPB"):
-            nets.append("vpwr")
-        else:
-            raise CellError(f"{job.cell}: port {port} is neither a pin of cells.toml nor a supply")
+    nets = [_bench_node(port, job.spec) for port in ports]
+    inner = [port for port, net in zip(ports, nets) if net.startswith("xdut.")]
+    if inner:
+        raise CellError(f"{job.cell}: port {inner[0]} is neither a pin of cells.toml nor a supply")
     deck = template.format(subckt=subckt, model_lib=kit.model_lib(), netlist=netlist,
                            temp=job.method["temp"], vdd=job.method["vdd"], sources=sources,
                            output=_node(job.spec["output"]), ports=" ".join(nets))

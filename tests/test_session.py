@@ -90,3 +90,12 @@ def test_state_after_an_edge_keeps_input_order():
     assert session.state_after(edge, ["A", "B", "C"]) == "A&B&C"
     edge = session.Edge(pin="C", direction="fall", side={"A": 1, "B": 0}, output="rise")
     assert session.state_after(edge, ["A", "B", "C"]) == "A&!B&!C"
+
+
+def test_deck_maps_ports_and_refuses_an_unknown_one(tmp_path):
+    bench_job = job(tmp_path, "deck")
+    bench_job.run_dir.mkdir(parents=True)
+    deck = session.write_deck(bench_job, tmp_path / "cell.sp", CELL, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
+    assert f"Xdut a vgnd vgnd vpwr vpwr y {CELL}" in deck.read_text()
+    with pytest.raises(session.CellError, match="port a_27_47# is neither a pin"):
+        session.write_deck(bench_job, tmp_path / "cell.sp", CELL, ["A", "a_27_47#", "Y"])
