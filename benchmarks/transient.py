@@ -102,7 +102,7 @@ def _probe(bench, edge, slew, load, final_level, point):
     for attempt in range(PROBE_DOUBLINGS + 1):
         waves = session.transient(bench, edge, slew, load, settle, None, point)
         try:
-            delay, transition, _ = session.measure_edge(bench, waves, edge, final_level, None)
+            delay, transition = session.measure_edge(bench, waves, edge, final_level, None)[:2]
             return delay, transition, settle
         except measure.MeasureError as error:
             if attempt == PROBE_DOUBLINGS:
@@ -143,7 +143,7 @@ def cell_timing(build, cell):
                 began = time.perf_counter()
                 waves = session.transient(bench, edge, slew, load, settle, None, point)
                 seconds.append(time.perf_counter() - began)
-                points.append(len(waves[0]))
+                points.append(len(waves["time"]))
                 try:
                     session.measure_edge(bench, waves, edge, final_level, None)
                 except measure.MeasureError:
@@ -184,7 +184,7 @@ def session_memory(build, transients=MEMORY_TRANSIENTS):
             slew, load, edge = next(grid)
             point = f"{_label(edge)} slew {slew:.4g} ns load {load:.4g} pF"
             waves = session.transient(bench, edge, slew * 1e-9, load * 1e-12, settle, None, point)
-            if len(waves[0]) < 2:
+            if len(waves["time"]) < 2:
                 bench.fail(point, "transient returned fewer than two time points")
         seconds = time.perf_counter() - began
         after = resident_mb()

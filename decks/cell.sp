@@ -12,10 +12,12 @@ Vvgnd vgnd 0 0
 * inputs, each a pulse whose levels and timing the session sets
 {sources}
 
-* output load and hold source
+* output load and hold branch; the switch opens before an enable edge
 Cload {output} 0 1f
-Rhold {output} hold 1e15
-Vhold hold 0 0
+Shold {output} hold hctl 0 hswitch
+Vhctl hctl 0 pulse(0 0 0 1p 1p 1 2)
+Vhold hold 0 pulse(0 0 0 1p 1p 1 2)
+.model hswitch sw vt=0.5 vh=0 ron=1e-3 roff=1e15
 
 Xdut {ports} {subckt}
 .end

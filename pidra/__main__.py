@@ -35,7 +35,8 @@ def main(argv=None):
         elif args.stage == "gridcheck":
             for row in flow.grid_check(build, args.cells):
                 slew, load, table, simulated = row["at"] or (0, 0, 0, 0)
-                print(f"{row['cell']} {row['site']:6s} {row['pin']} {row['edge']:4s} "
+                arc = row["timing_type"] + (f" when {row['when']}" if row["when"] else "")
+                print(f"{row['cell']} {row['site']:6s} {row['pin']} {arc} {row['edge']:4s} "
                       f"{row['kind']:10s} worst {row['ratio']:.2f} of the bound at slew "
                       f"{slew:.4g} ns load {load:.4g} pF: table {table * 1e12:.2f} ps, "
                       f"ngspice {simulated * 1e12:.2f} ps")

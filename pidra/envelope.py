@@ -22,7 +22,8 @@ def _tables(site, run):
     arcs = run.get("arcs")
     if not arcs:
         raise EnvelopeError(f"site {site} has no timing")
-    return {(arc["pin"], arc["output_edge"]): arc for arc in arcs}
+    return {(arc["pin"], arc.get("timing_type", "combinational"), arc.get("when"), arc["output_edge"]): arc
+            for arc in arcs}
 
 
 def _largest_table(sites, arcs, key, kind):
@@ -34,10 +35,10 @@ def _largest_table(sites, arcs, key, kind):
     for site in sites:
         table = arcs[site][key][kind]
         if len(table) != rows or any(len(row) != columns for row in table):
-            raise EnvelopeError(f"site {site}: {key[0]} {key[1]} {kind} is not {rows} by {columns}")
+            raise EnvelopeError(f"site {site}: {key[0]} {key[-1]} {kind} is not {rows} by {columns}")
         for i in range(rows):
             for j in range(columns):
-                value = _value(site, f"{key[0]} {key[1]} {kind} at point ({i}, {j})", table[i][j])
+                value = _value(site, f"{key[0]} {key[-1]} {kind} at point ({i}, {j})", table[i][j])
                 if value > values[i][j]:
                     values[i][j] = value
                     origin[i][j] = site
@@ -61,13 +62,17 @@ def largest(runs):
 
     # timing
     result_arcs = []
-    for key in sorted(keys):
+    for key in sorted(keys, key=lambda item: tuple(str(part) for part in item)):
+        pin, timing_type, condition, output_edge = key
         senses = {arcs[site][key]["sense"] for site in sites}
         if len(senses) != 1:
-            raise EnvelopeError(f"sites disagree on the sense of {key[0]} to {key[1]}: {sorted(senses)}")
+            raise EnvelopeError(f"sites disagree on the sense of {pin} to {output_edge}: {sorted(senses)}")
+        if timing_type != "combinational":
+            raise EnvelopeError(f"{timing_type} arcs from {pin} are not yet taken over sites")
         delay, delay_site = _largest_table(sites, arcs, key, "delay")
         transition, transition_site = _largest_table(sites, arcs, key, "transition")
-        result_arcs.append({"pin": key[0], "output_edge": key[1], "sense": senses.pop(),
+        result_arcs.append({"pin": pin, "timing_type": timing_type, "when": condition,
+                            "output_edge": output_edge, "sense": senses.pop(),
                             "delay": delay, "transition": transition,
                             "delay_site": delay_site, "transition_site": transition_site})
 
@@ -132,13 +137,13 @@ def _site_runs(build, cell, simulation):
 def stage(build=kit.BUILD, scope="sample"):
     """Aged library of each corner in scope; a cell with a failing site is left out."""
     config = flow.load_toml("cells.toml")
-    specs, timed = config["cells"], config["timed"]
+    specs, aged = config["cells"], config["aged"]
     corners = flow._corners(build)
     chosen = [flow.sample_corner(corners, flow.load_toml("ageing.toml"))] if scope == "sample" else corners
     written = []
     for corner in chosen:
         entries, ended = [], {}
-        for name in timed:
+        for name in aged:
             runs, failing = _site_runs(build, name, corner["simulation"])
             if failing:
                 ended[name] = failing

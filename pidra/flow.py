@@ -65,13 +65,14 @@ def _record_path(build, cell, site):
 
 
 # ---------------------------------------------------------------- characterise
-def jobs(build, cells=None, timed=None, scope="sample"):
+def jobs(build, cells=None, fresh=None, aged=None, scope="sample"):
     config = load_toml("cells.toml")
     method = load_toml("method.toml")
     ageing = load_toml("ageing.toml")
     specs = config["cells"]
     cells = cells or list(specs)
-    timed = set(config["timed"] if timed is None else timed)
+    fresh = set(config["fresh"] if fresh is None else fresh)
+    aged = set(config["aged"] if aged is None else aged)
     for name in cells:
         if name not in specs:
             raise FlowError(f"cell {name} is not in config/cells.toml")
@@ -85,11 +86,11 @@ def jobs(build, cells=None, timed=None, scope="sample"):
         result.append(session.Job(cell=name, spec=spec, method=method, netlist=netlist,
                                   run_dir=build / "run" / name / "fresh",
                                   record=_record_path(build, name, None),
-                                  runs=[("fresh", None, name in timed)]))
+                                  runs=[("fresh", None, name in fresh)]))
         for site in [row for row in _sites(build) if row["cell"] == name]:
             runs = []
             for simulation, resistance in simulations.items():
-                timed_here = name in timed and (scope == "release" or simulation == sample["simulation"])
+                timed_here = name in aged and (scope == "release" or simulation == sample["simulation"])
                 runs.append((simulation, resistance, timed_here))
             result.append(session.Job(cell=name, spec=spec, method=method, netlist=netlist,
                                       run_dir=build / "run" / name / site["site"],
@@ -106,8 +107,8 @@ def _run_job(job):
         return None, f"{job.name}: {error}"
 
 
-def characterise(build, cells=None, timed=None, scope="sample"):
-    todo = jobs(build, cells, timed, scope)
+def characterise(build, cells=None, fresh=None, aged=None, scope="sample"):
+    todo = jobs(build, cells, fresh, aged, scope)
     with multiprocessing.get_context("spawn").Pool(workers(), maxtasksperchild=1) as pool:
         results = pool.map(_run_job, todo, chunksize=1)
     errors = [error for _, error in results if error]
@@ -166,14 +167,14 @@ def libraries(build, scope="sample"):
     from .netlist import read_subckt, write_site_netlist
     config = load_toml("cells.toml")
     specs = config["cells"]
-    timed = config["timed"]
+    fresh, aged = config["fresh"], config["aged"]
     corners = _corners(build)
     ageing = load_toml("ageing.toml")
     written = []
 
     # fresh library
     entries = []
-    for name in timed:
+    for name in fresh:
         record = json.loads(_need(_record_path(build, name, None), "characterise").read_text())
         run = record["runs"][0]
         if "arcs" not in run:
@@ -190,7 +191,7 @@ def libraries(build, scope="sample"):
     chosen = [sample_corner(corners, ageing)] if scope == "sample" else corners
     for corner in chosen:
         entries, missing = [], []
-        for name in timed:
+        for name in aged:
             cell = read_subckt(name, build / "netlists" / f"{name}.sp")
             for site in [row for row in _sites(build) if row["cell"] == name]:
                 record = json.loads(_need(_record_path(build, name, site["site"]), "characterise").read_text())
@@ -263,6 +264,11 @@ def worst_miss(slews, loads, table, middle_slews, middle_loads, simulated, share
     return worst
 
 
+def _arc_key(arc):
+    return (arc["pin"], arc.get("timing_type", "combinational"), arc["sense"], arc.get("when"),
+            arc["output_edge"])
+
+
 def grid_check(build, cells=None):
     """Worst miss between grid points, as a share of the specification's bound."""
     share, floor = spec_limits()
@@ -283,11 +289,14 @@ def grid_check(build, cells=None):
             loads = [c * 1e-12 for c in main["grid"]["loads"]]
             for arc in run.get("arcs", []):
                 base = next(a for a in reference["arcs"]
-                            if a["pin"] == arc["pin"] and a["output_edge"] == arc["output_edge"])
+                            if _arc_key(a) == _arc_key(arc))
                 for kind in ("delay", "transition"):
+                    if base.get(kind) is None:
+                        continue
                     ratio, at = worst_miss(slews, loads, base[kind], job.spec["slews"],
                                            job.spec["loads"], arc[kind], share, floor)
                     report.append({"cell": job.cell, "site": site or "fresh", "pin": arc["pin"],
+                                   "timing_type": arc["timing_type"], "when": arc["when"],
                                    "edge": arc["output_edge"], "kind": kind, "ratio": ratio, "at": at})
     path = build / "checks" / "grid.json"
     path.parent.mkdir(parents=True, exist_ok=True)

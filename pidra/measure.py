@@ -73,3 +73,30 @@ def settled(time, response, final, tolerance, tail=0.05):
     time, response = _check(time, response)
     tail_start = time[-1] - tail * (time[-1] - time[0])
     return bool(np.all(np.abs(response[time >= tail_start] - final) <= tolerance))
+
+
+def energy(time, supply, vdd, start, split, before, after):
+    """Energy that a supply delivers from `start` to the end of the window, less its
+    static power, `before` up to `split` and `after` from there on."""
+    time, supply = _check(time, supply)
+    stop = time[-1]
+    if not start <= split <= stop:
+        raise MeasureError(f"static power split at {split:.4g} s lies outside {start:.4g} to {stop:.4g} s")
+    drawn = vdd * integral(time, supply, start, stop)
+    return drawn - before * (split - start) - after * (stop - split)
+
+
+def release(time, stimulus, current, vdd, edge_in, after, share, low=0.2, high=0.8):
+    """Disable delay: input 50% to the current, signed by its value at `after`, falling
+    through `share`. Also the current's fall time between the slew thresholds, and the
+    signed share itself."""
+    time, current = _check(time, current)
+    enabled = float(np.interp(after, time, current))
+    if enabled == 0.0:
+        raise MeasureError("the driver delivers no current before the edge")
+    signed = current / enabled
+    t_in = crossing(time, stimulus, 0.5 * vdd, edge_in, after)
+    released = crossing(time, signed, share, "fall", after)
+    upper = crossing(time, signed, high, "fall", after)
+    fall_time = crossing(time, signed, low, "fall", upper) - upper
+    return released - t_in, fall_time, signed

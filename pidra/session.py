@@ -113,13 +113,24 @@ class Bench:
     def load(self, farads):
         self.spice.command(f"alter cload capacitance = {farads:.6g}")
 
-    def hold(self, volts):
+    def _pulse(self, source, first, second, delay=0.0, ramp=1e-12):
+        self.spice.command(f"alter @{source}[pulse] = [ {first:.6g} {second:.6g} {delay:.6g} "
+                           f"{ramp:.6g} {ramp:.6g} 1 2 ]")
+
+    def hold(self, volts, release=None):
+        """Output held at `volts` through the switch, opened at `release` if given."""
         if volts is None:
-            self.spice.command(f"alter rhold resistance = {OPEN:g}")
-            self.spice.command("alter vhold dc = 0")
-        else:
-            self.spice.command(f"alter rhold resistance = {HOLD:g}")
-            self.spice.command(f"alter vhold dc = {volts:.6g}")
+            self._pulse("vhctl", 0, 0)
+            self._pulse("vhold", 0, 0)
+            return
+        self._pulse("vhctl", 1, 1 if release is None else 0, release or 0.0)
+        self._pulse("vhold", volts, volts)
+
+    def drive_output(self, direction, start, ramp):
+        """Output driven rail to rail by the hold source, switch closed."""
+        low, high = (0.0, self.vdd) if direction == "rise" else (self.vdd, 0.0)
+        self._pulse("vhctl", 1, 1)
+        self._pulse("vhold", low, high, start, ramp)
 
     def resistor(self, ohms):
         self.spice.command(f"alter r.xdut.rsbd resistance = {ohms:.6g}")
@@ -213,12 +224,26 @@ class Edge:
     direction: str      # input edge
     side: dict
     output: str         # output edge
+    timing_type: str = "combinational"
+
+
+def _state_of(edge, level):
+    return {**edge.side, edge.pin: level}
+
+
+def state_before(edge, inputs):
+    state = _state_of(edge, 0 if edge.direction == "rise" else 1)
+    return when({name: state[name] for name in inputs})
 
 
 def state_after(edge, inputs):
-    """`when` of the state that an edge leaves, in input order as final_levels keys it."""
-    state = {**edge.side, edge.pin: 1 if edge.direction == "rise" else 0}
+    """`when` of the state that an edge leaves, in input order as the static table keys it."""
+    state = _state_of(edge, 1 if edge.direction == "rise" else 0)
     return when({name: state[name] for name in inputs})
+
+
+def _sense(direction):
+    return "positive_unate" if direction == "rise" else "negative_unate"
 
 
 def edges(function, pin):
@@ -230,15 +255,55 @@ def edges(function, pin):
     return result
 
 
-def transient(bench, edge, slew, load, settle, site, point):
-    """One edge at one point; returns the saved waveforms."""
+def three_state_edges(function, pin):
+    """Enable and disable edges of the three-state pin, one per level of the other inputs."""
+    if function.three_state != pin:
+        raise CellError(f"three-state control {function.three_state!r} is not the single pin {pin}")
+    result = []
+    others = [name for name in function.inputs if name != pin]
+    for side in function.states():
+        if side[pin] != 0:
+            continue
+        side = {name: side[name] for name in others}
+        enabled_level = next(level for level in (0, 1) if function.value({**side, pin: level}) != "z")
+        value = function.value({**side, pin: enabled_level})
+        enable = "rise" if enabled_level == 1 else "fall"
+        disable = "fall" if enable == "rise" else "rise"
+        result.append(Edge(pin, enable, side, "rise" if value == 1 else "fall", "three_state_enable"))
+        # Liberty's disable rise is the 0-to-Z arc and its fall the 1-to-Z arc
+        result.append(Edge(pin, disable, side, "rise" if value == 0 else "fall", "three_state_disable"))
+    return result
+
+
+def quiet_sides(function, pin):
+    """States of the other inputs in which an edge of `pin` leaves the output as it was."""
+    result = []
+    others = [name for name in function.inputs if name != pin]
+    for state in function.states():
+        if state[pin] != 0:
+            continue
+        side = {name: state[name] for name in others}
+        if function.value({**side, pin: 0}) == function.value({**side, pin: 1}):
+            result.append(side)
+    return result
+
+
+def transient(bench, edge, slew, load, settle, site, point, hold=None):
+    """One input edge at one point; returns the saved vectors by name.
+
+    `hold` is None for an open hold branch, or (volts, release) to hold the
+    output through the switch, opened at `release` (None keeps it closed)."""
     method = bench.job.method["transient"]
     ramp = slew / method["ramp_share"]
     start = method["start"]
     stop = start + ramp + settle
-    bench.state({**edge.side, edge.pin: 0 if edge.direction == "rise" else 1})
+    bench.state(_state_of(edge, 0 if edge.direction == "rise" else 1))
     bench.edge(edge.pin, edge.direction, start, ramp)
     bench.load(load)
+    if hold is None:
+        bench.hold(None)
+    else:
+        bench.hold(*hold)
     step = stop / method["steps"]
     try:
         bench.spice.run(f"tran {step:.4g} {stop:.6g} 0 {step:.4g}")
@@ -246,17 +311,31 @@ def transient(bench, edge, slew, load, settle, site, point):
         bench.fail(point, f"transient failed: {error}")
     bench.transients += 1
     pin = _node(edge.pin)
-    time = bench.spice.vector("time")
-    stimulus = bench.spice.vector(pin)
-    response = bench.spice.vector(bench.output)
-    source = bench.spice.vector(f"v{pin}#branch")
-    resistor = bench.spice.vector("@r.xdut.rsbd[i]") if site else None
+    waves = {"time": bench.spice.vector("time"), "stimulus": bench.spice.vector(pin),
+             "response": bench.spice.vector(bench.output),
+             "source": bench.spice.vector(f"v{pin}#branch"),
+             "supply": -bench.spice.vector("vvpwr#branch"),
+             "hold": bench.spice.vector("vhold#branch"),
+             "resistor": bench.spice.vector("@r.xdut.rsbd[i]") if site else None}
     bench.spice.destroy()
-    return time, stimulus, response, source, resistor
+    return waves
 
 
-def measure_edge(bench, waves, edge, final_level, site):
-    time, stimulus, response, source, resistor = waves
+def _input_charge(bench, waves, edge, site):
+    """Charge into the pin from the edge on, less what the resistor conducts there."""
+    start = bench.job.method["transient"]["start"]
+    into_pin = -waves["source"]
+    if site and site["gate"].lower() == edge.pin.lower():
+        into_pin = into_pin - waves["resistor"]
+    elif site and site["terminal"].lower() == edge.pin.lower():
+        into_pin = into_pin + waves["resistor"]
+    charge = measure.integral(waves["time"], into_pin, start, waves["time"][-1])
+    return (charge if edge.direction == "rise" else -charge) / bench.vdd
+
+
+def measure_edge(bench, waves, edge, final_level, site, static=None, load=0.0):
+    """Delay, transition, pin capacitance and, given the static powers, internal energy."""
+    time, stimulus, response = waves["time"], waves["stimulus"], waves["response"]
     vdd = bench.vdd
     start = bench.job.method["transient"]["start"]
     share = bench.job.method["transient"]["settled_share"]
@@ -264,111 +343,346 @@ def measure_edge(bench, waves, edge, final_level, site):
     value_transition = measure.transition(time, response, vdd, edge.output, after=start)
     if not measure.settled(time, response, final_level, share * vdd):
         raise measure.MeasureError(f"output has not settled to {final_level:.4g} V")
+    value_energy = None
+    if static is not None:
+        split = measure.crossing(time, response, 0.5 * vdd, edge.output, after=start)
+        before, after = static
+        value_energy = measure.energy(time, waves["supply"], vdd, start, split, before, after)
+        if edge.output == "rise":
+            value_energy -= load * vdd * vdd
+    return value_delay, value_transition, _input_charge(bench, waves, edge, site), value_energy
 
-    # input charge, less what the resistor conducts at the pin
-    into_pin = -source
-    if site and site["gate"].lower() == edge.pin.lower():
-        into_pin = into_pin - resistor
-    elif site and site["terminal"].lower() == edge.pin.lower():
-        into_pin = into_pin + resistor
-    charge = measure.integral(time, into_pin, start, time[-1])
-    capacitance = (charge if edge.direction == "rise" else -charge) / vdd
-    return value_delay, value_transition, capacitance
+
+def static_states(bench):
+    """Output level and supply power of every input state at the transient gmin."""
+    rows = {}
+    bench.hold(None)
+    for state in bench.function.states():
+        bench.state(state)
+        bench.op(f"static {when(state)}")
+        level = None
+        if bench.function.value(state) != "z":
+            level = float(bench.spice.vector(bench.output)[0])
+        rows[when(state)] = {"level": level,
+                             "power": bench.vdd * -float(bench.spice.vector("vvpwr#branch")[0])}
+        bench.spice.destroy()
+    return rows
 
 
 def final_levels(bench):
-    """DC output level in every input state, for the settle test."""
-    levels = {}
-    for state in bench.function.states():
-        if bench.function.value(state) == "z":
-            continue
-        bench.state(state)
-        bench.op(f"final level {when(state)}")
-        levels[when(state)] = float(bench.spice.vector(bench.output)[0])
-        bench.spice.destroy()
-    return levels
+    """DC output level in every driven input state, for the settle test."""
+    return {state: row["level"] for state, row in static_states(bench).items()
+            if row["level"] is not None}
 
 
-def keep_slowest(table, i, j, delay, transition, label):
-    """Largest delay and largest transition over the side states of one point."""
+def keep_slowest(table, i, j, delay, transition, label, energy=None):
+    """Largest delay, transition and energy over the side states of one point."""
     if delay > table["delay"][i, j]:
         table["delay"][i, j] = delay
         table["delay_side"][i][j] = label
-    table["transition"][i, j] = max(table["transition"][i, j], transition)
+    if transition is not None:
+        table["transition"][i, j] = max(table["transition"][i, j], transition)
+    if energy is not None:
+        table["energy"][i, j] = max(table["energy"][i, j], energy)
+
+
+def _new_table(rows, columns):
+    return {"delay": np.full((rows, columns), -np.inf), "transition": np.full((rows, columns), -np.inf),
+            "energy": np.full((rows, columns), -np.inf),
+            "delay_side": [[None] * columns for _ in range(rows)], "sides": []}
+
+
+def _settle(method, neighbour, load):
+    if neighbour is None:
+        return method["first_settle"]
+    delay, transition, neighbour_load = neighbour
+    return method["settle_factor"] * (abs(delay) + transition) * max(1.0, load / neighbour_load)
+
+
+def _point(edge, slew, load):
+    return (f"{edge.pin} {edge.direction} side {when(edge.side) or '-'} "
+            f"slew {slew * 1e9:.4g} ns load {load * 1e12:.4g} pF")
+
+
+class Arcs:
+    """Tables of one cell or site, filled edge by edge."""
+
+    def __init__(self, bench, site):
+        self.bench = bench
+        self.site = site
+        self.spec = bench.spec
+        self.method = bench.job.method["transient"]
+        self.slews = [s * 1e-9 for s in self.spec["slews"]]
+        self.loads = [c * 1e-12 for c in self.spec["loads"]]
+        self.reference = (bench.job.method["capacitance"]["slew_index"],
+                          bench.job.method["capacitance"]["load_index"])
+        self.static = static_states(bench)
+        self.inputs = self.spec["inputs"]
+        self.tables = {}
+        self.capacitance = {}
+        self.energy = site is None
+
+    def _static_pair(self, edge):
+        if not self.energy:
+            return None
+        return (self.static[state_before(edge, self.inputs)]["power"],
+                self.static[state_after(edge, self.inputs)]["power"])
+
+    def _table(self, edge, sense):
+        key = (edge.pin, edge.timing_type, sense, edge.output)
+        if key not in self.tables:
+            self.tables[key] = _new_table(len(self.slews), len(self.loads))
+        table = self.tables[key]
+        side = when(edge.side) or "-"
+        if side not in table["sides"]:
+            table["sides"].append(side)
+        return table
+
+    def _capacitance(self, edge, value, doubled, point):
+        agreement = self.bench.job.method["capacitance"]["window_agreement"]
+        if abs(doubled - value) > agreement * abs(value):
+            self.bench.fail(point, f"pin capacitance {value * 1e15:.4g} fF moves to "
+                                   f"{doubled * 1e15:.4g} fF with the window doubled")
+        caps = self.capacitance.setdefault(edge.pin, {"rise": [], "fall": []})
+        caps[edge.direction].append(value)
+
+    def _run(self, edge, slew, load, settle, point, final_level, hold=None):
+        """A transient measured, rerun once with the window doubled where it has not settled."""
+        for attempt in range(2):
+            waves = transient(self.bench, edge, slew, load, settle, self.site, point, hold)
+            try:
+                values = measure_edge(self.bench, waves, edge, final_level, self.site,
+                                      self._static_pair(edge), load)
+                return values, settle, waves
+            except measure.MeasureError as error:
+                if attempt == 1:
+                    self.bench.fail(point, f"{error} with the window doubled")
+                settle *= 2
+
+    # -------------------------------------------------------- output edges
+    def switching(self, edge, sense, hold_rail=None):
+        """Every grid point of an edge that moves the output; enable edges hold it first."""
+        table = self._table(edge, sense)
+        final_level = self.static[state_after(edge, self.inputs)]["level"]
+        start = self.method["start"]
+        neighbour = row_start = None
+        for i, slew in enumerate(self.slews):
+            for j, load in enumerate(self.loads):
+                if j == 0:
+                    neighbour = row_start
+                settle = _settle(self.method, neighbour, load)
+                point = _point(edge, slew, load)
+                hold = None if hold_rail is None else (hold_rail, start / 2)
+                (delay, transition, capacitance, energy), settle, waves = self._run(
+                    edge, slew, load, settle, point, final_level, hold)
+                if hold is not None:
+                    self._check_start(waves, point, hold_rail)
+                neighbour = (delay, transition, load)
+                if j == 0:
+                    row_start = neighbour
+                keep_slowest(table, i, j, delay, transition,
+                             f"{edge.direction} {when(edge.side) or '-'}", energy)
+                if (i, j) == self.reference:
+                    again = self._run(edge, slew, load, 2 * settle, point, final_level, hold)[0][2]
+                    self._capacitance(edge, capacitance, again, point)
+
+    def _check_start(self, waves, point, rail):
+        # the output must still sit at the other rail when the enable edge starts
+        level = float(np.interp(self.method["start"], waves["time"], waves["response"]))
+        if abs(level - rail) > self.bench.job.method["three_state"]["start_share"] * self.bench.vdd:
+            self.bench.fail(point, f"output at {level:.4g} V, not at {rail:.4g} V, when the enable edge starts")
+
+    # -------------------------------------------------------- disable edges
+    def disable(self, edge, sense):
+        """Driver current into the output held at Vdd/2, falling to a share of its enabled value."""
+        table = self._table(edge, sense)
+        vdd = self.bench.vdd
+        start = self.method["start"]
+        release = self.bench.job.method["three_state"]["release_share"]
+        settle = self.method["first_settle"]
+        final = self._held_current(state_after(edge, self.inputs))
+        for i, slew in enumerate(self.slews):
+            point = _point(edge, slew, self.loads[0])
+            waves = transient(self.bench, edge, slew, self.loads[0], settle, self.site, point, (vdd / 2, None))
+            time = waves["time"]
+            try:
+                value, fall_time, share = measure.release(time, waves["stimulus"], waves["hold"], vdd,
+                                                          edge.direction, start, release)
+            except measure.MeasureError as error:
+                self.bench.fail(point, str(error))
+            enabled = float(np.interp(start, time, waves["hold"]))
+            if not measure.settled(time, share, final / enabled, self.method["settled_share"]):
+                self.bench.fail(point, f"driver current has not settled to {final / enabled:.4g} "
+                                       "of its enabled value")
+            # the ideal source holds the output, so the load takes no part
+            for j in range(len(self.loads)):
+                keep_slowest(table, i, j, value, fall_time, f"{edge.direction} {when(edge.side) or '-'}")
+
+        # energy and pin capacitance with the output left at its rail on the load
+        for i, slew in enumerate(self.slews):
+            for j, load in enumerate(self.loads):
+                point = _point(edge, slew, load)
+                waves = transient(self.bench, edge, slew, load, settle, self.site, point)
+                if self.energy:
+                    split = measure.crossing(waves["time"], waves["stimulus"], 0.5 * vdd, edge.direction, start)
+                    before, after = self._static_pair(edge)
+                    energy = measure.energy(waves["time"], waves["supply"], vdd, start, split, before, after)
+                    table["energy"][i, j] = max(table["energy"][i, j], energy)
+                if (i, j) == self.reference:
+                    again = transient(self.bench, edge, slew, load, 2 * settle, self.site, point)
+                    self._capacitance(edge, _input_charge(self.bench, waves, edge, self.site),
+                                      _input_charge(self.bench, again, edge, self.site), point)
+
+    def _held_current(self, state):
+        """DC current into the output held at Vdd/2 in one input state."""
+        bench = self.bench
+        bench.state({name: int(bit) for name, bit in _parse_when(state, self.inputs).items()})
+        bench.hold(bench.vdd / 2)
+        bench.op(f"held output {state}")
+        current = float(bench.spice.vector("vhold#branch")[0])
+        bench.spice.destroy()
+        bench.hold(None)
+        return current
+
+    # -------------------------------------------------------- input pin energy
+    def input_energy(self, pin):
+        """Largest supply energy over the states in which an edge of `pin` leaves the output."""
+        vdd = self.bench.vdd
+        start = self.method["start"]
+        settle = self.method["first_settle"]
+        result = {"rise": [], "fall": []}
+        sides = quiet_sides(self.bench.function, pin)
+        for slew in self.slews:
+            for direction in ("rise", "fall"):
+                largest = -np.inf
+                for side in sides:
+                    edge = Edge(pin, direction, side, "none")
+                    point = _point(edge, slew, self.loads[0])
+                    waves = transient(self.bench, edge, slew, self.loads[0], settle, self.site, point)
+                    split = measure.crossing(waves["time"], waves["stimulus"], 0.5 * vdd, direction, start)
+                    before, after = self._static_pair(edge)
+                    largest = max(largest, measure.energy(waves["time"], waves["supply"], vdd,
+                                                          start, split, before, after))
+                result[direction].append(largest)
+        # only these states, since the output's own groups hold the energy of the others
+        result["when"] = "|".join(f"({when(side)})" if len(sides) > 1 else when(side) for side in sides)
+        return result
+
+    # -------------------------------------------------------- three-state output
+    def output_capacitance(self):
+        """Charge into the disabled output over a rail-to-rail edge, less its own DC current."""
+        bench = self.bench
+        vdd = bench.vdd
+        start = self.method["start"]
+        slew = self.slews[self.reference[0]]
+        ramp = slew / self.method["ramp_share"]
+        result = {"rise": [], "fall": []}
+        states = {}
+        for state in bench.function.states():
+            if bench.function.value(state) != "z":
+                continue
+            label = f"{self.spec['output']} driven, {when(state)}"
+            bench.state(state)
+            bench.load(0.0)
+
+            # DC current of the pin against its voltage
+            bench.hold(0.0)
+            try:
+                bench.spice.run(f"dc vhold 0 {vdd:.6g} {vdd / 100:.6g}")
+            except SpiceError as error:
+                bench.fail(label, f"DC sweep failed: {error}")
+            volts = bench.spice.vector(bench.output)
+            into_pin = -bench.spice.vector("vhold#branch")
+            bench.spice.destroy()
+
+            for direction in ("rise", "fall"):
+                values = []
+                for settle in (self.method["first_settle"], 2 * self.method["first_settle"]):
+                    bench.drive_output(direction, start, ramp)
+                    stop = start + ramp + settle
+                    step = stop / self.method["steps"]
+                    try:
+                        bench.spice.run(f"tran {step:.4g} {stop:.6g} 0 {step:.4g}")
+                    except SpiceError as error:
+                        bench.fail(label, f"transient failed: {error}")
+                    bench.transients += 1
+                    time = bench.spice.vector("time")
+                    level = bench.spice.vector(bench.output)
+                    current = -bench.spice.vector("vhold#branch") - np.interp(level, volts, into_pin)
+                    bench.spice.destroy()
+                    charge = measure.integral(time, current, start, time[-1])
+                    values.append((charge if direction == "rise" else -charge) / vdd)
+                agreement = bench.job.method["capacitance"]["window_agreement"]
+                if abs(values[1] - values[0]) > agreement * abs(values[0]):
+                    bench.fail(label, f"{direction} capacitance {values[0] * 1e15:.4g} fF moves to "
+                                      f"{values[1] * 1e15:.4g} fF with the window doubled")
+                result[direction].append(values[0])
+                states[f"{direction} {when(state)}"] = values[0]
+        bench.hold(None)
+        return {**{edge: max(values) for edge, values in result.items()}, "states": states}
+
+    # -------------------------------------------------------- result
+    def arcs(self):
+        function = self.bench.function
+        groups = {}
+        for key, table in self.tables.items():
+            pin, timing_type, sense, _ = key
+            groups.setdefault((pin, timing_type), set()).add(sense)
+        result = []
+        for (pin, timing_type, sense, output_edge), table in self.tables.items():
+            when_text = None
+            if timing_type == "combinational" and len(groups[(pin, timing_type)]) > 1:
+                sides = [side for side in function.side_states(pin)
+                         if _sense("rise" if function.value({**side, pin: 1}) == 1 else "fall") == sense]
+                when_text = "|".join(f"({when(side)})" if len(sides) > 1 else when(side) for side in sides)
+            result.append({
+                "pin": pin, "timing_type": timing_type, "sense": sense, "when": when_text,
+                "output_edge": output_edge, "sides": table["sides"],
+                "delay": table["delay"].tolist(),
+                "transition": table["transition"].tolist(),
+                "energy": table["energy"].tolist() if self.energy else None,
+                "delay_side": table["delay_side"],
+            })
+        return result
+
+
+def _parse_when(text, inputs):
+    state = {}
+    for term in text.split("&"):
+        name = term.lstrip("!")
+        state[name] = 0 if term.startswith("!") else 1
+    if set(state) != set(inputs):
+        raise CellError(f"state {text!r} does not name every input of {inputs}")
+    return state
 
 
 def characterise_arcs(bench, site):
     spec = bench.spec
-    method = bench.job.method["transient"]
-    slews = [s * 1e-9 for s in spec["slews"]]
-    loads = [c * 1e-12 for c in spec["loads"]]
-    levels = final_levels(bench)
-    arcs = {}
-    capacitance = {}
-    reference = (bench.job.method["capacitance"]["slew_index"],
-                 bench.job.method["capacitance"]["load_index"])
+    arcs = Arcs(bench, site)
+    three_state = spec.get("three_state")
     for pin in spec["inputs"]:
-        if pin == spec.get("three_state"):
+        if pin == three_state:
+            for edge in three_state_edges(bench.function, pin):
+                sense = _sense(edge.direction)
+                if edge.timing_type == "three_state_enable":
+                    rail = 0.0 if edge.output == "rise" else bench.vdd
+                    arcs.switching(edge, sense, hold_rail=rail)
+                else:
+                    arcs.disable(edge, sense)
             continue
         for edge in edges(bench.function, pin):
-            key = (pin, edge.output)
-            table = arcs.setdefault(key, {
-                "pin": pin, "output_edge": edge.output,
-                "delay": np.full((len(slews), len(loads)), -np.inf),
-                "transition": np.full((len(slews), len(loads)), -np.inf),
-                "delay_side": [[None] * len(loads) for _ in slews],
-            })
-            final_level = levels[state_after(edge, spec["inputs"])]
-            neighbour = None
-            row_start = None
-            for i, slew in enumerate(slews):
-                for j, load in enumerate(loads):
-                    if j == 0:
-                        neighbour = row_start
-                    if neighbour is None:
-                        settle = method["first_settle"]
-                    else:
-                        nb_delay, nb_transition, nb_load = neighbour
-                        settle = (method["settle_factor"] * (abs(nb_delay) + nb_transition)
-                                  * max(1.0, load / nb_load))
-                    point = (f"{pin} {edge.direction} side {when(edge.side) or '-'} "
-                             f"slew {slew * 1e9:.4g} ns load {load * 1e12:.4g} pF")
-                    result = None
-                    for attempt in range(2):
-                        waves = transient(bench, edge, slew, load, settle, site, point)
-                        try:
-                            result = measure_edge(bench, waves, edge, final_level, site)
-                            break
-                        except measure.MeasureError as error:
-                            if attempt == 1:
-                                bench.fail(point, f"{error} with the window doubled")
-                            settle *= 2
-                    value_delay, value_transition, value_cap = result
-                    neighbour = (value_delay, value_transition, load)
-                    if j == 0:
-                        row_start = neighbour
-                    keep_slowest(table, i, j, value_delay, value_transition,
-                                 f"{edge.direction} {when(edge.side) or '-'}")
-                    if (i, j) == reference:
-                        caps = capacitance.setdefault(pin, {"rise": [], "fall": []})
-                        caps[edge.direction].append(value_cap)
-                        # same charge with the window doubled, so no conduction is counted
-                        waves = transient(bench, edge, slew, load, 2 * settle, site, point)
-                        doubled = measure_edge(bench, waves, edge, final_level, site)[2]
-                        agreement = bench.job.method["capacitance"]["window_agreement"]
-                        if abs(doubled - value_cap) > agreement * abs(value_cap):
-                            bench.fail(point, f"pin capacitance {value_cap * 1e15:.4g} fF moves to "
-                                              f"{doubled * 1e15:.4g} fF with the window doubled")
-    result = []
-    for table in arcs.values():
-        result.append({
-            "pin": table["pin"], "output_edge": table["output_edge"],
-            "sense": bench.function.sense(table["pin"]),
-            "delay": table["delay"].tolist(), "transition": table["transition"].tolist(),
-            "delay_side": table["delay_side"],
-        })
-    pins = {pin: {"rise": max(v["rise"]), "fall": max(v["fall"])} for pin, v in capacitance.items()}
-    return result, pins
+            rises = bench.function.value({**edge.side, pin: 1}) == 1
+            arcs.switching(edge, _sense("rise" if rises else "fall"))
+    capacitance = {pin: {"rise": max(v["rise"]), "fall": max(v["fall"])}
+                   for pin, v in arcs.capacitance.items()}
+    input_energy = {}
+    if site is None:
+        for pin in spec["inputs"]:
+            if pin != three_state and quiet_sides(bench.function, pin):
+                input_energy[pin] = arcs.input_energy(pin)
+    if three_state:
+        capacitance[spec["output"]] = arcs.output_capacitance()
+    return arcs.arcs(), capacitance, input_energy
 
 
 # ---------------------------------------------------------------- session
@@ -405,7 +719,7 @@ def run(job):
             entry["works"] = all(row["works"] for row in entry["dc"])
             entry["leakage"] = leakage(bench, dc["leakage_gmin"], dc["transient_gmin"])
             if entry["works"] and timed:
-                entry["arcs"], entry["capacitance"] = characterise_arcs(bench, job.site)
+                entry["arcs"], entry["capacitance"], entry["input_energy"] = characterise_arcs(bench, job.site)
             record["runs"].append(entry)
     finally:
         record["transients"] = bench.transients

@@ -48,11 +48,108 @@ def test_a_missing_value_is_refused():
         liberty.library("probe", kit.CORNER, [(CELL, CELL, SPEC, 6.256, broken, None)], "test")
 
 
-@pytest.mark.parametrize("path", ["lib/tt_025C_1v80.lib", "lib/sites/tt_025C_1v80_gr6p4_9y.lib",
-                                  "lib/tt_025C_1v80_gr6p4_9y.lib"])
-def test_built_libraries_parse(path):
+# ---------------------------------------------------------------- three-state and power
+BUFFER = "sky130_fd_sc_hd__ebufn_2"
+BUFFER_SPEC = dict(flow.load_toml("cells.toml")["cells"][BUFFER], slews=[0.01, 0.1], loads=[0.003, 0.01])
+
+
+def _grid(base):
+    return [[base, base + 1e-12], [base + 2e-12, base + 3e-12]]
+
+
+def buffer_run():
+    arcs = []
+    for kind, pin, sense, edge, side, base in [
+            ("combinational", "A", "positive_unate", "rise", "!TE_B", 100e-12),
+            ("combinational", "A", "positive_unate", "fall", "!TE_B", 110e-12),
+            ("three_state_enable", "TE_B", "negative_unate", "rise", "A", 120e-12),
+            ("three_state_enable", "TE_B", "negative_unate", "fall", "!A", 130e-12),
+            ("three_state_disable", "TE_B", "positive_unate", "rise", "!A", 140e-12),
+            ("three_state_disable", "TE_B", "positive_unate", "fall", "A", 150e-12)]:
+        arcs.append({"pin": pin, "timing_type": kind, "sense": sense, "when": None, "output_edge": edge,
+                     "sides": [side], "delay": _grid(base), "transition": _grid(base / 2),
+                     "energy": [[value * 1e-4 for value in row] for row in _grid(base)]})
+    return {"leakage": [{"state": s, "power": 1e-12} for s in ("!A&!TE_B", "!A&TE_B", "A&!TE_B", "A&TE_B")],
+            "capacitance": {"A": {"rise": 1e-15, "fall": 1e-15}, "TE_B": {"rise": 3e-15, "fall": 3e-15},
+                            "Z": {"rise": 3.2e-15, "fall": 3.0e-15}},
+            "input_energy": {"A": {"rise": [2e-15, 3e-15], "fall": [7e-15, 8e-15], "when": "TE_B"}},
+            "arcs": arcs}
+
+
+def _group(groups, **attributes):
+    found = [g for g in groups if all(str(g[k]).strip('"') == v for k, v in attributes.items())]
+    assert len(found) == 1, attributes
+    return found[0]
+
+
+def test_three_state_groups_and_power_read_back():
+    text = liberty.library("probe", kit.CORNER, [(BUFFER, BUFFER, BUFFER_SPEC, 11.26, buffer_run(), None)], "test")
+    cell = parse_liberty(text).get_groups("cell")[0]
+    output = next(p for p in cell.get_groups("pin") if p.args[0] == "Z")
+    assert str(output["three_state"]).strip('"') == "TE_B"
+    assert float(output["rise_capacitance"]) == pytest.approx(0.0032)
+    timing = output.get_groups("timing")
+    disable = _group(timing, timing_type="three_state_disable")
+    # rise is the 0-to-Z arc, written from the record's rise entry
+    assert disable.get_groups("cell_rise")[0].get_array("values")[0][0] == pytest.approx(0.140)
+    assert disable.get_groups("cell_fall")[0].get_array("values")[0][0] == pytest.approx(0.150)
+    assert str(disable["timing_sense"]).strip('"') == "positive_unate"
+    # TE_B energy groups pair the enable and disable arcs of one level of A, in pJ
+    power = output.get_groups("internal_power")
+    high = _group(power, related_pin="TE_B", when="A")
+    assert high.get_groups("rise_power")[0].get_array("values")[0][0] == pytest.approx(0.012)
+    assert high.get_groups("fall_power")[0].get_array("values")[0][0] == pytest.approx(0.015)
+    low = _group(power, related_pin="TE_B", when="!A")
+    assert low.get_groups("rise_power")[0].get_array("values")[0][0] == pytest.approx(0.014)
+    assert low.get_groups("fall_power")[0].get_array("values")[0][0] == pytest.approx(0.013)
+    data = next(p for p in cell.get_groups("pin") if p.args[0] == "A")
+    quiet = data.get_groups("internal_power")[0]
+    assert str(quiet["when"]).strip('"') == "TE_B"
+    rise = quiet.get_groups("rise_power")[0]
+    assert rise.get_array("values")[0] == pytest.approx([0.002, 0.003])
+
+
+def test_non_unate_pin_gets_a_group_per_sense_with_its_when():
+    mux = "sky130_fd_sc_hd__mux2i_1"
+    spec = dict(flow.load_toml("cells.toml")["cells"][mux], slews=[0.01, 0.1], loads=[0.001, 0.01])
+    arcs = []
+    for pin, sense, condition in [("A0", "negative_unate", None), ("A1", "negative_unate", None),
+                                  ("S", "negative_unate", "!A0&A1"), ("S", "positive_unate", "A0&!A1")]:
+        for edge in ("rise", "fall"):
+            arcs.append({"pin": pin, "timing_type": "combinational", "sense": sense, "when": condition,
+                         "output_edge": edge, "sides": [], "delay": _grid(50e-12),
+                         "transition": _grid(30e-12), "energy": _grid(5e-15)})
+    run = {"leakage": [{"state": "!A0&!A1&!S", "power": 1e-12}],
+           "capacitance": {pin: {"rise": 2e-15, "fall": 2e-15} for pin in ("A0", "A1", "S")}, "arcs": arcs}
+    cell = parse_liberty(liberty.library("probe", kit.CORNER, [(mux, mux, spec, 10.0, run, None)],
+                                         "test")).get_groups("cell")[0]
+    output = next(p for p in cell.get_groups("pin") if p.args[0] == "Y")
+    select = [g for g in output.get_groups("timing") if str(g["related_pin"]).strip('"') == "S"]
+    assert {(str(g["timing_sense"]).strip('"'), str(g["when"]).strip('"')) for g in select} == {
+        ("negative_unate", "!A0&A1"), ("positive_unate", "A0&!A1")}
+    assert len([g for g in output.get_groups("internal_power")
+                if str(g["related_pin"]).strip('"') == "S"]) == 2
+
+
+def test_power_group_lacking_an_edge_fails():
+    broken = buffer_run()
+    broken["arcs"] = [arc for arc in broken["arcs"]
+                      if not (arc["timing_type"] == "three_state_disable" and arc["output_edge"] == "fall")]
+    with pytest.raises(liberty.LibertyError, match="lacks an edge"):
+        liberty.library("probe", kit.CORNER, [(BUFFER, BUFFER, BUFFER_SPEC, 11.26, broken, None)], "test")
+    broken = buffer_run()
+    del broken["capacitance"]["Z"]
+    with pytest.raises(liberty.LibertyError, match="three-state pin Z has no capacitance"):
+        liberty.library("probe", kit.CORNER, [(BUFFER, BUFFER, BUFFER_SPEC, 11.26, broken, None)], "test")
+
+
+@pytest.mark.parametrize("path, cells", [
+    ("lib/tt_025C_1v80.lib", "fresh"), ("lib/sites/tt_025C_1v80_gr6p4_9y.lib", "aged"),
+    ("lib/tt_025C_1v80_gr6p4_9y.lib", "aged")])
+def test_built_libraries_parse(path, cells):
     built = kit.BUILD / path
     assert built.is_file(), f"{built} is missing; run make first"
     library = parse_liberty(built.read_text())
     names = [str(cell.args[0]).strip('"') for cell in library.get_groups("cell")]
-    assert names and all(name.startswith(CELL) for name in names)
+    expected = flow.load_toml("cells.toml")[cells]
+    assert names and {name.split("__sbd_")[0] for name in names} == set(expected)

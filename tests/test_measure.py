@@ -69,3 +69,51 @@ def test_settled_just_inside_and_just_past():
     wave = np.full_like(time, 1.8)
     assert measure.settled(time, wave - 0.0359, 1.8, 0.036)
     assert not measure.settled(time, wave - 0.0361, 1.8, 0.036)
+
+
+# ---------------------------------------------------------------- energy
+def test_energy_of_a_square_pulse_less_static_power():
+    # 2 mA for 100 ps from a 1.8 V supply is 360 fJ; 1 uW before the split at
+    # 400 ps and 2 uW after it, over a window from 100 ps to 1 ns
+    time = np.linspace(0, 1e-9, 10001)
+    supply = np.where((time >= 300e-12) & (time < 400e-12), 2e-3, 0.0)
+    value = measure.energy(time, supply, VDD, 100e-12, 400e-12, 1e-6, 2e-6)
+    assert value == pytest.approx(360e-15 - 1e-6 * 300e-12 - 2e-6 * 600e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("split", [50e-12, 1.1e-9])
+def test_energy_split_outside_the_window_fails(split):
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.energy(time, np.zeros_like(time), VDD, 100e-12, split, 0.0, 0.0)
+
+
+# ---------------------------------------------------------------- disable
+def _released(enabled, fall_start=200e-12, fall_length=100e-12):
+    """Input rising through 50% at 150 ps; current falling linearly to 0."""
+    time, stimulus = ramp(100e-12, 100e-12)
+    share = 1 - np.clip((time - fall_start) / fall_length, 0, 1)
+    return time, stimulus, enabled * share
+
+
+@pytest.mark.parametrize("enabled", [2e-4, -2e-4])
+def test_release_is_signed_by_the_enabled_current(enabled):
+    # 10% is reached 90 ps into the fall, 80% to 20% takes 60 ps
+    time, stimulus, current = _released(enabled)
+    delay, fall_time, share = measure.release(time, stimulus, current, VDD, "rise", 20e-12, 0.1)
+    assert delay == pytest.approx(290e-12 - 150e-12, rel=1e-6)
+    assert fall_time == pytest.approx(60e-12, rel=1e-6)
+    assert share[0] == pytest.approx(1.0)
+
+
+def test_release_that_never_falls_fails():
+    time, stimulus, current = _released(2e-4)
+    held = np.maximum(current, 0.5 * 2e-4)
+    with pytest.raises(measure.MeasureError, match="no fall crossing"):
+        measure.release(time, stimulus, held, VDD, "rise", 20e-12, 0.1)
+
+
+def test_release_with_no_enabled_current_fails():
+    time, stimulus, current = _released(0.0)
+    with pytest.raises(measure.MeasureError, match="no current"):
+        measure.release(time, stimulus, current, VDD, "rise", 20e-12, 0.1)

@@ -6,6 +6,7 @@ import json
 import pytest
 
 from pidra import flow, session
+from pidra.logic import Function, when
 from conftest import run_jobs
 
 CELL = "sky130_fd_sc_hd__inv_4"
@@ -74,15 +75,46 @@ def test_measurement_that_never_crosses_stops_the_cell(fresh_netlists):
 @pytest.mark.parametrize("first, second", [((30e-12, 20e-12), (40e-12, 10e-12)),
                                            ((40e-12, 10e-12), (30e-12, 20e-12))])
 def test_slowest_side_state_is_kept_in_either_order(first, second):
-    import numpy as np
-    table = {"delay": np.full((1, 1), -np.inf), "transition": np.full((1, 1), -np.inf),
-             "delay_side": [[None]]}
-    session.keep_slowest(table, 0, 0, *first, "first")
-    session.keep_slowest(table, 0, 0, *second, "second")
+    table = session._new_table(1, 1)
+    session.keep_slowest(table, 0, 0, *first, "first", energy=first[0] / 10)
+    session.keep_slowest(table, 0, 0, *second, "second", energy=second[0] / 10)
     # delay and transition are each the largest, from different side states here
     assert table["delay"][0, 0] == 40e-12
     assert table["transition"][0, 0] == 20e-12
+    assert table["energy"][0, 0] == 4e-12
     assert table["delay_side"][0][0] == ("second" if second[0] == 40e-12 else "first")
+
+
+def test_mux_select_gives_one_edge_set_per_sense():
+    function = Function("!((A0&!S)|(A1&S))", ["A0", "A1", "S"])
+    found = {(when(edge.side), edge.direction, edge.output) for edge in session.edges(function, "S")}
+    assert found == {("!A0&A1", "rise", "fall"), ("!A0&A1", "fall", "rise"),
+                     ("A0&!A1", "rise", "rise"), ("A0&!A1", "fall", "fall")}
+
+
+def test_three_state_edges_follow_liberty_conventions():
+    function = Function("A", ["A", "TE_B"], three_state="TE_B")
+    found = {(edge.timing_type, edge.direction, when(edge.side), edge.output)
+             for edge in session.three_state_edges(function, "TE_B")}
+    # enable: TE_B falls, Z goes to A; disable rise is 0 to Z and fall is 1 to Z
+    assert found == {("three_state_enable", "fall", "A", "rise"),
+                     ("three_state_enable", "fall", "!A", "fall"),
+                     ("three_state_disable", "rise", "!A", "rise"),
+                     ("three_state_disable", "rise", "A", "fall")}
+
+
+def test_three_state_edges_refuse_a_control_expression():
+    function = Function("A", ["A", "E"], three_state="!E")
+    with pytest.raises(session.CellError, match="not the single pin"):
+        session.three_state_edges(function, "E")
+
+
+def test_quiet_sides_leave_the_output_unchanged():
+    nand = Function("!(A&B&C)", ["A", "B", "C"])
+    assert [when(side) for side in session.quiet_sides(nand, "A")] == ["!B&!C", "!B&C", "B&!C"]
+    buffer = Function("A", ["A", "TE_B"], three_state="TE_B")
+    assert [when(side) for side in session.quiet_sides(buffer, "A")] == ["TE_B"]
+    assert session.quiet_sides(Function("!A", ["A"]), "A") == []
 
 
 def test_state_after_an_edge_keeps_input_order():
