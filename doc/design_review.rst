@@ -49,8 +49,14 @@ The findings of the design review are listed in the following table.
        driver cannot hold against.
      - high
      - Disable delay is taken on the driver current into Z held at Vdd/2,
-       falling to 10% of its enabled value.
-     - Not built: ``pidra:arc:three_state_disable`` and ``pidra:disable``.
+       falling to 10% of its enabled value, signed by that value (method
+       section 9).
+     - ``tests/test_measure.py``: ``test_release_is_signed_by_the_enabled_current``
+       in both signs, ``test_release_that_never_falls_fails``. The ``disable``
+       bench of ``sky130_fresh`` compares the tables with direct runs at
+       off-grid points and one point with a 50 kOhm pull (rows
+       ``disable_arcs``, ``disable_points`` and ``disable_pull``). The aged
+       disable tables stand under ``pidra:cell:sky130_fd_sc_hd__ebufn_2``.
    * - R4
      - The planted faults could not move an inv_4 arc.
      - high
@@ -127,9 +133,16 @@ The findings of the design review are listed in the following table.
    * - R10
      - The grid stopped at 1.5 ns, while the kit's buf_8 slews reach 5 ns.
      - medium
-     - Every grid spans at least the kit's range for its cell.
+     - Every grid spans at least the kit's range for its cell, and gains points
+       where the grid check between points misses: nand3_1 at 1.2 ns, ebufn_2
+       at 32 and 33 ps (case F2), and buf_8 at 3.3, 4.2 and 4.7 ns and 28.6
+       fF.
      - ``tests/test_grids.py``: ``test_grid_spans_kit_range`` for each cell,
-       ``test_buf_8_slews_reach_5_ns``.
+       ``test_buf_8_slews_reach_5_ns``. ``python -m pidra gridcheck`` on
+       2026-12-20 simulated every interval midpoint of every fresh table. The
+       worst misses were 0.80 of the 5% or 2 ps bound on inv_4, 0.65 on
+       nand3_1, 0.90 on mux2i_1, 0.74 on ebufn_2 and 0.88 on buf_8, against
+       3.48 on buf_8 and 1.39 on ebufn_2 before the points were added.
 
 2. Second review
 ================
@@ -182,7 +195,9 @@ in the following table.
      - Each state's supply power is subtracted for its time, split at the
        output's 50% crossing (16.8 fJ at both windows), with a second run at
        twice the window.
-     - Not built: ``pidra:power:internal``.
+     - Fresh cells: built with the split (method section 9), and the
+       ``power_hand`` check compares one point per cell with a hand sum from a
+       direct run. Sites: not built, ``pidra:power:internal``.
    * - S5
      - A disabled ebufn_2 output is judged by its level. With 24.7 kOhm from
        the output NMOS gate to Z, Z floats to 1.80 V (passes) but sits at
@@ -220,8 +235,10 @@ could show. Its findings are listed in the following table.
      - high
      - Z is held at the other rail by an ideal source through a switch that
        opens before the edge, and the cell stops when Z lies more than 2% of
-       Vdd off the rail (method amendments, section 5).
-     - Not built: ``pidra:arc:three_state_enable``.
+       Vdd off the rail (method amendments, section 9).
+     - Built in the session, which checks Z at the start of every enable edge;
+       the fresh ebufn_2 passes it at every point of the ``make`` run. The
+       ebufn_2 sites are not timed yet (``pidra:cell:sky130_fd_sc_hd__ebufn_2``).
    * - A2
      - The subtraction covers only a resistor on the pin's net. The ebufn_2 Z
        pin with the driver off reads 18.5 fF over 3 ns and 34.0 fF over 6 ns
@@ -231,7 +248,9 @@ could show. Its findings are listed in the following table.
        instantaneous voltage is subtracted, from a DC sweep (2.29 and 2.69 fF
        in the review run, equal at both windows). Input pins are gates and keep
        the resistor subtraction.
-     - Not built: ``pidra:cell:sky130_fd_sc_hd__ebufn_2``.
+     - Built (method section 9) with the doubled-window check, which the fresh
+       Z passes in the ``make`` run. The ebufn_2 sites are not timed yet
+       (``pidra:cell:sky130_fd_sc_hd__ebufn_2``).
    * - A3
      - Splitting the static power at the output's 50% crossing subtracts too
        much during a slow ramp: inv_4 ``X0_gd`` at 68 kOhm and 1.5 ns gives
@@ -290,8 +309,10 @@ could show. Its findings are listed in the following table.
      - The reference is the DC level of the bench circuit itself in the final
        state, as the session takes it for the built arcs. The disable bench
        checks its current instead.
-     - Built arcs: every transient of the ``make`` run. Three-state arcs: not
-       built, ``pidra:arc:three_state_enable``.
+     - Every transient of the ``make`` run, the ebufn_2 enable arcs among
+       them, settles to that level. Signoff's arcs items of ebufn_2, which
+       start an enabled output at the other rail, passed in the ``make check``
+       run of 2026-12-20.
 
 The reviewer also worked cases that did not fail: the inv_4 input with the
 subtraction (8.23, 8.20 and 8.17 fF at both windows, and 24.9 fF without it,
@@ -302,3 +323,103 @@ rule (9.0 years), and negative delays in the window rule.
 
 The session was built while this review ran, so the review did not precede all
 of the build. The faults it found in built parts (A4, A5, A8) are fixed above.
+
+4. Review of the fresh-corner plan
+==================================
+
+The plan for timing all five cells at the fresh corner (method section 9) was
+given, with the requirements and nothing else, to a reviewer that had no part
+in it. The reviewer worked cases through it with ngspice and OpenSTA runs on
+the project's ebufn_2 netlist, and reported only faults it could show. Its
+findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - F1
+     - The 50 kOhm second simulation of the disable delay measures another
+       quantity. With A low and a 10 ps slew the current rule gives 29.6 ps
+       and the pull gives 54.7 ps at no load, 118 ps at 10 fF, and Z settles
+       at 1.646 V or 0.050 V, not at a rail. A 5% or 2 ps comparison fails at
+       every load.
+     - high
+     - The pulled run is compared at one point (0.05 ns, 3 fF) with an
+       estimate, not for equality. The table value is taken as the time of the
+       10% move less the RC term tau ln(D / (D - 0.1 Vdd)), with tau = 50 kOhm
+       times C_Z plus the load, C_Z from the bench's own AC run and D the
+       settled distance to the pulled rail. The estimate may be later by up to
+       0.3 of the RC term (charge left on Z by the switched-off pair, with an
+       assumed tenth of its channel charge) and earlier by (g - 0.1) times the
+       TE_B ramp, where g is the share of the enabled drive that the resistor
+       needs to hold Z.
+     - ``tests/test_disable_bench.py``:
+       ``test_second_simulation_catches_faults`` (both tables doubled 4.49,
+       the fall table doubled 1.66, swapped 1.92, as shares of the
+       allowance). The ``disable_pull`` row read 0.644 in the ``signoff run``
+       of ``sky130_fresh`` on 2026-12-20, and the ``disable_edges`` fault was
+       caught there by ``disable_arcs`` at 53.4.
+   * - F2
+     - The 1-to-Z disable delay drops by about 4 ps between slews of 32 and
+       33 ps, because the driver current dwells at 0.100 to 0.102 of its
+       enabled value for about 5 ps there. No added point removes a step.
+     - medium
+     - Grid points at 32 and 33 ps bracket the drop (35.30 and 31.19 ps in the
+       ``make`` run), so the step lies inside an interval 1 ps wide.
+     - ``python -m pidra gridcheck``: 0.44 of the bound at 32.5 ps, against
+       1.39 at 26.1 ps before the points were added.
+   * - F3
+     - OpenSTA adds Z's own capacitance to the net load, so with 0.5 fF on
+       the port it reads the A to Z tables at 3.25 fF and gives 84.4 ps, where
+       a direct run gives 58.6 ps.
+     - medium
+     - None in the tables. The index stays the external load, as in the kit's
+       tables and as signoff simulates them, and method section 9 states that
+       small loads read slow.
+     - Signoff's arcs items of ebufn_2 in the ``make check`` run of
+       2026-12-20.
+   * - F4
+     - Input-pin internal power with no ``when`` is charged on every toggle,
+       so an enabled A toggle of ebufn_2 counts the input energy on top of the
+       A to Z energy, 46% over.
+     - medium
+     - Each input-pin group carries the ``when`` of the states in which the
+       output stays (``TE_B`` for ebufn_2 A).
+     - ``tests/test_liberty.py``: ``test_three_state_groups_and_power_read_back``.
+   * - F5
+     - The deck's load capacitor would add to the Z capacitance, and the two
+       disabled states differ by 24%.
+     - low
+     - The Z runs set the load to 0, and each state's value is kept in the
+       record: 2.57 and 2.70 fF (rise, fall) with A low, 3.18 and 3.02 fF with
+       A high, of which the larger are written.
+     - ``build/records/sky130_fd_sc_hd__ebufn_2/fresh.json`` of the ``make``
+       run; signoff's liberty check, which requires a three-state pin's
+       capacitance.
+   * - F6
+     - With no transition tables on the disable arc OpenSTA warns on reading.
+     - low
+     - The disable arc carries the time the current share takes from 0.8 to
+       0.2, which is measured, in place of the kit's scalar 0.
+     - Signoff's liberty check (OpenSTA reads the library with no warning) in
+       the ``make check`` run of 2026-12-20.
+   * - F7
+     - Read literally, the integral of Vdd times i(VPWR) is negative, because
+       a supplying source carries negative current in ngspice.
+     - low
+     - E = -Vdd times the integral of i(VPWR), in method section 9 and in the
+       session.
+     - ``tests/test_measure.py``:
+       ``test_energy_of_a_square_pulse_less_static_power``; the ``power_hand``
+       check at one point per cell.
+
+The reviewer also worked cases that held: the disable edges against OpenSTA's
+reading (``0Z`` for rise and ``1Z`` for fall), the TE_B energy groups, the
+per-sense ``when`` groups of mux2i_1 S, the energy convention against the
+kit's rise plus fall sum, the load independence of the disable tables, and
+the time step (0.02 ps on an inv_4 delay).

@@ -107,25 +107,15 @@ release corners            ``make release`` runs signoff, the envelope bench and
                            out and listed by a row written from the DC results.
                            A release passes on SIGNOFF PASS, or on SIGNOFF OPEN
                            with only those rows open.
-internal energy            The site's extra static supply current at the
-                           instantaneous input voltage is subtracted, taken from
+internal energy at an      The site's extra static supply current at the
+aged corner                instantaneous input voltage is subtracted, taken from
                            a DC sweep of the input on the site circuit less the
                            same sweep on the fresh cell. Only the supply sources
                            count. One aged point at the largest slew is compared
                            with a second run that splits the static power at the
                            output's 50% crossing, at a small slew where both
-                           rules hold.
-enable delay               Z is held at the other rail by an ideal source through
-                           a switch that opens before the edge, and the cell
-                           stops when Z lies more than 2% of Vdd off that rail
-                           before the edge.
-three-state output         The pin's own DC current at its instantaneous voltage,
-capacitance                from a DC sweep of the pin in the same input state, is
-                           subtracted before dividing by the swing.
-disable delay              The driver current into Z held at Vdd/2 is signed, so
-                           that a disabled cell that conducts the other way does
-                           not hide the crossing, and the settle test is made on
-                           that current.
+                           rules hold. Until this is built, the site and aged
+                           libraries carry no internal power.
 =========================  =====================================================
 
 6. Aged library
@@ -198,3 +188,115 @@ miss of each comparison as a share of its bound (``arc_error_ratio``,
 (``points``). Binding rows hold the shares at most 1 and the points at least
 8. The bench exits non-zero when any simulation fails, and its detail per
 point is left in ``envelope.json`` in the signoff run folder.
+
+9. Arcs, three-state and power of the fresh corner
+===================================================
+
+Every cell of ``config/cells.toml`` is timed at the fresh corner. Each arc is
+measured in every side state that sensitises it, and the table keeps the
+slowest side state at each point, the largest transition and the largest
+internal energy taken separately. Arcs are grouped by pin, timing type and
+sense. A pin whose side states give both senses gets one timing group for
+each, with a ``when`` that names the side states of that sense (mux2i_1 S,
+``A0&!A1`` positive and ``!A0&A1`` negative). The hold branch of the bench is
+an ideal source in series with a switch (1 mOhm closed, 1e15 Ohm open).
+
+The three-state arcs of ebufn_2 are measured as listed in the following table.
+
+=====================  ===========================================================
+item                   rule
+=====================  ===========================================================
+enable                 TE_B falls. Z is held at the other rail through the switch,
+                       which opens at 10 ps, before the edge starts at 20 ps. The
+                       cell stops when Z lies more than 2% of Vdd off that rail at
+                       the start of the edge. Delay TE_B 50% to Z 50%, transition
+                       Z 20 to 80%, with the load on Z.
+disable                TE_B rises with Z held at Vdd/2 through the closed switch.
+                       The current into the hold source is divided by its value
+                       at the start of the edge, which carries the sign, and the
+                       delay is TE_B 50% to this share first falling through 0.1.
+                       The run lasts 3 ns after the ramp, and the share must end
+                       within 0.02 of its DC value in the disabled state.
+disable edges          cell_rise is the 0-to-Z arc (A low) and cell_fall the
+                       1-to-Z arc (A high), as Liberty and OpenSTA read them.
+disable load axis      The ideal source holds Z, so the load takes no part. Each
+                       slew is run once, and its value is written along the load
+                       axis.
+disable transition     OpenSTA warns on a disable arc that has none. The table
+                       holds the time the current share takes to fall from 0.8
+                       to 0.2, which is measured, not a placeholder.
+Z capacitance          In each disabled state, with no load, the hold source
+                       drives Z rail to rail at the reference slew. The charge
+                       it delivers, less the pin's own DC current at its
+                       instantaneous voltage (a DC sweep of the hold source in
+                       that state), is divided by Vdd. Rise and fall are each
+                       the largest over the states, and each state's value is
+                       kept in the record.
+=====================  ===========================================================
+
+Note that OpenSTA adds Z's own capacitance to the net that it drives, so a Z
+table is never read below that capacitance. The index is the external load, as
+in the kit's tables, which makes small loads read slow.
+
+Internal energy is taken from the same transients as the delays, so it adds no
+run, except for the disable arcs. It is
+
+    E = -Vdd * integral of i(VPWR) from the edge's start to the window's end
+        - P_before * (t50 - start) - P_after * (end - t50)
+        - C_load * Vdd^2, on a rising output only
+
+where t50 is the output's 50% crossing and P_before and P_after are the VPWR
+powers of the states before and after the edge at the transient's gmin. Only
+VPWR counts, because VGND sits at 0 V and the input sources belong to the
+driver. The energy of a disable arc is taken from its own run, with the hold
+branch open and Z left at its rail on the load, 3 ns after the ramp, split at
+the input's 50% crossing and with no C V^2 term. rise_power holds the arcs
+whose output rises and fall_power those whose output falls. The TE_B groups go
+by the level of A, so that the group ``when : "A"`` pairs the enable arc to 1
+(rise) with the disable arc from 1 (fall), and ``"!A"`` pairs the disable arc
+from 0 (rise) with the enable arc to 0 (fall).
+
+Input pins carry internal power where the kit's convention has it, which is
+every input with a side state in which its edge leaves the output as it was
+(nand3_1 A, B and C, mux2i_1 A0, A1 and S, and ebufn_2 A with TE_B high). The
+energy is taken as above over 3 ns after the ramp at the grid's smallest load,
+split at the input's 50% crossing, for every slew of the grid and each input
+edge, and the largest over those side states is kept. The group carries their
+``when``, because the output's own groups hold the energy of the other states.
+
+The site and aged libraries of this build carry no internal power, because
+section 5 sets a different static term for a site.
+
+10. Own checks of the fresh corner
+==================================
+
+Two checks judge what signoff does not simulate or compares only roughly.
+Each builds its own plain ngspice decks from the fresh netlists and imports
+nothing from the characterisation path.
+
+The ``disable`` bench (``pidra/checks/disable_bench.py``) runs inside
+``sky130_fresh`` as a signoff bench. It is set as listed in the following
+table.
+
+=====================  ===========================================================
+item                   setting
+=====================  ===========================================================
+direct runs            10 fixed off-grid points a table (``config/checks.toml``),
+                       the first and last intervals of both axes among them, Z
+                       held at Vdd/2, the current rule of section 9, time step
+                       at most 1 ps
+bound                  5% or 2 ps, from the locked limits, printed as
+                       ``disable_error_ratio``, with ``disable_points``
+pulled run             one point (0.05 ns, 3 fF) per table, Z pulled through
+                       50 kOhm to the other rail, the time of a 10% move from
+                       its settled level, compared with the table plus the RC
+                       term within the allowances of the design review (case
+                       F1), printed as ``disable_second_ratio``
+=====================  ===========================================================
+
+The ``power_hand`` check (``pidra/checks/power_hand.py``, run by
+``tests/test_power_hand.py``) takes one output energy point of every cell and
+one input-pin point of nand3_1, runs one transient for each, and works the
+energy out from the printed supply charge and static powers. It must agree
+with the table within 5%, which holds more than three times the effect of the
+time step and the window measured at those points.

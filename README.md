@@ -12,7 +12,7 @@ Two commands serve a fresh machine, from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: netlists, I0, corners, the DC scan of all 29 sites, inv_4 fresh and at the CI sample corner, and the fresh, site and aged libraries |
+| `make` | the main job: netlists, I0, corners, the DC scan of all 29 sites, the five cells fresh, inv_4 at the CI sample corner, and the fresh, site and aged libraries |
 | `make check` | the test command, which `.ci/run` calls: the main job and the pytest suite |
 
 `make` creates `.venv` and installs the Python packages that the project imports
@@ -133,7 +133,7 @@ models were loaded), and `tests/test_memory.py` holds it under 300 MB.
 | folder | contents |
 |---|---|
 | `pidra/` | Python package, one module per stage |
-| `pidra/checks/` | the project's own checks, apart from characterisation: the envelope bench and the site-current hand check |
+| `pidra/checks/` | the project's own checks, apart from characterisation: the envelope and disable benches, the internal power hand check and the site-current hand check |
 | `sta/` | OpenSTA scripts |
 | `decks/` | SPICE deck templates |
 | `config/` | cells and grids, measurement rules, ageing corners, declared sites |
