@@ -556,3 +556,17 @@ def test_fresh_library_against_direct_runs(tmp_path):
         path = variant(tmp_path, changed, [], f"{name}.lib")
         for result in hand.judge(path, hands):
             assert result.ratio > 1, f"{name}: {hand.line(result)}"
+
+
+def test_deck_in_a_relative_folder(tmp_path, monkeypatch):
+    # the command's default work folder is relative to the project's root
+    from types import SimpleNamespace
+    monkeypatch.chdir(tmp_path)
+    folder = Path("work")
+    folder.mkdir()
+    deck = folder / "divider.sp"
+    deck.write_text("* divider\nv1 top 0 1.8\nr1 top mid 1k\nr2 mid 0 1k\n.control\nop\n"
+                    f"let middle = v(mid)\nprint middle\necho {hand.DONE_MARK}\n.endc\n.end\n")
+    run = SimpleNamespace(point=SimpleNamespace(name="divider"), deck=deck, log=folder / "divider.log")
+    readings = hand.run_deck(run)
+    assert float(readings["middle"]) == pytest.approx(0.9)

@@ -272,7 +272,7 @@ def run_deck(deck):
     try:
         with open(log, "w") as handle:
             # A .spiceinit in the folder or the home directory would change the deck.
-            result = subprocess.run(["ngspice", "-n", "-b", str(deck)], cwd=deck.parent,
+            result = subprocess.run(["ngspice", "-n", "-b", deck.name], cwd=deck.parent,
                                     stdout=handle, stderr=subprocess.STDOUT, env=environment)
     except FileNotFoundError:
         return None, ["ngspice is not on PATH"]

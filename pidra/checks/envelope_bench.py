@@ -851,7 +851,7 @@ def run_site(run, cases, leaks, library, vdd):
     try:
         with open(run.log, "w") as log:
             # A .spiceinit in the folder or the home directory would change the deck.
-            result = subprocess.run(["ngspice", "-n", "-b", str(run.deck)], cwd=run.deck.parent,
+            result = subprocess.run(["ngspice", "-n", "-b", run.deck.name], cwd=run.deck.parent,
                                     stdout=log, stderr=subprocess.STDOUT, env=environment)
     except FileNotFoundError:
         run.failures.append("ngspice is not on PATH")

@@ -497,7 +497,7 @@ def run_deck(run):
     with open(run.log, "w") as log:
         try:
             # A .spiceinit in the folder or the home directory would change the deck.
-            result = subprocess.run(["ngspice", "-n", "-b", str(run.deck)], cwd=run.deck.parent,
+            result = subprocess.run(["ngspice", "-n", "-b", run.deck.name], cwd=run.deck.parent,
                                     stdout=log, stderr=subprocess.STDOUT, env=environment)
         except FileNotFoundError:
             raise PowerHandError("ngspice is not on PATH") from None

@@ -66,8 +66,34 @@ machine of this project, and are read from the files named beside them.
 | Vdd / I0 | 14.61 TOhm | `build/ageing/i0.json` |
 | distinct resistances of the default corners | 9 (1.40 MOhm to 436 Ohm) | `build/ageing/corners.csv` |
 | CI sample corner | tt_025C_1v80_gr6p4_9y, R = 186.4 kOhm | `build/ageing/sample.json` |
-| kit median error, inv_4 fresh | 5.75% (signoff's `reference` figure; the specification allows 25%) | `build/signoff/sky130_fresh/report.json` |
-| worst miss between grid points, inv_4 | 0.80 of the 5% or 2 ps bound | `make gridcheck`, `build/checks/grid.json` |
+
+The fresh library holds the five cells. Their figures are listed in the
+following table. The kit median errors come from the `signoff run` of
+`sky130_fresh` in the `.ci/run` of a clean clone on 2026-12-20 (six cores of
+this machine), as the median of |own - kit| / kit over each cell's rows of
+`build/signoff/sky130_fresh/models/reference.tt_025C_1v80.csv`. Signoff's own
+figure over all 3,072 rows was 8.01%, and the specification allows 25%. The
+misses between grid points come from `python -m pidra gridcheck` on the same
+day, which simulated every interval midpoint of every fresh table, as a share
+of the 5% or 2 ps bound. The grid is slews by loads.
+
+| cell | grid | kit median error | worst miss between points |
+|---|---|---|---|
+| inv_4 | 10 by 15 | 5.75% | 0.80, A to Y fall delay at 0.725 ns and 8 fF |
+| nand3_1 | 11 by 10 | 7.04% | 0.65, A to Y fall delay at 0.644 ns and 0.59 fF |
+| mux2i_1 | 10 by 10 | 8.87% | 0.90, A0 to Y fall delay at 1.22 ns and 0.56 fF |
+| ebufn_2 | 11 by 10 | 6.03% | 0.74, TE_B to Z disable (0 to Z) at 1.22 ns |
+| buf_8 | 14 by 12 | 15.13% | 0.88, A to X rise delay at 5.0 ns and 12.4 fF |
+
+In the same signoff run the `disable` bench read 0.702 of its bound on the
+ebufn_2 disable tables at 10 off-grid points a table (cell_rise at 1.145 ns
+and 3.21 fF, table 65.89 ps against 68.29 ps), and 0.644 of its allowance
+against the 50 kOhm pulled run. The planted `disable_edges` fault was caught
+there at 53.4 times the bound. `python -m pidra.checks.power_hand`, run on the
+fresh library of that clean clone, agreed with its internal energy tables
+within 0.055 of the 5% bound at all six points, the worst being mux2i_1 S to Y
+fall_power at 64.9 ps and 2.29 fF (14.54 fJ in the table, 14.58 fJ by the
+hand sum).
 
 The envelope bench's figures for the aged inv_4 at the sample corner come
 from the `signoff run` of `sky130_aged` in the `.ci/run` of a clean clone on
@@ -102,12 +128,24 @@ pinned to six cores and the other to two with `taskset`.
 
 | step | six cores | two cores |
 |---|---|---|
-| `pidra characterise` | 83 s | 239 s |
-| pytest (216 passed, 1 listed miss) | 334 s | 344 s |
-| `make check` in all | 476 s | 650 s |
-| `signoff run` of `sky130_fresh` | 5 s | 4 s |
-| `signoff run` of `sky130_aged`, with the bench and the fault | 28 s | 26 s |
-| `.ci/run` in all | 509 s | 680 s |
+| `pidra characterise` | 165 s | 382 s |
+| pytest (326 passed, 1 listed miss) | 271 s | 256 s |
+| `make check` in all | 479 s | 680 s |
+| `signoff run` of `sky130_fresh`, with the disable bench and its fault | 26 s | 33 s |
+| `signoff run` of `sky130_aged`, with the envelope bench and its fault | 13 s | 17 s |
+| `.ci/run` in all | 518 s | 730 s |
+
+The fresh characterisation time of each cell is the wall time of its one
+session in the two-core run, read from `build/records/CELL/fresh.json`. The
+sessions are listed in the following table.
+
+| cell | transients | session (s) | per transient (ms) |
+|---|---|---|---|
+| inv_4 | 302 | 37 | 122 |
+| nand3_1 | 864 | 75 | 87 |
+| mux2i_1 | 1,332 | 179 | 134 |
+| ebufn_2 | 718 | 112 | 156 |
+| buf_8 | 338 | 101 | 299 |
 
 ## 5. Benchmarks
 
