@@ -123,7 +123,7 @@ kOhm) mux2i_1 `X8_gd` and `X9_gd` settle at 1.58 V, and ebufn_2 `X1_gs`,
 `X1_gd` and `X5_gd` conduct more than 10% of the enabled drive while disabled.
 
 The `.ci/run` wall times of clean clones on 2026-12-20 are listed in the
-following table. Both runs were made at once on this 8-core machine, one
+following table. Both runs were made at once on this 8-core machine (AMD EPYC), one
 pinned to six cores and the other to two with `taskset`.
 
 | step | six cores | two cores |
@@ -150,21 +150,23 @@ sessions are listed in the following table.
 ## 5. Benchmarks
 
 `make bench` writes `build/bench/transient.json`. The figures below come from
-one run on 2026-12-19 on the 8-core machine (Intel Xeon at 2.0 GHz), two
-sessions at a time while other simulations shared the machine. Each row is one
-transient at the largest slew and load of the cell's grid, with the window
-that the session's rule sets there.
+one run on 2026-12-20 on this machine (AMD EPYC), pinned to two cores with
+`taskset` and two sessions at a time, while a `.ci/run` used the other six.
+Each row is one transient at the largest slew and load of the cell's grid,
+with the window that the session's rule sets there.
 
 | cell | slew (ns) | load (pF) | window (ns) | transient (ms) |
 |---|---|---|---|---|
-| inv_4 | 1.6 | 0.6 | 23.4 | 201 |
-| nand3_1 | 1.6 | 0.16 | 24.7 | 127 |
-| mux2i_1 | 1.6 | 0.075 | 23.6 | 158 |
-| ebufn_2 | 1.6 | 0.14 | 19.6 | 237 |
-| buf_8 | 5.3 | 5.3 | 80.2 | 413 |
+| inv_4 | 1.6 | 0.6 | 23.4 | 66 |
+| nand3_1 | 1.6 | 0.16 | 24.7 | 51 |
+| mux2i_1 | 1.6 | 0.075 | 23.6 | 80 |
+| ebufn_2 | 1.6 | 0.14 | 19.6 | 93 |
+| buf_8 | 5.3 | 5.3 | 80.2 | 162 |
 
-One inv_4 session held 107.1 MB after 1,000 transients (106.5 MB once the
-models were loaded), and `tests/test_memory.py` holds it under 300 MB.
+The run of 2026-12-19 on an Intel Xeon at 2.0 GHz, with other simulations
+sharing the machine, took 201, 127, 158, 237 and 413 ms for the same rows. One
+inv_4 session held 106.4 MB after 1,000 transients (105.7 MB once the models
+were loaded), and `tests/test_memory.py` holds it under 300 MB.
 
 ## 6. Layout
 
