@@ -231,15 +231,18 @@ def _state_of(edge, level):
     return {**edge.side, edge.pin: level}
 
 
-def state_before(edge, inputs):
-    state = _state_of(edge, 0 if edge.direction == "rise" else 1)
+def _when_of(edge, inputs, after):
+    """`when` of the state before or after an edge, in input order as the static table keys it."""
+    state = _state_of(edge, int((edge.direction == "rise") == after))
     return when({name: state[name] for name in inputs})
+
+
+def state_before(edge, inputs):
+    return _when_of(edge, inputs, after=False)
 
 
 def state_after(edge, inputs):
-    """`when` of the state that an edge leaves, in input order as the static table keys it."""
-    state = _state_of(edge, 1 if edge.direction == "rise" else 0)
-    return when({name: state[name] for name in inputs})
+    return _when_of(edge, inputs, after=True)
 
 
 def _sense(direction):
@@ -518,9 +521,12 @@ class Arcs:
             for j in range(len(self.loads)):
                 keep_slowest(table, i, j, value, fall_time, f"{edge.direction} {when(edge.side) or '-'}")
 
-        # energy and pin capacitance with the output left at its rail on the load
+        # energy and pin capacitance with the output left at its rail on the load;
+        # a site has no energy yet, so only the capacitance point is run
         for i, slew in enumerate(self.slews):
             for j, load in enumerate(self.loads):
+                if not self.energy and (i, j) != self.reference:
+                    continue
                 point = _point(edge, slew, load)
                 waves = transient(self.bench, edge, slew, load, settle, self.site, point)
                 if self.energy:

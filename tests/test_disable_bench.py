@@ -56,7 +56,7 @@ def test_missing_disable_group():
 
 
 def test_cell_absent():
-    with pytest.raises(BenchError, match="cell nokit_ebufn is in .* 0 times"):
+    with pytest.raises(BenchError, match="cell nokit_ebufn is not in"):
         bench.read_disable(load_library(LIBRARY), "nokit_ebufn")
 
 

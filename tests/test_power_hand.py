@@ -185,7 +185,7 @@ def test_missing_edge_table(tmp_path):
 def test_missing_cell(tmp_path):
     judge_error(small_variant(tmp_path, ('cell ("sky130_fd_sc_hd__buf_8")',
                                          'cell ("sky130_fd_sc_hd__buf_16")')),
-                "cell sky130_fd_sc_hd__buf_8 is in .* 0 times")
+                "cell sky130_fd_sc_hd__buf_8 is not in")
 
 
 def test_garbled_value(tmp_path):
@@ -422,13 +422,14 @@ def test_input_point_keeps_the_largest_state(tmp_path, monkeypatch, charges, cho
     netlist = tmp_path / "netlists" / f"{INPUT.cell}.sp"
     netlist.parent.mkdir()
     netlist.write_text(f".subckt {INPUT.cell} A B C VGND VNB VPB VPWR Y\n.ends\n")
-    model = tmp_path / hand.MODEL_FILE
+    model = tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     model.parent.mkdir(parents=True)
     model.write_text("* models\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setattr(hand, "run_deck", lambda run: input_readings(charges))
     run = planned(INPUT, tmp_path)
     library = hand.load_library(SMALL)
-    result = hand.simulate(run, library, netlist.parent, {"PDK_ROOT": str(tmp_path)})
+    result = hand.simulate(run, library, netlist.parent)
     assert result.state == run.instances[chosen].state
     assert result.value == max(energy.internal for energy in result.energies)
     assert result.value == result.energies[chosen].internal
@@ -487,14 +488,29 @@ def test_no_ngspice(tmp_path, monkeypatch):
         hand.run_deck(planned(INV, tmp_path))
 
 
-def test_no_model_file(tmp_path):
-    with pytest.raises(PowerHandError, match="no model file"):
-        hand.model_path({"PDK_ROOT": str(tmp_path)})
+def test_no_model_file(tmp_path, monkeypatch):
+    (tmp_path / "sky130A").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(PowerHandError, match="sky130.lib.spice is missing"):
+        hand.model_path()
 
 
-def test_no_kit_root():
-    with pytest.raises(hand.PowerHandError, match="PDK_ROOT is not set"):
-        hand.model_path({})
+def test_no_kit_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(PowerHandError, match="PDK_ROOT is not set"):
+        hand.model_path()
+
+
+def test_bound_comes_from_the_checks_file(tmp_path):
+    assert hand.read_bound() == hand.BOUND_SHARE == 0.05
+    garbled = tmp_path / "checks.toml"
+    garbled.write_text("[power_hand]\nshare = \"five percent\"\n")
+    with pytest.raises(hand.BenchError, match="share is not a number"):
+        hand.read_bound(garbled)
+    missing = tmp_path / "none.toml"
+    missing.write_text("[envelope]\npoints = 10\n")
+    with pytest.raises(hand.BenchError, match="no table \\[power_hand\\]"):
+        hand.read_bound(missing)
 
 
 # ---------------------------------------------------------------- command line

@@ -17,8 +17,9 @@ import numpy as np
 
 from pidra.checks.envelope_bench import (SUPPLY_LEVELS, BenchError, _attribute, _logical_lines,
                                          _number, _read_table, _templates, _text, choose_points,
-                                         error_ratio, evaluate, function_pins, load_library,
-                                         parse_function, read_netlist, read_settings)
+                                         error_ratio, evaluate, find_cell, function_pins,
+                                         load_library, parse_function, read_netlist,
+                                         read_settings, report)
 from pidra.table import TableError
 
 # ---------------------------------------------------------------- settings
@@ -102,10 +103,7 @@ class DisableView:
 
 def read_disable(library, name):
     """The three_state_disable group of one cell and the states behind it."""
-    cells = [group for group in library.group.get_groups("cell") if _text(group.args[0]) == name]
-    if len(cells) != 1:
-        raise BenchError(f"cell {name} is in {library.path} {len(cells)} times, not once")
-    cell = cells[0]
+    cell = find_cell(library, name)
     where = f"{library.path} cell {name}"
 
     supplies = {}
@@ -547,22 +545,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        figures, lines, detail = bench(args.cell, args.library, args.limits, args.settings,
-                                       os.environ)
+        result = bench(args.cell, args.library, args.limits, args.settings, os.environ)
     except (BenchError, TableError) as error:
         print(f"disable_bench: {error}", file=sys.stderr)
         return 1
-    if figures is None:
-        print(f"disable_bench: {len(lines)} failures", file=sys.stderr)
-        for line in lines:
-            print(line, file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line, file=sys.stderr)
-    print(f"detail in {detail}", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.7g}")
-    return 0
+    return report("disable_bench", *result)
 
 
 if __name__ == "__main__":

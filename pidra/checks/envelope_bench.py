@@ -483,14 +483,19 @@ def _read_table(group, templates, where):
     return Table(axes[0], axes[1], values)
 
 
-def read_cell(library, name):
-    """Pins, timing tables and leakage states of one cell."""
+def find_cell(library, name):
+    """The one cell group of that name."""
     cells = [group for group in library.group.get_groups("cell") if _text(group.args[0]) == name]
     if not cells:
         raise BenchError(f"cell {name} is not in {library.path}")
     if len(cells) > 1:
         raise BenchError(f"cell {name} is in {library.path} more than once")
-    cell = cells[0]
+    return cells[0]
+
+
+def read_cell(library, name):
+    """Pins, timing tables and leakage states of one cell."""
+    cell = find_cell(library, name)
     where = f"{library.path} cell {name}"
     templates = _templates(library)
 
@@ -1119,20 +1124,25 @@ def main(argv=None):
     jobs = min(args.jobs or cores(), cores())
 
     try:
-        figures, lines, detail = bench(args.cell, args.limits, os.environ, args.points, jobs)
+        result = bench(args.cell, args.limits, os.environ, args.points, jobs)
     except (BenchError, TableError) as error:
         print(f"envelope_bench: {error}", file=sys.stderr)
         return 1
+    return report("envelope_bench", *result)
+
+
+def report(name, figures, lines, detail):
+    """Figures as signoff reads them on stdout, the rest on stderr; the exit status."""
     if figures is None:
-        print(f"envelope_bench: {len(lines)} failures", file=sys.stderr)
+        print(f"{name}: {len(lines)} failures", file=sys.stderr)
         for line in lines:
             print(line, file=sys.stderr)
         return 1
     for line in lines:
         print(line, file=sys.stderr)
     print(f"detail in {detail}", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.7g}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value}" if isinstance(value, int) else f"{figure} = {value:.7g}")
     return 0
 
 

@@ -15,25 +15,27 @@ from pathlib import Path
 
 import numpy as np
 
-from pidra.checks.envelope_bench import (BenchError, _number, _text, _unit, evaluate,
-                                         function_pins, load_library, parse_function)
+from pidra import kit
+from pidra.checks.envelope_bench import (BenchError, _number, _text, _unit, evaluate, find_cell,
+                                         function_pins, load_library, parse_function,
+                                         read_settings)
 
 # ---------------------------------------------------------------- settings
 NETLISTS        = Path("build/netlists")
 WORK            = Path("build/checks/power_hand")
 DETAIL_FILE     = "power_hand.json"
-MODEL_FILE      = "sky130A/libs.tech/combined/sky130.lib.spice"
 MODEL_SECTION   = "tt"
 JOBS            = 2
 
-# The table and the hand sum come from the same circuit and differ in time
-# step, window length and integration. At the points below, either edge, a
-# step of the window over 2000 moved the hand figure by at most 0.16% from one
-# over 100000. The product can end an output window sooner, and a window of
-# 0.5 ns after the ramp moved the figure by at most 1.2% from one of 3 ns
-# (mux2i_1, whose inner nodes settle slowly). The input point's window is 3 ns
-# after the ramp in both. So 5% holds more than three times the sum.
-BOUND_SHARE     = 0.05      # of the hand figure
+CHECKS_FILE     = kit.CONFIG / "checks.toml"
+
+
+def read_bound(path=CHECKS_FILE):
+    """Share of the hand figure that a table may miss by ([power_hand] share)."""
+    return read_settings(path, "power_hand", ["share"])["share"]
+
+
+BOUND_SHARE     = read_bound()
 
 RAMP_START      = 20e-12    # s, quiet time before the input ramp
 SETTLE          = 3e-9      # s, window after the ramp
@@ -204,10 +206,10 @@ def energy_scale(library):
 
 def read_cell_power(library, name):
     """Pins, functions and internal_power groups of one cell."""
-    cells = [group for group in library.group.get_groups("cell") if _text(group.args[0]) == name]
-    if len(cells) != 1:
-        raise PowerHandError(f"cell {name} is in {library.path} {len(cells)} times, not once")
-    cell = cells[0]
+    try:
+        cell = find_cell(library, name)
+    except BenchError as error:
+        raise PowerHandError(str(error)) from None
     where = f"{library.path} cell {name}"
     templates = {_text(group.args[0]): group
                  for group in library.group.get_groups("power_lut_template")}
@@ -372,14 +374,11 @@ def subcircuit_ports(netlist, cell):
     raise PowerHandError(f"netlist {netlist} has no .subckt {cell}")
 
 
-def model_path(environment):
-    root = environment.get("PDK_ROOT", "").strip()
-    if not root:
-        raise PowerHandError("environment variable PDK_ROOT is not set")
-    path = Path(root) / MODEL_FILE
-    if not path.is_file():
-        raise PowerHandError(f"no model file at {path}")
-    return path
+def model_path():
+    try:
+        return kit.model_lib()
+    except kit.KitError as error:
+        raise PowerHandError(str(error)) from None
 
 
 def _flip(edge):
@@ -590,11 +589,11 @@ class Hand:
     state: dict
 
 
-def simulate(run, library, netlists, environment):
+def simulate(run, library, netlists):
     """Deck, ngspice run and hand sum of one point."""
     netlist = Path(netlists) / f"{run.point.cell}.sp"
     ports = subcircuit_ports(netlist, run.point.cell)
-    write_deck(run, ports, netlist.resolve(), model_path(environment), library.temperature)
+    write_deck(run, ports, netlist.resolve(), model_path(), library.temperature)
     readings = run_deck(run)
     energies = []
     for number, instance in enumerate(run.instances):
@@ -655,10 +654,8 @@ def _library(path):
         raise PowerHandError(str(error)) from None
 
 
-def measure(library_path, netlists=NETLISTS, work=WORK, points=POINTS, jobs=JOBS,
-            environment=None):
+def measure(library_path, netlists=NETLISTS, work=WORK, points=POINTS, jobs=JOBS):
     """One transient per point and its hand figure."""
-    environment = os.environ if environment is None else environment
     library = _library(library_path)
     cells = read_cells(library, points)
 
@@ -673,7 +670,7 @@ def measure(library_path, netlists=NETLISTS, work=WORK, points=POINTS, jobs=JOBS
         _, states = select_group(cells[point.cell], point)
         runs.append(plan_run(point, cells[point.cell], states, library, work))
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = [pool.submit(simulate, run, library, netlists, environment) for run in runs]
+        futures = [pool.submit(simulate, run, library, netlists) for run in runs]
     hands, failures = [], []
     for future in futures:
         try:
