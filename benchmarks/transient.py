@@ -15,19 +15,19 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from pidra import flow, kit, measure, netlist, session    # noqa: E402
+from pidra import flow, kit, measure, memory, netlist, session    # noqa: E402
 from pidra.logic import when                              # noqa: E402
 
 # architecture.md section 8: one session stays under 300 MB after 1,000 transients
-MEMORY_LIMIT_MB    = 300.0
+MEMORY_LIMIT_MB    = memory.LIMIT_MB
 MEMORY_TRANSIENTS  = 1000
 MEMORY_CELL        = "sky130_fd_sc_hd__inv_4"
 
+REPLACED_STEPS     = 2000       # step rule before issue 8: the window over this
 PROBE_SETTLE       = 20e-9      # s, after the ramp, long enough for buf_8 at 5.3 ns and 5.3 pF
 PROBE_DOUBLINGS    = 2
 REPEATS            = 3
 WORKERS            = 2          # ngspice sessions at once
-STATUS             = Path("/proc/self/status")
 
 
 class BenchError(RuntimeError):
@@ -35,30 +35,20 @@ class BenchError(RuntimeError):
 
 
 # ============================================================================
-# memory reader
+# memory
 # ============================================================================
-def resident_mb(text=None, source=STATUS, key="VmRSS"):
-    """A kB line of /proc/self/status in MB (10^6 bytes)."""
-    if text is None:
-        try:
-            text = source.read_text()
-        except OSError as error:
-            raise BenchError(f"{source} cannot be read: {error}") from None
-    for number, line in enumerate(text.splitlines(), start=1):
-        name, _, value = line.partition(":")
-        if name.strip() != key:
-            continue
-        fields = value.split()
-        if len(fields) != 2 or fields[1] != "kB" or not fields[0].isdigit():
-            raise BenchError(f"{source}:{number}: {key} is not a count of kB: {line.strip()}")
-        return int(fields[0]) * 1024 / 1e6
-    raise BenchError(f"{source} has no {key} line")
+def resident_mb(key="VmRSS"):
+    try:
+        return memory.resident_mb(key=key)
+    except memory.ResidentError as error:
+        raise BenchError(str(error)) from None
 
 
 def check_memory(megabytes, limit=MEMORY_LIMIT_MB):
-    if not megabytes < limit:
-        raise BenchError(f"session holds {megabytes:.1f} MB after {MEMORY_TRANSIENTS} transients, "
-                         f"at or above the {limit:g} MB limit")
+    try:
+        memory.check(megabytes, f"session after {MEMORY_TRANSIENTS} transients", limit)
+    except memory.ResidentError as error:
+        raise BenchError(str(error)) from None
 
 
 # ============================================================================
@@ -136,34 +126,49 @@ def cell_timing(build, cell):
                 slowest = (edge, settle, final_level, point, delay, transition, probe_settle)
         edge, settle, final_level, point, delay, transition, probe_settle = slowest
 
-        # timed runs at that window, doubled once as characterisation does
+        # timed runs at that window under the replaced and the current step rule,
+        # alternating, each against ngspice's own analysis time of the same run
+        rules = {"replaced": REPLACED_STEPS, "current": method["transient"]["steps"]}
         for attempt in range(2):
-            seconds, points, settled = [], [], True
+            timings = {rule: {"wall": [], "analysis": [], "points": []} for rule in rules}
+            settled = True
             for _ in range(REPEATS):
-                began = time.perf_counter()
-                waves = session.transient(bench, edge, slew, load, settle, None, point)
-                seconds.append(time.perf_counter() - began)
-                points.append(len(waves["time"]))
-                try:
-                    session.measure_edge(bench, waves, edge, final_level, None)
-                except measure.MeasureError:
-                    settled = False
+                for rule, steps in rules.items():
+                    bench.job.method["transient"]["steps"] = steps
+                    analysed = bench.spice.analysis_seconds()
+                    began = time.perf_counter()
+                    waves = session.transient(bench, edge, slew, load, settle, None, point, fixed=False)
+                    timings[rule]["wall"].append(time.perf_counter() - began)
+                    timings[rule]["analysis"].append(bench.spice.analysis_seconds() - analysed)
+                    timings[rule]["points"].append(len(waves["time"]))
+                    try:
+                        session.measure_edge(bench, waves, edge, final_level, None)
+                    except measure.MeasureError:
+                        settled = False
             if settled:
                 break
             if attempt == 1:
                 bench.fail(point, "output has not settled with the window doubled")
             settle *= 2
+        bench.job.method["transient"]["steps"] = rules["current"]
         transients = bench.transients
     finally:
         bench.close()
 
+    medians = {rule: {kind: statistics.median(values) * 1e3 for kind, values in timing.items()
+                      if kind != "points"} for rule, timing in timings.items()}
     return {"cell": cell, "edge": _label(edge), "slew_ns": slew * 1e9, "load_pf": load * 1e12,
             "delay_ns": delay * 1e9, "transition_ns": transition * 1e9,
             "probe_settle_ns": probe_settle * 1e9, "settle_ns": settle * 1e9,
             "window_ns": _window(bench, slew, settle) * 1e9,
-            "transient_ms": statistics.median(seconds) * 1e3,
-            "transient_ms_each": [s * 1e3 for s in seconds],
-            "time_points": max(points), "model_load_s": load_seconds,
+            "transient_ms": medians["current"]["wall"],
+            "analysis_ms": medians["current"]["analysis"],
+            "replaced_ms": medians["replaced"]["wall"],
+            "replaced_analysis_ms": medians["replaced"]["analysis"],
+            "transient_ms_each": [value * 1e3 for value in timings["current"]["wall"]],
+            "time_points": max(timings["current"]["points"]),
+            "replaced_time_points": max(timings["replaced"]["points"]),
+            "model_load_s": load_seconds,
             "session_transients": transients}
 
 
@@ -205,13 +210,6 @@ def _pool(workers):
     return multiprocessing.get_context("spawn").Pool(workers, maxtasksperchild=1)
 
 
-def memory_in_own_process(build, transients=MEMORY_TRANSIENTS):
-    """session_memory in a fresh process, so its RSS is the session's alone."""
-    netlist.stage([MEMORY_CELL], build)
-    with _pool(1) as pool:
-        return pool.apply(session_memory, (str(build), transients))
-
-
 # ============================================================================
 # report
 # ============================================================================
@@ -229,11 +227,18 @@ def machine():
 
 def _table(rows):
     lines = [f"{'cell':<26} {'slew ns':>8} {'load pF':>8} {'window ns':>10} "
-             f"{'tran ms':>8} {'points':>7}  edge"]
+             f"{'before ms':>10} {'ngspice':>8} {'after ms':>9} {'ngspice':>8} {'ratio':>6} "
+             f"{'points':>7}  edge"]
     for row in rows:
         lines.append(f"{row['cell']:<26} {row['slew_ns']:>8.4g} {row['load_pf']:>8.4g} "
-                     f"{row['window_ns']:>10.4g} {row['transient_ms']:>8.1f} "
+                     f"{row['window_ns']:>10.4g} {row['replaced_ms']:>10.1f} "
+                     f"{row['replaced_analysis_ms']:>8.1f} {row['transient_ms']:>9.1f} "
+                     f"{row['analysis_ms']:>8.1f} "
+                     f"{row['transient_ms'] / row['replaced_analysis_ms']:>6.2f} "
                      f"{row['time_points']:>7d}  {row['edge']}")
+    lines.append("before and after: session ms a transient under the replaced step rule (the "
+                 "window over 2000) and the current one; ngspice: its own analysis time of the "
+                 "same run; ratio: after against ngspice's analysis time before")
     return "\n".join(lines)
 
 

@@ -56,7 +56,8 @@ The findings of the design review are listed in the following table.
        bench of ``sky130_fresh`` compares the tables with direct runs at
        off-grid points and one point with a 50 kOhm pull (rows
        ``disable_arcs``, ``disable_points`` and ``disable_pull``). The aged
-       disable tables stand under ``pidra:cell:sky130_fd_sc_hd__ebufn_2``.
+       disable tables are judged by ``envelope_ebufn_2``, apart from the 1-to-Z
+       arc, which is left out at the aged corner (case B3 of section 5).
    * - R4
      - The planted faults could not move an inv_4 arc.
      - high
@@ -108,8 +109,11 @@ The findings of the design review are listed in the following table.
      - medium
      - ``destroy all`` after each analysis, and only the measured vectors are
        saved.
-     - ``tests/test_memory.py``: ``test_inv_4_session_after_1000_transients``.
-       The benchmark read 107.1 MB after 1,000 transients.
+     - ``make bench`` runs one inv_4 session of 1,000 transients against the
+       300 MB limit. Every characterisation session records its resident
+       memory at its end, and ``tests/test_memory.py`` holds each session of
+       the run under the limit (106.4 to 106.7 MB in the ``make`` run of the
+       five-cell sample).
    * - R9
      - Charge over swing at an input-pin site counts the resistor's current.
      - medium
@@ -126,17 +130,21 @@ The findings of the design review are listed in the following table.
        signoff's capacitance items of the site library passed within its
        factor of 1.35: 8.226 fF against its 7.557 to 7.561 fF at ``X0_gs``,
        and 8.203 fF against 6.716 to 6.798 fF at ``X0_gd`` (1.21 times), so
-       ``models.differs`` is not set. The aged inv_4 takes the larger,
-       8.226 fF from ``X0_gs`` (``tests/test_envelope.py`` holds the rule);
-       signoff does not compare it, because the envelope bench stands in for
-       the aged cell.
+       ``models.differs`` was not set then. With all five cells, nine pins
+       where Rsbd reaches the pin missed the factor, by up to 6 times, so
+       ``sky130_aged`` sets ``models.differs`` for capacitance, as the
+       architecture's review of R9 provides, and
+       ``tests/test_site_capacitance.py`` stands in as a second simulation of
+       nand3_1 ``X3_gd`` pin A (case B2 of section 5). The aged cells take the
+       largest over sites (``tests/test_envelope.py`` holds the rule).
    * - R10
      - The grid stopped at 1.5 ns, while the kit's buf_8 slews reach 5 ns.
      - medium
      - Every grid spans at least the kit's range for its cell, and gains points
        where the grid check between points misses: nand3_1 at 1.2 ns, ebufn_2
        at 32 and 33 ps (case F2), and buf_8 at 3.3, 4.2 and 4.7 ns and 28.6
-       fF.
+       fF. The envelope bench of the aged sample added 1.2 ns to mux2i_1 and
+       ebufn_2.
      - ``tests/test_grids.py``: ``test_grid_spans_kit_range`` for each cell,
        ``test_buf_8_slews_reach_5_ns``. ``python -m pidra gridcheck`` on
        2026-12-20 simulated every interval midpoint of every fresh table. The
@@ -237,8 +245,8 @@ could show. Its findings are listed in the following table.
        opens before the edge, and the cell stops when Z lies more than 2% of
        Vdd off the rail (method amendments, section 9).
      - Built in the session, which checks Z at the start of every enable edge;
-       the fresh ebufn_2 passes it at every point of the ``make`` run. The
-       ebufn_2 sites are not timed yet (``pidra:cell:sky130_fd_sc_hd__ebufn_2``).
+       the fresh ebufn_2 and its eight sites pass it at every point of the
+       ``make`` run of the five-cell sample.
    * - A2
      - The subtraction covers only a resistor on the pin's net. The ebufn_2 Z
        pin with the driver off reads 18.5 fF over 3 ns and 34.0 fF over 6 ns
@@ -249,8 +257,8 @@ could show. Its findings are listed in the following table.
        in the review run, equal at both windows). Input pins are gates and keep
        the resistor subtraction.
      - Built (method section 9) with the doubled-window check, which the fresh
-       Z passes in the ``make`` run. The ebufn_2 sites are not timed yet
-       (``pidra:cell:sky130_fd_sc_hd__ebufn_2``).
+       Z and the Z of all eight ebufn_2 sites pass in the ``make`` run of the
+       five-cell sample.
    * - A3
      - Splitting the static power at the output's 50% crossing subtracts too
        much during a slow ramp: inv_4 ``X0_gd`` at 68 kOhm and 1.5 ns gives
@@ -260,7 +268,13 @@ could show. Its findings are listed in the following table.
      - The site's extra static supply current at the instantaneous input
        voltage is subtracted, from DC sweeps of the site and the fresh cell
        (31.95 and 31.17 fJ in the review run).
-     - Not built: ``pidra:power:internal``.
+     - Built with a change: the share of the Rsbd current that VPWR delivers,
+       from the same two DC sweeps, is taken off the transient's own Rsbd
+       current (method section 11), because subtracting the DC current at the
+       input level failed where the output lags (case B1 of section 5). In
+       a probe run at 186.4 kOhm inv_4 ``X0_gd`` A rise at 1.6 ns and 0.4 fF
+       gave 30.87 fJ against 31.04 fJ fresh, where the split at the output's
+       50% crossing gave 26.05 fJ.
    * - A4
      - "Window" was undefined for the time step. Read as the time after the
        ramp, buf_8 at 5 ns needs 18,345 points and 3.46 s a transient.
@@ -423,3 +437,121 @@ reading (``0Z`` for rise and ``1Z`` for fall), the TE_B energy groups, the
 per-sense ``when`` groups of mux2i_1 S, the energy convention against the
 kit's rise plus fall sum, the load independence of the disable tables, and
 the time step (0.02 ps on an inv_4 delay).
+
+5. Review of the amended CI sample and checks
+=============================================
+
+After the first build the architecture's sample, checks and budget were
+amended from measured results and given, with the requirements, to a reviewer
+that had no part in them. The findings that this build answers are listed in
+the following table. D5 to D7 belong to the older corner and the release, and
+stand on the unmet list under ``pidra:corner:older``, ``pidra:corners`` and
+``pidra:fault:*`` until those are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - D1
+     - At the CI sample corner (9 years, 186.4 kOhm) no site moves nand3_1 A to
+       Y rise by more than 1.3 times the bound, nor buf_8 A to X rise by more
+       than 1.8 times, so the aged library is nearly fresh and a fault caught
+       on an arc rests on one point.
+     - high
+     - A second aged corner in CI, one half-year step older (9.5 years,
+       67.9 kOhm), with the cells that still work there.
+     - Not built: ``pidra:corner:older`` on the unmet list. This build times
+       all five cells at the first corner, so that the second adds a corner
+       and no cell.
+   * - D2
+     - Signoff simulates the site cells from the product's netlists, whose R
+       comes from the product's expression, and the bench compared only the
+       largest value over the sites, so a wrong R could pass where the slowest
+       site equals fresh.
+     - high
+     - The envelope bench also compares each site's own value, from its own R,
+       with that site cell's table in the site library, for every cell, arc
+       type and leakage state.
+     - ``signoff/sky130_aged.toml``: rows ``site_arcs_*`` and
+       ``site_leakage_*`` of the five benches. The growth_sign fault that
+       shows the catch is not built (``pidra:fault:growth_sign``).
+   * - D3
+     - The fault arcs were guesses, and on buf_8 A to X rise the sites
+       ``X0_gs`` and ``X0_gd`` move the delay alike.
+     - medium
+     - Each fault's arc is found by a run before its entry is written.
+     - The ``fastest_site`` entry stays on inv_4 A to Y fall, where the first
+       build's run caught it. The signoff run of ``sky130_aged`` with all five
+       cells caught it there again, by ``envelope_arcs_inv_4`` at 2.76 times
+       the bound (1.354 ns, 2.46 fF, table -51.20 ps against -45.00 ps at
+       ``X0_gs``). ``gd_for_gs`` and ``growth_sign`` are not built.
+   * - D4
+     - CI on two cores came to about 78 minutes with five cells at two aged
+       corners, while the session already ran within 1.12 times a batch
+       script of the same transients.
+     - high
+     - The analysis cost is cut first, then the aged sample is narrowed
+       (mux2i_1 first). Memory is read from the real sessions.
+     - The step rule of method section 1 (``tests/test_step_rule.py``, every
+       delay and slew within a tenth of the bound of the old rule at the
+       reference points); ``make bench`` for the analysis time; the wall time
+       of each ``.ci/run`` stage and the two-worker run in the README;
+       ``tests/test_memory.py`` on every session of the run.
+   * - D8
+     - Method section 5 dropped only a cell's failing sites from the site
+       library, while the architecture's section 8 dropped the whole cell.
+     - medium
+     - A cell with any site that fails the DC check at a corner leaves both
+       libraries of that corner (method section 6).
+     - ``tests/test_flow.py``: ``test_one_failing_site_takes_the_whole_cell_out``
+       with either site failing, ``test_every_site_working_keeps_both_cells``.
+       The cell-list test against the DC results comes with the older corner.
+
+The build's own runs raised three more cases (B1 to B3). They are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - B1
+     - The site rule of method section 5 for internal energy subtracted the
+       site's DC current at the instantaneous input voltage. Where Rsbd
+       reaches the output, the output lags and the rule went negative
+       (ebufn_2 ``X1_gd`` A rise -0.03 fJ against 9.18 fJ fresh). A split of
+       the site's own static power at the output's 50% crossing went negative
+       at large loads instead (buf_8 ``X0_gd`` -110.7 fJ against 65.5 fJ).
+     - high
+     - The share of the Rsbd current that VPWR delivers at DC is taken off the
+       transient's own Rsbd current, and the load term uses the site's own
+       output swing (method section 11). Two cases that DC cannot follow
+       remain and are named there.
+     - Signoff's energy items of every site cell; ``tests/test_aged_energy.py``
+       on ebufn_2 at two slews; ``tests/test_measure.py`` on the share.
+   * - B2
+     - Signoff's charge over swing counts the conduction of a site at an input
+       pin, and missed its factor of 1.35 on nine pins, by up to 6 times.
+     - medium
+     - ``models.differs`` for capacitance in ``sky130_aged``, as R9 provides.
+     - ``tests/test_site_capacitance.py``: nand3_1 ``X3_gd`` pin A by a second
+       simulation, 2.0200 fF against 2.0199 fF.
+   * - B3
+     - Two ebufn_2 arcs miss between grid points at the aged corner: the
+       enable arc that falls Z at ``X5_gd``, whose disabled Z leaks away
+       within the edge, and the 1-to-Z disable arc, whose 4 to 6 ps drop moves
+       with the site.
+     - medium
+     - Both are left out of the written libraries where they miss (method
+       section 6) and stand on the unmet list with their errors.
+     - ``tests/test_flow.py``: the ``left_out`` tests; the signoff run of
+       ``sky130_aged`` notes the two arcs as left out.

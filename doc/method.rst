@@ -30,13 +30,34 @@ input edge             starts at 20 ps, linear, 0 to 100% in slew / 0.6
 first point of an arc  3 ns after the ramp
 other points           6 times (abs(delay) + transition) of the neighbouring point,
                        scaled up by the load ratio where the load grows
-time step              at most the whole run (start, ramp and settle) over 2000
+time step              at most the whole run (start, ramp and settle) over 1500
+                       where the window follows the neighbouring point, and over
+                       2000 where it has a set length (the first point of an
+                       arc, disable runs, input-pin energy, Z capacitance)
 settled                the last 5% of the run lies within 2% of Vdd of the
                        output's DC level, taken from the bench circuit itself
                        with the hold source open, in the final input state
 rerun                  once with the window after the ramp doubled, then the cell
                        stops with the deck, the point and the log named
 =====================  ===========================================================
+
+The step was the whole run over 2000 for every window until the aged sample
+grew to all five cells, and the analysis itself took nearly all of a
+session's time. A window of set length is far longer than the edge in it, so
+it keeps the finer step. ``tests/test_step_rule.py`` runs every fresh cell on
+a grid of three slews (first, middle, last) and its three smallest loads
+under both rules, and holds every delay and slew within a tenth of the
+specification's bound (0.5% or 0.2 ps) of the old rule. The largest move was
+0.57 of that tenth (mux2i_1 S to Y fall transition at 1.6 ns). A bare window
+over 1500 for every run moved the ebufn_2 disable transition at 5 ps by 1.1
+tenths and was not taken.
+
+The models are loaded once a session. A second circuit in the same process
+(``remcirc``, then ``source`` of the same deck) took 12.3 s against 5.3 s for
+the first load in one probe run, because ngspice parses the model cards again
+with every circuit it loads, so no load is shared between sessions. Each
+session records its resident memory when it ends (``resident_mb``), and
+``tests/test_memory.py`` holds every session of the run under 300 MB.
 
 2. Pin capacitance
 ==================
@@ -107,15 +128,6 @@ release corners            ``make release`` runs signoff, the envelope bench and
                            out and listed by a row written from the DC results.
                            A release passes on SIGNOFF PASS, or on SIGNOFF OPEN
                            with only those rows open.
-internal energy at an      The site's extra static supply current at the
-aged corner                instantaneous input voltage is subtracted, taken from
-                           a DC sweep of the input on the site circuit less the
-                           same sweep on the fresh cell. Only the supply sources
-                           count. One aged point at the largest slew is compared
-                           with a second run that splits the static power at the
-                           output's 50% crossing, at a small slew where both
-                           rules hold. Until this is built, the site and aged
-                           libraries carry no internal power.
 =========================  =====================================================
 
 6. Aged library
@@ -129,9 +141,28 @@ taken separately, so one table point can take its delay from one site and its
 transition from another. The stage records which site gave each delay and
 transition entry. A site that lacks an arc, a table point, a leakage state or
 a pin capacitance stops the stage with the site and the point named, and no
-value is filled in. A cell with any site that fails the DC check at the
-corner is left out of the aged library and listed in the ``.ended`` file
-beside it. Internal energy joins the rule when it is measured.
+value is filled in. The three-state arcs of ebufn_2, the internal energy of
+every output group, the input-pin energy of every slew and the capacitance of
+the three-state Z are taken the same way, entry by entry. A cell with any site
+that fails the DC check at the corner is left out of both the site library and
+the aged library of that corner, with all of its sites, and is listed with its
+failing DC rows in the ``.ended`` file beside each library (design review
+D8).
+
+An arc edge whose tables miss at the aged corner is named in the cell's
+``left_out`` entries of ``config/cells.toml``. Its timing tables are not
+written for the sites listed there, nor for the aged cell, while its internal
+energy is kept, and the entry stands on the unmet list with its measured
+error. This build has two entries, both on ebufn_2. The first is the enable
+arc that falls Z, for site ``X5_gd``. That site places Rsbd from the enable
+net ``a_214_47#`` to ``a_392_47#``, so the disabled Z leaks to VGND through X1
+with a time constant of about 2 ns at 10 fF, and the arc then depends on how
+long Z floated before the edge. The second is the 1-to-Z disable arc, for
+every site. Its delay drops by 4 to 6 ps where the driver current dwells at
+10% of its enabled value (section 9), and the slew of the drop moves with the
+site (0.034 to 0.037 ns), so no grid keeps a table within the bound between
+its points, and signoff does not simulate disable arcs that a site cell would
+keep.
 
 7. Hand check of site currents
 ==============================
@@ -149,8 +180,9 @@ within 0.1% of Vdd / R of zero.
 =================
 
 The ``envelope`` bench (``pidra/checks/envelope_bench.py``) judges the aged
-cells of an aged signoff configuration. It imports nothing from the
-characterisation path. Signoff hands it the model header and the cell's fresh
+cells of an aged signoff configuration, one bench for each of the five cells,
+and each site cell of the cell against its own direct runs. It imports nothing
+from the characterisation path. Signoff hands it the model header and the cell's fresh
 netlist, and the bench copies the subcircuit under a new name with ``Rsbd``
 between the two nets that ``config/sites.csv`` declares. R is computed in the
 bench as Vdd / I0 * exp(-years * 365.25 * 86400 * GR), from the corner's
@@ -163,10 +195,18 @@ item                   setting
 points                 10 a table (``config/checks.toml``), fixed by its own seed,
                        each strictly inside a grid interval. The first and last
                        intervals of both axes are always among them.
-arcs                   every timing group of the aged cell, in every side state
-                       that sensitises it, by the bench's own reading of the
-                       Liberty function; the largest delay and the largest
-                       transition are kept separately
+arcs                   every timing group of the aged cell, keyed by related
+                       pin, timing type and ``when``, in every side state that
+                       its ``when`` allows and that sensitises it, by the
+                       bench's own reading of the Liberty function; the largest
+                       delay and the largest transition are kept separately
+enable                 Z held at the other rail through an ideal switch that
+                       opens at 10 ps, before the edge starts at 20 ps, and
+                       within 2% of Vdd of that rail when it starts
+disable                Z held at Vdd/2 by an ideal source; TE_B 50% to the
+                       signed driver current falling through 10% of its value
+                       before the edge, and that share's 0.8 to 0.2 fall time;
+                       the run lasts 3 ns after the ramp
 input edge             linear, rail to rail in slew / 0.6, by the library's
                        slew thresholds
 measurement            ngspice ``meas ... when`` at the library's thresholds
@@ -264,8 +304,7 @@ split at the input's 50% crossing, for every slew of the grid and each input
 edge, and the largest over those side states is kept. The group carries their
 ``when``, because the output's own groups hold the energy of the other states.
 
-The site and aged libraries of this build carry no internal power, because
-section 5 sets a different static term for a site.
+The site and aged libraries carry internal power by the rule of section 11.
 
 10. Own checks of the fresh corner
 ==================================
@@ -300,3 +339,71 @@ one input-pin point of nand3_1, runs one transient for each, and works the
 energy out from the printed supply charge and static powers. It must agree
 with the table within 5%, which holds more than three times the effect of the
 time step and the window measured at those points.
+
+11. Power and capacitance of the site and aged libraries
+========================================================
+
+A site run takes its internal energy from the same transients as its delays.
+The current through Rsbd is static leakage of the aged cell, so the part of it
+that VPWR delivers is taken off the supply current at every instant, and the
+rest follows the rule of section 9 on the fresh circuit:
+
+    E = -Vdd * integral of (i(VPWR) - k(v_in) * i(Rsbd)) over the window
+        - P_before * (t50 - start) - P_after * (end - t50)
+        - C_load * Vdd * (V_after - V_before), on a rising output only
+
+k(v) is the share of the Rsbd current that VPWR delivers at input level v. It
+comes from a DC sweep of the switching input in the edge's side state, 0 to Vdd
+in 100 steps, as the site's extra VPWR current (the sweep with Rsbd at R less
+the same sweep with Rsbd open) over the Rsbd current of the first sweep. Where
+Rsbd carries less than 1% of Vdd/R at DC, the share of the nearest level that
+carries more is used. The transient's own Rsbd current is used, so an output
+that lags the input is followed. P_before and P_after are the static VPWR
+powers of the circuit with Rsbd open, and V_before and V_after the site
+circuit's own DC output levels, since a site can hold the output off the rail
+and the load then takes less than C_load Vdd^2. For a fresh cell the levels are
+the rails to within microvolts. The disable and input-pin edges take the same
+subtraction. The settings are in ``config/method.toml`` under
+``[site_energy]``. The aged library takes each energy entry as the largest
+over the sites (section 6).
+
+Two simpler rules were run first and not taken. Subtracting the site's extra
+DC current at the instantaneous input level (the rule first set in section 5)
+went wrong where Rsbd reaches the output, because the output lags: ebufn_2
+``X1_gd`` A rise at 0.234 ns and 23.4 fF gave -0.03 fJ against 9.18 fJ fresh.
+Splitting the site circuit's own static power at the output's 50% crossing went
+wrong at large loads and slow edges: nand3_1 ``X3_gd`` C rise at 1.6 ns and
+0.16 pF gave -36.1 fJ against 10.6 fJ fresh, and buf_8 ``X0_gd`` A rise at
+5.3 ns and 5.3 pF gave -110.7 fJ against 65.5 fJ. In probe runs on grids of the
+smallest and largest slew and load, the rule above stayed within 3 fJ of fresh
+on inv_4 ``X0_gd``, nand3_1 ``X3_gd`` A, ebufn_2 ``X1_gd`` A and ``X7_gd`` and
+buf_8 ``X0_gd`` (within 8 fJ at 5.3 ns and 5.3 pF).
+
+The DC sweep cannot tell the supply path where the circuit is not at DC. Two
+cases of that remain in the probe runs. Where the input pin charges a lagging
+output through Rsbd during a slow edge, VPWR delivers less than the load term
+takes: nand3_1 ``X3_gd`` C rise at 1.6 ns and 0.16 pF gave 5.4 fJ against
+11.5 fJ fresh. After a disable edge the floating Z of ebufn_2 ``X1_gd`` is
+pulled by Rsbd, which DC does not show: its 1-to-Z disable energy read -20 to
+-76 fJ against -5 fJ fresh. The aged library takes the largest over the sites,
+so neither sets an aged entry of the probe grids.
+
+The check ``pidra/checks/aged_energy.py``, run by ``tests/test_aged_energy.py``,
+builds every ebufn_2 site circuit from the fresh netlist and the declared sites,
+works the energy out by the same rule on its own decks and with twice the
+window, takes its own largest over the sites, and compares it with the aged
+library's A to Z rise_power and fall_power at the smallest and the largest
+slew. Its bound is set in ``config/checks.toml`` so that a factor of 2 or rise
+and fall tables swapped would fail.
+
+A site cell's pin capacitance is the charge into the pin over the edge less
+the charge that Rsbd conducts there, divided by the swing (section 2). Where
+Rsbd reaches the pin, signoff's charge over swing counts that conduction and
+misses its factor of 1.35, by up to a factor of 6 in the first run of the
+five-cell sample (mux2i_1 ``X9_gd`` A0, 1.998 fF against 0.334 to 0.724 fF).
+``sky130_aged`` therefore sets ``models.differs`` for capacitance, as the
+design review's R9 provides, and ``tests/test_site_capacitance.py`` stands in.
+It runs nand3_1 ``X3_gd`` pin A, the pin with the largest share of conduction,
+in a plain deck at the reference point, takes the resistor's current from its
+node voltages, and holds the library's rise and fall capacitance within 3% of
+that second simulation.

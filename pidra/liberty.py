@@ -255,6 +255,9 @@ def cell(name, base, spec, area, run, comment=None):
         lines.append("            }\n")
 
     for (pin, timing_type, sense, condition), arcs in _arc_groups(run["arcs"]).items():
+        # an edge left out of this library keeps its energy and loses its tables
+        if all(arc["delay"] is None for arc in arcs):
+            continue
         lines.append(f"""            timing () {{
                 related_pin : "{pin}";
                 timing_sense : "{sense}";
@@ -267,6 +270,8 @@ def cell(name, base, spec, area, run, comment=None):
             raise LibertyError(f"{name}: {timing_type} arcs from {pin} have output edges {edges}")
         for arc in sorted(arcs, key=lambda a: a["output_edge"]):
             edge = arc["output_edge"]
+            if arc["delay"] is None:
+                continue
             lines.append(_table(f"cell_{edge}", template_name, slews, loads, arc["delay"]))
             if arc.get("transition") is not None:
                 lines.append(_table(f"{edge}_transition", template_name, slews, loads, arc["transition"]))
@@ -278,13 +283,16 @@ def cell(name, base, spec, area, run, comment=None):
 def library(name, corner, cells, note, vdd=kit.VDD, temp=kit.TEMP):
     """`cells` holds (cell name, base cell, spec, area, run, comment)."""
     text = [f"/* {note} */\n", header(name, corner, vdd, temp)]
-    seen = set()
+    # one set of templates per base cell, with power templates where any of its entries has power
+    bases = {}
     for entry in cells:
         base, spec, run = entry[1], entry[2], entry[4]
-        if base not in seen:
-            energy = any(arc.get("energy") is not None for arc in run["arcs"])
-            text.append(template(base, spec["slews"], spec["loads"], energy, bool(run.get("input_energy"))))
-            seen.add(base)
+        first_spec, energy, input_energy = bases.get(base, (spec, False, False))
+        bases[base] = (first_spec,
+                       energy or any(arc.get("energy") is not None for arc in run["arcs"]),
+                       input_energy or bool(run.get("input_energy")))
+    for base, (spec, energy, input_energy) in bases.items():
+        text.append(template(base, spec["slews"], spec["loads"], energy, input_energy))
     for entry in cells:
         text.append(cell(*entry))
     text.append("}\n")

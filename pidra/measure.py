@@ -100,3 +100,29 @@ def release(time, stimulus, current, vdd, edge_in, after, share, low=0.2, high=0
     upper = crossing(time, signed, high, "fall", after)
     fall_time = crossing(time, signed, low, "fall", upper) - upper
     return released - t_in, fall_time, signed
+
+
+def supply_share(volts, extra, resistor, floor):
+    """Share of the Rsbd current that the supply delivers, at each level of a DC sweep.
+
+    `extra` is the site's supply current less the open circuit's, `resistor`
+    the current through Rsbd. Where Rsbd carries less than `floor` the share of
+    the nearest level that carries more is taken, and none at all gives zero."""
+    volts, extra, resistor = (np.asarray(values, dtype=float) for values in (volts, extra, resistor))
+    if volts.ndim != 1 or volts.size < 2 or extra.shape != volts.shape or resistor.shape != volts.shape:
+        raise MeasureError(f"sweep of {volts.shape} levels against {extra.shape} and {resistor.shape} currents")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(extra)) and np.all(np.isfinite(resistor))):
+        raise MeasureError("sweep holds a value that is not finite")
+    if np.any(np.diff(volts) <= 0):
+        raise MeasureError("sweep levels are not increasing")
+    if not floor > 0:
+        raise MeasureError(f"floor {floor!r} is not a positive current")
+    defined = np.abs(resistor) >= floor
+    share = np.zeros_like(volts)
+    if not defined.any():
+        return share
+    share[defined] = extra[defined] / resistor[defined]
+    known = np.flatnonzero(defined)
+    for index in np.flatnonzero(~defined):
+        share[index] = share[known[np.argmin(np.abs(volts[known] - volts[index]))]]
+    return share

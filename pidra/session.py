@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, measure
+from . import kit, measure, memory
 from .logic import Function, when
 from .spice import Session, SpiceError
 
@@ -291,11 +291,13 @@ def quiet_sides(function, pin):
     return result
 
 
-def transient(bench, edge, slew, load, settle, site, point, hold=None):
+def transient(bench, edge, slew, load, settle, site, point, hold=None, fixed=True):
     """One input edge at one point; returns the saved vectors by name.
 
     `hold` is None for an open hold branch, or (volts, release) to hold the
-    output through the switch, opened at `release` (None keeps it closed)."""
+    output through the switch, opened at `release` (None keeps it closed).
+    `fixed` marks a window of set length rather than one scaled from the
+    neighbouring point's edge, which takes the finer step."""
     method = bench.job.method["transient"]
     ramp = slew / method["ramp_share"]
     start = method["start"]
@@ -307,7 +309,7 @@ def transient(bench, edge, slew, load, settle, site, point, hold=None):
         bench.hold(None)
     else:
         bench.hold(*hold)
-    step = stop / method["steps"]
+    step = stop / method["fixed_steps" if fixed else "steps"]
     try:
         bench.spice.run(f"tran {step:.4g} {stop:.6g} 0 {step:.4g}")
     except SpiceError as error:
@@ -336,8 +338,11 @@ def _input_charge(bench, waves, edge, site):
     return (charge if edge.direction == "rise" else -charge) / bench.vdd
 
 
-def measure_edge(bench, waves, edge, final_level, site, static=None, load=0.0):
-    """Delay, transition, pin capacitance and, given the static powers, internal energy."""
+def measure_edge(bench, waves, edge, final_level, site, static=None, load=0.0, supply=None, swing=None):
+    """Delay, transition, pin capacitance and, given the static powers, internal energy.
+
+    `supply` stands in for the transient's own VPWR current where given, and
+    `swing` for the output's rail-to-rail swing on the load."""
     time, stimulus, response = waves["time"], waves["stimulus"], waves["response"]
     vdd = bench.vdd
     start = bench.job.method["transient"]["start"]
@@ -350,9 +355,10 @@ def measure_edge(bench, waves, edge, final_level, site, static=None, load=0.0):
     if static is not None:
         split = measure.crossing(time, response, 0.5 * vdd, edge.output, after=start)
         before, after = static
-        value_energy = measure.energy(time, waves["supply"], vdd, start, split, before, after)
+        supply = waves["supply"] if supply is None else supply
+        value_energy = measure.energy(time, supply, vdd, start, split, before, after)
         if edge.output == "rise":
-            value_energy -= load * vdd * vdd
+            value_energy -= load * vdd * (vdd if swing is None else swing)
     return value_delay, value_transition, _input_charge(bench, waves, edge, site), value_energy
 
 
@@ -376,6 +382,23 @@ def final_levels(bench):
     """DC output level in every driven input state, for the settle test."""
     return {state: row["level"] for state, row in static_states(bench).items()
             if row["level"] is not None}
+
+
+def supply_sweep(bench, pin, side, label):
+    """VPWR and Rsbd currents against the level of `pin`, swept from 0 to Vdd with the others at `side`."""
+    vdd = bench.vdd
+    steps = bench.job.method["site_energy"]["sweep_steps"]
+    bench.state(side)
+    bench.hold(None)
+    try:
+        bench.spice.run(f"dc v{pin.lower()} 0 {vdd:.6g} {vdd / steps:.6g}")
+    except SpiceError as error:
+        bench.fail(label, f"DC sweep failed: {error}")
+    volts = bench.spice.vector(_node(pin))
+    supply = -bench.spice.vector("vvpwr#branch")
+    resistor = bench.spice.vector("@r.xdut.rsbd[i]")
+    bench.spice.destroy()
+    return volts, supply, resistor
 
 
 def keep_slowest(table, i, j, delay, transition, label, energy=None):
@@ -410,7 +433,7 @@ def _point(edge, slew, load):
 class Arcs:
     """Tables of one cell or site, filled edge by edge."""
 
-    def __init__(self, bench, site):
+    def __init__(self, bench, site, resistance=None):
         self.bench = bench
         self.site = site
         self.spec = bench.spec
@@ -420,16 +443,64 @@ class Arcs:
         self.reference = (bench.job.method["capacitance"]["slew_index"],
                           bench.job.method["capacitance"]["load_index"])
         self.static = static_states(bench)
+        self.resistance = resistance
+        self.open_static = None
+        self.shares = {}
         self.inputs = self.spec["inputs"]
         self.tables = {}
         self.capacitance = {}
-        self.energy = site is None
 
     def _static_pair(self, edge):
-        if not self.energy:
-            return None
-        return (self.static[state_before(edge, self.inputs)]["power"],
-                self.static[state_after(edge, self.inputs)]["power"])
+        # a site's Rsbd current is taken off by _supply, so the rest of its
+        # leakage is the open circuit's
+        static = self.static if self.site is None else self._open_static()
+        return (static[state_before(edge, self.inputs)]["power"],
+                static[state_after(edge, self.inputs)]["power"])
+
+    # -------------------------------------------------------- site energy
+    def _open(self, action):
+        """`action` run with Rsbd open, which leaves the fresh circuit, and R put back."""
+        if self.resistance is None:
+            raise CellError(f"{self.bench.job.name}: a site's energy needs its resistance")
+        self.bench.resistor(OPEN)
+        try:
+            return action()
+        finally:
+            self.bench.resistor(self.resistance)
+
+    def _open_static(self):
+        if self.open_static is None:
+            self.open_static = self._open(lambda: static_states(self.bench))
+        return self.open_static
+
+    def _share(self, edge):
+        """Share of the Rsbd current that VPWR delivers, against the level of the edge's pin."""
+        key = (edge.pin, when(edge.side))
+        if key not in self.shares:
+            label = f"{edge.pin} sweep side {when(edge.side) or '-'}"
+            volts, site_supply, resistor = supply_sweep(self.bench, edge.pin, edge.side, label)
+            _, open_supply, _ = self._open(lambda: supply_sweep(self.bench, edge.pin, edge.side, label))
+            floor = self.bench.job.method["site_energy"]["share_floor"] * self.bench.vdd / self.resistance
+            try:
+                self.shares[key] = (volts, measure.supply_share(volts, site_supply - open_supply, resistor, floor))
+            except measure.MeasureError as error:
+                self.bench.fail(label, str(error))
+        return self.shares[key]
+
+    def _swing(self, edge):
+        """DC swing of the output over an edge; a disabled output starts at the rail it is held at."""
+        after = self.static[state_after(edge, self.inputs)]["level"]
+        before = self.static[state_before(edge, self.inputs)]["level"]
+        if before is None:
+            before = 0.0 if edge.output == "rise" else self.bench.vdd
+        return after - before
+
+    def _supply(self, edge, waves):
+        """VPWR current of a transient, less the part of a site's Rsbd current that it delivers."""
+        if self.site is None:
+            return waves["supply"]
+        volts, share = self._share(edge)
+        return waves["supply"] - np.interp(waves["stimulus"], volts, share) * waves["resistor"]
 
     def _table(self, edge, sense):
         key = (edge.pin, edge.timing_type, sense, edge.output)
@@ -449,13 +520,14 @@ class Arcs:
         caps = self.capacitance.setdefault(edge.pin, {"rise": [], "fall": []})
         caps[edge.direction].append(value)
 
-    def _run(self, edge, slew, load, settle, point, final_level, hold=None):
+    def _run(self, edge, slew, load, settle, point, final_level, hold=None, fixed=False):
         """A transient measured, rerun once with the window doubled where it has not settled."""
         for attempt in range(2):
-            waves = transient(self.bench, edge, slew, load, settle, self.site, point, hold)
+            waves = transient(self.bench, edge, slew, load, settle, self.site, point, hold, fixed)
             try:
                 values = measure_edge(self.bench, waves, edge, final_level, self.site,
-                                      self._static_pair(edge), load)
+                                      self._static_pair(edge), load, self._supply(edge, waves),
+                                      self._swing(edge))
                 return values, settle, waves
             except measure.MeasureError as error:
                 if attempt == 1:
@@ -474,10 +546,11 @@ class Arcs:
                 if j == 0:
                     neighbour = row_start
                 settle = _settle(self.method, neighbour, load)
+                fixed = neighbour is None
                 point = _point(edge, slew, load)
                 hold = None if hold_rail is None else (hold_rail, start / 2)
                 (delay, transition, capacitance, energy), settle, waves = self._run(
-                    edge, slew, load, settle, point, final_level, hold)
+                    edge, slew, load, settle, point, final_level, hold, fixed)
                 if hold is not None:
                     self._check_start(waves, point, hold_rail)
                 neighbour = (delay, transition, load)
@@ -486,7 +559,7 @@ class Arcs:
                 keep_slowest(table, i, j, delay, transition,
                              f"{edge.direction} {when(edge.side) or '-'}", energy)
                 if (i, j) == self.reference:
-                    again = self._run(edge, slew, load, 2 * settle, point, final_level, hold)[0][2]
+                    again = self._run(edge, slew, load, 2 * settle, point, final_level, hold, fixed)[0][2]
                     self._capacitance(edge, capacitance, again, point)
 
     def _check_start(self, waves, point, rail):
@@ -521,19 +594,16 @@ class Arcs:
             for j in range(len(self.loads)):
                 keep_slowest(table, i, j, value, fall_time, f"{edge.direction} {when(edge.side) or '-'}")
 
-        # energy and pin capacitance with the output left at its rail on the load;
-        # a site has no energy yet, so only the capacitance point is run
+        # energy and pin capacitance with the output left at its rail on the load
         for i, slew in enumerate(self.slews):
             for j, load in enumerate(self.loads):
-                if not self.energy and (i, j) != self.reference:
-                    continue
                 point = _point(edge, slew, load)
                 waves = transient(self.bench, edge, slew, load, settle, self.site, point)
-                if self.energy:
-                    split = measure.crossing(waves["time"], waves["stimulus"], 0.5 * vdd, edge.direction, start)
-                    before, after = self._static_pair(edge)
-                    energy = measure.energy(waves["time"], waves["supply"], vdd, start, split, before, after)
-                    table["energy"][i, j] = max(table["energy"][i, j], energy)
+                split = measure.crossing(waves["time"], waves["stimulus"], 0.5 * vdd, edge.direction, start)
+                before, after = self._static_pair(edge)
+                energy = measure.energy(waves["time"], self._supply(edge, waves), vdd, start, split,
+                                        before, after)
+                table["energy"][i, j] = max(table["energy"][i, j], energy)
                 if (i, j) == self.reference:
                     again = transient(self.bench, edge, slew, load, 2 * settle, self.site, point)
                     self._capacitance(edge, _input_charge(self.bench, waves, edge, self.site),
@@ -567,7 +637,7 @@ class Arcs:
                     waves = transient(self.bench, edge, slew, self.loads[0], settle, self.site, point)
                     split = measure.crossing(waves["time"], waves["stimulus"], 0.5 * vdd, direction, start)
                     before, after = self._static_pair(edge)
-                    largest = max(largest, measure.energy(waves["time"], waves["supply"], vdd,
+                    largest = max(largest, measure.energy(waves["time"], self._supply(edge, waves), vdd,
                                                           start, split, before, after))
                 result[direction].append(largest)
         # only these states, since the output's own groups hold the energy of the others
@@ -606,7 +676,7 @@ class Arcs:
                 for settle in (self.method["first_settle"], 2 * self.method["first_settle"]):
                     bench.drive_output(direction, start, ramp)
                     stop = start + ramp + settle
-                    step = stop / self.method["steps"]
+                    step = stop / self.method["fixed_steps"]
                     try:
                         bench.spice.run(f"tran {step:.4g} {stop:.6g} 0 {step:.4g}")
                     except SpiceError as error:
@@ -646,7 +716,7 @@ class Arcs:
                 "output_edge": output_edge, "sides": table["sides"],
                 "delay": table["delay"].tolist(),
                 "transition": table["transition"].tolist(),
-                "energy": table["energy"].tolist() if self.energy else None,
+                "energy": table["energy"].tolist(),
                 "delay_side": table["delay_side"],
             })
         return result
@@ -662,9 +732,9 @@ def _parse_when(text, inputs):
     return state
 
 
-def characterise_arcs(bench, site):
+def characterise_arcs(bench, site, resistance=None):
     spec = bench.spec
-    arcs = Arcs(bench, site)
+    arcs = Arcs(bench, site, resistance)
     three_state = spec.get("three_state")
     for pin in spec["inputs"]:
         if pin == three_state:
@@ -682,21 +752,19 @@ def characterise_arcs(bench, site):
     capacitance = {pin: {"rise": max(v["rise"]), "fall": max(v["fall"])}
                    for pin, v in arcs.capacitance.items()}
     input_energy = {}
-    if site is None:
-        for pin in spec["inputs"]:
-            if pin != three_state and quiet_sides(bench.function, pin):
-                input_energy[pin] = arcs.input_energy(pin)
+    for pin in spec["inputs"]:
+        if pin != three_state and quiet_sides(bench.function, pin):
+            input_energy[pin] = arcs.input_energy(pin)
     if three_state:
         capacitance[spec["output"]] = arcs.output_capacitance()
     return arcs.arcs(), capacitance, input_energy
 
 
 # ---------------------------------------------------------------- session
-def run(job):
-    """Characterise one cell or site; writes the record and returns its path."""
+def open_bench(job):
+    """Bench of the job's cell, or of its site cell with Rsbd at the first resistance."""
     from .netlist import read_subckt, write_site_netlist
     job.run_dir.mkdir(parents=True, exist_ok=True)
-    began = clock.time()
     if job.site:
         cell = read_subckt(job.cell, job.netlist)
         first = job.runs[0][1] if job.runs else OPEN
@@ -708,8 +776,14 @@ def run(job):
         netlist = job.netlist
         subckt = job.cell
     deck = write_deck(job, netlist.resolve(), subckt, cell.ports)
-    log = job.run_dir / "ngspice.log"
-    bench = Bench(job, deck, log)
+    return Bench(job, deck, job.run_dir / "ngspice.log")
+
+
+def run(job):
+    """Characterise one cell or site; writes the record and returns its path."""
+    began = clock.time()
+    bench = open_bench(job)
+    deck, log = bench.deck, bench.log
     dc = job.method["dc"]
     record = {"cell": job.cell, "site": job.site, "deck": str(deck), "log": str(log),
               "grid": {"slews": job.spec["slews"], "loads": job.spec["loads"]}, "runs": []}
@@ -725,11 +799,12 @@ def run(job):
             entry["works"] = all(row["works"] for row in entry["dc"])
             entry["leakage"] = leakage(bench, dc["leakage_gmin"], dc["transient_gmin"])
             if entry["works"] and timed:
-                entry["arcs"], entry["capacitance"], entry["input_energy"] = characterise_arcs(bench, job.site)
+                entry["arcs"], entry["capacitance"], entry["input_energy"] = characterise_arcs(bench, job.site, resistance)
             record["runs"].append(entry)
     finally:
         record["transients"] = bench.transients
         record["seconds"] = clock.time() - began
+        record["resident_mb"] = memory.resident_mb()
         bench.close()
     job.record.parent.mkdir(parents=True, exist_ok=True)
     job.record.write_text(json.dumps(record, indent=1))

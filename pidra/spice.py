@@ -43,6 +43,7 @@ class Session:
         self._log = open(self.log_path, "w")
         self._errors = []
         self._exited = False
+        self._capture = None
         try:
             self._lib = ctypes.CDLL(os.environ.get("PIDRA_LIBNGSPICE", "libngspice.so.0"))
         except OSError as error:
@@ -67,6 +68,8 @@ class Session:
     def _on_char(self, text, ident, user):
         line = text.decode(errors="replace")
         self._log.write(line + "\n")
+        if self._capture is not None:
+            self._capture.append(line)
         body = line.split(" ", 1)[-1].lower()
         if line.startswith("stderr") and ("error" in body or "fatal" in body):
             self._errors.append(line[7:])
@@ -102,6 +105,22 @@ class Session:
             raise SpiceError(f"vector {name} is missing after the last analysis (log {self.log_path})")
         data = info.contents
         return np.ctypeslib.as_array(data.v_realdata, shape=(data.v_length,)).copy()
+
+    def analysis_seconds(self):
+        """ngspice's own transient analysis time, summed over the circuit's runs so far."""
+        self._capture = []
+        try:
+            self.command("rusage trantime")
+        finally:
+            lines, self._capture = self._capture, None
+        for line in lines:
+            name, _, value = line.partition("=")
+            if name.split(" ", 1)[-1].strip() == "Transient analysis time":
+                try:
+                    return float(value)
+                except ValueError:
+                    break
+        raise SpiceError(f"rusage gave no transient analysis time: {lines} (log {self.log_path})")
 
     def destroy(self):
         self.command("destroy all")

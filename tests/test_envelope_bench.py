@@ -21,6 +21,11 @@ CHECKS  = ROOT / "config" / "checks.toml"
 CELL    = "sky130_fd_sc_hd__inv_4"
 CORNER  = "tt_025C_1v80_gr6p4_9y"
 SMALL   = CASES / "envelope_site_library.lib"
+MUX     = CASES / "envelope_mux2i.lib"
+EBUFN   = CASES / "envelope_ebufn.lib"
+WAVE    = CASES / "envelope_disable_wave.txt"
+MUX_CELL   = "sky130_fd_sc_hd__mux2i_1"
+EBUFN_CELL = "sky130_fd_sc_hd__ebufn_2"
 FIGURES = ["arc_error_ratio", "leakage_error_ratio", "site_arc_error_ratio",
            "site_leakage_error_ratio", "points", "resistance_ohm"]
 
@@ -244,13 +249,13 @@ def test_small_library_reads():
     assert cell.arcs[0].tables["cell_fall"].at(0.055, 0.0055) == pytest.approx(0.0235)
 
 
-def project(tmp_path, aged=True, site_text=None, aged_text=None):
+def project(tmp_path, aged=True, site_text=None, aged_text=None, i0=1.231898e-13):
     """A project root with the bench's inputs and no simulation behind them."""
     (tmp_path / "config").mkdir()
     shutil.copy(CHECKS, tmp_path / "config")
     shutil.copy(ROOT / "config" / "sites.csv", tmp_path / "config")
     (tmp_path / "build" / "ageing").mkdir(parents=True)
-    (tmp_path / "build" / "ageing" / "i0.json").write_text('{"i0": 1.231898e-13, "vdd": 1.8}')
+    (tmp_path / "build" / "ageing" / "i0.json").write_text(f'{{"i0": {i0!r}, "vdd": 1.8}}')
     (tmp_path / "build" / "lib" / "sites").mkdir(parents=True)
     site_text = site_text if site_text is not None else SMALL.read_text()
     (tmp_path / "build" / "lib" / "sites" / f"{CORNER}.lib").write_text(site_text)
@@ -270,8 +275,8 @@ def environment(root, header, netlist):
                 SIGNOFF_YEARS="9.0", SIGNOFF_GR="6.4e-08")
 
 
-def run_bench(root, variables, *extra):
-    return subprocess.run([sys.executable, "-m", "pidra.checks.envelope_bench", "--cell", CELL,
+def run_bench(root, variables, *extra, cell=CELL):
+    return subprocess.run([sys.executable, "-m", "pidra.checks.envelope_bench", "--cell", cell,
                            "--limits", str(LIMITS), *extra],
                           cwd=root, env=variables, capture_output=True, text=True)
 
@@ -291,6 +296,15 @@ def test_command_with_site_cell_absent(tmp_path):
                                          CASES / "envelope_cells.spice"))
     assert result.returncode == 1
     assert f"cell {CELL}__sbd_X0_gd is not in build/lib/sites/{CORNER}.lib" in result.stderr
+    assert result.stdout == ""
+
+
+def test_command_with_a_three_state_site_cell_absent(tmp_path):
+    root = project(tmp_path, site_text=EBUFN.read_text(), aged_text=EBUFN.read_text())
+    result = run_bench(root, environment(root, CASES / "envelope_cells.spice",
+                                         CASES / "envelope_cells.spice"), cell=EBUFN_CELL)
+    assert result.returncode == 1
+    assert f"cell {EBUFN_CELL}__sbd_X0_gd is not in build/lib/sites/{CORNER}.lib" in result.stderr
     assert result.stdout == ""
 
 
@@ -333,8 +347,9 @@ def read_log(tmp_path, monkeypatch, text, returncode=0):
 def test_good_log(tmp_path, monkeypatch):
     run = read_log(tmp_path, monkeypatch, GOOD_LOG)
     assert run.failures == []
-    assert run.arcs[("Y", "A", "cell_rise", 0)] == pytest.approx(30e-12)
-    assert run.arcs[("Y", "A", "rise_transition", 0)] == pytest.approx(30e-12)
+    arc = ("Y", "A", "combinational", "")
+    assert run.arcs[(arc, "cell_rise", 0)] == pytest.approx(30e-12)
+    assert run.arcs[(arc, "rise_transition", 0)] == pytest.approx(30e-12)
     assert run.leakage == {"!A": 1e-12}
 
 
@@ -355,6 +370,317 @@ def test_bad_log(tmp_path, monkeypatch, change, message):
 def test_nonzero_exit(tmp_path, monkeypatch):
     run = read_log(tmp_path, monkeypatch, GOOD_LOG, returncode=1)
     assert "ngspice exited with 1" in run.failures
+
+
+def test_largest_over_side_states(tmp_path, monkeypatch):
+    arc = ("Y", "A0", "combinational", "")
+    log = ("c0_in = 1.0e-10\nc0_mid = 1.5e-10\nc0_lower = 1.2e-10\nc0_upper = 1.4e-10\n"
+           "c0_end = 1.799\nc0_late = 1.798\n"
+           "c1_in = 1.0e-10\nc1_mid = 1.3e-10\nc1_lower = 1.1e-10\nc1_upper = 1.6e-10\n"
+           "c1_end = 1.799\nc1_late = 1.798\nenvelope bench done\n")
+    for order in (log, log.replace("c0_", "cx_").replace("c1_", "c0_").replace("cx_", "c1_")):
+        def fake_run(command, cwd, stdout, stderr, env, text=order):
+            stdout.write(text)
+            return subprocess.CompletedProcess(command, 0)
+
+        monkeypatch.setattr(bench.subprocess, "run", fake_run)
+        cases = [bench.Case(f"c{number}", "Y", "A0", "rise", "fall", {"A1": level, "S": False},
+                            0, 0.05, 0.005, 1e-9) for number, level in enumerate((False, True))]
+        run = bench.SiteRun(bench.Site("X9_gd", "gd", "A0", "Y"), tmp_path / "deck.sp",
+                            tmp_path / "deck.log")
+        run = bench.run_site(run, cases, [], bench.load_library(SMALL), 1.8)
+        assert run.failures == []
+        assert run.arcs[(arc, "cell_rise", 0)] == pytest.approx(50e-12)
+        assert run.arcs[(arc, "rise_transition", 0)] == pytest.approx(50e-12)
+
+
+# ---------------------------------------------------------------- arcs keyed by when
+def mux_cell(text=None):
+    path = MUX
+    if text is not None:
+        path = Path(text[0]) / "mux.lib"
+        path.write_text(MUX.read_text().replace(*text[1:]))
+    library = bench.load_library(path)
+    return bench.read_cell(library, MUX_CELL), library
+
+
+def test_when_keyed_arcs_are_found_apart():
+    cell, _ = mux_cell()
+    negative, positive = ("Y", "S", "combinational", "!A0&A1"), ("Y", "S", "combinational", "A0&!A1")
+    assert [arc.key for arc in cell.arcs] == [("Y", "A0", "combinational", ""), negative, positive]
+    assert cell.arc(negative).sense == "negative_unate"
+    assert cell.arc(negative).tables["cell_rise"].at(0.01, 0.001) == pytest.approx(0.05)
+    assert cell.arc(positive).sense == "positive_unate"
+    assert cell.arc(positive).tables["cell_rise"].at(0.01, 0.001) == pytest.approx(0.08)
+
+
+def test_when_keyed_arcs_get_their_own_side_states():
+    cell, library = mux_cell()
+    cases = bench.transient_cases(cell, [], [(0.05, 0.005), (0.5, 0.05)], library)
+    found = {}
+    for case in cases:
+        found.setdefault((case.related, case.when), set()).add(
+            (case.output_edge, case.input_edge, tuple(sorted(case.state.items()))))
+    assert found[("S", "!A0&A1")] == {("rise", "fall", (("A0", False), ("A1", True))),
+                                      ("fall", "rise", (("A0", False), ("A1", True)))}
+    assert found[("S", "A0&!A1")] == {("rise", "rise", (("A0", True), ("A1", False))),
+                                      ("fall", "fall", (("A0", True), ("A1", False)))}
+    assert found[("A0", "")] == {(edge, other, (("A1", level), ("S", False)))
+                                 for edge, other in (("rise", "fall"), ("fall", "rise"))
+                                 for level in (False, True)}
+    assert len(cases) == 2 * (4 + 2 + 2)
+
+
+def test_when_that_no_state_satisfies(tmp_path):
+    cell, library = mux_cell((tmp_path, 'when : "!A0&A1"', 'when : "A0&A1"'))
+    with pytest.raises(BenchError, match="when A0&A1 of S to Y when A0&A1 allows none"):
+        bench.transient_cases(cell, [], [(0.05, 0.005)], library)
+
+
+def test_when_with_a_sense_against_the_function(tmp_path):
+    cell, library = mux_cell((tmp_path, '"positive_unate"', '"negative_unate"'))
+    with pytest.raises(BenchError, match="S to Y when A0&!A1 is negative_unate, but the "
+                                         "function goes the other way"):
+        bench.transient_cases(cell, [], [(0.05, 0.005)], library)
+
+
+def test_when_naming_the_related_pin(tmp_path):
+    cell, library = mux_cell((tmp_path, 'when : "A0&!A1"', 'when : "A0&S"'))
+    with pytest.raises(BenchError, match=r"names \['S'\], not side inputs"):
+        bench.transient_cases(cell, [], [(0.05, 0.005)], library)
+
+
+# ---------------------------------------------------------------- three-state arcs
+def ebufn_cell(name=EBUFN_CELL):
+    library = bench.load_library(EBUFN)
+    return bench.read_cell(library, name), library
+
+
+def test_three_state_groups_read():
+    cell, _ = ebufn_cell()
+    assert cell.three_states == {"Z": "TE_B"}
+    assert [arc.key for arc in cell.arcs] == [("Z", "A", "combinational", ""),
+                                              ("Z", "TE_B", "three_state_enable", ""),
+                                              ("Z", "TE_B", "three_state_disable", "")]
+    disable = cell.arc(("Z", "TE_B", "three_state_disable", ""))
+    assert set(disable.tables) == set(bench.TABLE_NAMES)
+    # one value per slew along the load axis, read between the slews as any table
+    assert disable.tables["cell_rise"].at(0.055, 0.002) == pytest.approx(0.0365)
+    assert disable.tables["cell_rise"].at(0.055, 0.09) == pytest.approx(0.0365)
+
+
+def test_three_state_cases():
+    cell, library = ebufn_cell()
+    slew, load = 0.05, 0.005
+    cases = bench.transient_cases(cell, [], [(slew, load)], library)
+    found = {(case.timing_type, case.output_edge): (case.input_edge, case.state, case.hold)
+             for case in cases}
+    assert len(found) == len(cases) == 6
+    assert found == {
+        ("combinational", "rise"):       ("rise", {"TE_B": False}, None),
+        ("combinational", "fall"):       ("fall", {"TE_B": False}, None),
+        ("three_state_enable", "rise"):  ("fall", {"A": True}, 0.0),
+        ("three_state_enable", "fall"):  ("fall", {"A": False}, 1.0),
+        ("three_state_disable", "rise"): ("rise", {"A": False}, 0.5),
+        ("three_state_disable", "fall"): ("rise", {"A": True}, 0.5),
+    }
+    ramp = slew * 1e-9 / 0.6
+    for case in cases:
+        if case.timing_type == "three_state_disable":
+            assert case.window == pytest.approx(bench.RAMP_START + ramp + bench.DISABLE_AFTER)
+
+
+def test_enable_sense_against_the_edge(tmp_path):
+    path = tmp_path / "ebufn.lib"
+    path.write_text(EBUFN.read_text().replace(
+        '"negative_unate";\n                timing_type : "three_state_enable"',
+        '"positive_unate";\n                timing_type : "three_state_enable"'))
+    library = bench.load_library(path)
+    cell = bench.read_cell(library, EBUFN_CELL)
+    with pytest.raises(BenchError, match="is positive_unate, but TE_B falls on that edge"):
+        bench.transient_cases(cell, [], [(0.05, 0.005)], library)
+
+
+def test_three_state_deck(tmp_path):
+    cell, library = ebufn_cell()
+    cases = bench.transient_cases(cell, [], [(0.05, 0.005)], library)
+    corner = bench.Corner(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                          folder=tmp_path, name=CORNER, vdd=1.8, temp=25.0, years=9.0, gr=6.4e-8)
+    deck = tmp_path / "deck.sp"
+    bench.write_deck(deck, corner, cell, bench.Site("X0_gs", "gs", "TE_B", "VGND"), "copy",
+                     ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"], ".subckt copy\n.ends\n",
+                     cases, bench.leakage_cases(cell), library, [(0.05, 0.005)])
+    lines = deck.read_text().splitlines()
+    assert "svhold_z z vhold_z_node vgate_z_node 0 holdswitch" in lines
+    blocks = "\n".join(lines).split("destroy all")
+    by_case = {case.key: next(block for block in blocks if f"{case.key}_" in block
+                              or f"_{case.key}.txt" in block) for case in cases}
+    for case in cases:
+        block = by_case[case.key]
+        if case.timing_type == "three_state_enable":
+            assert f"alter vhold_z dc = {case.hold * 1.8!r}" in block
+            assert "alter @vgate_z[pulse] = [ 1.0 0.0 1e-11 " in block
+            assert f"meas tran {case.key}_start find v(Z) at=2e-11" in block
+        elif case.timing_type == "three_state_disable":
+            assert "alter vhold_z dc = 0.9" in block
+            assert "alter @vgate_z[pulse] = [ 1.0 1.0 1e-11 " in block
+            assert f"wrdata deck_{case.key}.txt v(te_b) i(vhold_z)" in block
+        else:
+            assert "alter @vgate_z[pulse] = [ 0.0 0.0 1e-11 " in block
+    leakage = blocks[-1 - len(cell.leakage)]
+    assert "option gmin=1e-18" in leakage and "alter @vgate_z[pulse] = [ 0.0 0.0 1e-11 " in leakage
+
+
+@pytest.mark.parametrize("level, good", [(0.0359, True), (0.0361, False)])
+def test_enable_output_off_its_rail_at_the_edge(level, good):
+    # 2% of 1.8 V is 0.036 V
+    _, library = ebufn_cell()
+    case = bench.Case("c0", "Z", "TE_B", "rise", "fall", {"A": True}, 0, 0.05, 0.005, 1e-9,
+                      "three_state_enable", "", 0.0)
+    readings = {"c0_in": 1e-10, "c0_mid": 1.3e-10, "c0_lower": 1.2e-10, "c0_upper": 1.5e-10,
+                "c0_end": 1.799, "c0_late": 1.798, "c0_start": level}
+    if good:
+        delay, transition = bench.case_values(case, readings.get, Path("deck.sp"), library, 1.8)
+        assert delay == pytest.approx(30e-12) and transition == pytest.approx(30e-12)
+    else:
+        with pytest.raises(BenchError, match="not at 0 V, when the enable edge starts"):
+            bench.case_values(case, readings.get, Path("deck.sp"), library, 1.8)
+
+
+# ---------------------------------------------------------------- three-state comparison
+def filled_runs(aged, points):
+    """Two site runs that hold each aged table value."""
+    runs = [bench.SiteRun(bench.Site(name, name[-2:], "TE_B", "VGND"), Path(f"{name}.sp"),
+                          Path(f"{name}.log")) for name in ("X0_gs", "X0_gd")]
+    for run in runs:
+        for arc in aged.arcs:
+            for table_name, table in arc.tables.items():
+                for number, (slew, load) in enumerate(points):
+                    run.arcs[(arc.key, table_name, number)] = table.at(slew, load) * 1e-9
+        run.leakage = {when: value * 1e-9 for when, value in aged.leakage.items()}
+    return runs
+
+
+@pytest.mark.parametrize("first, second", [(66e-12, 64e-12), (64e-12, 66e-12)])
+def test_largest_over_sites_of_a_disable_table(first, second):
+    aged, library = ebufn_cell()
+    site, _ = ebufn_cell(f"{EBUFN_CELL}__sbd_X0_gs")
+    points = [(0.05, 0.005)]
+    runs = filled_runs(aged, points)
+    key = (("Z", "TE_B", "three_state_disable", ""), "cell_rise", 0)
+    runs[0].arcs[key], runs[1].arcs[key] = first, second
+    arcs, _, (least, _) = bench.compare(aged, [site, site], runs, points, library,
+                                        {"arc_error_pct": 5, "arc_error_ps": 2},
+                                        {"leakage_pct": 5, "leakage_nw": 2})
+    item = next(item for item in arcs if item["timing_type"] == "three_state_disable"
+                and item["table"] == "cell_rise")
+    table = 0.028 + 0.04 / 0.09 * 0.017
+    assert item["table_value"] == pytest.approx(table)
+    assert item["simulated"] == pytest.approx(0.066)
+    assert item["site"] == ("X0_gs" if first > second else "X0_gd")
+    assert item["ratio"] == pytest.approx((0.066 - table) / (0.05 * 0.066))
+    assert item["sites"]["X0_gd"]["simulated"] == pytest.approx(second / 1e-9)
+    assert least == 1
+
+
+def test_site_cell_with_an_arc_the_aged_cell_lacks():
+    aged, library = ebufn_cell()
+    site, _ = ebufn_cell(f"{EBUFN_CELL}__sbd_X0_gs")
+    aged.arcs = aged.arcs[:2]
+    runs = filled_runs(aged, [(0.05, 0.005)])
+    with pytest.raises(BenchError, match=r"has arcs \['TE_B to Z three_state_disable'\] "
+                                         "that the aged cell has not"):
+        bench.compare(aged, [site, site], runs, [(0.05, 0.005)], library,
+                      {"arc_error_pct": 5, "arc_error_ps": 2}, {"leakage_pct": 5, "leakage_nw": 2})
+
+
+def test_garbled_disable_table():
+    library = bench.load_library(CASES / "envelope_ebufn_garbled.lib")
+    with pytest.raises(BenchError, match="three_state_disable timing from TE_B fall_transition: "
+                                         "values are not rows of numbers of one length"):
+        bench.read_cell(library, EBUFN_CELL)
+
+
+# ---------------------------------------------------------------- disable waveform
+def wave(tmp_path, *changes):
+    text = WAVE.read_text()
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    return path
+
+
+LAST = " 1.00000000e-09  1.80000000e+00 -1.50000000e-05 "
+LATE = " 9.50000000e-10  1.80000000e+00 -1.50000000e-05 "
+
+
+def test_disable_times_of_a_written_wave():
+    # TE_B crosses 0.9 V at 30 ps, the share falls through 0.8 at 40 ps,
+    # 0.2 at 70 ps and 0.1 at 75 ps
+    delay, transition, enabled = bench.disable_times(WAVE, "te_b", "vhold_z", 1.8, 0.5)
+    assert enabled == pytest.approx(-3e-4)
+    assert delay == pytest.approx(45e-12)
+    assert transition == pytest.approx(30e-12)
+
+
+@pytest.mark.parametrize("current, good", [("-2.09700000e-05", True), ("-2.10300000e-05", False)])
+def test_disable_drift_at_the_settle_limit(tmp_path, current, good):
+    # the share moves 0.0199 or 0.0201 over the last 5%, against 0.02
+    path = wave(tmp_path, (LAST, LAST.replace("-1.50000000e-05", current)))
+    if good:
+        assert bench.disable_times(path, "te_b", "vhold_z", 1.8, 0.5)[0] == pytest.approx(45e-12)
+    else:
+        with pytest.raises(BenchError, match="current share not settled"):
+            bench.disable_times(path, "te_b", "vhold_z", 1.8, 0.5)
+
+
+@pytest.mark.parametrize("current, good", [("-2.98500000e-05", True), ("-3.01500000e-05", False)])
+def test_disable_end_at_the_settle_limit(tmp_path, current, good):
+    # the share ends at 0.0995 or 0.1005, against 0.1
+    path = wave(tmp_path, (LAST, LAST.replace("-1.50000000e-05", current)),
+                (LATE, LATE.replace("-1.50000000e-05", current)))
+    if good:
+        assert bench.disable_times(path, "te_b", "vhold_z", 1.8, 0.5)[0] == pytest.approx(45e-12)
+    else:
+        with pytest.raises(BenchError, match="current share not settled, 0.1005 at the end"):
+            bench.disable_times(path, "te_b", "vhold_z", 1.8, 0.5)
+
+
+def test_disable_current_that_never_falls(tmp_path):
+    path = wave(tmp_path, *[(value, "-2.40000000e-04")
+                            for value in ("-6.00000000e-05", "-3.00000000e-05", "-1.50000000e-05")])
+    with pytest.raises(BenchError, match="never falls through 0.1"):
+        bench.disable_times(path, "te_b", "vhold_z", 1.8, 0.5)
+
+
+def test_disable_wave_of_another_source(tmp_path):
+    with pytest.raises(BenchError, match=r"header is not time v\(te_b\) i\(vhold_y\)"):
+        bench.disable_times(WAVE, "te_b", "vhold_y", 1.8, 0.5)
+    path = wave(tmp_path, (LAST, " 1.00000000e-09  1.80000000e+00 "))
+    with pytest.raises(BenchError, match="line 11: expected 3 finite numbers"):
+        bench.disable_times(path, "te_b", "vhold_z", 1.8, 0.5)
+    with pytest.raises(BenchError, match="no waveform at"):
+        bench.disable_times(tmp_path / "absent.txt", "te_b", "vhold_z", 1.8, 0.5)
+
+
+def test_disable_case_without_its_wave(tmp_path, monkeypatch):
+    def fake_run(command, cwd, stdout, stderr, env):
+        stdout.write("envelope bench done\n")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(bench.subprocess, "run", fake_run)
+    _, library = ebufn_cell()
+    case = bench.Case("c0", "Z", "TE_B", "rise", "rise", {"A": False}, 0, 0.05, 0.005, 3e-9,
+                      "three_state_disable", "", 0.5)
+    stale = tmp_path / "deck_c0.txt"
+    stale.write_text(WAVE.read_text())
+    run = bench.SiteRun(bench.Site("X0_gs", "gs", "TE_B", "VGND"), tmp_path / "deck.sp",
+                        tmp_path / "deck.log")
+    run = bench.run_site(run, [case], [], library, 1.8)
+    assert run.arcs == {}
+    assert any("no waveform at" in failure for failure in run.failures)
 
 
 # ---------------------------------------------------------------- real run
@@ -392,3 +718,50 @@ def test_two_points_end_to_end(tmp_path):
         assert item["simulated"] == largest
         assert item["sites"][item["site"]]["simulated"] == largest
     assert "Rsbd A Y 186401.68" in (root / "run" / f"{CELL}__sbd_X0_gd.sp").read_text()
+
+
+def cell_block(text, name):
+    """One cell group of a Liberty text, braces matched."""
+    start = text.index(f'    cell ("{name}") {{')
+    depth, position = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        position += 1
+        if depth == 0:
+            return text[start:position] + "\n"
+
+
+@pytest.mark.spice
+def test_three_state_end_to_end_at_fresh(tmp_path):
+    """Fresh ebufn_2 as the aged cell and two site cells, at R = 1e15 Ohm, one point."""
+    pdk = Path(os.environ["PDK_ROOT"])
+    fresh = (ROOT / "lib" / "tt_025C_1v80.lib").read_text()
+    head, block = fresh[:fresh.index('    cell ("')], cell_block(fresh, EBUFN_CELL)
+    sites = ["X0_gs", "X1_gd"]
+    site_text = head + "".join(block.replace(f'cell ("{EBUFN_CELL}")',
+                                             f'cell ("{EBUFN_CELL}__sbd_{site}")')
+                               for site in sites) + "}\n"
+    root = project(tmp_path, site_text=site_text, aged_text=head + block + "}\n", i0=1.8e-15)
+    declared = [line for line in (ROOT / "config" / "sites.csv").read_text().splitlines()
+                if line.startswith("#") or line.startswith("cell,")
+                or any(line.startswith(f"{EBUFN_CELL},{site},") for site in sites)]
+    (root / "config" / "sites.csv").write_text("\n".join(declared) + "\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* {CORNER}\n"
+                      f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                      ".temp 25\n.param vdd=1.8\n.param years=0\n.param gr=6.4e-08\n")
+    netlist = pdk / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    variables = dict(environment(root, header, netlist), SIGNOFF_YEARS="0")
+
+    result = run_bench(root, variables, "--points", "1", "--jobs", "2", cell=EBUFN_CELL)
+    assert result.returncode == 0, result.stderr
+    figures = dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in result.stdout.splitlines())
+    assert float(figures["resistance_ohm"]) == pytest.approx(1e15)
+    assert int(figures["points"]) == 1
+    for name in ("arc_error_ratio", "leakage_error_ratio", "site_arc_error_ratio",
+                 "site_leakage_error_ratio"):
+        assert float(figures[name]) <= 1, name
+    detail = json.loads((root / "run" / "envelope.json").read_text())
+    kinds = {(item["timing_type"], item["table"]) for item in detail["arcs"]}
+    assert len(kinds) == len(detail["arcs"]) == 12
+    assert len(detail["leakage"]) == 4

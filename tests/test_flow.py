@@ -85,3 +85,111 @@ def test_worst_miss_between_points(order):
 
 def test_limits_come_from_the_locked_file():
     assert flow.spec_limits() == (0.05, pytest.approx(2e-12))
+
+
+# ---------------------------------------------------------------- site library
+def site_build(tmp_path, monkeypatch, works):
+    """Cells c1 and c2 of two sites each at corner c_young; `works` maps (cell, site) to the DC verdict."""
+    build = tmp_path
+    (build / "ageing").mkdir()
+    with open(build / "ageing" / "corners.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(CORNERS[0]))
+        writer.writeheader()
+        writer.writerows(CORNERS)
+    rows = [f"{cell},{site},gd,A,Y,{site[:2]}" for cell in ("c1", "c2") for site in ("X0_gd", "X1_gd")]
+    (build / "sites.csv").write_text("cell,site,kind,gate,terminal,devices\n" + "\n".join(rows) + "\n")
+    for (cell, site), verdict in works.items():
+        run = {"simulation": "s1", "works": verdict,
+               "dc": [{"state": "A", "works": verdict, "level": 1.0 if verdict else 1.3}]}
+        if verdict:
+            run["arcs"] = []
+        path = build / "records" / cell / f"{site}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({"runs": [run]}))
+    (build / "records" / "c1" / "fresh.json").write_text(json.dumps({"runs": [{"arcs": []}]}))
+    (build / "records" / "c2" / "fresh.json").write_text(json.dumps({"runs": [{"arcs": []}]}))
+
+    written = []
+    config = {"cells.toml": {"cells": {"c1": {}, "c2": {}}, "fresh": ["c1", "c2"], "aged": ["c1", "c2"]},
+              "ageing.toml": {"sample": "c_young"}}
+    monkeypatch.setattr(flow, "load_toml", lambda name: config[name])
+    monkeypatch.setattr(flow, "_area", lambda name: 1.0)
+    monkeypatch.setattr(flow.liberty, "library",
+                        lambda name, corner, entries, note: written.append([e[0] for e in entries]) or "")
+    import pidra.netlist
+    monkeypatch.setattr(pidra.netlist, "read_subckt", lambda name, path: None)
+    monkeypatch.setattr(pidra.netlist, "write_site_netlist", lambda *args: None)
+    flow.libraries(build)
+    ended = json.loads((build / "lib" / "sites" / "c_young.ended").read_text())
+    return written[1], ended
+
+
+@pytest.mark.parametrize("failing", ["X0_gd", "X1_gd"])
+def test_one_failing_site_takes_the_whole_cell_out(tmp_path, monkeypatch, failing):
+    works = {(cell, site): not (cell == "c1" and site == failing)
+             for cell in ("c1", "c2") for site in ("X0_gd", "X1_gd")}
+    cells, ended = site_build(tmp_path, monkeypatch, works)
+    assert cells == ["c2__sbd_X0_gd", "c2__sbd_X1_gd"]
+    assert list(ended) == ["c1"] and list(ended["c1"]) == [failing]
+    assert ended["c1"][failing][0]["level"] == 1.3
+
+
+def test_every_site_working_keeps_both_cells(tmp_path, monkeypatch):
+    works = {(cell, site): True for cell in ("c1", "c2") for site in ("X0_gd", "X1_gd")}
+    cells, ended = site_build(tmp_path, monkeypatch, works)
+    assert cells == ["c1__sbd_X0_gd", "c1__sbd_X1_gd", "c2__sbd_X0_gd", "c2__sbd_X1_gd"]
+    assert ended == {}
+
+
+def test_a_missing_site_record_fails(tmp_path, monkeypatch):
+    works = {(cell, site): True for cell in ("c1", "c2") for site in ("X0_gd", "X1_gd")}
+    del works[("c2", "X1_gd")]
+    with pytest.raises(flow.FlowError, match="X1_gd.json is missing"):
+        site_build(tmp_path, monkeypatch, works)
+
+
+def test_a_record_without_the_corner_fails(tmp_path, monkeypatch):
+    works = {(cell, site): True for cell in ("c1", "c2") for site in ("X0_gd", "X1_gd")}
+    monkeypatch.setattr(flow, "_corners", lambda build: [dict(CORNERS[1], simulation="s9")])
+    with pytest.raises(flow.FlowError, match="no DC check at c_young"):
+        site_build(tmp_path, monkeypatch, works)
+
+
+# ---------------------------------------------------------------- arcs left out
+LEFT_OUT = {"left_out": [{"pin": "TE_B", "timing_type": "three_state_enable", "output_edge": "fall",
+                          "sites": ["X5_gd"]}]}
+RUN = {"arcs": [{"pin": "TE_B", "timing_type": "three_state_enable", "output_edge": edge,
+                 "delay": [[1e-10]], "transition": [[2e-11]], "energy": [[1e-14]]} for edge in ("rise", "fall")]}
+
+
+def test_left_out_names_only_its_sites():
+    assert flow.left_out(LEFT_OUT, ["X0_gs", "X5_gd"]) == [("TE_B", "three_state_enable", "fall")]
+    assert flow.left_out(LEFT_OUT, ["X0_gs", "X5_gs"]) == []
+    assert flow.left_out({}, ["X5_gd"]) == []
+
+
+def test_left_out_edge_keeps_its_energy_and_loses_its_tables():
+    run = flow.without(RUN, [("TE_B", "three_state_enable", "fall")], "cell")
+    rise, fall = run["arcs"]
+    assert fall["delay"] is None and fall["transition"] is None and fall["energy"] == [[1e-14]]
+    assert rise["delay"] == [[1e-10]]
+    assert RUN["arcs"][1]["delay"] == [[1e-10]]
+
+
+def test_left_out_of_an_arc_the_run_lacks_fails():
+    with pytest.raises(flow.FlowError, match="does not hold"):
+        flow.without(RUN, [("A", "combinational", "fall")], "cell")
+
+
+def test_garbled_left_out_entry_fails():
+    with pytest.raises(flow.FlowError, match="must give exactly"):
+        flow.left_out({"left_out": [{"pin": "TE_B", "sites": ["X5_gd"]}]}, ["X5_gd"])
+
+
+def test_left_out_rows_stand_on_the_unmet_list():
+    from pidra import kit
+    rows = (kit.ROOT / "signoff" / "pending").read_text()
+    for cell, spec in flow.load_toml("cells.toml")["cells"].items():
+        for entry in spec.get("left_out", []):
+            key = f"pidra:left_out:{cell}:{entry['pin']}:{entry['timing_type']}:{entry['output_edge']}"
+            assert key in rows, key

@@ -1,10 +1,14 @@
 # ----------------------------------------------------------------------------
 # test_liberty.py : written libraries read back
 # ----------------------------------------------------------------------------
+import copy
+import json
+
+import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from pidra import flow, kit, liberty
+from pidra import envelope, flow, kit, liberty
 
 CELL = "sky130_fd_sc_hd__inv_4"
 SPEC = dict(flow.load_toml("cells.toml")["cells"][CELL], slews=[0.01, 0.1], loads=[0.001, 0.01])
@@ -153,3 +157,75 @@ def test_built_libraries_parse(path, cells):
     names = [str(cell.args[0]).strip('"') for cell in library.get_groups("cell")]
     expected = flow.load_toml("cells.toml")[cells]
     assert names and {name.split("__sbd_")[0] for name in names} == set(expected)
+
+
+# ---------------------------------------------------------------- site and aged cells with power
+# two ebufn_2 site runs at 186.4 kOhm on a 3 by 3 grid
+SITE_CASE = json.loads((kit.ROOT / "tests" / "cases" / "aged_ebufn_2_runs.json").read_text())
+SITE_SPEC = dict(flow.load_toml("cells.toml")["cells"][BUFFER], slews=SITE_CASE["slews"], loads=SITE_CASE["loads"])
+
+
+def _arc(run, timing_type, output_edge, pin="TE_B"):
+    return next(a for a in run["arcs"] if (a["pin"], a["timing_type"], a["output_edge"]) == (pin, timing_type, output_edge))
+
+
+def _power(cell, related, condition=None):
+    output = next(p for p in cell.get_groups("pin") if p.args[0] == "Z")
+    found = [g for g in output.get_groups("internal_power") if str(g["related_pin"]).strip('"') == related
+             and (condition is None or str(g["when"]).strip('"') == condition)]
+    assert len(found) == 1, (related, condition)
+    return {edge: found[0].get_groups(f"{edge}_power")[0].get_array("values") for edge in ("rise", "fall")}
+
+
+def _largest(kind, timing_type, output_edge, pin="TE_B"):
+    tables = [_arc(run, timing_type, output_edge, pin)[kind] for run in SITE_CASE["runs"].values()]
+    return [[max(table[i][j] for table in tables) for j in range(3)] for i in range(3)]
+
+
+def test_site_cells_carry_internal_power():
+    entries = [(f"{BUFFER}__sbd_{site}", BUFFER, SITE_SPEC, 11.26, run, None)
+               for site, run in SITE_CASE["runs"].items()]
+    cells = parse_liberty(liberty.library("sites", kit.CORNER, entries, "test")).get_groups("cell")
+    assert [str(c.args[0]).strip('"') for c in cells] == [f"{BUFFER}__sbd_X1_gd", f"{BUFFER}__sbd_X7_gs"]
+    run = SITE_CASE["runs"]["X1_gd"]
+    high = _power(cells[0], "TE_B", "A")
+    assert high["rise"] == pytest.approx(np.array(_arc(run, "three_state_enable", "rise")["energy"]) * 1e12)
+    assert high["fall"] == pytest.approx(np.array(_arc(run, "three_state_disable", "fall")["energy"]) * 1e12)
+    data = next(p for p in cells[0].get_groups("pin") if p.args[0] == "A")
+    assert data.get_groups("internal_power")[0].get_groups("fall_power")[0].get_array("values")[0] == \
+        pytest.approx(np.array(run["input_energy"]["A"]["fall"]) * 1e12)
+
+
+def test_aged_three_state_cell_reads_back():
+    aged = envelope.largest(copy.deepcopy(SITE_CASE["runs"]))
+    text = liberty.library("aged", kit.CORNER, [(BUFFER, BUFFER, SITE_SPEC, 11.26, aged, "largest over sites")],
+                           "test")
+    cell = parse_liberty(text).get_groups("cell")[0]
+
+    # output groups: A, then TE_B paired by the level of A, each the largest of the two sites, in pJ
+    through = _power(cell, "A")
+    assert through["rise"] == pytest.approx(np.array(_largest("energy", "combinational", "rise", "A")) * 1e12)
+    assert through["fall"] == pytest.approx(np.array(_largest("energy", "combinational", "fall", "A")) * 1e12)
+    high, low = _power(cell, "TE_B", "A"), _power(cell, "TE_B", "!A")
+    assert high["rise"] == pytest.approx(np.array(_largest("energy", "three_state_enable", "rise")) * 1e12)
+    assert high["fall"] == pytest.approx(np.array(_largest("energy", "three_state_disable", "fall")) * 1e12)
+    assert low["rise"] == pytest.approx(np.array(_largest("energy", "three_state_disable", "rise")) * 1e12)
+    assert low["fall"] == pytest.approx(np.array(_largest("energy", "three_state_enable", "fall")) * 1e12)
+
+    # three-state timing keeps its type, each table the largest of the two sites
+    output = next(p for p in cell.get_groups("pin") if p.args[0] == "Z")
+    disable = _group(output.get_groups("timing"), timing_type="three_state_disable")
+    assert disable.get_groups("cell_rise")[0].get_array("values") == pytest.approx(
+        np.array(_largest("delay", "three_state_disable", "rise")) * 1e9)
+
+    # input pin A over the quiet side state, and Z's own capacitance
+    runs = SITE_CASE["runs"].values()
+    data = next(p for p in cell.get_groups("pin") if p.args[0] == "A")
+    [group] = data.get_groups("internal_power")
+    assert str(group["when"]).strip('"') == "TE_B"
+    for edge in ("rise", "fall"):
+        expected = [max(run["input_energy"]["A"][edge][k] for run in runs) * 1e12 for k in range(3)]
+        assert group.get_groups(f"{edge}_power")[0].get_array("values")[0] == pytest.approx(expected)
+    for edge in ("rise", "fall"):
+        expected = max(run["capacitance"]["Z"][edge] for run in runs) * 1e12
+        assert float(output[f"{edge}_capacitance"]) == pytest.approx(expected, rel=1e-6)

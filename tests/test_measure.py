@@ -117,3 +117,39 @@ def test_release_with_no_enabled_current_fails():
     time, stimulus, current = _released(0.0)
     with pytest.raises(measure.MeasureError, match="no current"):
         measure.release(time, stimulus, current, VDD, "rise", 20e-12, 0.1)
+
+
+# ---------------------------------------------------------------- supply share of Rsbd
+def test_supply_share_where_rsbd_conducts():
+    volts = [0.0, 0.9, 1.8]
+    extra = [10e-6, 2e-6, 0.0]
+    resistor = [-10e-6, 4e-6, 9e-6]
+    assert measure.supply_share(volts, extra, resistor, 1e-7) == pytest.approx([-1.0, 0.5, 0.0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_supply_share_below_the_floor_takes_the_nearest_level(order):
+    volts = [0.0, 0.6, 1.2, 1.8]
+    extra = [5e-6, 0.0, 0.0, 3e-6][::order]
+    resistor = [5e-6, 1e-9, 1e-9, -3e-6][::order]
+    share = measure.supply_share(volts, extra, resistor, 1e-7)
+    assert share == pytest.approx([1.0, 1.0, -1.0, -1.0][::order])
+
+
+def test_supply_share_just_past_the_floor():
+    share = measure.supply_share([0.0, 1.8], [1e-7, 2e-7], [1.0001e-7, 0.9999e-7], 1e-7)
+    assert share == pytest.approx([0.9999, 0.9999])
+
+
+def test_supply_share_with_no_conduction_is_zero():
+    assert measure.supply_share([0.0, 1.8], [1e-9, 1e-9], [0.0, 0.0], 1e-7) == pytest.approx([0.0, 0.0])
+
+
+@pytest.mark.parametrize("volts, extra, resistor, floor, message", [
+    ([0.0, 1.8], [1e-6], [1e-6, 1e-6], 1e-7, "against"),
+    ([0.0, 1.8], [np.nan, 1e-6], [1e-6, 1e-6], 1e-7, "not finite"),
+    ([1.8, 0.0], [1e-6, 1e-6], [1e-6, 1e-6], 1e-7, "not increasing"),
+    ([0.0, 1.8], [1e-6, 1e-6], [1e-6, 1e-6], 0.0, "not a positive current")])
+def test_garbled_sweep_fails(volts, extra, resistor, floor, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.supply_share(volts, extra, resistor, floor)

@@ -1,58 +1,89 @@
 # ----------------------------------------------------------------------------
-# test_memory.py : session memory after 1,000 transients
+# test_memory.py : resident memory of the characterisation sessions
 # ----------------------------------------------------------------------------
+import json
 import re
 from pathlib import Path
 
 import pytest
 
-from benchmarks import transient as bench
-from benchmarks.transient import BenchError
+from pidra import kit, memory
+from pidra.memory import ResidentError
 
 CASES = Path(__file__).parent / "cases"
 
 
-# ---------------------------------------------------------------- session
-@pytest.mark.spice
-def test_inv_4_session_after_1000_transients(tmp_path):
-    figures = bench.memory_in_own_process(tmp_path)
-    assert figures["transients"] == bench.MEMORY_TRANSIENTS == 1000
-    assert figures["before_mb"] < figures["loaded_mb"] <= figures["peak_mb"]
-    assert figures["after_mb"] < bench.MEMORY_LIMIT_MB
+def session_figures(records):
+    """Resident memory of every session record under a folder, by record."""
+    paths = sorted(Path(records).glob("*/*.json"))
+    if not paths:
+        raise ResidentError(f"{records} holds no session record")
+    figures = {}
+    for path in paths:
+        record = json.loads(path.read_text())
+        if "resident_mb" not in record:
+            raise ResidentError(f"{path} has no resident_mb")
+        figures[str(path)] = record["resident_mb"]
+    return figures
+
+
+# ---------------------------------------------------------------- sessions of the run
+def test_every_session_of_the_run_stays_under_the_limit():
+    figures = session_figures(kit.BUILD / "records")
+    for path, megabytes in figures.items():
+        memory.check(megabytes, path)
+    print(f"{len(figures)} sessions, largest {max(figures.values()):.1f} MB")
+
+
+def test_a_record_without_the_figure_fails(tmp_path):
+    (tmp_path / "cell").mkdir()
+    (tmp_path / "cell" / "fresh.json").write_text(json.dumps({"resident_mb": 120.0}))
+    (tmp_path / "cell" / "X0_gd.json").write_text(json.dumps({"transients": 3}))
+    with pytest.raises(ResidentError, match="X0_gd.json has no resident_mb"):
+        session_figures(tmp_path)
+
+
+def test_no_record_fails(tmp_path):
+    with pytest.raises(ResidentError, match="holds no session record"):
+        session_figures(tmp_path)
 
 
 # ---------------------------------------------------------------- limit
 def test_limit_is_the_design_figure():
-    assert bench.MEMORY_LIMIT_MB == 300.0
+    assert memory.LIMIT_MB == 300.0
 
 
 @pytest.mark.parametrize("megabytes", [300.0, 300.001])
 def test_memory_at_or_past_limit_fails(megabytes):
-    with pytest.raises(BenchError, match="300 MB limit"):
-        bench.check_memory(megabytes)
+    with pytest.raises(ResidentError, match="300 MB limit"):
+        memory.check(megabytes, "session")
 
 
 def test_memory_just_under_limit_passes():
-    bench.check_memory(299.999)
+    memory.check(299.999, "session")
 
 
 # ---------------------------------------------------------------- reader
 def test_reader_takes_vmrss_in_kb():
-    assert bench.resident_mb(source=CASES / "status_ok.txt") == pytest.approx(204800 * 1024 / 1e6)
+    assert memory.resident_mb(source=CASES / "status_ok.txt") == pytest.approx(204800 * 1024 / 1e6)
 
 
 def test_reader_fails_without_vmrss():
     path = CASES / "status_no_vmrss.txt"
-    with pytest.raises(BenchError, match=re.escape(f"{path} has no VmRSS line")):
-        bench.resident_mb(source=path)
+    with pytest.raises(ResidentError, match=re.escape(f"{path} has no VmRSS line")):
+        memory.resident_mb(source=path)
 
 
 def test_reader_fails_on_garbled_vmrss():
     path = CASES / "status_garbled_vmrss.txt"
-    with pytest.raises(BenchError, match=re.escape(f"{path}:8: VmRSS is not a count of kB")):
-        bench.resident_mb(source=path)
+    with pytest.raises(ResidentError, match=re.escape(f"{path}:8: VmRSS is not a count of kB")):
+        memory.resident_mb(source=path)
 
 
 def test_reader_fails_on_missing_file(tmp_path):
-    with pytest.raises(BenchError, match="cannot be read"):
-        bench.resident_mb(source=tmp_path / "status")
+    with pytest.raises(ResidentError, match="cannot be read"):
+        memory.resident_mb(source=tmp_path / "status")
+
+
+def test_reader_reads_this_process():
+    assert 1.0 < memory.resident_mb() < memory.LIMIT_MB

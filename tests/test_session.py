@@ -2,11 +2,14 @@
 # test_session.py : DC check, failed measurements and the record
 # ----------------------------------------------------------------------------
 import json
+import multiprocessing
 
 import pytest
 
 from pidra import flow, session
 from pidra.logic import Function, when
+
+BUFFER_FUNCTION = Function("A", ["A", "TE_B"], three_state="TE_B")
 from conftest import run_jobs
 
 CELL = "sky130_fd_sc_hd__inv_4"
@@ -131,3 +134,106 @@ def test_deck_maps_ports_and_refuses_an_unknown_one(tmp_path):
     assert f"Xdut a vgnd vgnd vpwr vpwr y {CELL}" in deck.read_text()
     with pytest.raises(session.CellError, match="port a_27_47# is neither a pin"):
         session.write_deck(bench_job, tmp_path / "cell.sp", CELL, ["A", "a_27_47#", "Y"])
+
+
+# ---------------------------------------------------------------- site energy
+# the real ebufn_2 runs; R is the sample corner's resistance to four figures
+BUFFER_CELL = "sky130_fd_sc_hd__ebufn_2"
+AGED_OHMS = 186400.0
+
+
+def _in_child(function, *args):
+    with multiprocessing.get_context("spawn").Pool(1, maxtasksperchild=1) as pool:
+        return pool.apply(function, args)
+
+
+def _grid_at_the_reference(cell):
+    """1 by 1 grid at the capacitance reference point of the cell's own grid."""
+    method = flow.load_toml("method.toml")
+    spec = flow.load_toml("cells.toml")["cells"][cell]
+    reference = method["capacitance"]
+    spec = dict(spec, slews=[spec["slews"][reference["slew_index"]]],
+                loads=[spec["loads"][reference["load_index"]]])
+    method["capacitance"] = dict(reference, slew_index=0, load_index=0)
+    return spec, method
+
+
+@pytest.mark.spice
+def test_site_with_the_resistor_open_gives_the_fresh_energies(fresh_netlists):
+    # Rsbd at OPEN leaves the fresh circuit, so the site's energies must be the fresh ones
+    spec, method = _grid_at_the_reference(BUFFER_CELL)
+    jobs = [job(fresh_netlists, "open_fresh", None, [("fresh", None, True)], spec, method, BUFFER_CELL),
+            job(fresh_netlists, "open_site", "X1_gd", [("open", session.OPEN, True)], spec, method, BUFFER_CELL)]
+    results = run_jobs(jobs)
+    assert [error for _, error in results] == [None, None]
+    fresh, site = (json.loads(open(path).read())["runs"][0] for path, _ in results)
+    assert len(site["arcs"]) == 6
+    for fresh_arc, site_arc in zip(fresh["arcs"], site["arcs"]):
+        assert (site_arc["pin"], site_arc["timing_type"], site_arc["output_edge"]) == \
+            (fresh_arc["pin"], fresh_arc["timing_type"], fresh_arc["output_edge"])
+        assert site_arc["energy"][0][0] == pytest.approx(fresh_arc["energy"][0][0], rel=1e-3)
+    assert site["input_energy"]["A"]["when"] == "TE_B"
+    for direction in ("rise", "fall"):
+        assert site["input_energy"]["A"][direction] == pytest.approx(fresh["input_energy"]["A"][direction],
+                                                                      rel=1e-3)
+
+
+def _output_after_disable(bench_job, slew, load):
+    """Z at the start and end of each disable energy run, by output edge, with the hold branch open."""
+    bench = session.open_bench(bench_job)
+    try:
+        bench.resistor(AGED_OHMS)
+        settle = bench_job.method["transient"]["first_settle"]
+        levels = {}
+        for edge in session.three_state_edges(bench.function, "TE_B"):
+            if edge.timing_type == "three_state_disable":
+                waves = session.transient(bench, edge, slew, load, settle, bench_job.site, "disable")
+                levels[edge.output] = (float(waves["response"][0]), float(waves["response"][-1]))
+        return levels
+    finally:
+        bench.close()
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("site, output_edge", [
+    ("X7_gs", "rise"), ("X7_gs", "fall"),
+    pytest.param("X1_gd", "rise", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "X1_gd at 186.4 kOhm, 0-to-Z: Rsbd pulls Z from 0.013 V to 1.750 V within the 3 ns window "
+        "(slew 0.005 ns, load 0.0025 pF), which no DC sweep shows, so the supply share of its "
+        "Rsbd current after the edge is taken from the enabled levels"))),
+    pytest.param("X1_gd", "fall", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "X1_gd at 186.4 kOhm, 1-to-Z: Rsbd pulls Z from 1.759 V to 0.059 V within the 3 ns window "
+        "(slew 0.005 ns, load 0.0025 pF)")))])
+def test_output_keeps_its_level_after_a_disable_edge(fresh_netlists, site, output_edge):
+    # a disable run takes Z's level on the load as held for the whole window
+    bench_job = job(fresh_netlists, f"disable_{site}", site, [("aged", AGED_OHMS, True)], cell=BUFFER_CELL)
+    start, end = _in_child(_output_after_disable, bench_job, 0.005e-9, 0.0025e-12)[output_edge]
+    share = flow.load_toml("method.toml")["dc"]["rail_share"]
+    assert abs(end - start) <= share * 1.8
+
+
+# ---------------------------------------------------------------- load swing of a site
+class _Levels:
+    vdd = 1.8
+
+
+def _arcs_with_levels(levels):
+    arcs = session.Arcs.__new__(session.Arcs)
+    arcs.bench, arcs.inputs = _Levels(), ["A", "TE_B"]
+    arcs.static = {state: {"level": level} for state, level in levels.items()}
+    return arcs
+
+
+def test_swing_is_the_sites_own_dc_swing():
+    arcs = _arcs_with_levels({"!A&!TE_B": 0.003, "A&!TE_B": 1.79, "!A&TE_B": None, "A&TE_B": None})
+    rise = next(e for e in session.edges(BUFFER_FUNCTION, "A") if e.output == "rise")
+    fall = next(e for e in session.edges(BUFFER_FUNCTION, "A") if e.output == "fall")
+    assert arcs._swing(rise) == pytest.approx(1.787)
+    assert arcs._swing(fall) == pytest.approx(-1.787)
+
+
+def test_swing_of_an_enable_edge_starts_at_the_held_rail():
+    arcs = _arcs_with_levels({"!A&!TE_B": 0.003, "A&!TE_B": 1.79, "!A&TE_B": None, "A&TE_B": None})
+    enable = [e for e in session.three_state_edges(BUFFER_FUNCTION, "TE_B") if e.timing_type == "three_state_enable"]
+    swings = {e.output: arcs._swing(e) for e in enable}
+    assert swings == {"rise": pytest.approx(1.79), "fall": pytest.approx(0.003 - 1.8)}

@@ -33,6 +33,7 @@ SITE_KINDS      = {"gs", "gd"}
 TABLE_NAMES     = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SECONDS_A_YEAR  = 365.25 * 86400
 LEAKAGE_GMIN    = 1e-18
+TIMING_TYPES    = ("combinational", "three_state_enable", "three_state_disable")
 
 # transient window and step
 RAMP_START      = 20e-12    # s, quiet time before the input ramp
@@ -44,6 +45,17 @@ WINDOW_STEPS    = 4000      # largest step is the window over this
 # further off than that at the end of the window has not settled.
 SETTLE_SHARE    = 0.10      # of Vdd, end level from the rail
 DRIFT_SHARE     = 0.01      # of Vdd, change over the last tenth of the window
+
+# hold branch of a three-state output
+HOLD_RELEASE    = 10e-12    # s, the switch opens before the enable edge starts
+START_SHARE     = 0.02      # of Vdd, enabled output off its held rail at the edge
+SWITCH_ON       = 1e-3      # Ohm
+SWITCH_OFF      = 1e15      # Ohm
+DISABLE_AFTER   = 3e-9      # s of disable window after the ramp
+RELEASE_UPPER   = 0.8       # current shares that bound the disable transition
+RELEASE_LOWER   = 0.2
+HOLD_LEVELS     = {"three_state_enable": {"rise": 0.0, "fall": 1.0},     # of Vdd, by output edge
+                   "three_state_disable": {"rise": 0.5, "fall": 0.5}}
 
 # points inside an interval, as shares of its width
 INSIDE_LOW      = 0.2
@@ -361,6 +373,20 @@ class Arc:
     related: str
     sense: str
     tables: dict
+    timing_type: str = "combinational"
+    when: str = ""
+
+    @property
+    def key(self):
+        return (self.output, self.related, self.timing_type, self.when)
+
+
+def arc_label(key):
+    output, related, timing_type, when = key
+    label = f"{related} to {output}"
+    if timing_type != "combinational":
+        label += f" {timing_type}"
+    return label + (f" when {when}" if when else "")
 
 
 @dataclass
@@ -371,10 +397,11 @@ class CellView:
     supplies: dict
     arcs: list
     leakage: dict = field(default_factory=dict)
+    three_states: dict = field(default_factory=dict)
 
-    def arc(self, output, related):
+    def arc(self, key):
         for arc in self.arcs:
-            if arc.output == output and arc.related == related:
+            if arc.key == key:
                 return arc
         return None
 
@@ -475,8 +502,14 @@ def _read_table(group, templates, where):
         source = group if group.get(name) is not None else template
         if source.get(name) is None:
             raise BenchError(f"{where}: no {name}")
-        axes.append([float(value) for value in np.asarray(source.get_array(name)).ravel()])
-    values = np.asarray(group.get_array("values"), dtype=float)
+        try:
+            axes.append([float(value) for value in np.asarray(source.get_array(name)).ravel()])
+        except (TypeError, ValueError):
+            raise BenchError(f"{where}: {name} is not a list of numbers") from None
+    try:
+        values = np.asarray(group.get_array("values"), dtype=float)
+    except (TypeError, ValueError):
+        raise BenchError(f"{where}: values are not rows of numbers of one length") from None
     if values.shape != (len(axes[0]), len(axes[1])):
         raise BenchError(f"{where}: values are {values.shape}, axes "
                          f"{len(axes[0])} by {len(axes[1])}")
@@ -506,7 +539,7 @@ def read_cell(library, name):
             raise BenchError(f"{where}: pg_pin {group.args[0]} has pg_type {pg_type}")
         supplies[_text(group.args[0])] = SUPPLY_LEVELS[pg_type]
 
-    inputs, functions, arcs = [], {}, []
+    inputs, functions, arcs, three_states = [], {}, [], {}
     for pin in cell.get_groups("pin"):
         pin_name = _text(pin.args[0])
         direction = _text(_attribute(pin, "direction", f"{where} pin {pin_name}"))
@@ -516,12 +549,18 @@ def read_cell(library, name):
         if direction != "output":
             raise BenchError(f"{where}: pin {pin_name} is {direction}, which the bench does not drive")
         functions[pin_name] = _text(_attribute(pin, "function", f"{where} pin {pin_name}"))
+        if pin.get("three_state") is not None:
+            three_states[pin_name] = _text(pin.get("three_state"))
         for timing in pin.get_groups("timing"):
-            place = f"{where} pin {pin_name} timing"
             timing_type = _text(timing.get("timing_type", "combinational"))
-            if timing_type != "combinational":
-                raise BenchError(f"{place}: timing_type {timing_type} is not combinational; "
-                                 "the bench handles combinational arcs only")
+            place = (f"{where} pin {pin_name} {timing_type} timing from "
+                     f"{_text(timing.get('related_pin', '?'))}")
+            if timing_type not in TIMING_TYPES:
+                raise BenchError(f"{place}: timing_type {timing_type} is not one of "
+                                 f"{', '.join(TIMING_TYPES)}")
+            if timing_type != "combinational" and pin.get("three_state") is None:
+                raise BenchError(f"{place}: {timing_type} on a pin without three_state")
+            when = re.sub(r"\s+", "", _text(timing.get("when", "")))
             sense = _text(_attribute(timing, "timing_sense", place))
             if sense not in ("positive_unate", "negative_unate", "non_unate"):
                 raise BenchError(f"{place}: timing_sense {sense} is not known")
@@ -532,12 +571,15 @@ def read_cell(library, name):
                     raise BenchError(f"{place}: {table_name} appears twice")
                 if groups:
                     tables[table_name] = _read_table(groups[0], templates, f"{place} {table_name}")
+            if not tables:
+                raise BenchError(f"{place}: no delay or transition table")
             for related in _text(_attribute(timing, "related_pin", place)).split():
-                if any(arc.output == pin_name and arc.related == related for arc in arcs):
-                    raise BenchError(f"{place}: arc {related} to {pin_name} appears twice")
-                arcs.append(Arc(pin_name, related, sense, tables))
+                arc = Arc(pin_name, related, sense, tables, timing_type, when)
+                if any(other.key == arc.key for other in arcs):
+                    raise BenchError(f"{place}: arc {arc_label(arc.key)} appears twice")
+                arcs.append(arc)
 
-    view = CellView(name, inputs, functions, supplies, arcs)
+    view = CellView(name, inputs, functions, supplies, arcs, three_states=three_states)
     for group in cell.get_groups("leakage_power"):
         when = _text(group.get("when", "")).strip()
         if not when:
@@ -559,8 +601,8 @@ def common_grid(cells):
                 if grid is None:
                     grid = axes
                 elif axes != grid:
-                    raise BenchError(f"cell {cell.name}: {table_name} of {arc.related} to "
-                                     f"{arc.output} is on another grid than the cell's other tables")
+                    raise BenchError(f"cell {cell.name}: {table_name} of {arc_label(arc.key)} "
+                                     "is on another grid than the cell's other tables")
     if grid is None:
         raise BenchError(f"cell {cells[0].name} has no timing table")
     return grid
@@ -685,6 +727,13 @@ class Case:
     slew: float
     load: float
     window: float
+    timing_type: str = "combinational"
+    when: str = ""
+    hold: float | None = None       # share of Vdd the output is held at
+
+    @property
+    def arc(self):
+        return (self.output, self.related, self.timing_type, self.when)
 
 
 @dataclass
@@ -694,8 +743,105 @@ class LeakageCase:
     state: dict
 
 
+SENSES = {"positive_unate": {"positive"}, "negative_unate": {"negative"},
+          "non_unate": {"positive", "negative"}}
+
+
 def _flip(edge):
     return "fall" if edge == "rise" else "rise"
+
+
+def _when_test(cell, arc):
+    """A test of a side state against the arc's when, or one that passes all."""
+    if not arc.when:
+        return lambda state: True
+    tree = parse_function(arc.when)
+    others = [pin for pin in cell.inputs if pin != arc.related]
+    unknown = function_pins(tree) - set(others)
+    if unknown:
+        raise BenchError(f"{cell.name}: when {arc.when} of {arc_label(arc.key)} names "
+                         f"{sorted(unknown)}, not side inputs of the arc")
+    return lambda state: evaluate(tree, {pin: state.get(pin, False) for pin in others})
+
+
+def enabled_state(cell, output):
+    """Levels of the pins that enable a three-state output; empty for any other."""
+    if output not in cell.three_states:
+        return {}
+    text = cell.three_states[output]
+    tree = parse_function(text)
+    controls = sorted(function_pins(tree))
+    unknown = set(controls) - set(cell.inputs)
+    if unknown:
+        raise BenchError(f"{cell.name} pin {output}: three_state {text!r} names {sorted(unknown)}, "
+                         "not inputs of the cell")
+    for levels in itertools.product((False, True), repeat=len(controls)):
+        state = dict(zip(controls, levels))
+        if not evaluate(tree, state):
+            return state
+    raise BenchError(f"{cell.name} pin {output}: three_state {text!r} never enables the output")
+
+
+def arc_stimuli(cell, arc, tree):
+    """Side states and input edge of each output edge of one arc.
+
+    Returns {output_edge: [(state, input_edge), ...]}. An enable edge ends at
+    the function's level and a disable edge starts from it, so Liberty's
+    disable rise is the 0-to-Z arc and its fall the 1-to-Z arc.
+    """
+    allowed = _when_test(cell, arc)
+    stimuli = {"rise": [], "fall": []}
+    if arc.timing_type == "combinational":
+        enabled = enabled_state(cell, arc.output)
+        if arc.related in enabled:
+            raise BenchError(f"{cell.name}: combinational arc {arc_label(arc.key)} starts at the "
+                             "pin that enables the output")
+        states = side_states(tree, arc.related)
+        if not states:
+            raise BenchError(f"{cell.name}: {arc.related} never moves {arc.output}")
+        states = [({**enabled, **state}, sense) for state, sense in states]
+        states = [(state, sense) for state, sense in states if allowed(state)]
+        if not states:
+            raise BenchError(f"{cell.name}: when {arc.when} of {arc_label(arc.key)} allows none "
+                             f"of the states in which {arc.related} moves {arc.output}")
+        against = [state for state, sense in states if sense not in SENSES[arc.sense]]
+        if against:
+            raise BenchError(f"{cell.name}: arc {arc_label(arc.key)} is {arc.sense}, "
+                             f"but the function goes the other way under {against[0]}")
+        for state, sense in states:
+            for output_edge in ("rise", "fall"):
+                input_edge = output_edge if sense == "positive" else _flip(output_edge)
+                stimuli[output_edge].append((state, input_edge))
+        return stimuli
+
+    control = enabled_state(cell, arc.output)
+    if set(control) != {arc.related}:
+        raise BenchError(f"{cell.name}: {arc.timing_type} arc {arc_label(arc.key)} starts at "
+                         f"{arc.related}, but three_state of {arc.output} names {sorted(control)}")
+    enable_edge = "rise" if control[arc.related] else "fall"
+    input_edge = enable_edge if arc.timing_type == "three_state_enable" else _flip(enable_edge)
+    sense = "positive" if input_edge == "rise" else "negative"
+    if sense not in SENSES[arc.sense]:
+        raise BenchError(f"{cell.name}: arc {arc_label(arc.key)} is {arc.sense}, but "
+                         f"{arc.related} {input_edge}s on that edge")
+    data = sorted(function_pins(tree))
+    if arc.related in data:
+        raise BenchError(f"{cell.name}: the function of {arc.output} names {arc.related}, "
+                         "which also enables it")
+    for levels in itertools.product((False, True), repeat=len(data)):
+        state = dict(zip(data, levels))
+        if not allowed(state):
+            continue
+        level = evaluate(tree, state)
+        if arc.timing_type == "three_state_enable":
+            output_edge = "rise" if level else "fall"
+        else:
+            output_edge = "fall" if level else "rise"
+        stimuli[output_edge].append((state, input_edge))
+    if not any(stimuli.values()):
+        raise BenchError(f"{cell.name}: when {arc.when} of {arc_label(arc.key)} allows no "
+                         "side state")
+    return stimuli
 
 
 def transient_cases(aged, site_cells, points, library):
@@ -709,39 +855,38 @@ def transient_cases(aged, site_cells, points, library):
                              "not inputs of the cell")
     for arc in aged.arcs:
         if arc.output not in trees or arc.related not in aged.inputs:
-            raise BenchError(f"{aged.name}: arc {arc.related} to {arc.output} is not between "
+            raise BenchError(f"{aged.name}: arc {arc_label(arc.key)} is not between "
                              "an input and an output with a function")
-        states = side_states(trees[arc.output], arc.related)
-        if not states:
-            raise BenchError(f"{aged.name}: {arc.related} never moves {arc.output}")
-        allowed = {"positive_unate": {"positive"}, "negative_unate": {"negative"},
-                   "non_unate": {"positive", "negative"}}[arc.sense]
-        against = [state for state, sense in states if sense not in allowed]
-        if against:
-            raise BenchError(f"{aged.name}: arc {arc.related} to {arc.output} is {arc.sense}, "
-                             f"but the function goes the other way under {against[0]}")
+        stimuli = arc_stimuli(aged, arc, trees[arc.output])
         for output_edge in ("rise", "fall"):
             names = (f"cell_{output_edge}", f"{output_edge}_transition")
             if not any(name in arc.tables for name in names):
                 continue
+            if not stimuli[output_edge]:
+                raise BenchError(f"{aged.name}: {arc_label(arc.key)} has {output_edge} tables, "
+                                 f"but no side state gives a {output_edge} of {arc.output}")
+            hold = HOLD_LEVELS.get(arc.timing_type, {}).get(output_edge)
             for number, (slew, load) in enumerate(points):
                 delays, transitions = [], []
                 for cell in [aged] + site_cells:
-                    other = cell.arc(arc.output, arc.related)
+                    other = cell.arc(arc.key)
                     if other is None:
                         continue
                     if names[0] in other.tables:
                         delays.append(abs(other.tables[names[0]].at(slew, load)))
                     if names[1] in other.tables:
                         transitions.append(other.tables[names[1]].at(slew, load))
-                ramp = _ramp(slew, _flip(output_edge), library)
-                window = RAMP_START + ramp + WINDOW_SPAN * library.time_scale \
-                    * (max(delays, default=0.0) + max(transitions, default=0.0))
-                for state, sense in states:
-                    input_edge = output_edge if sense == "positive" else _flip(output_edge)
+                for state, input_edge in stimuli[output_edge]:
+                    ramp = _ramp(slew, input_edge, library)
+                    if arc.timing_type == "three_state_disable":
+                        window = RAMP_START + ramp + DISABLE_AFTER
+                    else:
+                        window = RAMP_START + ramp + WINDOW_SPAN * library.time_scale \
+                            * (max(delays, default=0.0) + max(transitions, default=0.0))
                     cases.append(Case(f"c{len(cases)}", arc.output, arc.related, output_edge,
                                       input_edge, state, number, slew, load,
-                                      max(window, WINDOW_LEAST)))
+                                      max(window, WINDOW_LEAST), arc.timing_type, arc.when,
+                                      hold))
     return cases
 
 
@@ -760,6 +905,16 @@ def _ramp(slew, edge, library):
 def _pulse(source, low, high, start, ramp):
     # Width and period are far past any window, so the edge happens once.
     return f"alter @{source}[pulse] = [ {low!r} {high!r} {start!r} {ramp!r} {ramp!r} 1 2 ]"
+
+
+def wave_path(deck, case):
+    """Waveform file of one disable case, beside its deck."""
+    return Path(deck).parent / f"{Path(deck).stem}_{case.key}.txt"
+
+
+def _hold_names(output):
+    output = output.lower()
+    return f"vhold_{output}", f"vgate_{output}"
 
 
 def write_deck(path, corner, aged, site, subcircuit_name, ports, subcircuit, cases,
@@ -789,7 +944,19 @@ def write_deck(path, corner, aged, site, subcircuit_name, ports, subcircuit, cas
     if missing:
         raise BenchError(f"pins {missing} of {aged.name} are not ports of its subcircuit")
 
+    # hold branch of each three-state output, open unless a case closes it
+    held = sorted(aged.three_states)
+    for output in held:
+        hold, gate = _hold_names(output)
+        lines += [f"{hold} {hold}_node 0 0",
+                  f"{gate} {gate}_node 0 pulse(0 0 0 1p 1p 1 2)",
+                  f"s{hold} {output} {hold}_node {gate}_node 0 holdswitch".lower()]
+    if held:
+        lines.append(f".model holdswitch sw vt=0.5 vh=0 ron={SWITCH_ON!r} roff={SWITCH_OFF!r}")
+
     lines += ["", ".control", "set num_threads=1"]
+    if any(case.timing_type == "three_state_disable" for case in cases):
+        lines += ["set wr_singlescale", "set wr_vecnames"]
     thresholds = library.thresholds
     for case in cases:
         ramp = _ramp(case.slew, case.input_edge, library)
@@ -800,9 +967,23 @@ def write_deck(path, corner, aged, site, subcircuit_name, ports, subcircuit, cas
             else:
                 level = vdd if case.state.get(pin, False) else 0.0
                 lines.append(_pulse(sources[pin], level, level, RAMP_START, ramp))
+        for output in held:
+            hold, gate = _hold_names(output)
+            if output != case.output or case.hold is None:
+                lines.append(_pulse(gate, 0.0, 0.0, HOLD_RELEASE, 1e-12))
+                continue
+            lines.append(f"alter {hold} dc = {case.hold * vdd!r}")
+            opened = 0.0 if case.timing_type == "three_state_enable" else 1.0
+            lines.append(_pulse(gate, 1.0, opened, HOLD_RELEASE, 1e-12))
         lines.append(f"alter cload_{case.output.lower()} = {case.load * library.capacity_scale!r}")
         step = case.window / WINDOW_STEPS
         lines.append(f"tran {step!r} {case.window!r} 0 {step!r}")
+
+        if case.timing_type == "three_state_disable":
+            hold, _ = _hold_names(case.output)
+            lines.append(f"wrdata {wave_path(path, case).name} v({case.related.lower()}) i({hold})")
+            lines.append("destroy all")
+            continue
         crossing = f"{case.input_edge}=1"
         lines.append(f"meas tran {case.key}_in when v({case.related})="
                      f"{thresholds[f'input_threshold_pct_{case.input_edge}'] * vdd!r} {crossing}")
@@ -815,9 +996,13 @@ def write_deck(path, corner, aged, site, subcircuit_name, ports, subcircuit, cas
         # The last time point can land a hair before the stop time.
         lines.append(f"meas tran {case.key}_end find v({case.output}) at={case.window - step!r}")
         lines.append(f"meas tran {case.key}_late find v({case.output}) at={0.9 * case.window!r}")
+        if case.timing_type == "three_state_enable":
+            lines.append(f"meas tran {case.key}_start find v({case.output}) at={RAMP_START!r}")
         lines.append("destroy all")
 
     lines.append(f"option gmin={LEAKAGE_GMIN!r}")
+    for output in held:
+        lines.append(_pulse(_hold_names(output)[1], 0.0, 0.0, HOLD_RELEASE, 1e-12))
     for leak in leaks:
         for pin in aged.inputs:
             level = vdd if leak.state[pin] else 0.0
@@ -844,15 +1029,79 @@ class SiteRun:
 
 def describe(case, library):
     state = ", ".join(f"{pin}={int(level)}" for pin, level in sorted(case.state.items()))
+    kind = "" if case.timing_type == "combinational" else f" {case.timing_type}"
     return (f"point {case.point} (slew {case.slew * library.time_scale / 1e-9:.6g} ns, "
             f"load {case.load * library.capacity_scale / 1e-12:.6g} pF) "
-            f"{case.related} {case.input_edge} to {case.output} {case.output_edge}"
+            f"{case.related} {case.input_edge} to {case.output} {case.output_edge}{kind}"
             + (f" with {state}" if state else ""))
+
+
+def disable_times(path, related, hold, vdd, threshold):
+    """Delay and transition of one disable edge, and the enabled current.
+
+    The current into the held output is divided by its value at the start of
+    the edge, so the share carries the sign and starts at 1.
+    """
+    # disable_bench imports this module at its top, so it is imported here
+    from pidra.checks import disable_bench as fresh
+
+    time, edge, current = fresh.read_wave(path, [f"v({related})", f"i({hold})"])
+    enabled = float(np.interp(RAMP_START, time, current))
+    if enabled == 0 or abs(current[0] - enabled) > fresh.STEADY_SHARE * abs(enabled):
+        raise BenchError(f"{path}: enabled current {enabled:.4g} A is zero or not steady "
+                         "before the edge")
+    share = current / enabled
+    start = fresh.crossing(time, edge, threshold * vdd, 0.0)
+    if start is None:
+        raise BenchError(f"{path}: {related} never crosses {threshold:.0%} of Vdd")
+    released = fresh.crossing(time, share, fresh.CURRENT_SHARE, RAMP_START)
+    if released is None:
+        raise BenchError(f"{path}: the current share never falls through {fresh.CURRENT_SHARE}")
+    upper = fresh.crossing(time, share, RELEASE_UPPER, RAMP_START)
+    lower = None if upper is None else fresh.crossing(time, share, RELEASE_LOWER, upper)
+    if lower is None:
+        raise BenchError(f"{path}: the current share never falls from {RELEASE_UPPER} "
+                         f"through {RELEASE_LOWER}")
+    late = share[time >= time[-1] * (1 - fresh.SETTLE_SPAN)]
+    if abs(share[-1]) >= fresh.CURRENT_SHARE or late.max() - late.min() > fresh.SETTLE_DRIFT:
+        raise BenchError(f"{path}: current share not settled, {share[-1]:.4g} at the end of "
+                         f"the window, {late.max() - late.min():.4g} change over its last "
+                         f"{fresh.SETTLE_SPAN:.0%}")
+    return released - start, lower - upper, enabled
+
+
+def case_values(case, reading, deck, library, vdd):
+    """Delay and transition of one case in seconds."""
+    if case.timing_type == "three_state_disable":
+        threshold = library.thresholds[f"input_threshold_pct_{case.input_edge}"]
+        delay, transition, _ = disable_times(wave_path(deck, case), case.related.lower(),
+                                             _hold_names(case.output)[0], vdd, threshold)
+        return delay, transition
+
+    start = reading(f"{case.key}_in")
+    delay = reading(f"{case.key}_mid") - start
+    lower, upper = reading(f"{case.key}_lower"), reading(f"{case.key}_upper")
+    transition = (upper - lower if case.output_edge == "rise" else lower - upper) \
+        / library.slew_derate
+    end, late = reading(f"{case.key}_end"), reading(f"{case.key}_late")
+    rail = vdd if case.output_edge == "rise" else 0.0
+    if abs(end - rail) > SETTLE_SHARE * vdd or abs(end - late) > DRIFT_SHARE * vdd:
+        raise BenchError(f"output not settled, {late:.4g} V at 0.9 of the window and "
+                         f"{end:.4g} V at its end ({case.window:.4g} s)")
+    if case.timing_type == "three_state_enable":
+        level = reading(f"{case.key}_start")
+        if abs(level - case.hold * vdd) > START_SHARE * vdd:
+            raise BenchError(f"output at {level:.4g} V, not at {case.hold * vdd:.4g} V, "
+                             "when the enable edge starts")
+    return delay, transition
 
 
 def run_site(run, cases, leaks, library, vdd):
     """One ngspice process for every case of one site; readings in SI units."""
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    for case in cases:
+        if case.timing_type == "three_state_disable":
+            wave_path(run.deck, case).unlink(missing_ok=True)
     try:
         with open(run.log, "w") as log:
             # A .spiceinit in the folder or the home directory would change the deck.
@@ -880,26 +1129,15 @@ def run_site(run, cases, leaks, library, vdd):
             raise BenchError(f"no reading {name}")
         return _number(readings[name], f"reading {name}")
 
-    derate = library.slew_derate
     for case in cases:
         try:
-            start = reading(f"{case.key}_in")
-            delay = reading(f"{case.key}_mid") - start
-            lower, upper = reading(f"{case.key}_lower"), reading(f"{case.key}_upper")
-            transition = (upper - lower if case.output_edge == "rise" else lower - upper) / derate
-            end, late = reading(f"{case.key}_end"), reading(f"{case.key}_late")
+            delay, transition = case_values(case, reading, run.deck, library, vdd)
         except BenchError as error:
             run.failures.append(f"{describe(case, library)}: {error}")
             continue
-        rail = vdd if case.output_edge == "rise" else 0.0
-        if abs(end - rail) > SETTLE_SHARE * vdd or abs(end - late) > DRIFT_SHARE * vdd:
-            run.failures.append(f"{describe(case, library)}: output not settled, {late:.4g} V "
-                                f"at 0.9 of the window and {end:.4g} V at its end "
-                                f"({case.window:.4g} s)")
-            continue
         for table_name, value in ((f"cell_{case.output_edge}", delay),
                                   (f"{case.output_edge}_transition", transition)):
-            key = (case.output, case.related, table_name, case.point)
+            key = (case.arc, table_name, case.point)
             run.arcs[key] = max(run.arcs.get(key, -math.inf), value)
     for leak in leaks:
         try:
@@ -930,36 +1168,44 @@ def compare(aged, site_cells, runs, points, library, limits, leakage_limits):
     by_site = dict(zip((run.site.name for run in runs), site_cells))
     arcs, leakage, counts = [], [], []
 
+    for cell in site_cells:
+        extra = {arc.key for arc in cell.arcs} - {arc.key for arc in aged.arcs}
+        if extra:
+            raise BenchError(f"site cell {cell.name} has arcs "
+                             f"{sorted(arc_label(key) for key in extra)} that the aged cell has not")
+
     for arc in aged.arcs:
+        label = arc_label(arc.key)
         for table_name, table in arc.tables.items():
             compared = {aged.name: 0}
             for number, (slew, load) in enumerate(points):
-                key = (arc.output, arc.related, table_name, number)
+                key = (arc.key, table_name, number)
                 missing = [run.site.name for run in runs if key not in run.arcs]
                 if missing:
-                    raise BenchError(f"no simulated {table_name} of {arc.related} to {arc.output} "
+                    raise BenchError(f"no simulated {table_name} of {label} "
                                      f"at point {number} for sites {missing}")
                 simulated = {run.site.name: run.arcs[key] for run in runs}
                 largest, site = largest_over_sites(simulated)
                 value = table.at(slew, load) * time
                 sites = {}
                 for name, own in simulated.items():
-                    site_arc = by_site[name].arc(arc.output, arc.related)
+                    site_arc = by_site[name].arc(arc.key)
                     if site_arc is None or table_name not in site_arc.tables:
                         raise BenchError(f"site cell {by_site[name].name} has no {table_name} "
-                                         f"of {arc.related} to {arc.output}")
+                                         f"of {label}")
                     site_value = site_arc.tables[table_name].at(slew, load) * time
                     sites[name] = {"simulated": own / 1e-9, "table": site_value / 1e-9,
                                    "ratio": error_ratio(site_value, own, arc_share, arc_floor)}
                     compared[by_site[name].name] = compared.get(by_site[name].name, 0) + 1
                 compared[aged.name] += 1
                 arcs.append({"cell": aged.name, "table": table_name, "pin": arc.output,
-                             "related_pin": arc.related, "slew_ns": slew * time / 1e-9,
+                             "related_pin": arc.related, "timing_type": arc.timing_type,
+                             "when": arc.when, "slew_ns": slew * time / 1e-9,
                              "load_pf": load * library.capacity_scale / 1e-12,
                              "table_value": value / 1e-9, "simulated": largest / 1e-9,
                              "ratio": error_ratio(value, largest, arc_share, arc_floor),
                              "site": site, "sites": sites})
-            counts += [(count, f"{name} {arc.output} {table_name} from {arc.related}")
+            counts += [(count, f"{name} {table_name} of {label}")
                        for name, count in compared.items()]
 
     for when, table_value in aged.leakage.items():
@@ -997,7 +1243,8 @@ def _worst_site(items):
 def _where(item):
     if item["table"] == "leakage_power":
         return f"{item['cell']} leakage when {item['when']}", "nW"
-    return (f"{item['cell']} {item['pin']} {item['table']} from {item['related_pin']} "
+    label = arc_label((item["pin"], item["related_pin"], item["timing_type"], item["when"]))
+    return (f"{item['cell']} {item['table']} of {label} "
             f"at slew {item['slew_ns']:.6g} ns, load {item['load_pf']:.6g} pF"), "ns"
 
 
@@ -1147,4 +1394,7 @@ def report(name, figures, lines, detail):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the package's copy of this module, so that the BenchError raised in
+    # disable_bench, which imports the package's copy, is the one caught.
+    from pidra.checks.envelope_bench import main as package_main
+    sys.exit(package_main())

@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------------
+# test_step_rule.py : time step rule against the rule it replaced
+# ----------------------------------------------------------------------------
+import copy
+import json
+
+import pytest
+
+from pidra import flow, session
+from conftest import run_jobs
+
+# The largest time step was the window over 2000 until it was loosened to cut
+# the analysis time. Every delay and slew at the reference points must stay
+# within a tenth of the specification's bound of what that rule gave.
+REPLACED_STEPS = 2000
+TENTH          = 0.1
+
+
+def reference_slews(values):
+    """First, middle and last slew of the grid."""
+    return [values[0], values[len(values) // 2], values[-1]]
+
+
+def reference_loads(values):
+    """The three smallest loads, neighbours as in the grid, since each window scales
+    with the load step from its neighbour."""
+    return values[:3]
+
+
+def tenth_of_bound():
+    share, floor = flow.spec_limits()
+    return TENTH * share, TENTH * floor
+
+
+def moved(before, after, share, floor):
+    """Largest move of any entry as a share of the allowed move, with where it was."""
+    worst = (0.0, None)
+    for key, tables in before.items():
+        if key not in after:
+            raise AssertionError(f"arc {key} is missing from the run under the current rule")
+        for kind in ("delay", "transition"):
+            for i, row in enumerate(tables[kind]):
+                for j, value in enumerate(row):
+                    other = after[key][kind][i][j]
+                    ratio = abs(other - value) / max(share * abs(value), floor)
+                    if ratio > worst[0]:
+                        worst = (ratio, (key, kind, i, j, value, other))
+    return worst
+
+
+def _tables(path):
+    record = json.loads(path.read_text())
+    arcs = record["runs"][0]["arcs"]
+    return {(arc["pin"], arc["timing_type"], arc["sense"], arc["when"], arc["output_edge"]): arc
+            for arc in arcs}
+
+
+# ---------------------------------------------------------------- helpers
+def test_moved_picks_the_larger_move_in_either_order():
+    share, floor = 0.005, 0.2e-12
+    first = {"a": {"delay": [[100e-12, 200e-12]], "transition": [[50e-12, 50e-12]]}}
+    second = {"a": {"delay": [[100.4e-12, 201.5e-12]], "transition": [[50e-12, 50e-12]]}}
+    ratio, where = moved(first, second, share, floor)
+    assert ratio == pytest.approx(1.5)
+    assert where[2:4] == (0, 1)
+    ratio_back, _ = moved(second, first, share, floor)
+    assert ratio_back == pytest.approx(1.5e-12 / (0.005 * 201.5e-12))
+
+
+def test_moved_uses_the_floor_near_zero():
+    share, floor = 0.005, 0.2e-12
+    first = {"a": {"delay": [[1e-12]], "transition": [[1e-12]]}}
+    second = {"a": {"delay": [[1.21e-12]], "transition": [[1e-12]]}}
+    assert moved(first, second, share, floor)[0] == pytest.approx(1.05)
+
+
+def test_moved_fails_on_a_missing_arc():
+    with pytest.raises(AssertionError, match="missing"):
+        moved({"a": {"delay": [[1.0]], "transition": [[1.0]]}}, {}, 0.005, 0.2e-12)
+
+
+# ---------------------------------------------------------------- runs
+@pytest.mark.spice
+def test_current_step_rule_holds_the_replaced_one(fresh_netlists, tmp_path):
+    build = fresh_netlists
+    method = flow.load_toml("method.toml")
+    assert method["transient"]["steps"] != REPLACED_STEPS
+    # capacitance reference point inside the three-point grid
+    method["capacitance"].update(slew_index=1, load_index=1)
+    replaced = copy.deepcopy(method)
+    replaced["transient"]["steps"] = REPLACED_STEPS
+
+    jobs, pairs = [], []
+    specs = flow.load_toml("cells.toml")["cells"]
+    for cell, spec in specs.items():
+        grid = dict(spec, slews=reference_slews(spec["slews"]), loads=reference_loads(spec["loads"]))
+        paths = []
+        for label, rule in (("replaced", replaced), ("current", method)):
+            run_dir = tmp_path / cell / label
+            job = session.Job(cell=cell, spec=grid, method=rule,
+                              netlist=build / "netlists" / f"{cell}.sp",
+                              run_dir=run_dir, record=run_dir / "record.json",
+                              runs=[("fresh", None, True)])
+            jobs.append(job)
+            paths.append(job.record)
+        pairs.append((cell, *paths))
+
+    errors = [error for _, error in run_jobs(jobs) if error]
+    assert not errors, errors
+
+    share, floor = tenth_of_bound()
+    results = [(cell, *moved(_tables(before), _tables(after), share, floor))
+               for cell, before, after in pairs]
+    report = "\n".join(f"{cell}: {ratio:.3f} of a tenth of the bound at {where}"
+                       for cell, ratio, where in results)
+    print(report)
+    assert max(ratio for _, ratio, _ in results) <= 1.0, report

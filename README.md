@@ -12,7 +12,7 @@ Two commands serve a fresh machine, from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: netlists, I0, corners, the DC scan of all 29 sites, the five cells fresh, inv_4 at the CI sample corner, and the fresh, site and aged libraries |
+| `make` | the main job: netlists, I0, corners, the DC scan of all 29 sites, the five cells fresh and at the CI sample corner with every site, and the fresh, site and aged libraries |
 | `make check` | the test command, which `.ci/run` calls: the main job and the pytest suite |
 
 `make` creates `.venv` and installs the Python packages that the project imports
@@ -36,9 +36,10 @@ The project needs these tools on PATH, as the machine image provides them.
 
 Signoff is run on `signoff/sky130_fresh.toml` and `signoff/sky130_aged.toml`
 by `make signoff`, and by `.ci/run` after the test command. Only its last line,
-SIGNOFF PASS, is signed off. In `sky130_aged` it simulates the site cells and
-runs the project's envelope bench, which judges the aged cells, and it plants
-the `fastest_site` fault in a copy of the project. The unmet list is
+SIGNOFF PASS, is signed off. In `sky130_aged` it simulates the 29 site cells
+and runs the project's envelope bench once for each of the five cells, which
+judges the aged cells and every site cell, and it plants the `fastest_site`
+fault in a copy of the project. The unmet list is
 `signoff/pending`, which CI prints, and no release is cut while it holds a row.
 
 ## 3. Method
@@ -151,22 +152,31 @@ sessions are listed in the following table.
 
 `make bench` writes `build/bench/transient.json`. The figures below come from
 one run on 2026-12-20 on this machine (AMD EPYC), pinned to two cores with
-`taskset` and two sessions at a time, while a `.ci/run` used the other six.
+`taskset` and two sessions at a time, while other runs shared the rest of the
+machine.
 Each row is one transient at the largest slew and load of the cell's grid,
-with the window that the session's rule sets there.
+with the window that the session's rule sets there, timed three times under
+the step rule that this build replaced (the whole run over 2000) and three
+times under the current one (over 1500 where the window follows the
+neighbouring point, method section 1), alternating. ngspice's own analysis time
+of each transient is read with `rusage` in the same session. All times are
+medians in ms.
 
-| cell | slew (ns) | load (pF) | window (ns) | transient (ms) |
-|---|---|---|---|---|
-| inv_4 | 1.6 | 0.6 | 23.4 | 66 |
-| nand3_1 | 1.6 | 0.16 | 24.7 | 51 |
-| mux2i_1 | 1.6 | 0.075 | 23.6 | 80 |
-| ebufn_2 | 1.6 | 0.14 | 19.6 | 93 |
-| buf_8 | 5.3 | 5.3 | 80.2 | 162 |
+| cell | window (ns) | before | ngspice before | after | ngspice after | after / ngspice before |
+|---|---|---|---|---|---|---|
+| inv_4 | 23.4 | 122.0 | 120.6 | 93.2 | 91.9 | 0.77 |
+| nand3_1 | 24.7 | 62.3 | 61.3 | 44.7 | 43.8 | 0.73 |
+| mux2i_1 | 23.6 | 178.5 | 176.7 | 136.5 | 134.9 | 0.77 |
+| ebufn_2 | 19.6 | 170.0 | 168.5 | 127.8 | 126.6 | 0.76 |
+| buf_8 | 80.2 | 313.8 | 312.1 | 257.4 | 255.7 | 0.82 |
 
-The run of 2026-12-19 on an Intel Xeon at 2.0 GHz, with other simulations
-sharing the machine, took 201, 127, 158, 237 and 413 ms for the same rows. One
-inv_4 session held 106.4 MB after 1,000 transients (105.7 MB once the models
-were loaded), and `tests/test_memory.py` holds it under 300 MB.
+The session spends about 1% over ngspice's analysis time, so the cut comes from
+the analysis itself. The models are not shared between sessions: ngspice
+parses them again with every circuit that it loads (method section 1). In the
+same run one inv_4 session held 106.4 MB after 1,000 transients (105.7 MB once
+the models were loaded, limit 300 MB). CI does not run that session.
+Every characterisation session records its own resident memory, and
+`tests/test_memory.py` holds each one of the run under 300 MB.
 
 ## 6. Layout
 
