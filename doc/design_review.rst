@@ -442,9 +442,9 @@ the time step (0.02 ps on an inv_4 delay).
 =============================================
 
 After the first build the architecture's sample, checks and budget were
-amended from measured results and given, with the requirements, to a reviewer
-that had no part in them. The findings that this build answers are listed in
-the following table. D5 to D7 belong to the older corner and the release, and
+amended from measured results, and the project's design review of the first
+release lists the findings of their review in its section 3. The findings that
+this build answers are listed in the following table. D5 to D7 belong to the older corner and the release, and
 stand on the unmet list under ``pidra:corner:older``, ``pidra:corners`` and
 ``pidra:fault:*`` until those are built.
 
@@ -499,8 +499,10 @@ stand on the unmet list under ``pidra:corner:older``, ``pidra:corners`` and
        (mux2i_1 first). Memory is read from the real sessions.
      - The step rule of method section 1 (``tests/test_step_rule.py``, every
        delay and slew within a tenth of the bound of the old rule at the
-       reference points); ``make bench`` for the analysis time; the wall time
-       of each ``.ci/run`` stage and the two-worker run in the README;
+       reference points); ``make bench`` for the analysis time, which the
+       rule cut to 0.73 to 0.82 of the old rule's; the wall time of each
+       ``.ci/run`` stage, which came to 2,639 s on two cores and 1,110 s on
+       eight for commit e17fcac (README), so no cell leaves the aged sample;
        ``tests/test_memory.py`` on every session of the run.
    * - D8
      - Method section 5 dropped only a cell's failing sites from the site

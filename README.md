@@ -70,83 +70,101 @@ machine of this project, and are read from the files named beside them.
 
 The fresh library holds the five cells. Their figures are listed in the
 following table. The kit median errors come from the `signoff run` of
-`sky130_fresh` in the `.ci/run` of a clean clone on 2026-12-20 (six cores of
-this machine), as the median of |own - kit| / kit over each cell's rows of
+`sky130_fresh` in the `.ci/run` of a clean clone of commit e17fcac on
+2026-12-20 (six cores of this machine), as the median of |own - kit| / kit
+over each cell's rows of
 `build/signoff/sky130_fresh/models/reference.tt_025C_1v80.csv`. Signoff's own
-figure over all 3,072 rows was 8.01%, and the specification allows 25%. The
-misses between grid points come from `python -m pidra gridcheck` on the same
-day, which simulated every interval midpoint of every fresh table, as a share
-of the 5% or 2 ps bound. The grid is slews by loads.
+figure over all 3,264 rows was 7.82%, and the specification allows 25%. The
+misses between grid points come from `python -m pidra gridcheck` on 2026-12-20,
+which simulated every interval midpoint of every fresh table, as a share of the
+5% or 2 ps bound, before the 1.2 ns slew was added to mux2i_1 and ebufn_2. The
+grid is slews by loads.
 
 | cell | grid | kit median error | worst miss between points |
 |---|---|---|---|
 | inv_4 | 10 by 15 | 5.75% | 0.80, A to Y fall delay at 0.725 ns and 8 fF |
 | nand3_1 | 11 by 10 | 7.04% | 0.65, A to Y fall delay at 0.644 ns and 0.59 fF |
-| mux2i_1 | 10 by 10 | 8.87% | 0.90, A0 to Y fall delay at 1.22 ns and 0.56 fF |
-| ebufn_2 | 11 by 10 | 6.03% | 0.74, TE_B to Z disable (0 to Z) at 1.22 ns |
-| buf_8 | 14 by 12 | 15.13% | 0.88, A to X rise delay at 5.0 ns and 12.4 fF |
+| mux2i_1 | 11 by 10 | 8.39% | 0.90, A0 to Y fall delay at 1.22 ns and 0.56 fF |
+| ebufn_2 | 12 by 10 | 5.78% | 0.74, TE_B to Z disable (0 to Z) at 1.22 ns |
+| buf_8 | 14 by 12 | 15.14% | 0.88, A to X rise delay at 5.0 ns and 12.4 fF |
 
-In the same signoff run the `disable` bench read 0.702 of its bound on the
-ebufn_2 disable tables at 10 off-grid points a table (cell_rise at 1.145 ns
-and 3.21 fF, table 65.89 ps against 68.29 ps), and 0.644 of its allowance
-against the 50 kOhm pulled run. The planted `disable_edges` fault was caught
-there at 53.4 times the bound. `python -m pidra.checks.power_hand`, run on the
-fresh library of that clean clone, agreed with its internal energy tables
-within 0.055 of the 5% bound at all six points, the worst being mux2i_1 S to Y
-fall_power at 64.9 ps and 2.29 fF (14.54 fJ in the table, 14.58 fJ by the
-hand sum).
+In the same signoff run the `disable` bench read 0.417 of its bound on the
+ebufn_2 disable tables at 10 off-grid points a table, and 0.644 of its
+allowance against the 50 kOhm pulled run. The planted `disable_edges` fault
+was caught there at 58.5 times the bound. `python -m pidra.checks.power_hand`,
+run on the fresh library of that clean clone, agreed with its internal energy
+tables within 0.055 of the 5% bound at all six points, the worst being mux2i_1
+S to Y fall_power at 64.9 ps and 2.29 fF (14.54 fJ in the table, 14.58 fJ by
+the hand sum).
 
-The envelope bench's figures for the aged inv_4 at the sample corner come
-from the `signoff run` of `sky130_aged` in the `.ci/run` of a clean clone on
-2026-12-20 (six cores of this machine), and are read from
-`build/signoff/sky130_aged/spec/envelope/tt_025C_1v80_gr6p4_9y/envelope.json`.
-They are listed in the following table, each as a share of its bound.
+The aged library and the site library of the sample corner hold all five
+cells and their 29 site cells. The envelope bench judged them in the same
+`.ci/run`, once for each cell, and its figures are read from
+`build/signoff/sky130_aged/spec/envelope_CELL/tt_025C_1v80_gr6p4_9y/envelope.json`.
+They are listed in the following table. Each ratio is the worst error as a
+share of its bound (5% or 2 ps, leakage 5% or 2 nW), "aged" against the
+largest over the bench's own site runs and "site" each site's own run against
+its site cell. Every table was compared at 10 off-grid points, among them the
+first and last interval of both axes, and the bench's R was 186401.7 Ohm.
 
-| figure | value | worst point |
-|---|---|---|
-| `arc_error_ratio` | 0.489 | cell_fall at 0.193 ns and 5.17 fF: table 33.09 ps, largest over sites 34.07 ps (`X0_gs`) |
-| `leakage_error_ratio` | 3.5e-5 | state !A, 17284.6 nW (`X0_gd`) |
-| `site_arc_error_ratio` | 0.490 | `X0_gd`, cell_fall at the same point: table 32.22 ps, run 33.20 ps |
-| `site_leakage_error_ratio` | 3.5e-5 | `X0_gd`, state !A |
-| `points` | 10 a table | |
-| `resistance_ohm` | 186401.7 | the bench's own R |
+| cell | tables | aged arcs | site arcs | leakage, aged and site | worst point |
+|---|---|---|---|---|---|
+| inv_4 | 4 | 0.489 | 0.491 | 3.5e-5 | A to Y cell_fall at 0.193 ns and 5.17 fF, `X0_gd` 32.22 ps against 33.20 ps |
+| nand3_1 | 12 | 0.338 | 0.399 | 3.5e-5 | A to Y cell_fall at 1.047 ns and 2.58 fF, `X3_gd` 78.61 ps against 80.21 ps |
+| mux2i_1 | 16 | 0.273 | 0.441 | 3.6e-5 | S to Y cell_fall when !A0&A1 at 1.047 ns and 2.03 fF, `X9_gd` 54.37 ps against 55.60 ps |
+| ebufn_2 | 8 | 0.297 | 0.426 | 3.6e-5 | TE_B to Z disable (0 to Z) at 0.081 ns, `X5_gd` 46.37 ps against 47.38 ps |
+| buf_8 | 4 | 0.504 | 0.433 | 3.5e-5 | A to X fall_transition at 4.87 ns and 565 fF, aged 359.85 ps against 351.00 ps (`X0_gs`) |
 
-In the same run the `fastest_site` fault was caught by the bench on inv_4 A to
-Y fall, 2.76 times the bound, and signoff's capacitance items of the site
-cells read 7.557 to 7.561 fF at `X0_gs` and 6.716 to 6.798 fF at `X0_gd`,
-against the project's 8.226 and 8.203 fF, within signoff's factor of 1.35.
-OpenSTA's own lookup of one table equals `pidra/table.py` at three points, to
-the six decimals that it prints (`tests/test_table.py`).
+Two ebufn_2 arc edges are left out of the aged library at this corner, and
+stand on the unmet list with their errors: the enable arc that falls Z (left
+out of site cell `X5_gd` as well) and the 1-to-Z disable arc (left out of every
+site cell). Method section 6 gives the reasons. In the same run the
+`fastest_site` fault was caught by the inv_4 bench on A to Y fall, 2.76 times
+the bound, and signoff's arcs, logic, liberty and energy items of every site
+cell passed. Signoff does not compare the site cells' pin capacitance, which
+leaves out the charge that Rsbd conducts (method section 11); the second
+simulation of nand3_1 `X3_gd` pin A read 2.0199 fF against 2.0200 fF in the
+table (`tests/test_site_capacitance.py`, run on the build of `make` on
+2026-12-20). `python -m pidra.checks.aged_energy` on the clean clone's aged
+library agreed with the ebufn_2 A to Z energies within 0.33 of its 1.5% bound
+at both slews. OpenSTA's own lookup of one table equals `pidra/table.py` at
+three points, to the six decimals that it prints (`tests/test_table.py`).
 
 The sample corner is the oldest default corner at which every site of the five
 cells passes the DC check. One half-year step older (9.5 years at 6.4e-8, 68
 kOhm) mux2i_1 `X8_gd` and `X9_gd` settle at 1.58 V, and ebufn_2 `X1_gs`,
 `X1_gd` and `X5_gd` conduct more than 10% of the enabled drive while disabled.
 
-The `.ci/run` wall times of clean clones on 2026-12-20 are listed in the
-following table. Both runs were made at once on this 8-core machine (AMD EPYC), one
-pinned to six cores and the other to two with `taskset`.
+The `.ci/run` wall times of clean clones of commit e17fcac on 2026-12-20 are
+listed in the following table. The two-core and six-core runs were made at
+once on this 8-core machine (AMD EPYC), pinned with `taskset`, and the
+eight-core run alone after them. Each stage prints its own time.
 
-| step | six cores | two cores |
-|---|---|---|
-| `pidra characterise` | 165 s | 382 s |
-| pytest (326 passed, 1 listed miss) | 271 s | 256 s |
-| `make check` in all | 479 s | 680 s |
-| `signoff run` of `sky130_fresh`, with the disable bench and its fault | 26 s | 33 s |
-| `signoff run` of `sky130_aged`, with the envelope bench and its fault | 13 s | 17 s |
-| `.ci/run` in all | 518 s | 730 s |
-
-The fresh characterisation time of each cell is the wall time of its one
-session in the two-core run, read from `build/records/CELL/fresh.json`. The
-sessions are listed in the following table.
-
-| cell | transients | session (s) | per transient (ms) |
+| step | eight cores | six cores | two cores |
 |---|---|---|---|
-| inv_4 | 302 | 37 | 122 |
-| nand3_1 | 864 | 75 | 87 |
-| mux2i_1 | 1,332 | 179 | 134 |
-| ebufn_2 | 718 | 112 | 156 |
-| buf_8 | 338 | 101 | 299 |
+| `pidra characterise` | 458 s | 625 s | 1,808 s |
+| pytest (488 passed, 3 listed misses) | 462 s | 471 s | 495 s |
+| `make check` in all | 975 s | 1,147 s | 2,362 s |
+| `signoff run` of `sky130_fresh`, with the disable bench and its fault | 33 s | 35 s | 38 s |
+| `signoff run` of `sky130_aged`, with five envelope benches and the fault | 102 s | 148 s | 239 s |
+| `.ci/run` in all | 1,110 s | 1,330 s | 2,639 s |
+
+Two workers stay within the 60 minutes, so CI keeps all five cells in the
+aged sample and leaves none out. pytest runs its simulations one or two at a
+time, so it takes about the same time on any number of cores.
+
+The characterisation sessions of the two-core run are listed in the following
+table, from `build/records/CELL/*.json`. Each site runs the same transients as
+the fresh cell, and every session of the run held 106.8 to 107.2 MB when it
+ended.
+
+| cell | sessions | transients | session time (s) | per transient (ms) |
+|---|---|---|---|---|
+| inv_4 | 1 fresh, 2 sites | 302 + 604 | 34 + 69 | 112 and 115 |
+| nand3_1 | 1 fresh, 6 sites | 864 + 5,184 | 77 + 422 | 89 and 81 |
+| mux2i_1 | 1 fresh, 9 sites | 1,464 + 13,176 | 156 + 1,368 | 106 and 104 |
+| ebufn_2 | 1 fresh, 8 sites | 782 + 6,256 | 112 + 979 | 143 and 156 |
+| buf_8 | 1 fresh, 4 sites | 338 + 1,352 | 73 + 313 | 216 and 232 |
 
 ## 5. Benchmarks
 
@@ -183,7 +201,7 @@ Every characterisation session records its own resident memory, and
 | folder | contents |
 |---|---|
 | `pidra/` | Python package, one module per stage |
-| `pidra/checks/` | the project's own checks, apart from characterisation: the envelope and disable benches, the internal power hand check and the site-current hand check |
+| `pidra/checks/` | the project's own checks, apart from characterisation: the envelope and disable benches, the internal power hand check, the aged energy check and the site-current hand check |
 | `sta/` | OpenSTA scripts |
 | `decks/` | SPICE deck templates |
 | `config/` | cells and grids, measurement rules, ageing corners, declared sites |
