@@ -169,29 +169,6 @@ def largest(runs):
 
 
 # ---------------------------------------------------------------- stage
-def _site_runs(build, cell, simulation):
-    """Runs of every site of a cell at one simulation, and the sites that fail the DC check."""
-    runs, failing = {}, {}
-    for row in [row for row in flow._sites(build) if row["cell"] == cell]:
-        path = flow._need(flow._record_path(build, cell, row["site"]), "characterise")
-        try:
-            record = json.loads(path.read_text())
-        except (OSError, json.JSONDecodeError) as error:
-            raise EnvelopeError(f"{path} cannot be read: {error}") from None
-        run = next((r for r in record.get("runs", []) if r.get("simulation") == simulation), None)
-        if run is None:
-            raise EnvelopeError(f"{path} holds no run of simulation {simulation}")
-        if not run["works"]:
-            failing[row["site"]] = [r for r in run["dc"] if not r["works"]]
-        elif "arcs" not in run:
-            raise EnvelopeError(f"{path} has no timing at simulation {simulation}")
-        else:
-            runs[row["site"]] = run
-    if not runs and not failing:
-        raise EnvelopeError(f"{cell} has no site in {build / 'sites.csv'}")
-    return runs, failing
-
-
 def stage(build=kit.BUILD, scope="sample"):
     """Aged library of each corner in scope; a cell with a failing site is left out."""
     config = flow.load_toml("cells.toml")
@@ -202,7 +179,7 @@ def stage(build=kit.BUILD, scope="sample"):
     for corner in chosen:
         entries, ended = [], {}
         for name in aged:
-            runs, failing = _site_runs(build, name, corner["simulation"])
+            runs, failing = flow.site_runs(build, name, corner)
             if failing:
                 ended[name] = failing
                 continue

@@ -13,6 +13,7 @@ import pytest
 from pidra.checks import aged_energy as check
 from pidra.checks.aged_energy import AgedEnergyError
 from pidra.checks.envelope_bench import BenchError, Site
+from test_power_hand import doubled, swapped, variant
 
 ROOT     = Path(__file__).parent.parent
 CASES    = Path(__file__).parent / "cases"
@@ -32,29 +33,6 @@ KEYS     = [("smallest_slew", "rise"), ("smallest_slew", "fall"),
 # table figures of the case library at the compared points, in pJ
 CASE_FIGURES = {("smallest_slew", "rise"): 0.0102, ("smallest_slew", "fall"): 0.0151,
                 ("largest_slew", "rise"): 0.0095, ("largest_slew", "fall"): 0.0139}
-
-
-def variant(tmp_path, text, changes, name="variant.lib"):
-    """A copy of a library with each (old, new) replaced exactly once."""
-    for old, new in changes:
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
-    path = tmp_path / name
-    path.write_text(text)
-    return path
-
-
-def doubled(text):
-    """Every number of every values statement times two."""
-    def double(match):
-        return re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?",
-                      lambda number: repr(2 * float(number.group(0))), match.group(0))
-    return re.sub(r"values\s*\(.*?\)\s*;", double, text, flags=re.DOTALL)
-
-
-def swapped(text):
-    """rise_power and fall_power tables exchanged in every group."""
-    return text.replace("rise_power", "@").replace("fall_power", "rise_power").replace("@", "fall_power")
 
 
 def case_values(scale=1.0):
@@ -569,7 +547,7 @@ def fake_ngspice(monkeypatch, text, returncode=0):
         assert env["OMP_NUM_THREADS"] == "1"
         stdout.write(text)
         return subprocess.CompletedProcess(command, returncode)
-    monkeypatch.setattr(check.subprocess, "run", run)
+    monkeypatch.setattr(subprocess, "run", run)
 
 
 GOOD_LOG = "low_open = -1.0e-11\nhigh_open = -9.7e-06\naged energy done\n"
@@ -595,7 +573,7 @@ def test_bad_log(tmp_path, monkeypatch, text, returncode, message):
 def test_no_ngspice(tmp_path, monkeypatch):
     def run(*args, **kwargs):
         raise FileNotFoundError("ngspice")
-    monkeypatch.setattr(check.subprocess, "run", run)
+    monkeypatch.setattr(subprocess, "run", run)
     with pytest.raises(AgedEnergyError, match="ngspice is not on PATH"):
         check.run_deck(site_run(tmp_path))
 

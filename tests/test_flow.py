@@ -15,14 +15,18 @@ CORNERS = [
 ]
 
 
-def scan(tmp_path, monkeypatch, works, sample="c_young", corners=CORNERS):
-    """Two cells of one site each; `works` maps (cell, simulation) to the DC verdict."""
-    build = tmp_path
+def write_corners(build, corners):
     (build / "ageing").mkdir()
     with open(build / "ageing" / "corners.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(CORNERS[0]))
         writer.writeheader()
         writer.writerows(corners)
+
+
+def scan(tmp_path, monkeypatch, works, sample="c_young", corners=CORNERS):
+    """Two cells of one site each; `works` maps (cell, simulation) to the DC verdict."""
+    build = tmp_path
+    write_corners(build, corners)
     with open(build / "sites.csv", "w") as handle:
         handle.write("cell,site,kind,gate,terminal,devices\nc1,X0_gd,gd,A,Y,X0\nc2,X0_gd,gd,A,Y,X0\n")
     for cell in ("c1", "c2"):
@@ -91,11 +95,7 @@ def test_limits_come_from_the_locked_file():
 def site_build(tmp_path, monkeypatch, works):
     """Cells c1 and c2 of two sites each at corner c_young; `works` maps (cell, site) to the DC verdict."""
     build = tmp_path
-    (build / "ageing").mkdir()
-    with open(build / "ageing" / "corners.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(CORNERS[0]))
-        writer.writeheader()
-        writer.writerows(CORNERS)
+    write_corners(build, CORNERS)
     rows = [f"{cell},{site},gd,A,Y,{site[:2]}" for cell in ("c1", "c2") for site in ("X0_gd", "X1_gd")]
     (build / "sites.csv").write_text("cell,site,kind,gate,terminal,devices\n" + "\n".join(rows) + "\n")
     for (cell, site), verdict in works.items():

@@ -6,9 +6,6 @@ import concurrent.futures
 import csv
 import json
 import math
-import os
-import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import asdict, dataclass, field
@@ -20,8 +17,8 @@ from pidra import kit
 from pidra.checks.envelope_bench import (BenchError, _read_table, _templates, _text, find_cell,
                                          read_netlist, read_settings, read_sites, site_subcircuit)
 from pidra.checks.power_hand import (Point, PowerHandError, load_library,
-                                     read_cell_power, read_energy_table, select_group,
-                                     table_value)
+                                     read_cell_power, read_energy_table, run_ngspice,
+                                     select_group, table_value)
 
 # ---------------------------------------------------------------- settings
 CELL            = "sky130_fd_sc_hd__ebufn_2"
@@ -59,9 +56,6 @@ SHARE_KEYS      = ["sweep_steps", "share_floor"]
 DELAY_TABLES    = {"rise": ("cell_rise", "rise_transition"),
                    "fall": ("cell_fall", "fall_transition")}
 
-LOG_FAULTS      = re.compile(r"error|failed|abort|too small|singular|not converge",
-                             re.IGNORECASE)
-READING         = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 DONE_MARK       = "aged energy done"
 
 
@@ -391,29 +385,8 @@ def write_deck(run, netlist, netlist_text, model, temperature):
 
 def run_deck(run):
     """ngspice on the deck; readings by name, or an error naming deck and log."""
-    where = f"site {run.site.name} (deck {run.deck}, log {run.log})"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(run.log, "w") as log:
-        try:
-            # A .spiceinit in the folder or the home directory would change the deck.
-            result = subprocess.run(["ngspice", "-n", "-b", run.deck.name], cwd=run.deck.parent,
-                                    stdout=log, stderr=subprocess.STDOUT, env=environment)
-        except FileNotFoundError:
-            raise AgedEnergyError("ngspice is not on PATH") from None
-    text = run.log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise AgedEnergyError(f"{where}: ngspice exited with {result.returncode}")
-    faults = [line.strip() for line in text.splitlines() if LOG_FAULTS.search(line)]
-    if faults:
-        raise AgedEnergyError(f"{where}: ngspice: {faults[0]}")
-    if DONE_MARK not in text:
-        raise AgedEnergyError(f"{where}: ngspice stopped before the end of the deck")
-    readings = {}
-    for line in text.splitlines():
-        match = READING.match(line)
-        if match:
-            readings[match.group(1).lower()] = match.group(2)
-    return readings
+    return run_ngspice(run.deck, run.log, f"site {run.site.name} (deck {run.deck}, log {run.log})",
+                       AgedEnergyError, DONE_MARK)
 
 
 # ---------------------------------------------------------------- results

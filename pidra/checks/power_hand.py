@@ -489,26 +489,30 @@ def read_log(text):
     return readings
 
 
-def run_deck(run):
-    """ngspice on the deck; readings by name, or PowerHandError naming deck and log."""
-    where = f"{run.point.name} (deck {run.deck}, log {run.log})"
+def run_ngspice(deck, log_path, where, error=PowerHandError, done_mark=DONE_MARK):
+    """ngspice in batch on a deck; its readings by name, or `error` naming `where`."""
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(run.log, "w") as log:
+    with open(log_path, "w") as log:
         try:
             # A .spiceinit in the folder or the home directory would change the deck.
-            result = subprocess.run(["ngspice", "-n", "-b", run.deck.name], cwd=run.deck.parent,
+            result = subprocess.run(["ngspice", "-n", "-b", deck.name], cwd=deck.parent,
                                     stdout=log, stderr=subprocess.STDOUT, env=environment)
         except FileNotFoundError:
-            raise PowerHandError("ngspice is not on PATH") from None
-    text = run.log.read_text(errors="replace")
+            raise error("ngspice is not on PATH") from None
+    text = log_path.read_text(errors="replace")
     if result.returncode != 0:
-        raise PowerHandError(f"{where}: ngspice exited with {result.returncode}")
+        raise error(f"{where}: ngspice exited with {result.returncode}")
     faults = [line.strip() for line in text.splitlines() if LOG_FAULTS.search(line)]
     if faults:
-        raise PowerHandError(f"{where}: ngspice: {faults[0]}")
-    if DONE_MARK not in text:
-        raise PowerHandError(f"{where}: ngspice stopped before the end of the deck")
+        raise error(f"{where}: ngspice: {faults[0]}")
+    if done_mark not in text:
+        raise error(f"{where}: ngspice stopped before the end of the deck")
     return read_log(text)
+
+
+def run_deck(run):
+    """ngspice on the deck; readings by name, or PowerHandError naming deck and log."""
+    return run_ngspice(run.deck, run.log, f"{run.point.name} (deck {run.deck}, log {run.log})")
 
 
 # ---------------------------------------------------------------- hand sum
