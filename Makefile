@@ -6,7 +6,7 @@ VENV     := .venv/installed
 PIDRA    := $(PYTHON) -m pidra
 PACKAGES := numpy scipy liberty-parser==0.0.29 pytest
 
-.PHONY: all netlist i0 corners characterise sample libraries envelope gridcheck test signoff check bench clean
+.PHONY: all netlist i0 corners characterise sample endoflife libraries envelope gridcheck site test signoff check bench clean
 
 all: envelope
 
@@ -31,23 +31,36 @@ characterise: corners
 sample: characterise
 	$(PIDRA) sample
 
+endoflife: sample
+	$(PIDRA) endoflife
+
 libraries: sample
 	$(PIDRA) libraries
 
-envelope: libraries
+envelope: libraries endoflife
 	$(PIDRA) envelope
 
 gridcheck: libraries
 	$(PIDRA) gridcheck
 
+# one site at one corner, for a fault whose patch touches the corner table or
+# the site list; the sample stage is left out because it judges the whole scan
+site: $(VENV)
+	$(PIDRA) netlist
+	$(PIDRA) corners
+	$(PIDRA) characterise --cells $(CELL) --sites $(SITE) --corners $(CORNER)
+	$(PIDRA) libraries
+	$(PIDRA) envelope
+
 test: $(VENV)
 	$(PYTHON) -m pytest -q
 
-# both configurations run whole, then the unmet list is printed
+# every configuration runs whole, then the unmet list is printed
 signoff: envelope
 	status=0; \
 	signoff run signoff/sky130_fresh.toml || status=1; \
 	signoff run signoff/sky130_aged.toml || status=1; \
+	signoff run signoff/sky130_aged_older.toml || status=1; \
 	$(PYTHON) -m pidra.pending signoff/pending || status=1; \
 	exit $$status
 

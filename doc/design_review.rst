@@ -444,9 +444,9 @@ the time step (0.02 ps on an inv_4 delay).
 After the first build the architecture's sample, checks and budget were
 amended from measured results, and the project's design review of the first
 release lists the findings of their review in its section 3. The findings that
-this build answers are listed in the following table. D5 to D7 belong to the older corner and the release, and
-stand on the unmet list under ``pidra:corner:older``, ``pidra:corners`` and
-``pidra:fault:*`` until those are built.
+the builds of the five-cell sample and of the older CI corner answer are
+listed in the following table. The release half of D7 stands on the unmet list
+under ``pidra:corners`` and ``pidra:release_checks`` until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -465,9 +465,11 @@ stand on the unmet list under ``pidra:corner:older``, ``pidra:corners`` and
      - high
      - A second aged corner in CI, one half-year step older (9.5 years,
        67.9 kOhm), with the cells that still work there.
-     - Not built: ``pidra:corner:older`` on the unmet list. This build times
-       all five cells at the first corner, so that the second adds a corner
-       and no cell.
+     - ``signoff/sky130_aged_older.toml`` at 9.5 years, with inv_4, nand3_1
+       and buf_8 and their 12 site cells, and its two fault entries, each
+       caught there on a named arc (D2 and D6). Its ``signoff run`` on the
+       ``make`` build of 2026-12-20 passed, with the benches' worst arcs at
+       0.49 to 0.61 of the bound.
    * - D2
      - Signoff simulates the site cells from the product's netlists, whose R
        comes from the product's expression, and the bench compared only the
@@ -477,9 +479,14 @@ stand on the unmet list under ``pidra:corner:older``, ``pidra:corners`` and
      - The envelope bench also compares each site's own value, from its own R,
        with that site cell's table in the site library, for every cell, arc
        type and leakage state.
-     - ``signoff/sky130_aged.toml``: rows ``site_arcs_*`` and
-       ``site_leakage_*`` of the five benches. The growth_sign fault that
-       shows the catch is not built (``pidra:fault:growth_sign``).
+     - ``signoff/sky130_aged.toml`` and ``sky130_aged_older.toml``: rows
+       ``site_arcs_*`` and ``site_leakage_*`` of every bench. The
+       ``growth_sign`` fault (``tests/faults/growth_sign.patch``) gives nand3_1
+       ``X3_gd`` R = 3.1e21 Ohm at the older corner, and the per-site
+       comparison at the bench's own 67.9 kOhm caught it on A to Y cell_rise,
+       3.68 times the bound at 1.386 ns and 0.65 fF (table 261.4 ps, bench
+       220.9 ps), and on B to Y cell_rise at 37.8 times (fault run of
+       2026-12-20 in a copy of the ``make`` build).
    * - D3
      - The fault arcs were guesses, and on buf_8 A to X rise the sites
        ``X0_gs`` and ``X0_gd`` move the delay alike.
@@ -489,7 +496,13 @@ stand on the unmet list under ``pidra:corner:older``, ``pidra:corners`` and
        build's run caught it. The signoff run of ``sky130_aged`` with all five
        cells caught it there again, by ``envelope_arcs_inv_4`` at 2.76 times
        the bound (1.354 ns, 2.46 fF, table -51.20 ps against -45.00 ps at
-       ``X0_gs``). ``gd_for_gs`` and ``growth_sign`` are not built.
+       ``X0_gs``). The ``gd_for_gs`` fault
+       (``tests/faults/gd_for_gs.patch``) was run on buf_8 ``X0_gs`` at the
+       older corner, where the per-site comparison caught it on A to X
+       cell_fall, 5.89 times the bound at 4.979 ns and 0.82 fF (table
+       739.6 ps from the gate-to-drain circuit, bench 1048.1 ps from the
+       gate-to-source one), and on A to X fall_transition at 8.23 times. The
+       ``growth_sign`` arc is given under D2.
    * - D4
      - CI on two cores came to about 78 minutes with five cells at two aged
        corners, while the session already ran within 1.12 times a batch
@@ -504,6 +517,44 @@ stand on the unmet list under ``pidra:corner:older``, ``pidra:corners`` and
        ``.ci/run`` stage, which came to 2,639 s on two cores and 1,110 s on
        eight for commit e17fcac (README), so no cell leaves the aged sample;
        ``tests/test_memory.py`` on every session of the run.
+   * - D5
+     - The method's rule for input-pin sites puts them behind mux2i_1 driving
+       high, and a 67.9 kOhm site from the pin to VGND holds it at 1.581 V, so
+       every cell would leave the 9.5-year corner.
+     - high
+     - Configurations named by role, with cell lists held to the DC results of
+       the run. The input-pin rule is reviewed again before it is built.
+     - ``tests/test_ci_corners.py``:
+       ``test_each_aged_configuration_lists_exactly_the_working_cells`` on the
+       build, and the small-build cases with a listed cell that has ended (each
+       of two sites), a working cell not listed (each of two cells), a site
+       cell left off, a missing record and a garbled one. The ``sample`` stage
+       holds ``[older]`` of ``config/ageing.toml`` to the same scan
+       (``tests/test_flow.py``, ``test_older_corner_*``). The input-pin rule
+       stands on the unmet list as ``pidra:input_pin_sites``.
+   * - D6
+     - ``corners()`` computed R with its own expression, so a patch of the R_SBD
+       function changed no built file, and a flipped sign stopped the sample
+       stage, which is no catch.
+     - high
+     - The corner table takes R from ``ageing.resistance()``, once for each
+       distinct t·GR. The fault's build (``make site``) reruns the corner
+       table, one site at the older corner and the libraries, and never the
+       sample stage.
+     - ``tests/test_ageing.py``:
+       ``test_corner_table_takes_r_from_the_one_expression`` with a stand-in
+       function; the ``growth_sign`` fault entry of ``sky130_aged_older``
+       (D2).
+   * - D7
+     - At 6.4e-8 no cell works at 3.28 kOhm and below, so rows from DC failures
+       would stand on the unmet list for ever.
+     - high
+     - A cell that has ended is a result, not a row. It leaves the corner's
+       libraries, stands in the ``.ended`` file and in the README's end-of-life
+       table, and the release writes no corner without a working cell.
+     - The end-of-life table, printed by ``python -m pidra endoflife`` and held
+       to the build by ``tests/test_endoflife.py``. The release half is not
+       built (``pidra:corners``).
    * - D8
      - Method section 5 dropped only a cell's failing sites from the site
        library, while the architecture's section 8 dropped the whole cell.
@@ -512,7 +563,10 @@ stand on the unmet list under ``pidra:corner:older``, ``pidra:corners`` and
        libraries of that corner (method section 6).
      - ``tests/test_flow.py``: ``test_one_failing_site_takes_the_whole_cell_out``
        with either site failing, ``test_every_site_working_keeps_both_cells``.
-       The cell-list test against the DC results comes with the older corner.
+       ``tests/test_ci_corners.py`` holds the cell lists of both aged
+       configurations to the DC records of the build, site cells included.
+       At the older corner mux2i_1 and ebufn_2 have ended, and none of their
+       17 site cells is timed there.
 
 The build's own runs raised three more cases (B1 to B3). They are listed in
 the following table.
@@ -557,3 +611,95 @@ the following table.
        section 6) and stand on the unmet list with their errors.
      - ``tests/test_flow.py``: the ``left_out`` tests; the signoff run of
        ``sky130_aged`` notes the two arcs as left out.
+
+6. Review of the older-corner build plan
+========================================
+
+The plan for the second CI corner and the two faults (cell lists held by the
+``sample`` stage and a test, sessions narrowed by site and corner, the
+``make site`` build of the faults, and the end-of-life table) was given with
+the requirements to one reviewer who had no part in it. The reviewer ran both
+fault builds and their benches on copies of the build, and one ngspice deck of
+buf_8, and ran no ``signoff run``. The findings are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - O1
+     - After the ``gd_for_gs`` build the merged record of buf_8 ``X0_gs`` keeps
+       its gate-to-source row at the top, while its 9.5-year run is of the
+       gate-to-drain circuit, so a netlist written from the record would pair
+       the wrong circuit with a table.
+     - medium
+     - Site netlists stay written from the site list and the corner table,
+       not from the record, and each update note keeps its own site row. A
+       merge that refused a changed row would turn the fault into a crash.
+     - ``tests/test_flow.py``: ``test_an_update_replaces_only_its_own_run``.
+   * - O2
+     - Writing netlists from the records would hide a record left from another
+       corner table, of which nothing else reports.
+     - low
+     - Netlists are not written from the records, and a test holds every site
+       record of the build to the corner table's resistances.
+     - ``tests/test_ci_corners.py``:
+       ``test_every_site_record_was_run_at_the_corner_tables_resistance``.
+   * - O3
+     - A narrowed session reused the site's run folder, so the full record
+       named a deck and log that the narrowed session had overwritten.
+     - medium
+     - A narrowed session runs in its own ``update`` folder under the site's.
+     - ``tests/test_flow.py``:
+       ``test_a_narrowed_job_runs_one_site_at_one_corner_into_an_update``.
+   * - O4
+     - The first draft of ``sky130_aged_older`` had no ``models.differs`` for
+       capacitance, and Rsbd conducts more at 67.9 kOhm.
+     - medium
+     - The entry is carried over. Its signoff run without the entry missed on
+       five pins (nand3_1 ``X2_gs`` C, 2.005 fF against 0.0047 to 0.20 fF).
+       The second simulation stays at one pin of the sample corner, because
+       the rule asks one point of each kind of figure and the method is the
+       same at both corners.
+     - ``tests/test_site_capacitance.py``.
+   * - O5
+     - The cell-list check read only the cells, so a configuration without the
+       bench rows of a working cell passed it.
+     - medium
+     - The check also requires each working cell's envelope bench and its five
+       rows, on the bench's own figures, and no bench or row for a cell that
+       has ended.
+     - ``tests/test_ci_corners.py``:
+       ``test_a_working_cell_without_one_of_its_rows_is_named`` (three rows),
+       ``test_a_working_cell_without_its_bench_is_named``,
+       ``test_a_bench_left_for_an_ended_cell_is_named``.
+   * - O6
+     - A one-line ``gd_for_gs`` patch that gives the source site the drain
+       merges each gd site into its gs site, and the build then stops on a
+       missing record, which is no catch.
+     - low
+     - The patch moves the terminal after the sites are merged, so all 29
+       sites keep their names.
+     - The ``gd_for_gs`` fault entry of ``sky130_aged_older``.
+   * - O7
+     - The README's end-of-life table could drift from the build, and the
+       library stage skips a working cell that ``[older]`` does not list.
+     - low
+     - A test holds the README table to the build. The ``sample`` stage,
+       which runs before the library stage in every ``make``, stops on an
+       unlisted working cell, so the library stage does not check it again.
+     - ``tests/test_endoflife.py``: ``test_readme_table_is_the_builds``;
+       ``tests/test_flow.py``:
+       ``test_older_corner_leaving_out_a_working_cell_fails``.
+   * - O8
+     - CI on two cores was estimated at about 57 minutes with the second
+       corner, three short of the limit.
+     - medium
+     - Measured on clean clones before landing, with the order of
+       architecture section 8 applied if two workers pass 60 minutes.
+     - The two-core ``.ci/run`` in the README.

@@ -95,14 +95,36 @@ cell, with the resistor open, delivers into the output held at Vdd/2 over its
 enabled states. The 10% share is the one that section 5 uses for the disable
 delay. This amends section 5.
 
-4. Sample corner
-================
+4. CI corners
+=============
 
 The sample corner is the default corner of lowest resistance at which every
 site of the five cells passes the DC check, named by its corner of the fastest
 growth rate. ``config/ageing.toml`` names it, so that the signoff
 configuration can carry its parameters, and the ``sample`` stage stops when the
-DC scan of the run picks another. This makes section 8's rule concrete.
+DC scan of the run picks another.
+
+The second CI corner, ``[older]`` in ``config/ageing.toml``, lies one default
+step older at the same growth rate and lists the cells whose sites all pass
+the DC check there. The sessions time each site at both corners, each for its
+own cells, and the DC check still runs at every distinct resistance. The
+``sample`` stage stops when the older corner is not one step older, when a
+listed cell has a failing site there, or when a working cell is not listed,
+and it names the cell and site. It writes both corners' cells and the failing
+DC rows of the cells that have ended to ``build/ageing/sample.json``. A cell
+that has ended is a result, kept in the ``.ended`` file beside each library
+and in the end-of-life table of the ``endoflife`` stage, and never a row of
+the unmet list.
+
+``python -m pidra characterise`` takes ``--sites`` and ``--corners`` to rerun
+one site at one corner. A run narrowed by corner writes its record beside the
+site's full record and then replaces only the runs of its resistances there,
+adding a note of the session to the record's ``updates``. A missing or
+unreadable full record stops the stage, and the update is kept. ``make site
+CELL=... SITE=... CORNER=...`` reruns the netlist, corner, narrowed
+characterisation, library and envelope stages, which is the build of the two
+planted faults of ``sky130_aged_older``. It leaves out the ``sample`` stage,
+which judges the whole scan.
 
 5. Rules for parts not built yet
 ================================
@@ -121,13 +143,13 @@ real driver                gate-to-drain, is simulated behind the weakest
                            applies at the pin, and the path delay is compared
                            with OpenSTA within 10%. A miss leaves the receiving
                            cell out of that corner's aged library.
-release corners            ``make release`` runs signoff, the envelope bench and
-                           the project's aged checks on every corner that it
-                           writes, in one configuration that holds all corners.
-                           A cell that fails the DC check at a corner is left
-                           out and listed by a row written from the DC results.
-                           A release passes on SIGNOFF PASS, or on SIGNOFF OPEN
-                           with only those rows open.
+release corners            ``make release`` writes every corner that keeps a
+                           working cell, with a generated configuration of its
+                           own, and runs signoff, the envelope bench and the
+                           project's aged checks on it. A cell that has ended
+                           by the DC check is a result of the release, and a
+                           corner with no working cell is reported and not
+                           written (design review D7).
 =========================  =====================================================
 
 6. Aged library

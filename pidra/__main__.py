@@ -10,9 +10,12 @@ from . import flow, kit
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pidra")
-    parser.add_argument("stage", choices=["netlist", "i0", "corners", "characterise",
-                                          "sample", "libraries", "envelope", "gridcheck"])
+    parser.add_argument("stage", choices=["netlist", "i0", "corners", "characterise", "sample",
+                                          "endoflife", "libraries", "envelope", "gridcheck"])
     parser.add_argument("--cells", nargs="*", help="cells to run (default: every cell)")
+    parser.add_argument("--sites", nargs="*", help="characterise only these sites of the cells")
+    parser.add_argument("--corners", nargs="*",
+                        help="characterise only at these corners, updating each site's record")
     parser.add_argument("--scope", choices=["sample", "release"], default="sample")
     args = parser.parse_args(argv)
     build = kit.BUILD
@@ -28,10 +31,15 @@ def main(argv=None):
             from . import ageing
             ageing.stage_corners(build)
         elif args.stage == "characterise":
-            flow.characterise(build, args.cells, scope=args.scope)
+            flow.characterise(build, args.cells, scope=args.scope, sites=args.sites, corners=args.corners)
         elif args.stage == "sample":
             result = flow.choose_sample(build)
             print(f"sample corner {result['chosen']} at {result['resistance']:.6g} Ohm")
+        elif args.stage == "endoflife":
+            from . import endoflife
+            path, text = endoflife.stage(build)
+            print(text, end="")
+            print(f"wrote {path}")
         elif args.stage == "gridcheck":
             for row in flow.grid_check(build, args.cells):
                 slew, load, table, simulated = row["at"] or (0, 0, 0, 0)

@@ -401,6 +401,12 @@ def corners(i0, config, vdd=kit.VDD):
     width = len(str(len(distinct)))
     simulations = {product: f"sim{index:0{max(width, 2)}d}" for index, product in enumerate(distinct, 1)}
 
+    # R of each product from its first corner, so that equal products share one value
+    values = {}
+    for (gr, years), product in zip(pairs, products):
+        if product not in values:
+            values[product] = resistance(i0, vdd, years, gr)
+
     table = []
     seen = set()
     for (gr, years), product in zip(pairs, products):
@@ -409,7 +415,7 @@ def corners(i0, config, vdd=kit.VDD):
             raise AgeingError(f"corner {name} is listed twice in {config.get('path', 'the ageing config')}")
         seen.add(name)
         table.append(Corner(name=name, gr=gr, years=years, product=product,
-                            resistance=vdd / i0 * math.exp(-product),
+                            resistance=values[product],
                             simulation=simulations[product]))
     return table
 

@@ -174,11 +174,19 @@ def stage(build=kit.BUILD, scope="sample"):
     config = flow.load_toml("cells.toml")
     specs, aged = config["cells"], config["aged"]
     corners = flow._corners(build)
-    chosen = [flow.sample_corner(corners, flow.load_toml("ageing.toml"))] if scope == "sample" else corners
+    if scope == "sample":
+        chosen = flow.ci_corners(corners, flow.load_toml("ageing.toml"), aged)
+    else:
+        chosen = [(row, aged) for row in corners]
     written = []
-    for corner in chosen:
+    for corner, cells in chosen:
         entries, ended = [], {}
         for name in aged:
+            if name not in cells:
+                failing = flow.dc_failures(build, [name], corner)[name]
+                if failing:
+                    ended[name] = failing
+                continue
             runs, failing = flow.site_runs(build, name, corner)
             if failing:
                 ended[name] = failing

@@ -65,7 +65,8 @@ def _record_path(build, cell, site):
 
 
 # ---------------------------------------------------------------- characterise
-def jobs(build, cells=None, fresh=None, aged=None, scope="sample"):
+def jobs(build, cells=None, fresh=None, aged=None, scope="sample", sites=None, corners=None):
+    """Session jobs; `sites` and `corners` narrow them to those site and corner names."""
     config = load_toml("cells.toml")
     method = load_toml("method.toml")
     ageing = load_toml("ageing.toml")
@@ -76,28 +77,74 @@ def jobs(build, cells=None, fresh=None, aged=None, scope="sample"):
     for name in cells:
         if name not in specs:
             raise FlowError(f"cell {name} is not in config/cells.toml")
-    corners = _corners(build)
-    simulations = _simulations(corners)
-    sample = sample_corner(corners, ageing)
+    table = _corners(build)
+    simulations = _simulations(table)
+    timed = {}
+    for corner, listed in ci_corners(table, ageing, config["aged"]):
+        timed.setdefault(corner["simulation"], set()).update(listed)
+    if corners:
+        names = {row["name"]: row["simulation"] for row in table}
+        unknown = [name for name in corners if name not in names]
+        if unknown:
+            raise FlowError(f"corners {unknown} are not in {build / 'ageing' / 'corners.csv'}")
+        simulations = {key: value for key, value in simulations.items()
+                       if key in {names[name] for name in corners}}
+    rows = _sites(build)
+    if sites:
+        unknown = [site for site in sites if not any(r["site"] == site and r["cell"] in cells for r in rows)]
+        if unknown:
+            raise FlowError(f"sites {unknown} are not sites of {cells}")
     result = []
     for name in cells:
         spec = specs[name]
         netlist = _need(build / "netlists" / f"{name}.sp", "netlist")
-        result.append(session.Job(cell=name, spec=spec, method=method, netlist=netlist,
-                                  run_dir=build / "run" / name / "fresh",
-                                  record=_record_path(build, name, None),
-                                  runs=[("fresh", None, name in fresh)]))
-        for site in [row for row in _sites(build) if row["cell"] == name]:
+        if not sites and not corners:
+            result.append(session.Job(cell=name, spec=spec, method=method, netlist=netlist,
+                                      run_dir=build / "run" / name / "fresh",
+                                      record=_record_path(build, name, None),
+                                      runs=[("fresh", None, name in fresh)]))
+        for site in [row for row in rows if row["cell"] == name]:
+            if sites and site["site"] not in sites:
+                continue
             runs = []
             for simulation, resistance in simulations.items():
-                timed_here = name in aged and (scope == "release" or simulation == sample["simulation"])
+                timed_here = name in aged and (scope == "release" or name in timed.get(simulation, ()))
                 runs.append((simulation, resistance, timed_here))
+            # a narrowed session keeps out of the full session's folder, whose
+            # deck and log the full record names
+            record = _record_path(build, name, site["site"])
+            run_dir = build / "run" / name / site["site"]
+            if corners:
+                record = record.with_suffix(".update.json")
+                run_dir = run_dir / "update"
             result.append(session.Job(cell=name, spec=spec, method=method, netlist=netlist,
-                                      run_dir=build / "run" / name / site["site"],
-                                      record=_record_path(build, name, site["site"]),
-                                      site=site, runs=runs))
+                                      run_dir=run_dir, record=record, site=site, runs=runs))
     result.sort(key=lambda job: -sum(1 for run in job.runs if run[2]))
     return result
+
+
+def merge_record(base, update):
+    """Put the runs of a session narrowed by corner into the site's full record."""
+    records = []
+    for path in (base, update):
+        if not path.is_file():
+            raise FlowError(f"{path} is missing; a run narrowed by corner updates a full record")
+        try:
+            records.append(json.loads(path.read_text()))
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+            raise FlowError(f"{path} cannot be read: {error}") from None
+    whole, part = records
+    places = {run.get("simulation"): index for index, run in enumerate(whole.get("runs", []))}
+    for run in part["runs"]:
+        if run["simulation"] not in places:
+            raise FlowError(f"{base} holds no run at {run['simulation']} to replace")
+        whole["runs"][places[run["simulation"]]] = run
+    whole.setdefault("updates", []).append(
+        {key: part[key] for key in ("site", "deck", "log", "transients", "seconds", "resident_mb")}
+        | {"simulations": [run["simulation"] for run in part["runs"]]})
+    base.write_text(json.dumps(whole, indent=1))
+    update.unlink()
+    return base
 
 
 def _run_job(job):
@@ -107,17 +154,21 @@ def _run_job(job):
         return None, f"{job.name}: {error}"
 
 
-def characterise(build, cells=None, fresh=None, aged=None, scope="sample"):
-    todo = jobs(build, cells, fresh, aged, scope)
-    with multiprocessing.get_context("spawn").Pool(workers(), maxtasksperchild=1) as pool:
+def characterise(build, cells=None, fresh=None, aged=None, scope="sample", sites=None, corners=None):
+    todo = jobs(build, cells, fresh, aged, scope, sites, corners)
+    if not todo:
+        raise FlowError("no session to run")
+    with multiprocessing.get_context("spawn").Pool(min(workers(), len(todo)), maxtasksperchild=1) as pool:
         results = pool.map(_run_job, todo, chunksize=1)
     errors = [error for _, error in results if error]
     if errors:
         raise FlowError("characterisation stopped:\n  " + "\n  ".join(errors))
+    if corners:
+        return [str(merge_record(_record_path(build, job.cell, job.site["site"]), job.record)) for job in todo]
     return [path for path, _ in results]
 
 
-# ---------------------------------------------------------------- sample corner
+# ---------------------------------------------------------------- CI corners
 def sample_corner(corners, ageing):
     name = ageing.get("sample")
     for row in corners:
@@ -126,11 +177,38 @@ def sample_corner(corners, ageing):
     raise FlowError(f"the sample corner {name!r} of config/ageing.toml is not in the corner list")
 
 
+def ci_corners(corners, ageing, aged):
+    """The sample corner with every aged cell, then the older corner with its listed cells."""
+    result = [(sample_corner(corners, ageing), list(aged))]
+    older = ageing.get("older")
+    if older is None:
+        return result
+    if not isinstance(older, dict) or set(older) != {"corner", "cells"}:
+        raise FlowError("[older] of config/ageing.toml must give exactly corner and cells")
+    row = next((row for row in corners if row["name"] == older["corner"]), None)
+    if row is None:
+        raise FlowError(f"the older corner {older['corner']!r} of config/ageing.toml is not in the corner list")
+    strangers = [cell for cell in older["cells"] if cell not in aged]
+    if strangers:
+        raise FlowError(f"[older] of config/ageing.toml lists {strangers}, which are not aged cells")
+    return result + [(row, list(older["cells"]))]
+
+
+def dc_failures(build, cells, corner):
+    """Failing DC rows of each cell's failing sites at one corner; a working cell maps to {}."""
+    result = {}
+    for name in cells:
+        result[name] = {site: [row for row in run["dc"] if not row["works"]]
+                        for site, run in dc_runs(build, name, corner).items() if not run["works"]}
+    return result
+
+
 def choose_sample(build):
     """Oldest default corner at which every site of every cell holds logic levels."""
     corners = _corners(build)
     ageing = load_toml("ageing.toml")
-    specs = load_toml("cells.toml")["cells"]
+    config = load_toml("cells.toml")
+    specs = config["cells"]
     failing = {}
     for name in specs:
         for site in [row for row in _sites(build) if row["cell"] == name]:
@@ -149,12 +227,118 @@ def choose_sample(build):
     configured = sample_corner(corners, ageing)
     result = {"chosen": best["name"], "configured": configured["name"],
               "resistance": best["resistance"], "failing": failing}
+
+    # every CI corner's cells against the DC scan there
+    problems = []
+    result["ci"] = []
+    for corner, listed in ci_corners(corners, ageing, config.get("aged", list(specs))):
+        ended = {cell: sites for cell, sites in
+                 dc_failures(build, config.get("aged", list(specs)), corner).items() if sites}
+        result["ci"].append({"corner": corner["name"], "cells": listed, "ended": ended})
+        problems += list_errors(corner["name"], listed, ended, config.get("aged", list(specs)))
+    older = ageing.get("older")
+    if older is not None:
+        row = next(row for row in corners if row["name"] == older["corner"])
+        step = ageing.get("defaults", {}).get("step")
+        if row["gr"] != configured["gr"] or step is None \
+                or abs(row["years"] - configured["years"] - step) > 1e-9:
+            problems.append(f"the older corner {row['name']} must be one step of {step} years older "
+                            f"than {configured['name']} at its growth rate")
+
     (build / "ageing").mkdir(parents=True, exist_ok=True)
     (build / "ageing" / "sample.json").write_text(json.dumps(result, indent=1))
     if best["simulation"] != configured["simulation"]:
-        raise FlowError(f"the DC scan picks {best['name']} as the sample corner, while "
-                        f"config/ageing.toml names {configured['name']}")
+        problems.insert(0, f"the DC scan picks {best['name']} as the sample corner, while "
+                           f"config/ageing.toml names {configured['name']}")
+    if problems:
+        raise FlowError("\n  ".join(problems))
     return result
+
+
+def list_errors(corner, listed, ended, cells):
+    """A listed cell that has ended, or a working cell left off the list, each named."""
+    errors = []
+    for cell in cells:
+        if cell in listed and cell in ended:
+            sites = ", ".join(f"{site} ({', '.join(row['state'] for row in rows)})"
+                              for site, rows in ended[cell].items())
+            errors.append(f"{cell} is listed at {corner} but has ended there: {sites} fail the DC check")
+        elif cell not in listed and cell not in ended:
+            errors.append(f"{cell} works at {corner} (every site passes the DC check) but is not listed")
+    strangers = [cell for cell in listed if cell not in cells]
+    if strangers:
+        errors.append(f"{strangers} are listed at {corner} but are not aged cells")
+    return errors
+
+
+def configuration_errors(build, path):
+    """A signoff configuration's site and aged cells against the DC records of the build."""
+    try:
+        with open(path, "rb") as handle:
+            configuration = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise FlowError(f"{path} cannot be read: {error}") from None
+    names = [row.get("name") for row in configuration.get("corner", [])]
+    if len(names) != 1:
+        raise FlowError(f"{path} must name exactly one corner, found {names}")
+    corner = next((row for row in _corners(build) if row["name"] == names[0]), None)
+    if corner is None:
+        raise FlowError(f"{path} names corner {names[0]}, which is not in the corner list")
+
+    aged = load_toml("cells.toml")["aged"]
+    listed = [row["name"] for row in configuration.get("cell", [])]
+    library = configuration.get("library", {}).get("cells", [])
+    ended = {cell: sites for cell, sites in dc_failures(build, aged, corner).items() if sites}
+    errors = list_errors(corner["name"], listed, ended, aged)
+
+    # site cells follow their aged cell, in both directions
+    wanted = {f"{row['cell']}__sbd_{row['site']}" for row in _sites(build)
+              if row["cell"] in aged and row["cell"] not in ended}
+    present = {name for name in library if "__sbd_" in name}
+    for name in sorted(present - wanted):
+        errors.append(f"site cell {name} is listed in {path} but its cell has ended or it is no site of the build")
+    for name in sorted(wanted - present):
+        errors.append(f"site cell {name} of a working cell is not listed in {path}")
+    for name in listed:
+        if name not in library:
+            errors.append(f"aged cell {name} has a [[cell]] entry but is not in [library] cells of {path}")
+    return errors + bench_errors(configuration, path, [cell for cell in aged if cell not in ended])
+
+
+# bench rows of each aged cell: row prefix, figure the bench prints
+BENCH_ROWS = {"envelope_arcs": "arc_error_ratio", "envelope_leakage": "leakage_error_ratio",
+              "site_arcs": "site_arc_error_ratio", "site_leakage": "site_leakage_error_ratio",
+              "envelope_points": "points"}
+
+
+def bench_errors(configuration, path, working):
+    """Each working cell judged by its own envelope bench and rows; no bench or row for another cell."""
+    errors = []
+    cells = {row.get("name"): row for row in configuration.get("cell", [])}
+    benches = {row.get("name"): row for row in configuration.get("bench", [])}
+    rows = {row.get("name"): row for row in configuration.get("spec", [])}
+    expected_benches, expected_rows = set(), set()
+    for cell in working:
+        short = cell.split("__")[-1]
+        bench = f"envelope_{short}"
+        expected_benches.add(bench)
+        if cells.get(cell, {}).get("bench") != bench:
+            errors.append(f"[[cell]] {cell} of {path} is not judged by bench {bench}")
+        if benches.get(bench, {}).get("cell") != cell or f"--cell {cell} " not in benches[bench].get("command", ""):
+            errors.append(f"{path} has no [[bench]] {bench} that runs the envelope bench on {cell}")
+        for prefix, figure in BENCH_ROWS.items():
+            name = f"{prefix}_{short}"
+            expected_rows.add(name)
+            row = rows.get(name)
+            if row is None or row.get("figure") != f"{bench}.{figure}":
+                errors.append(f"{path} has no [[spec]] {name} on figure {bench}.{figure}")
+    for bench in sorted(set(benches) - expected_benches):
+        if bench.startswith("envelope_"):
+            errors.append(f"[[bench]] {bench} of {path} judges no working cell of its corner")
+    for name in sorted(set(rows) - expected_rows):
+        if any(name.startswith(prefix + "_") for prefix in BENCH_ROWS):
+            errors.append(f"[[spec]] {name} of {path} binds no working cell of its corner")
+    return errors
 
 
 # ---------------------------------------------------------------- arcs left out
@@ -187,26 +371,36 @@ def without(run, edges, name):
 
 
 # ---------------------------------------------------------------- libraries
-def site_runs(build, cell, corner):
-    """Runs of every site of a cell at one corner, and the DC rows of the sites that fail there."""
-    runs, failing = {}, {}
+def dc_runs(build, cell, corner):
+    """Run of every site of a cell at one corner, each holding at least its DC check."""
+    runs = {}
     for site in [row for row in _sites(build) if row["cell"] == cell]:
         path = _need(_record_path(build, cell, site["site"]), "characterise")
         try:
             record = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
             raise FlowError(f"{path} cannot be read: {error}") from None
-        run = next((r for r in record.get("runs", []) if r.get("simulation") == corner["simulation"]), None)
-        if run is None or "works" not in run:
+        runs_here = record.get("runs") if isinstance(record, dict) else None
+        run = next((r for r in runs_here or [] if isinstance(r, dict)
+                    and r.get("simulation") == corner["simulation"]), None)
+        if run is None or not isinstance(run.get("works"), bool) or not isinstance(run.get("dc"), list):
             raise FlowError(f"{path} holds no DC check at {corner['name']}")
-        if not run["works"]:
-            failing[site["site"]] = [row for row in run["dc"] if not row["works"]]
-        elif "arcs" not in run:
-            raise FlowError(f"{cell}__sbd_{site['site']} has no timing at {corner['name']}")
-        else:
-            runs[site["site"]] = run
-    if not runs and not failing:
+        runs[site["site"]] = run
+    if not runs:
         raise FlowError(f"{cell} has no site in {build / 'sites.csv'}")
+    return runs
+
+
+def site_runs(build, cell, corner):
+    """Runs of every site of a cell at one corner, and the DC rows of the sites that fail there."""
+    runs, failing = {}, {}
+    for site, run in dc_runs(build, cell, corner).items():
+        if not run["works"]:
+            failing[site] = [row for row in run["dc"] if not row["works"]]
+        elif "arcs" not in run:
+            raise FlowError(f"{cell}__sbd_{site} has no timing at {corner['name']}")
+        else:
+            runs[site] = run
     return runs, failing
 
 
@@ -241,10 +435,15 @@ def libraries(build, scope="sample"):
 
     # site libraries, one per corner in scope; a cell with any site that fails
     # the DC check there leaves the corner whole, with all of its sites
-    chosen = [sample_corner(corners, ageing)] if scope == "sample" else corners
-    for corner in chosen:
+    chosen = ci_corners(corners, ageing, aged) if scope == "sample" else [(row, aged) for row in corners]
+    for corner, cells in chosen:
         entries, ended = [], {}
         for name in aged:
+            if name not in cells:
+                failing = dc_failures(build, [name], corner)[name]
+                if failing:
+                    ended[name] = failing
+                continue
             cell = read_subckt(name, build / "netlists" / f"{name}.sp")
             runs, failing = site_runs(build, name, corner)
             if failing:

@@ -167,6 +167,23 @@ def test_equal_products_share_one_simulation():
     assert group[0].resistance == pytest.approx(ageing.resistance(I0, 1.8, 9.5, 6.4e-8), rel=1e-6)
 
 
+def test_corner_table_takes_r_from_the_one_expression(monkeypatch):
+    # a stand-in for the R_SBD function shows up in every corner, so no other expression is used
+    asked = []
+
+    def stand_in(i0, vdd, years, gr):
+        asked.append((years, gr))
+        return 1000.0 + years * gr * 1e8
+
+    monkeypatch.setattr(ageing, "resistance", stand_in)
+    table = ageing.corners(I0, ageing.load_config())
+    for corner in table:
+        first = next(pair for pair in asked if round(pair[0] * pair[1] * ageing.SECONDS_PER_YEAR, 6)
+                     == round(corner.product, 6))
+        assert corner.resistance == 1000.0 + first[0] * first[1] * 1e8
+    assert len(asked) == len({corner.simulation for corner in table}) == 9
+
+
 def test_distinct_products_get_distinct_simulations():
     table = ageing.corners(I0, ageing.load_config())
     fastest = [corner for corner in table if corner.gr == 6.4e-8]

@@ -109,13 +109,14 @@ def _timing(cell, key):
     return found[0]
 
 
-def test_built_aged_library_is_the_largest_over_sites():
-    corner = flow.sample_corner(flow._corners(kit.BUILD), flow.load_toml("ageing.toml"))
+@pytest.mark.parametrize("index", [0, 1], ids=["sample", "older"])
+def test_built_aged_library_is_the_largest_over_sites(index):
+    corner, aged = flow.ci_corners(flow._corners(kit.BUILD), flow.load_toml("ageing.toml"),
+                                   flow.load_toml("cells.toml")["aged"])[index]
     path = kit.BUILD / "lib" / f"{corner['name']}.lib"
     assert path.is_file(), f"{path} is missing; run make first"
     library = parse_liberty(path.read_text())
     cells = {_text(group.args[0]): group for group in library.get_groups("cell")}
-    aged = flow.load_toml("cells.toml")["aged"]
     assert sorted(cells) == sorted(aged)
 
     compared = 0

@@ -23,7 +23,7 @@ def write_corners(build, corners):
         writer.writerows(corners)
 
 
-def scan(tmp_path, monkeypatch, works, sample="c_young", corners=CORNERS):
+def scan(tmp_path, monkeypatch, works, sample="c_young", corners=CORNERS, older=None):
     """Two cells of one site each; `works` maps (cell, simulation) to the DC verdict."""
     build = tmp_path
     write_corners(build, corners)
@@ -36,6 +36,8 @@ def scan(tmp_path, monkeypatch, works, sample="c_young", corners=CORNERS):
         path.parent.mkdir(parents=True)
         path.write_text(json.dumps({"runs": runs}))
     config = {"cells.toml": {"cells": {"c1": {}, "c2": {}}}, "ageing.toml": {"sample": sample}}
+    if older is not None:
+        config["ageing.toml"].update(older=older, defaults={"step": 0.5})
     monkeypatch.setattr(flow, "load_toml", lambda name: config[name])
     return flow.choose_sample(build)
 
@@ -72,6 +74,38 @@ def test_a_missing_record_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(flow, "_record_path", lambda build, cell, site: build / "absent.json")
     with pytest.raises(flow.FlowError, match="absent.json is missing"):
         scan(tmp_path, monkeypatch, works, sample="c_old")
+
+
+# ---------------------------------------------------------------- older corner
+OLDER_WORKS = {("c1", "s1"): True, ("c2", "s1"): True, ("c1", "s2"): True, ("c2", "s2"): False}
+
+
+def test_older_corner_with_its_working_cells_passes(tmp_path, monkeypatch):
+    result = scan(tmp_path, monkeypatch, OLDER_WORKS, older={"corner": "c_old", "cells": ["c1"]})
+    assert result["ci"][1]["corner"] == "c_old" and result["ci"][1]["cells"] == ["c1"]
+    assert list(result["ci"][1]["ended"]) == ["c2"]
+    assert result["ci"][1]["ended"]["c2"]["X0_gd"][0]["level"] == 1.0
+
+
+def test_older_corner_listing_an_ended_cell_fails(tmp_path, monkeypatch):
+    with pytest.raises(flow.FlowError, match=r"c2 is listed at c_old but has ended there: X0_gd \(A\)"):
+        scan(tmp_path, monkeypatch, OLDER_WORKS, older={"corner": "c_old", "cells": ["c1", "c2"]})
+
+
+def test_older_corner_leaving_out_a_working_cell_fails(tmp_path, monkeypatch):
+    with pytest.raises(flow.FlowError, match="c1 works at c_old .* but is not listed"):
+        scan(tmp_path, monkeypatch, OLDER_WORKS, older={"corner": "c_old", "cells": []})
+
+
+def test_older_corner_at_another_rate_fails(tmp_path, monkeypatch):
+    works = {(c, s): s == "s1" for c in ("c1", "c2") for s in ("s1", "s2")}
+    with pytest.raises(flow.FlowError, match="c_young_slow must be one step of 0.5 years older"):
+        scan(tmp_path, monkeypatch, works, older={"corner": "c_young_slow", "cells": ["c1", "c2"]})
+
+
+def test_older_corner_not_in_the_list_fails(tmp_path, monkeypatch):
+    with pytest.raises(flow.FlowError, match="'nokit' of config/ageing.toml is not in the corner list"):
+        scan(tmp_path, monkeypatch, OLDER_WORKS, older={"corner": "nokit", "cells": ["c1"]})
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -193,3 +227,86 @@ def test_left_out_rows_stand_on_the_unmet_list():
         for entry in spec.get("left_out", []):
             key = f"pidra:left_out:{cell}:{entry['pin']}:{entry['timing_type']}:{entry['output_edge']}"
             assert key in rows, key
+
+
+# ---------------------------------------------------------------- session jobs
+def _timed(job):
+    return [simulation for simulation, _, timed in job.runs if timed]
+
+
+def test_each_ci_corner_times_its_own_cells():
+    from pidra import kit
+    corners = {row["name"]: row["simulation"] for row in flow._corners(kit.BUILD)}
+    ageing = flow.load_toml("ageing.toml")
+    sample, older = corners[ageing["sample"]], corners[ageing["older"]["corner"]]
+    for job in flow.jobs(kit.BUILD):
+        if job.site is None:
+            assert job.runs == [("fresh", None, True)]
+            continue
+        if job.cell in ageing["older"]["cells"]:
+            assert sorted(_timed(job)) == sorted([sample, older]), job.name
+        else:
+            assert _timed(job) == [sample], job.name
+        assert len(job.runs) == len(set(corners.values()))
+
+
+def test_a_narrowed_job_runs_one_site_at_one_corner_into_an_update():
+    from pidra import kit
+    older = flow.load_toml("ageing.toml")["older"]["corner"]
+    simulation = next(row["simulation"] for row in flow._corners(kit.BUILD) if row["name"] == older)
+    (job,) = flow.jobs(kit.BUILD, ["sky130_fd_sc_hd__nand3_1"], sites=["X3_gd"], corners=[older])
+    assert job.site["site"] == "X3_gd" and [run[0] for run in job.runs] == [simulation]
+    assert _timed(job) == [simulation]
+    assert job.record.name == "X3_gd.update.json"
+    assert job.run_dir == kit.BUILD / "run" / "sky130_fd_sc_hd__nand3_1" / "X3_gd" / "update"
+
+
+@pytest.mark.parametrize("sites, corners, match", [(["X9_gd"], None, "X9_gd"),
+                                                   (None, ["nokit_corner"], "nokit_corner")])
+def test_a_narrowing_that_names_nothing_known_fails(sites, corners, match):
+    from pidra import kit
+    with pytest.raises(flow.FlowError, match=match):
+        flow.jobs(kit.BUILD, ["sky130_fd_sc_hd__nand3_1"], sites=sites, corners=corners)
+
+
+# ---------------------------------------------------------------- record update
+def _record(path, runs, **more):
+    path.write_text(json.dumps({"site": {"site": "X0_gd"}, "deck": "d", "log": "l", "transients": 5,
+                                "seconds": 1.0, "resident_mb": 90.0, "runs": runs, **more}))
+    return path
+
+
+def test_an_update_replaces_only_its_own_run(tmp_path):
+    base = _record(tmp_path / "X0_gd.json", [{"simulation": "s1", "v": 1}, {"simulation": "s2", "v": 2},
+                                             {"simulation": "s3", "v": 3}])
+    update = _record(tmp_path / "X0_gd.update.json", [{"simulation": "s2", "v": 20}], transients=7)
+    flow.merge_record(base, update)
+    merged = json.loads(base.read_text())
+    assert [run["v"] for run in merged["runs"]] == [1, 20, 3]
+    assert merged["transients"] == 5
+    assert merged["updates"][0]["simulations"] == ["s2"] and merged["updates"][0]["transients"] == 7
+    assert not update.exists()
+
+
+def test_an_update_without_a_full_record_fails_and_keeps_the_update(tmp_path):
+    update = _record(tmp_path / "X0_gd.update.json", [{"simulation": "s2"}])
+    with pytest.raises(flow.FlowError, match="X0_gd.json is missing"):
+        flow.merge_record(tmp_path / "X0_gd.json", update)
+    assert update.exists()
+
+
+def test_an_update_of_a_garbled_record_fails_and_loses_nothing(tmp_path):
+    base = tmp_path / "X0_gd.json"
+    base.write_text('{"runs": [')
+    update = _record(tmp_path / "X0_gd.update.json", [{"simulation": "s2"}])
+    with pytest.raises(flow.FlowError, match="X0_gd.json cannot be read"):
+        flow.merge_record(base, update)
+    assert base.read_text() == '{"runs": [' and update.exists()
+
+
+def test_an_update_at_a_corner_the_record_lacks_fails(tmp_path):
+    base = _record(tmp_path / "X0_gd.json", [{"simulation": "s1"}])
+    update = _record(tmp_path / "X0_gd.update.json", [{"simulation": "s9"}])
+    with pytest.raises(flow.FlowError, match="holds no run at s9"):
+        flow.merge_record(base, update)
+    assert json.loads(base.read_text())["runs"] == [{"simulation": "s1"}]

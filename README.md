@@ -12,16 +12,18 @@ Two commands serve a fresh machine, from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: netlists, I0, corners, the DC scan of all 29 sites, the five cells fresh and at the CI sample corner with every site, and the fresh, site and aged libraries |
+| `make` | the main job: netlists, I0, corners, the DC scan of all 29 sites, the five cells fresh and with every site at the two CI corners (all five at the sample corner, the three that still work half a year later), the end-of-life table, and the fresh, site and aged libraries |
 | `make check` | the test command, which `.ci/run` calls: the main job and the pytest suite |
 
 `make` creates `.venv` and installs the Python packages that the project imports
 (numpy, scipy, liberty-parser 0.0.29 and pytest) from PyPI. Every package is
 served under its own name, and none is substituted. Stages can be run alone as
 `.venv/bin/python -m pidra STAGE`, where STAGE is one of `netlist`, `i0`,
-`corners`, `characterise`, `sample`, `libraries`, `envelope` and `gridcheck`.
-Each stage reads only what an earlier stage wrote under `build/`, and prints
-its wall time. `make bench` runs the benchmarks of section 5.
+`corners`, `characterise`, `sample`, `endoflife`, `libraries`, `envelope` and
+`gridcheck`. Each stage reads only what an earlier stage wrote under `build/`,
+and prints its wall time. `make site CELL=... SITE=... CORNER=...` reruns one
+site at one corner and the libraries (method section 4). `make bench` runs the
+benchmarks of section 5.
 
 ## 2. Tools
 
@@ -34,13 +36,16 @@ The project needs these tools on PATH, as the machine image provides them.
 | OpenSTA (`sta`) and Yosys | read the libraries inside signoff; `sta` also looks up one table in `tests/test_table.py` |
 | `$PDK_ROOT/sky130A` | kit SPICE, LEF and Liberty, and the combined device models |
 
-Signoff is run on `signoff/sky130_fresh.toml` and `signoff/sky130_aged.toml`
-by `make signoff`, and by `.ci/run` after the test command. Only its last line,
-SIGNOFF PASS, is signed off. In `sky130_aged` it simulates the 29 site cells
-and runs the project's envelope bench once for each of the five cells, which
-judges the aged cells and every site cell, and it plants the `fastest_site`
-fault in a copy of the project. The unmet list is
-`signoff/pending`, which CI prints, and no release is cut while it holds a row.
+Signoff is run on `signoff/sky130_fresh.toml`, `signoff/sky130_aged.toml` and
+`signoff/sky130_aged_older.toml` by `make signoff`, and by `.ci/run` after the
+test command. Only its last line, SIGNOFF PASS, is signed off. In
+`sky130_aged` it simulates the 29 site cells and runs the project's envelope
+bench once for each of the five cells, which judges the aged cells and every
+site cell, and it plants the `fastest_site` fault in a copy of the project. In
+`sky130_aged_older` it does the same for the three cells that still work at
+the second CI corner and their 12 site cells, and plants the `growth_sign` and
+`gd_for_gs` faults. The unmet list is `signoff/pending`, which CI prints, and
+no release is cut while it holds a row.
 
 ## 3. Method
 
@@ -131,9 +136,39 @@ at both slews. OpenSTA's own lookup of one table equals `pidra/table.py` at
 three points, to the six decimals that it prints (`tests/test_table.py`).
 
 The sample corner is the oldest default corner at which every site of the five
-cells passes the DC check. One half-year step older (9.5 years at 6.4e-8, 68
-kOhm) mux2i_1 `X8_gd` and `X9_gd` settle at 1.58 V, and ebufn_2 `X1_gs`,
-`X1_gd` and `X5_gd` conduct more than 10% of the enabled drive while disabled.
+cells passes the DC check. The second CI corner is one half-year step older
+(9.5 years at 6.4e-8, 67.9 kOhm), and it holds inv_4, nand3_1 and buf_8, whose
+sites all still pass there. mux2i_1 and ebufn_2 have ended at that corner and
+are left out of both of its libraries, as results of the DC scan and not as
+unmet figures.
+
+The end of life of each cell at the three growth rates is listed in the
+following table. It was printed by `python -m pidra endoflife` from the DC
+scan of all default corners in the `make` run of 2026-12-20 on this machine,
+and a test holds it to the build. A cell's last working age is the oldest
+default corner before the first at which any of its sites fails the DC check,
+and the last column gives each failing site there with its state furthest from
+its rail (output level) or from release (Z current against the enabled drive).
+The three rates reach each resistance at ages in the ratio 4 to 2 to 1, so
+their rows share their sites and values.
+
+| cell | growth rate (1/s) | last working age (y) | R (kOhm) | ends at (y) | R at the end (kOhm) | ending site: settled value (state) |
+|---|---|---|---|---|---|---|
+| inv_4 | 6.4e-08 | 10 | 24.73 | 10.5 | 9.01 | X0_gd: 1.59 V for a 1 (!A) |
+| inv_4 | 3.2e-08 | 20 | 24.73 | 21 | 9.01 | X0_gd: 1.59 V for a 1 (!A) |
+| inv_4 | 1.6e-08 | 40 | 24.73 | 42 | 9.01 | X0_gd: 1.59 V for a 1 (!A) |
+| nand3_1 | 6.4e-08 | 9.5 | 67.9 | 10 | 24.73 | X1_gd: 0.2024 V for a 0 (A&B&C); X3_gd: 1.492 V for a 1 (!A&B&C); X3_gs: 0.2024 V for a 0 (A&B&C) |
+| nand3_1 | 3.2e-08 | 19 | 67.9 | 20 | 24.73 | X1_gd: 0.2024 V for a 0 (A&B&C); X3_gd: 1.492 V for a 1 (!A&B&C); X3_gs: 0.2024 V for a 0 (A&B&C) |
+| nand3_1 | 1.6e-08 | 38 | 67.9 | 40 | 24.73 | X1_gd: 0.2024 V for a 0 (A&B&C); X3_gd: 1.492 V for a 1 (!A&B&C); X3_gs: 0.2024 V for a 0 (A&B&C) |
+| mux2i_1 | 6.4e-08 | 9 | 186.4 | 9.5 | 67.9 | X8_gd: 1.581 V for a 1 (A0&!A1&S); X9_gd: 1.581 V for a 1 (!A0&A1&!S) |
+| mux2i_1 | 3.2e-08 | 18 | 186.4 | 19 | 67.9 | X8_gd: 1.581 V for a 1 (A0&!A1&S); X9_gd: 1.581 V for a 1 (!A0&A1&!S) |
+| mux2i_1 | 1.6e-08 | 36 | 186.4 | 38 | 67.9 | X8_gd: 1.581 V for a 1 (A0&!A1&S); X9_gd: 1.581 V for a 1 (!A0&A1&!S) |
+| ebufn_2 | 6.4e-08 | 9 | 186.4 | 9.5 | 67.9 | X1_gd: Z current 25.61 uA, 24% of the enabled 106.9 uA (A&TE_B); X1_gs: Z current 23.64 uA, 22% of the enabled 106.9 uA (!A&TE_B); X5_gd: Z current 12.82 uA, 12% of the enabled 106.9 uA (!A&TE_B) |
+| ebufn_2 | 3.2e-08 | 18 | 186.4 | 19 | 67.9 | X1_gd: Z current 25.61 uA, 24% of the enabled 106.9 uA (A&TE_B); X1_gs: Z current 23.64 uA, 22% of the enabled 106.9 uA (!A&TE_B); X5_gd: Z current 12.82 uA, 12% of the enabled 106.9 uA (!A&TE_B) |
+| ebufn_2 | 1.6e-08 | 36 | 186.4 | 38 | 67.9 | X1_gd: Z current 25.61 uA, 24% of the enabled 106.9 uA (A&TE_B); X1_gs: Z current 23.64 uA, 22% of the enabled 106.9 uA (!A&TE_B); X5_gd: Z current 12.82 uA, 12% of the enabled 106.9 uA (!A&TE_B) |
+| buf_8 | 6.4e-08 | 10.5 | 9.01 | 11 | 3.282 | X0_gd: 1.483 V for a 1 (A) |
+| buf_8 | 3.2e-08 | 21 | 9.01 | 22 | 3.282 | X0_gd: 1.483 V for a 1 (A) |
+| buf_8 | 1.6e-08 | 42 | 9.01 | 44 | 3.282 | X0_gd: 1.483 V for a 1 (A) |
 
 The `.ci/run` wall times of clean clones of commit e17fcac on 2026-12-20 are
 listed in the following table. The two-core and six-core runs were made at
