@@ -36,9 +36,7 @@ def cell_life(build, cell, corners):
     verdicts = {}
     for corner in corners:
         if corner["simulation"] not in verdicts:
-            runs = flow.dc_runs(build, cell, corner)
-            verdicts[corner["simulation"]] = {site: [row for row in run["dc"] if not row["works"]]
-                                              for site, run in runs.items() if not run["works"]}
+            verdicts[corner["simulation"]] = flow.dc_failures(build, [cell], corner)[cell]
     rows = []
     for rate in sorted({corner["gr"] for corner in corners}, reverse=True):
         ladder = sorted((corner for corner in corners if corner["gr"] == rate), key=lambda c: c["years"])

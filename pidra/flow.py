@@ -208,34 +208,34 @@ def choose_sample(build):
     corners = _corners(build)
     ageing = load_toml("ageing.toml")
     config = load_toml("cells.toml")
-    specs = config["cells"]
+    aged = config.get("aged", list(config["cells"]))
+
+    # failing sites of every cell at each distinct resistance
     failing = {}
-    for name in specs:
-        for site in [row for row in _sites(build) if row["cell"] == name]:
-            path = _need(_record_path(build, name, site["site"]), "characterise")
-            record = json.loads(path.read_text())
-            for run in record["runs"]:
-                if not run["works"]:
-                    bad = [row for row in run["dc"] if not row["works"]]
-                    failing.setdefault(run["simulation"], []).append(
-                        {"cell": name, "site": site["site"], "states": bad})
+    for corner in {row["simulation"]: row for row in corners}.values():
+        for name, sites in dc_failures(build, list(config["cells"]), corner).items():
+            for site, states in sites.items():
+                failing.setdefault(corner["simulation"], []).append(
+                    {"cell": name, "site": site, "states": states})
     working = [row for row in corners if row["simulation"] not in failing]
     if not working:
         raise FlowError("no default corner keeps every site working")
+
     # the lowest resistance that still works, named by its fastest growth rate
     best = min(working, key=lambda row: (row["resistance"], -row["gr"]))
     configured = sample_corner(corners, ageing)
     result = {"chosen": best["name"], "configured": configured["name"],
-              "resistance": best["resistance"], "failing": failing}
+              "resistance": best["resistance"], "failing": failing, "ci": []}
+    problems = []
+    if best["simulation"] != configured["simulation"]:
+        problems.append(f"the DC scan picks {best['name']} as the sample corner, while "
+                        f"config/ageing.toml names {configured['name']}")
 
     # every CI corner's cells against the DC scan there
-    problems = []
-    result["ci"] = []
-    for corner, listed in ci_corners(corners, ageing, config.get("aged", list(specs))):
-        ended = {cell: sites for cell, sites in
-                 dc_failures(build, config.get("aged", list(specs)), corner).items() if sites}
+    for corner, listed in ci_corners(corners, ageing, aged):
+        ended = {cell: sites for cell, sites in dc_failures(build, aged, corner).items() if sites}
         result["ci"].append({"corner": corner["name"], "cells": listed, "ended": ended})
-        problems += list_errors(corner["name"], listed, ended, config.get("aged", list(specs)))
+        problems += list_errors(corner["name"], listed, ended, aged)
     older = ageing.get("older")
     if older is not None:
         row = next(row for row in corners if row["name"] == older["corner"])
@@ -247,9 +247,6 @@ def choose_sample(build):
 
     (build / "ageing").mkdir(parents=True, exist_ok=True)
     (build / "ageing" / "sample.json").write_text(json.dumps(result, indent=1))
-    if best["simulation"] != configured["simulation"]:
-        problems.insert(0, f"the DC scan picks {best['name']} as the sample corner, while "
-                           f"config/ageing.toml names {configured['name']}")
     if problems:
         raise FlowError("\n  ".join(problems))
     return result
