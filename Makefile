@@ -46,6 +46,7 @@ gridcheck: libraries
 # one site at one corner, for a fault whose patch touches the corner table or
 # the site list; the sample stage is left out because it judges the whole scan
 site: $(VENV)
+	$(if $(and $(CELL),$(SITE),$(CORNER)),,$(error make site needs CELL, SITE and CORNER))
 	$(PIDRA) netlist
 	$(PIDRA) corners
 	$(PIDRA) characterise --cells $(CELL) --sites $(SITE) --corners $(CORNER)

@@ -42,8 +42,9 @@ The findings of the design review are listed in the following table.
        timing, and is left out of that corner's site library with its level.
      - ``tests/test_session.py``:
        ``test_site_fails_just_below_its_edge_and_works_just_above`` (inv_4
-       ``X0_gd`` at 1% either side of 10505.15 Ohm). The report of each cell's
-       age of first failure is on the unmet list as ``pidra:report``.
+       ``X0_gd`` at 1% either side of 10505.15 Ohm). Each cell's last working
+       age, ending site and settled level stand in the README's end-of-life
+       table (``python -m pidra endoflife``, ``tests/test_endoflife.py``).
    * - R3
      - The ebufn_2 disable bench pulled Z through 1 kOhm, which the enabled
        driver cannot hold against.
@@ -467,9 +468,9 @@ under ``pidra:corners`` and ``pidra:release_checks`` until it is built.
        67.9 kOhm), with the cells that still work there.
      - ``signoff/sky130_aged_older.toml`` at 9.5 years, with inv_4, nand3_1
        and buf_8 and their 12 site cells, and its two fault entries, each
-       caught there on a named arc (D2 and D6). Its ``signoff run`` on the
-       ``make`` build of 2026-12-20 passed, with the benches' worst arcs at
-       0.49 to 0.61 of the bound.
+       caught there on a named arc (D2 and D6). Its ``signoff run`` in the
+       ``.ci/run`` of commit ddb5a2d passed on six and on two cores, with the
+       benches' worst arcs at 0.49 to 0.61 of the bound.
    * - D2
      - Signoff simulates the site cells from the product's netlists, whose R
        comes from the product's expression, and the bench compared only the
@@ -485,8 +486,8 @@ under ``pidra:corners`` and ``pidra:release_checks`` until it is built.
        ``X3_gd`` R = 3.1e21 Ohm at the older corner, and the per-site
        comparison at the bench's own 67.9 kOhm caught it on A to Y cell_rise,
        3.68 times the bound at 1.386 ns and 0.65 fF (table 261.4 ps, bench
-       220.9 ps), and on B to Y cell_rise at 37.8 times (fault run of
-       2026-12-20 in a copy of the ``make`` build).
+       220.9 ps), and on B to Y cell_rise at 37.8 times (signoff's fault run
+       in the ``.ci/run`` of commit ddb5a2d).
    * - D3
      - The fault arcs were guesses, and on buf_8 A to X rise the sites
        ``X0_gs`` and ``X0_gd`` move the delay alike.
@@ -501,8 +502,8 @@ under ``pidra:corners`` and ``pidra:release_checks`` until it is built.
        older corner, where the per-site comparison caught it on A to X
        cell_fall, 5.89 times the bound at 4.979 ns and 0.82 fF (table
        739.6 ps from the gate-to-drain circuit, bench 1048.1 ps from the
-       gate-to-source one), and on A to X fall_transition at 8.23 times. The
-       ``growth_sign`` arc is given under D2.
+       gate-to-source one), and on A to X fall_transition at 8.23 times, in
+       the same run. The ``growth_sign`` arc is given under D2.
    * - D4
      - CI on two cores came to about 78 minutes with five cells at two aged
        corners, while the session already ran within 1.12 times a batch
@@ -515,7 +516,9 @@ under ``pidra:corners`` and ``pidra:release_checks`` until it is built.
        reference points); ``make bench`` for the analysis time, which the
        rule cut to 0.73 to 0.82 of the old rule's; the wall time of each
        ``.ci/run`` stage, which came to 2,639 s on two cores and 1,110 s on
-       eight for commit e17fcac (README), so no cell leaves the aged sample;
+       eight for commit e17fcac, and to 3,192 s on two cores and 1,647 s on
+       six with the second corner for commit ddb5a2d (README), so no cell
+       leaves the aged sample;
        ``tests/test_memory.py`` on every session of the run.
    * - D5
      - The method's rule for input-pin sites puts them behind mux2i_1 driving
@@ -701,5 +704,6 @@ table.
        corner, three short of the limit.
      - medium
      - Measured on clean clones before landing, with the order of
-       architecture section 8 applied if two workers pass 60 minutes.
-     - The two-core ``.ci/run`` in the README.
+       architecture section 8 to be applied if two workers passed 60 minutes.
+       The two-core run took 3,192 s (53 minutes), so nothing was cut.
+     - The two-core ``.ci/run`` of commit ddb5a2d in the README.

@@ -8,7 +8,8 @@ import pytest
 from pidra import flow, kit
 from tests.test_flow import CORNERS, write_corners
 
-CONFIGURATIONS = ["signoff/sky130_aged.toml", "signoff/sky130_aged_older.toml"]
+CONFIGURATIONS = sorted(str(path.relative_to(kit.ROOT)) for path in (kit.ROOT / "signoff").glob("sky130_aged*.toml")
+                        if not path.name.endswith(".limits.toml"))
 
 
 def small_build(tmp_path, monkeypatch, failing=()):
@@ -131,6 +132,10 @@ def test_a_configuration_without_a_known_corner_fails(tmp_path, monkeypatch):
 @pytest.mark.parametrize("name", CONFIGURATIONS)
 def test_each_aged_configuration_lists_exactly_the_working_cells(name):
     assert flow.configuration_errors(kit.BUILD, kit.ROOT / name) == []
+
+
+def test_both_aged_configurations_are_held():
+    assert CONFIGURATIONS == ["signoff/sky130_aged.toml", "signoff/sky130_aged_older.toml"]
 
 
 def test_the_older_corner_of_the_flow_matches_its_configuration():

@@ -72,6 +72,7 @@ machine of this project, and are read from the files named beside them.
 | Vdd / I0 | 14.61 TOhm | `build/ageing/i0.json` |
 | distinct resistances of the default corners | 9 (1.40 MOhm to 436 Ohm) | `build/ageing/corners.csv` |
 | CI sample corner | tt_025C_1v80_gr6p4_9y, R = 186.4 kOhm | `build/ageing/sample.json` |
+| second CI corner | tt_025C_1v80_gr6p4_9p5y, R = 67.9 kOhm, with inv_4, nand3_1 and buf_8 | `build/ageing/sample.json` |
 
 The fresh library holds the five cells. Their figures are listed in the
 following table. The kit median errors come from the `signoff run` of
@@ -135,6 +136,31 @@ library agreed with the ebufn_2 A to Z energies within 0.33 of its 1.5% bound
 at both slews. OpenSTA's own lookup of one table equals `pidra/table.py` at
 three points, to the six decimals that it prints (`tests/test_table.py`).
 
+The second CI corner is judged by `signoff/sky130_aged_older.toml`. Its aged
+and site libraries hold inv_4, nand3_1 and buf_8 and their 12 site cells. The
+envelope bench judged them in the six-core `.ci/run` of a clean clone of commit
+ddb5a2d on 2026-12-20, at the bench's own R of 67901.7 Ohm and 10 off-grid
+points a table, with the figures listed in the following table (from
+`build/signoff/sky130_aged_older/spec/envelope_CELL/tt_025C_1v80_gr6p4_9p5y/`).
+
+| cell | tables | aged arcs | site arcs | leakage, aged and site | worst point |
+|---|---|---|---|---|---|
+| inv_4 | 4 | 0.489 | 0.495 | 8.5e-6 | A to Y cell_fall at 0.193 ns and 5.17 fF, `X0_gd` 30.66 ps against 31.65 ps |
+| nand3_1 | 12 | 0.598 | 0.611 | 9.9e-6 | A to Y cell_fall at 1.047 ns and 2.58 fF, `X3_gd` 32.89 ps against 34.11 ps |
+| buf_8 | 4 | 0.577 | 0.445 | 8.6e-6 | A to X fall_transition at 4.87 ns and 565 fF, aged 395.13 ps against 384.06 ps (`X0_gd`) |
+
+In the same run signoff planted the `growth_sign` and `gd_for_gs` faults, each
+built by `make site` on one site at this corner, and the per-site comparison
+caught both. With the exponent's sign flipped, nand3_1 `X3_gd` took
+R = 3.1e21 Ohm and `site_arcs_nand3_1` read 37.8 times the bound (B to Y
+cell_rise at 1.386 ns and 0.65 fF, 317.7 ps in the table against 110.0 ps),
+and A to Y cell_rise moved 3.68 times. With buf_8 `X0_gs` placed gate to
+drain, `site_arcs_buf_8` read 8.23 times (A to X fall_transition at 4.979 ns
+and 0.82 fF), and A to X cell_fall moved 5.89 times (739.6 ps against
+1048.1 ps). Signoff's arcs, logic, liberty and energy items of the 12 site
+cells passed, and `models.differs` covers their pin capacitance as in
+`sky130_aged`.
+
 The sample corner is the oldest default corner at which every site of the five
 cells passes the DC check. The second CI corner is one half-year step older
 (9.5 years at 6.4e-8, 67.9 kOhm), and it holds inv_4, nand3_1 and buf_8, whose
@@ -144,8 +170,8 @@ unmet figures.
 
 The end of life of each cell at the three growth rates is listed in the
 following table. It was printed by `python -m pidra endoflife` from the DC
-scan of all default corners in the `make` run of 2026-12-20 on this machine,
-and a test holds it to the build. A cell's last working age is the oldest
+scan of all default corners in the six-core `.ci/run` of commit ddb5a2d on
+2026-12-20, and a test holds it to the build of every run. A cell's last working age is the oldest
 default corner before the first at which any of its sites fails the DC check,
 and the last column gives each failing site there with its state furthest from
 its rail (output level) or from release (Z current against the enabled drive).
@@ -170,36 +196,41 @@ their rows share their sites and values.
 | buf_8 | 3.2e-08 | 21 | 9.01 | 22 | 3.282 | X0_gd: 1.483 V for a 1 (A) |
 | buf_8 | 1.6e-08 | 42 | 9.01 | 44 | 3.282 | X0_gd: 1.483 V for a 1 (A) |
 
-The `.ci/run` wall times of clean clones of commit e17fcac on 2026-12-20 are
-listed in the following table. The two-core and six-core runs were made at
-once on this 8-core machine (AMD EPYC), pinned with `taskset`, and the
-eight-core run alone after them. Each stage prints its own time.
+The `.ci/run` wall times with both aged corners are listed in the following
+table. The two-core and six-core runs were made at once on clean clones of
+commit ddb5a2d on 2026-12-20, pinned with `taskset` to separate cores of this
+8-core machine (AMD EPYC), and the eight-core run alone on a clean clone of
+commit 1efe0b8, which changed no figure. Each stage prints its own time.
 
 | step | eight cores | six cores | two cores |
 |---|---|---|---|
-| `pidra characterise` | 458 s | 625 s | 1,808 s |
-| pytest (488 passed, 3 listed misses) | 462 s | 471 s | 495 s |
-| `make check` in all | 975 s | 1,147 s | 2,362 s |
-| `signoff run` of `sky130_fresh`, with the disable bench and its fault | 33 s | 35 s | 38 s |
-| `signoff run` of `sky130_aged`, with five envelope benches and the fault | 102 s | 148 s | 239 s |
-| `.ci/run` in all | 1,110 s | 1,330 s | 2,639 s |
+| `pidra characterise` | 639 s | 811 s | 2,197 s |
+| pytest (540 passed, 3 listed misses) | 426 s | 491 s | 431 s |
+| `make check` in all | 1,113 s | 1,353 s | 2,686 s |
+| `signoff run` of `sky130_fresh`, with the disable bench and its fault | 39 s | 35 s | 35 s |
+| `signoff run` of `sky130_aged`, with five envelope benches and the fault | 101 s | 132 s | 294 s |
+| `signoff run` of `sky130_aged_older`, with three benches and two faults | 121 s | 127 s | 177 s |
+| `.ci/run` in all | 1,374 s | 1,647 s | 3,192 s |
 
-Two workers stay within the 60 minutes, so CI keeps all five cells in the
-aged sample and leaves none out. pytest runs its simulations one or two at a
-time, so it takes about the same time on any number of cores.
+Two workers stay within the 60 minutes with the second corner (53 minutes), so
+CI keeps all five cells in the aged sample and leaves none out. The second
+corner added 389 s of characterisation and 177 s of signoff on two cores.
+pytest runs its simulations one or two at a time, so it takes about the same
+time on any number of cores.
 
 The characterisation sessions of the two-core run are listed in the following
-table, from `build/records/CELL/*.json`. Each site runs the same transients as
-the fresh cell, and every session of the run held 106.8 to 107.2 MB when it
+table, from `build/records/CELL/*.json`. The sites of inv_4, nand3_1 and buf_8
+run the fresh cell's transients once at each CI corner, and those of mux2i_1
+and ebufn_2 once. Every session of the run held 106.8 to 107.3 MB when it
 ended.
 
 | cell | sessions | transients | session time (s) | per transient (ms) |
 |---|---|---|---|---|
-| inv_4 | 1 fresh, 2 sites | 302 + 604 | 34 + 69 | 112 and 115 |
-| nand3_1 | 1 fresh, 6 sites | 864 + 5,184 | 77 + 422 | 89 and 81 |
-| mux2i_1 | 1 fresh, 9 sites | 1,464 + 13,176 | 156 + 1,368 | 106 and 104 |
-| ebufn_2 | 1 fresh, 8 sites | 782 + 6,256 | 112 + 979 | 143 and 156 |
-| buf_8 | 1 fresh, 4 sites | 338 + 1,352 | 73 + 313 | 216 and 232 |
+| inv_4 | 1 fresh, 2 sites | 302 + 1,208 | 34 + 118 | 111 and 97 |
+| nand3_1 | 1 fresh, 6 sites | 864 + 10,368 | 73 + 764 | 85 and 74 |
+| mux2i_1 | 1 fresh, 9 sites | 1,464 + 13,176 | 180 + 1,492 | 123 and 113 |
+| ebufn_2 | 1 fresh, 8 sites | 782 + 6,256 | 120 + 843 | 154 and 135 |
+| buf_8 | 1 fresh, 4 sites | 338 + 2,704 | 81 + 673 | 239 and 249 |
 
 ## 5. Benchmarks
 
