@@ -171,10 +171,11 @@ unmet figures.
 The end of life of each cell at the three growth rates is listed in the
 following table. It was printed by `python -m pidra endoflife` from the DC
 scan of all default corners in the six-core `.ci/run` of commit ddb5a2d on
-2026-12-20, and a test holds it to the build of every run. A cell's last working age is the oldest
-default corner before the first at which any of its sites fails the DC check,
-and the last column gives each failing site there with its state furthest from
-its rail (output level) or from release (Z current against the enabled drive).
+2026-12-20, and a test holds it to the build of every run. A cell's last
+working age is the oldest default corner before the first at which any of its
+sites fails the DC check, and the last column gives each failing site there
+with its state furthest from its rail (output level) or from release (Z
+current against the enabled drive).
 The three rates reach each resistance at ages in the ratio 4 to 2 to 1, so
 their rows share their sites and values.
 
