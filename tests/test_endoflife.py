@@ -2,11 +2,11 @@
 # test_endoflife.py : last working age per cell from the DC scan
 # ----------------------------------------------------------------------------
 import json
-import re
+import subprocess
 
 import pytest
 
-from pidra import endoflife, flow, kit
+from pidra import ageing, endoflife, flow, kit
 from tests.test_flow import write_corners
 
 LADDER = [
@@ -133,4 +133,38 @@ def test_each_ending_names_a_failing_dc_row_of_the_build():
         if row["last"] is not None:
             before = flow.dc_runs(kit.BUILD, row["cell"], corners[row["last"]["name"]])
             assert all(run["works"] for run in before.values())
-    assert re.search(r"\d", endoflife.markdown(endoflife.scan(kit.BUILD)))
+
+
+SECOND_DECK = """\
+* inv_4 with a resistor from A to Y, A low
+.lib {model_lib} tt
+.include {netlist}
+.temp 25
+Vvpwr vpwr 0 1.8
+Vvgnd vgnd 0 0
+Va    a    0 0
+Rsbd  a    y {resistance!r}
+Xdut  a vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__inv_4
+.control
+set num_threads=1
+op
+print v(y)
+.endc
+.end
+"""
+
+
+@pytest.mark.spice
+def test_inv_4_ending_level_agrees_with_a_second_simulation(tmp_path):
+    # X0_gd places Rsbd from A to Y, both ports, so a resistor outside the kit cell is the same circuit
+    row = next(row for row in endoflife.scan(kit.BUILD)
+               if row["cell"] == "sky130_fd_sc_hd__inv_4" and row["gr"] == 6.4e-8)
+    (state,) = [entry for entry in row["failing"]["X0_gd"] if entry["state"] == "!A"]
+    deck = tmp_path / "deck.sp"
+    deck.write_text(SECOND_DECK.format(model_lib=kit.model_lib(), resistance=row["end"]["resistance"],
+                                       netlist=kit.BUILD / "netlists" / "sky130_fd_sc_hd__inv_4.sp"))
+    subprocess.run(["ngspice", "-b", "-o", "deck.log", "deck.sp"], cwd=tmp_path, check=True,
+                   stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, timeout=300)
+    level = ageing.read_measurement((tmp_path / "deck.log").read_text(), "v(y)", deck, tmp_path / "deck.log")
+    assert state["level"] == pytest.approx(level, abs=1e-3)
+    assert 1.5 < level < 0.9 * kit.VDD

@@ -175,9 +175,11 @@ scan of all default corners in the six-core `.ci/run` of commit ddb5a2d on
 working age is the oldest default corner before the first at which any of its
 sites fails the DC check, and the last column gives each failing site there
 with its state furthest from its rail (output level) or from release (Z
-current against the enabled drive).
-The three rates reach each resistance at ages in the ratio 4 to 2 to 1, so
-their rows share their sites and values.
+current against the enabled drive). A plain ngspice deck of inv_4 with a
+9.01 kOhm resistor from A to Y, as a second simulation, settles Y at the
+table's 1.5898 V (`tests/test_endoflife.py`, in every run). The three rates
+reach each resistance at ages in the ratio 4 to 2 to 1, so their rows share
+their sites and values.
 
 | cell | growth rate (1/s) | last working age (y) | R (kOhm) | ends at (y) | R at the end (kOhm) | ending site: settled value (state) |
 |---|---|---|---|---|---|---|
