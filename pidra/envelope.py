@@ -173,20 +173,10 @@ def stage(build=kit.BUILD, scope="sample"):
     """Aged library of each corner in scope; a cell with a failing site is left out."""
     config = flow.load_toml("cells.toml")
     specs, aged = config["cells"], config["aged"]
-    corners = flow._corners(build)
-    if scope == "sample":
-        chosen = flow.ci_corners(corners, flow.load_toml("ageing.toml"), aged)
-    else:
-        chosen = [(row, aged) for row in corners]
     written = []
-    for corner, cells in chosen:
-        entries, ended = [], {}
-        for name in aged:
-            if name not in cells:
-                failing = flow.dc_failures(build, [name], corner)[name]
-                if failing:
-                    ended[name] = failing
-                continue
+    for corner, cells, ended in flow.corners_in_scope(build, scope, aged):
+        entries = []
+        for name in cells:
             runs, failing = flow.site_runs(build, name, corner)
             if failing:
                 ended[name] = failing

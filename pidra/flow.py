@@ -203,6 +203,21 @@ def dc_failures(build, cells, corner):
     return result
 
 
+def corners_in_scope(build, scope, aged):
+    """Corners a library stage writes, each with the cells timed there and the others that have ended."""
+    corners = _corners(build)
+    if scope == "sample":
+        chosen = ci_corners(corners, load_toml("ageing.toml"), aged)
+    else:
+        chosen = [(row, list(aged)) for row in corners]
+    result = []
+    for corner, cells in chosen:
+        others = [name for name in aged if name not in cells]
+        ended = {name: sites for name, sites in dc_failures(build, others, corner).items() if sites}
+        result.append((corner, cells, ended))
+    return result
+
+
 def choose_sample(build):
     """Oldest default corner at which every site of every cell holds logic levels."""
     corners = _corners(build)
@@ -211,12 +226,13 @@ def choose_sample(build):
     aged = config.get("aged", list(config["cells"]))
 
     # failing sites of every cell at each distinct resistance
+    scan = {corner["simulation"]: dc_failures(build, list(config["cells"]), corner)
+            for corner in {row["simulation"]: row for row in corners}.values()}
     failing = {}
-    for corner in {row["simulation"]: row for row in corners}.values():
-        for name, sites in dc_failures(build, list(config["cells"]), corner).items():
+    for simulation, cells in scan.items():
+        for name, sites in cells.items():
             for site, states in sites.items():
-                failing.setdefault(corner["simulation"], []).append(
-                    {"cell": name, "site": site, "states": states})
+                failing.setdefault(simulation, []).append({"cell": name, "site": site, "states": states})
     working = [row for row in corners if row["simulation"] not in failing]
     if not working:
         raise FlowError("no default corner keeps every site working")
@@ -233,7 +249,7 @@ def choose_sample(build):
 
     # every CI corner's cells against the DC scan there
     for corner, listed in ci_corners(corners, ageing, aged):
-        ended = {cell: sites for cell, sites in dc_failures(build, aged, corner).items() if sites}
+        ended = {cell: sites for cell, sites in scan[corner["simulation"]].items() if cell in aged and sites}
         result["ci"].append({"corner": corner["name"], "cells": listed, "ended": ended})
         problems += list_errors(corner["name"], listed, ended, aged)
     older = ageing.get("older")
@@ -411,8 +427,6 @@ def libraries(build, scope="sample"):
     config = load_toml("cells.toml")
     specs = config["cells"]
     fresh, aged = config["fresh"], config["aged"]
-    corners = _corners(build)
-    ageing = load_toml("ageing.toml")
     written = []
 
     # fresh library
@@ -432,15 +446,9 @@ def libraries(build, scope="sample"):
 
     # site libraries, one per corner in scope; a cell with any site that fails
     # the DC check there leaves the corner whole, with all of its sites
-    chosen = ci_corners(corners, ageing, aged) if scope == "sample" else [(row, aged) for row in corners]
-    for corner, cells in chosen:
-        entries, ended = [], {}
-        for name in aged:
-            if name not in cells:
-                failing = dc_failures(build, [name], corner)[name]
-                if failing:
-                    ended[name] = failing
-                continue
+    for corner, cells, ended in corners_in_scope(build, scope, aged):
+        entries = []
+        for name in cells:
             cell = read_subckt(name, build / "netlists" / f"{name}.sp")
             runs, failing = site_runs(build, name, corner)
             if failing:
