@@ -4,13 +4,13 @@
 PYTHON   := .venv/bin/python
 VENV     := .venv/installed
 PIDRA    := $(PYTHON) -m pidra
-PACKAGES := numpy scipy liberty-parser==0.0.29 pytest
+PACKAGES := numpy scipy liberty-parser==0.0.29 pytest pytest-xdist==3.9.0
 
 .PHONY: all netlist i0 corners characterise sample endoflife libraries envelope gridcheck site test signoff check bench clean
 
 all: envelope
 
-# python packages that the project imports
+# python packages that the project and its tests use
 $(VENV):
 	python3 -m venv .venv
 	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir $(PACKAGES)
@@ -53,8 +53,10 @@ site: $(VENV)
 	$(PIDRA) libraries
 	$(PIDRA) envelope
 
+# one worker a core that this process may use, each test on its worker's core;
+# the tests of one xdist group share a simulation and run on one worker
 test: $(VENV)
-	$(PYTHON) -m pytest -q
+	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -n auto --dist loadgroup --no-loadscope-reorder --durations=10
 
 # every configuration runs whole, then the unmet list is printed
 signoff: envelope

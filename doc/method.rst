@@ -44,11 +44,16 @@ rerun                  once with the window after the ramp doubled, then the cel
 The step was the whole run over 2000 for every window until the aged sample
 grew to all five cells, and the analysis itself took nearly all of a
 session's time. A window of set length is far longer than the edge in it, so
-it keeps the finer step. ``tests/test_step_rule.py`` runs every fresh cell on
-a grid of three slews (first, middle, last) and its three smallest loads
-under both rules, and holds every delay and slew within a tenth of the
-specification's bound (0.5% or 0.2 ps) of the old rule. The largest move was
-0.57 of that tenth (mux2i_1 S to Y fall transition at 1.6 ns). A bare window
+it keeps the finer step. ``tests/test_step_rule.py`` runs every fresh cell
+under the old rule on a grid of three slews (first, middle, last) and its
+three smallest loads, and holds every delay and slew of the build's fresh
+runs at those points within a tenth of the specification's bound (0.5% or
+0.2 ps) of it. The build's windows follow the neighbours of the full grid,
+so they are those of the library itself. The largest move was 0.57 of that
+tenth (mux2i_1 S to Y fall transition at 1.6 ns), both when the test ran the
+current rule on the small grid as well and in its run against the build of
+2026-12-20, where inv_4 moved from 0.074 to 0.081 and no other cell's
+largest move changed in the third decimal. A bare window
 over 1500 for every run moved the ebufn_2 disable transition at 5 ps by 1.1
 tenths and was not taken.
 

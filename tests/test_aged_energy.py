@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_aged_energy.py : aged ebufn_2 energy check parts and real runs
 # ----------------------------------------------------------------------------
+import functools
 import json
 import re
 import subprocess
@@ -23,6 +24,7 @@ SITES    = CASES / "aged_energy_sites.csv"
 CORNERS  = CASES / "aged_energy_corners.csv"
 FRESH    = ROOT / "lib" / "tt_025C_1v80.lib"
 CORNER   = "tt_025C_1v80_gr6p4_9y"
+OPEN     = "X1_gd"          # the site of the fresh run
 AGED     = ROOT / "build" / "lib" / f"{CORNER}.lib"
 
 SHARE    = check.read_bound()
@@ -682,13 +684,27 @@ def simulated(work):
 
 
 @pytest.mark.spice
-def test_fresh_library_with_open_sites(tmp_path):
-    """Every site at 1e15 Ohm: the fresh tables against the site runs."""
+@pytest.mark.long(4)
+def test_fresh_library_with_open_sites(tmp_path, monkeypatch, capsys):
+    """A site at 1e15 Ohm: the fresh tables against its run, by the command's main.
+
+    At 1e15 Ohm every site is the fresh circuit with a resistor that carries
+    femtoamperes, so one site stands for the eight and saves seven decks."""
     assert FRESH.is_file(), f"no fresh library at {FRESH}"
+    sites = tmp_path / "sites.csv"
+    sites.write_text("".join(line for line in check.SITES_FILE.read_text().splitlines(keepends=True)
+                             if line.startswith(("#", "cell,", f"{check.CELL},{OPEN},"))))
+    monkeypatch.setattr(check, "measure", functools.partial(check.measure, sites_file=sites))
     work = tmp_path / "runs"
-    result, figures = run_command(FRESH, work, "--resistance", "1e15")
-    assert result.returncode == 0, result.stdout + result.stderr
+    code = check.main(["--library", str(FRESH), "--resistance", "1e15", "--work", str(work),
+                       "--jobs", "1"])
+    captured = capsys.readouterr()
+    figures = {name: float(value) for name, _, value
+               in (line.partition(" = ") for line in captured.out.splitlines())}
+    assert code == 0, captured.out + captured.err
     assert list(figures) == [f"{label}_{edge}_ratio" for label, edge in KEYS] + ["worst_ratio"]
+    assert [site["site"] for site in json.loads((work / check.DETAIL_FILE).read_text())["sites"]] \
+        == [OPEN]
     assert figures["worst_ratio"] <= 1
 
 
@@ -702,7 +718,7 @@ def aged_run(tmp_path_factory):
     except AgedEnergyError as error:
         pytest.fail(f"the aged library holds no usable ebufn_2 internal energy: {error}")
     work = tmp_path_factory.mktemp("aged_energy") / "runs"
-    result, figures = run_command(AGED, work, "--corner", CORNER)
+    result, figures = run_command(AGED, work, "--corner", CORNER, "--jobs", "1")
     if sorted(figures) != sorted([f"{label}_{edge}_ratio" for label, edge in KEYS]
                                  + ["worst_ratio"]):
         pytest.fail(f"the check did not finish:\n{result.stdout}{result.stderr}")
@@ -713,6 +729,8 @@ def aged_run(tmp_path_factory):
 
 
 @pytest.mark.spice
+@pytest.mark.long(1)
+@pytest.mark.xdist_group("aged_energy_run")
 @pytest.mark.parametrize("key", KEYS, ids=lambda key: "_".join(key))
 def test_aged_library_against_site_runs(aged_run, key):
     _, figures, _ = aged_run
@@ -721,12 +739,16 @@ def test_aged_library_against_site_runs(aged_run, key):
 
 
 @pytest.mark.spice
+@pytest.mark.long(1)
+@pytest.mark.xdist_group("aged_energy_run")
 def test_aged_command_exit_follows_the_ratios(aged_run):
     result, figures, _ = aged_run
     assert result.returncode == (0 if figures["worst_ratio"] <= 1 else 1), result.stderr
 
 
 @pytest.mark.spice
+@pytest.mark.long(1)
+@pytest.mark.xdist_group("aged_energy_run")
 @pytest.mark.parametrize("name, change", [("doubled", doubled), ("swapped", swapped)])
 def test_aged_figures_catch_doubled_and_swapped_tables(aged_run, tmp_path, name, change):
     _, _, values = aged_run

@@ -1,13 +1,14 @@
 # ----------------------------------------------------------------------------
 # test_ageing.py : defect current, R_SBD and corner table
 # ----------------------------------------------------------------------------
+import json
 import math
 import shutil
 from pathlib import Path
 
 import pytest
 
-from pidra import ageing
+from pidra import ageing, kit
 from pidra.ageing import AgeingError
 
 CASES = Path(__file__).parent / "cases"
@@ -16,14 +17,15 @@ YEAR = 365.25 * 86400     # s
 
 
 @pytest.fixture(scope="module")
-def measured(tmp_path_factory):
-    build = tmp_path_factory.mktemp("build")
-    record = ageing.measure_i0(build)
-    return build, record
+def measured():
+    """The record that make's defect current stage measured and wrote."""
+    path = kit.BUILD / "ageing" / "i0.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; make measures I0 before the tests run")
+    return kit.BUILD, json.loads(path.read_text())
 
 
 # ---------------------------------------------------------------- I0 bench
-@pytest.mark.spice
 def test_i0_bench_at_two_gmin(measured):
     build, record = measured
     on_disk = ageing.load_i0(build / "ageing" / "i0.json")
@@ -39,7 +41,6 @@ def test_i0_bench_at_two_gmin(measured):
     assert record["device"] == {"model": "sky130_fd_pr__nfet_01v8", "w_um": 0.65, "l_um": 0.15}
 
 
-@pytest.mark.spice
 def test_inv_4_leakage_per_nmos(measured):
     _, record = measured
     per_nmos = record["inv_4"]["leakage_per_nmos"]

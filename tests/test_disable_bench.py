@@ -181,10 +181,10 @@ def environment(root, header=SETTINGS, netlist=SETTINGS):
                 SIGNOFF_CORNER="tt_025C_1v80", SIGNOFF_VDD="1.8", SIGNOFF_TEMP="25")
 
 
-def run_bench(root, variables, library=LIBRARY, settings=SETTINGS):
+def run_bench(root, variables, library=LIBRARY, settings=SETTINGS, *extra):
     return subprocess.run([sys.executable, "-m", "pidra.checks.disable_bench", "--cell", CELL,
                            "--library", str(library), "--limits", str(LIMITS),
-                           "--settings", str(settings)],
+                           "--settings", str(settings), *extra],
                           cwd=root, env=variables, capture_output=True, text=True)
 
 
@@ -218,11 +218,12 @@ def short_run(tmp_path_factory):
     netlist.write_text(f".include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n")
     settings = root / "checks.toml"
     settings.write_text(SETTINGS.read_text().replace("points         = 10", "points         = 2"))
-    result = run_bench(root, environment(root, header, netlist), settings=settings)
+    result = run_bench(root, environment(root, header, netlist), LIBRARY, settings, "--jobs", "1")
     return root, result
 
 
 @pytest.mark.spice
+@pytest.mark.xdist_group("disable_short_run")
 def test_short_run(short_run):
     root, result = short_run
     assert result.returncode == 0, result.stderr
@@ -260,6 +261,7 @@ def faulty(view, fault):
 
 
 @pytest.mark.spice
+@pytest.mark.xdist_group("disable_short_run")
 @pytest.mark.parametrize("fault", ["none", "both doubled", "rise doubled", "fall doubled",
                                    "swapped"])
 def test_second_simulation_catches_faults(short_run, fault):

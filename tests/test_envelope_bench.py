@@ -696,7 +696,7 @@ def test_two_points_end_to_end(tmp_path):
                       ".temp 25\n.param vdd=1.8\n.param years=9.0\n.param gr=6.4e-08\n")
     netlist = pdk / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
-    result = run_bench(root, environment(root, header, netlist), "--points", "2")
+    result = run_bench(root, environment(root, header, netlist), "--points", "2", "--jobs", "1")
     assert result.returncode == 0, result.stderr
     figures = {}
     for line in result.stdout.splitlines():
@@ -753,7 +753,7 @@ def test_three_state_end_to_end_at_fresh(tmp_path):
     netlist = pdk / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
     variables = dict(environment(root, header, netlist), SIGNOFF_YEARS="0")
 
-    result = run_bench(root, variables, "--points", "1", "--jobs", "2", cell=EBUFN_CELL)
+    result = run_bench(root, variables, "--points", "1", "--jobs", "1", cell=EBUFN_CELL)
     assert result.returncode == 0, result.stderr
     figures = dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in result.stdout.splitlines())
     assert float(figures["resistance_ohm"]) == pytest.approx(1e15)

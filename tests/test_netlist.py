@@ -141,11 +141,14 @@ Xown a 0 0 vdd vdd yown {own}
 Ckit ykit 0 10f
 Cown yown 0 10f
 
-.tran 0.1p 2.4n
-.meas tran kit_fall trig v(a) val=0.9 rise=1 targ v(ykit) val=0.9 fall=1
-.meas tran own_fall trig v(a) val=0.9 rise=1 targ v(yown) val=0.9 fall=1
-.meas tran kit_rise trig v(a) val=0.9 fall=1 targ v(ykit) val=0.9 rise=1
-.meas tran own_rise trig v(a) val=0.9 fall=1 targ v(yown) val=0.9 rise=1
+.control
+set num_threads=1
+tran 0.1p 2.4n
+meas tran kit_fall trig v(a) val=0.9 rise=1 targ v(ykit) val=0.9 fall=1
+meas tran own_fall trig v(a) val=0.9 rise=1 targ v(yown) val=0.9 fall=1
+meas tran kit_rise trig v(a) val=0.9 fall=1 targ v(ykit) val=0.9 rise=1
+meas tran own_rise trig v(a) val=0.9 fall=1 targ v(yown) val=0.9 rise=1
+.endc
 .end
 """
 

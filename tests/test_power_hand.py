@@ -552,12 +552,13 @@ def test_command_without_netlists(tmp_path, capsys):
 
 # ---------------------------------------------------------------- real run
 @pytest.mark.spice
+@pytest.mark.long(3)
 def test_fresh_library_against_direct_runs(tmp_path):
     """Six transients by the command line; their figures also judge doubled and swapped tables."""
     assert LIBRARY.is_file(), f"no fresh library at {LIBRARY}; the build writes it"
     work = tmp_path / "runs"
     result = subprocess.run([sys.executable, "-m", "pidra.checks.power_hand",
-                             "--library", str(LIBRARY), "--work", str(work)],
+                             "--library", str(LIBRARY), "--work", str(work), "--jobs", "1"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert len(result.stdout.splitlines()) == 6, result.stdout

@@ -1,26 +1,20 @@
 # ----------------------------------------------------------------------------
 # test_second_simulation.py : leakage and pin capacitance against batch decks
 # ----------------------------------------------------------------------------
-import json
 import re
 import subprocess
 
 import pytest
 
 from pidra import flow, kit
-from conftest import run_jobs
-from test_session import CELL, job
+from conftest import build_run
+from test_session import CELL
 
-SAMPLE_OHMS = 186401.68     # tt_025C_1v80_gr6p4_9y, from the corners stage
+SAMPLE = "tt_025C_1v80_gr6p4_9y"
+SAMPLE_OHMS = 186401.68     # SAMPLE, from the corners stage, to 1e-7
 START = 20e-12
 SLEW = 0.07e-9
 LOAD = 2.2e-15
-
-
-def small_spec():
-    spec = flow.load_toml("cells.toml")["cells"][CELL]
-    # the capacitance reference point (slew index 3, load index 2) is 70 ps, 2.2 fF
-    return dict(spec, slews=[0.005, 0.0125, 0.03, 0.07], loads=[0.0004, 0.0012, 0.0022])
 
 
 def batch(tmp_path, name, body):
@@ -59,6 +53,7 @@ Va a 0 pulse({low} {high} {START} {ramp} {ramp} 1 2)
 {cell_line(rsbd)}
 Cl y 0 {LOAD}
 .control
+set num_threads=1
 tran 0.2p {stop}
 meas tran qa integ i(Va) from={START} to={stop}
 {resistor}
@@ -81,6 +76,7 @@ X1 a 0 0 vpwr vpwr y {CELL}
 Rsbd acopy y {SAMPLE_OHMS}
 Cl y 0 {LOAD}
 .control
+set num_threads=1
 tran 0.2p {stop}
 meas tran qa integ i(Va) from={START} to={stop}
 .endc
@@ -88,14 +84,19 @@ meas tran qa integ i(Va) from={START} to={stop}
 
 
 @pytest.fixture(scope="module")
-def records(fresh_netlists):
-    build = fresh_netlists
-    jobs = [job(build, "second_fresh", None, [("fresh", None, True)], small_spec()),
-            job(build, "second_gs", "X0_gs", [("sample", SAMPLE_OHMS, True)], small_spec()),
-            job(build, "second_gd", "X0_gd", [("sample", SAMPLE_OHMS, True)], small_spec())]
-    results = run_jobs(jobs)
-    assert all(error is None for _, error in results), results
-    return [json.loads(open(path).read())["runs"][0] for path, _ in results]
+def records():
+    """The build's runs of the fresh cell, X0_gs and X0_gd, which measured leakage
+    and the pin capacitance at the batch decks' point."""
+    spec = flow.load_toml("cells.toml")["cells"][CELL]
+    reference = flow.load_toml("method.toml")["capacitance"]
+    assert spec["slews"][reference["slew_index"]] * 1e-9 == pytest.approx(SLEW, rel=1e-12)
+    assert spec["loads"][reference["load_index"]] * 1e-12 == pytest.approx(LOAD, rel=1e-12)
+    runs = [build_run(CELL, None, kit.CORNER)[1],
+            build_run(CELL, "X0_gs", SAMPLE)[1],
+            build_run(CELL, "X0_gd", SAMPLE)[1]]
+    for run in runs[1:]:
+        assert run["resistance"] == pytest.approx(SAMPLE_OHMS, rel=1e-7)
+    return runs
 
 
 @pytest.mark.spice
@@ -108,6 +109,7 @@ Vdd vpwr 0 1.8
 Va a 0 {level}
 {cell_line(None)}
 .control
+set num_threads=1
 op
 let p = -1.8 * i(Vdd) - {level} * i(Va)
 print p
@@ -117,7 +119,6 @@ print p
         assert ours == pytest.approx(values["p"], rel=1e-3)
 
 
-@pytest.mark.spice
 def test_site_leakage_against_vdd_squared_over_r(records):
     site = records[1]
     high = next(row["power"] for row in site["leakage"] if row["state"] == "A")

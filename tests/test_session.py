@@ -194,20 +194,37 @@ def _output_after_disable(bench_job, slew, load):
         bench.close()
 
 
+@pytest.fixture(scope="module")
+def disable_levels(fresh_netlists):
+    """Z levels of both disable edges of a site, simulated once a site; the two
+    edges of a site share an xdist group, so they run on the same worker."""
+    levels = {}
+
+    def of(site):
+        if site not in levels:
+            bench_job = job(fresh_netlists, f"disable_{site}", site, [("aged", AGED_OHMS, True)],
+                            cell=BUFFER_CELL)
+            levels[site] = _in_child(_output_after_disable, bench_job, 0.005e-9, 0.0025e-12)
+        return levels[site]
+    return of
+
+
 @pytest.mark.spice
 @pytest.mark.parametrize("site, output_edge", [
-    ("X7_gs", "rise"), ("X7_gs", "fall"),
-    pytest.param("X1_gd", "rise", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "X1_gd at 186.4 kOhm, 0-to-Z: Rsbd pulls Z from 0.013 V to 1.750 V within the 3 ns window "
-        "(slew 0.005 ns, load 0.0025 pF), which no DC sweep shows, so the supply share of its "
-        "Rsbd current after the edge is taken from the enabled levels"))),
-    pytest.param("X1_gd", "fall", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "X1_gd at 186.4 kOhm, 1-to-Z: Rsbd pulls Z from 1.759 V to 0.059 V within the 3 ns window "
-        "(slew 0.005 ns, load 0.0025 pF)")))])
-def test_output_keeps_its_level_after_a_disable_edge(fresh_netlists, site, output_edge):
+    pytest.param("X7_gs", "rise", marks=pytest.mark.xdist_group("disable_X7_gs")),
+    pytest.param("X7_gs", "fall", marks=pytest.mark.xdist_group("disable_X7_gs")),
+    pytest.param("X1_gd", "rise", marks=[pytest.mark.xdist_group("disable_X1_gd"), pytest.mark.xfail(
+        strict=True, raises=AssertionError, reason=(
+            "X1_gd at 186.4 kOhm, 0-to-Z: Rsbd pulls Z from 0.013 V to 1.750 V within the 3 ns window "
+            "(slew 0.005 ns, load 0.0025 pF), which no DC sweep shows, so the supply share of its "
+            "Rsbd current after the edge is taken from the enabled levels"))]),
+    pytest.param("X1_gd", "fall", marks=[pytest.mark.xdist_group("disable_X1_gd"), pytest.mark.xfail(
+        strict=True, raises=AssertionError, reason=(
+            "X1_gd at 186.4 kOhm, 1-to-Z: Rsbd pulls Z from 1.759 V to 0.059 V within the 3 ns window "
+            "(slew 0.005 ns, load 0.0025 pF)"))])])
+def test_output_keeps_its_level_after_a_disable_edge(disable_levels, site, output_edge):
     # a disable run takes Z's level on the load as held for the whole window
-    bench_job = job(fresh_netlists, f"disable_{site}", site, [("aged", AGED_OHMS, True)], cell=BUFFER_CELL)
-    start, end = _in_child(_output_after_disable, bench_job, 0.005e-9, 0.0025e-12)[output_edge]
+    start, end = disable_levels(site)[output_edge]
     share = flow.load_toml("method.toml")["dc"]["rail_share"]
     assert abs(end - start) <= share * 1.8
 

@@ -6,8 +6,8 @@ import json
 
 import pytest
 
-from pidra import flow, session
-from conftest import run_jobs
+from pidra import flow, kit, session
+from conftest import build_run, run_jobs
 
 # The largest time step was the window over 2000 until it was loosened to cut
 # the analysis time. Every delay and slew at the reference points must stay
@@ -55,6 +55,16 @@ def _tables(path):
             for arc in arcs}
 
 
+def _build_tables(record, run, slews, loads):
+    """The build's delay and transition tables at the reference points."""
+    grid = record["grid"]
+    rows = [grid["slews"].index(slew) for slew in slews]
+    columns = [grid["loads"].index(load) for load in loads]
+    return {(arc["pin"], arc["timing_type"], arc["sense"], arc["when"], arc["output_edge"]):
+            {kind: [[arc[kind][i][j] for j in columns] for i in rows] for kind in ("delay", "transition")}
+            for arc in run["arcs"]}
+
+
 # ---------------------------------------------------------------- helpers
 def test_moved_picks_the_larger_move_in_either_order():
     share, floor = 0.005, 0.2e-12
@@ -81,35 +91,39 @@ def test_moved_fails_on_a_missing_arc():
 
 # ---------------------------------------------------------------- runs
 @pytest.mark.spice
+@pytest.mark.long(2)
 def test_current_step_rule_holds_the_replaced_one(fresh_netlists, tmp_path):
+    # The current rule's values are the build's fresh runs at the reference
+    # points, whose windows follow the neighbours of the full grid. The
+    # replaced rule runs on the three-point grid, where the window at the
+    # middle and last slew follows the slew before it there.
     build = fresh_netlists
     method = flow.load_toml("method.toml")
     assert method["transient"]["steps"] != REPLACED_STEPS
     # capacitance reference point inside the three-point grid
-    method["capacitance"].update(slew_index=1, load_index=1)
     replaced = copy.deepcopy(method)
+    replaced["capacitance"].update(slew_index=1, load_index=1)
     replaced["transient"]["steps"] = REPLACED_STEPS
 
     jobs, pairs = [], []
     specs = flow.load_toml("cells.toml")["cells"]
     for cell, spec in specs.items():
-        grid = dict(spec, slews=reference_slews(spec["slews"]), loads=reference_loads(spec["loads"]))
-        paths = []
-        for label, rule in (("replaced", replaced), ("current", method)):
-            run_dir = tmp_path / cell / label
-            job = session.Job(cell=cell, spec=grid, method=rule,
-                              netlist=build / "netlists" / f"{cell}.sp",
-                              run_dir=run_dir, record=run_dir / "record.json",
-                              runs=[("fresh", None, True)])
-            jobs.append(job)
-            paths.append(job.record)
-        pairs.append((cell, *paths))
+        slews, loads = reference_slews(spec["slews"]), reference_loads(spec["loads"])
+        record, run = build_run(cell, None, kit.CORNER)
+        assert record["grid"] == {"slews": spec["slews"], "loads": spec["loads"]}, cell
+        run_dir = tmp_path / cell / "replaced"
+        job = session.Job(cell=cell, spec=dict(spec, slews=slews, loads=loads), method=replaced,
+                          netlist=build / "netlists" / f"{cell}.sp",
+                          run_dir=run_dir, record=run_dir / "record.json",
+                          runs=[("fresh", None, True)])
+        jobs.append(job)
+        pairs.append((cell, job.record, _build_tables(record, run, slews, loads)))
 
     errors = [error for _, error in run_jobs(jobs) if error]
     assert not errors, errors
 
     share, floor = tenth_of_bound()
-    results = [(cell, *moved(_tables(before), _tables(after), share, floor))
+    results = [(cell, *moved(_tables(before), after, share, floor))
                for cell, before, after in pairs]
     report = "\n".join(f"{cell}: {ratio:.3f} of a tenth of the bound at {where}"
                        for cell, ratio, where in results)

@@ -25,6 +25,7 @@ from pidra.table import TableError
 # ---------------------------------------------------------------- settings
 CHECKS_FILE     = Path("config/checks.toml")
 DETAIL_FILE     = "disable.json"
+JOBS            = 2         # ngspice processes at once, one a table
 SETTING_KEYS    = ["points", "seed", "second_share", "second_slew_ns", "second_load_pf"]
 TABLE_LEVELS    = {"cell_rise": False, "cell_fall": True}     # Z before the edge
 CURRENT_SHARE   = 0.10      # of the enabled current, end of the disable delay
@@ -450,7 +451,7 @@ def worst(items):
 
 
 # ---------------------------------------------------------------- main
-def simulate(corner, view, points, second, library):
+def simulate(corner, view, points, second, library, jobs=JOBS):
     """Both decks; delays and second readings per table, and the failures."""
     edge = "fall" if view.enabled else "rise"
     threshold = library.thresholds[f"input_threshold_pct_{edge}"]
@@ -461,7 +462,7 @@ def simulate(corner, view, points, second, library):
     for name in view.tables:
         decks[name] = corner.folder / f"disable_{name}.sp"
         write_deck(decks[name], corner, view, ports, subcircuit, name, points[name], second, library)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         logs = dict(zip(decks, pool.map(run_deck, decks.values())))
 
     delays, readings, failures = {}, {}, []
@@ -488,7 +489,7 @@ def simulate(corner, view, points, second, library):
     return delays, readings, decks, failures
 
 
-def bench(cell_name, library_path, limits_path, settings_path, environment):
+def bench(cell_name, library_path, limits_path, settings_path, environment, jobs=JOBS):
     """Run the bench; returns (figures, lines, detail path) or (None, failures, None)."""
     corner = read_corner(environment)
     limits = read_settings(limits_path, "limits", ["arc_error_pct", "arc_error_ps"])
@@ -504,7 +505,7 @@ def bench(cell_name, library_path, limits_path, settings_path, environment):
               for name, table in view.tables.items()}
     second = second_point(settings, view, library)
 
-    delays, readings, decks, failures = simulate(corner, view, points, second, library)
+    delays, readings, decks, failures = simulate(corner, view, points, second, library, jobs)
     if failures:
         return None, failures, None
     direct = compare_direct(view, points, delays, library, limits["arc_error_pct"] / 100,
@@ -542,10 +543,11 @@ def main(argv=None):
     parser.add_argument("--limits", required=True, help="TOML file with a [limits] table")
     parser.add_argument("--settings", default=str(CHECKS_FILE),
                         help="TOML file with a [disable] table")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice processes at once")
     args = parser.parse_args(argv)
 
     try:
-        result = bench(args.cell, args.library, args.limits, args.settings, os.environ)
+        result = bench(args.cell, args.library, args.limits, args.settings, os.environ, args.jobs)
     except (BenchError, TableError) as error:
         print(f"disable_bench: {error}", file=sys.stderr)
         return 1

@@ -13,11 +13,12 @@ Two commands serve a fresh machine, from the repository's root.
 | command | what it does |
 |---|---|
 | `make` | the main job: netlists, I0, corners, the DC scan of all 29 sites, the five cells fresh and with every site at the two CI corners (all five at the sample corner, the three that still work half a year later), the end-of-life table, and the fresh, site and aged libraries |
-| `make check` | the test command, which `.ci/run` calls: the main job and the pytest suite |
+| `make check` | the test command, which `.ci/run` calls: the main job and the pytest suite, on one worker a core |
 
 `make` creates `.venv` and installs the Python packages that the project imports
-(numpy, scipy, liberty-parser 0.0.29 and pytest) from PyPI. Every package is
-served under its own name, and none is substituted. Stages can be run alone as
+(numpy, scipy, liberty-parser 0.0.29 and pytest) and pytest-xdist 3.9.0, which
+runs the tests on every core, from PyPI. Every package is served under its own
+name, and none is substituted. Stages can be run alone as
 `.venv/bin/python -m pidra STAGE`, where STAGE is one of `netlist`, `i0`,
 `corners`, `characterise`, `sample`, `endoflife`, `libraries`, `envelope` and
 `gridcheck`. Each stage reads only what an earlier stage wrote under `build/`,
@@ -218,8 +219,9 @@ commit 1efe0b8, which changed no figure. Each stage prints its own time.
 Two workers stay within the 60 minutes with the second corner (53 minutes), so
 CI keeps all five cells in the aged sample and leaves none out. The second
 corner added 389 s of characterisation and 177 s of signoff on two cores.
-pytest runs its simulations one or two at a time, so it takes about the same
-time on any number of cores.
+In these runs pytest ran its simulations one or two at a time, so it took
+about the same time on any number of cores. Section 5 gives its times since it
+runs on every core.
 
 The characterisation sessions of the two-core run are listed in the following
 table, from `build/records/CELL/*.json`. The sites of inv_4, nand3_1 and buf_8
