@@ -53,8 +53,8 @@ site: $(VENV)
 	$(PIDRA) libraries
 	$(PIDRA) envelope
 
-# one worker a core that this process may use, each test on its worker's core;
-# the tests of one xdist group share a simulation and run on one worker
+# One worker a core that this process may use, and one ngspice at a time in
+# each test. The tests of an xdist group share a simulation and one worker.
 test: $(VENV)
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -n auto --dist loadgroup --no-loadscope-reorder --durations=10
 

@@ -48,14 +48,15 @@ it keeps the finer step. ``tests/test_step_rule.py`` runs every fresh cell
 under the old rule on a grid of three slews (first, middle, last) and its
 three smallest loads, and holds every delay and slew of the build's fresh
 runs at those points within a tenth of the specification's bound (0.5% or
-0.2 ps) of it. The build's windows follow the neighbours of the full grid,
-so they are those of the library itself. The largest move was 0.57 of that
-tenth (mux2i_1 S to Y fall transition at 1.6 ns), both when the test ran the
-current rule on the small grid as well and in its run against the build of
-2026-12-20, where inv_4 moved from 0.074 to 0.081 and no other cell's
-largest move changed in the third decimal. A bare window
-over 1500 for every run moved the ebufn_2 disable transition at 5 ps by 1.1
-tenths and was not taken.
+0.2 ps) of that run. The build's windows follow the neighbours of the full
+grid, so they are the library's own. On the small grid the window at the
+middle and last slew follows a smaller slew, so it is shorter and the old
+rule's step finer still. The largest move was 0.57 of that tenth (mux2i_1 S
+to Y fall transition at 1.6 ns) in a run of the test on 2026-12-20. The same
+figure came out on the same build when the test still ran both rules on the
+small grid, where inv_4's largest move read 0.074 against 0.081 now. A bare
+window over 1500 for every run moved the ebufn_2 disable transition at 5 ps
+by 1.1 tenths and was not taken.
 
 The models are loaded once a session. A second circuit in the same process
 (``remcirc``, then ``source`` of the same deck) took 12.3 s against 5.3 s for

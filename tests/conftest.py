@@ -14,7 +14,8 @@ from pidra import flow, kit
 def pytest_collection_modifyitems(items):
     # The long simulations go out to the workers first, in the order of their
     # marker's rank, so that none of them starts last and holds the whole run.
-    # Each worker takes two at the start, so the two longest lead.
+    # xdist hands out its first units in this order, so ranks 1 and 2 start
+    # on separate workers.
     def rank(item):
         marker = item.get_closest_marker("long")
         return marker.args[0] if marker else math.inf
@@ -60,6 +61,6 @@ def build_run(cell, site, corner):
 
 def run_jobs(jobs):
     """Each session in its own process, as the flow runs them, one at a time, so
-    that a test keeps to the one core that its worker has."""
+    that a test takes no more than one core."""
     with multiprocessing.get_context("spawn").Pool(1, maxtasksperchild=1) as pool:
         return pool.map(flow._run_job, jobs, chunksize=1)

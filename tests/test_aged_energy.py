@@ -24,8 +24,9 @@ SITES    = CASES / "aged_energy_sites.csv"
 CORNERS  = CASES / "aged_energy_corners.csv"
 FRESH    = ROOT / "lib" / "tt_025C_1v80.lib"
 CORNER   = "tt_025C_1v80_gr6p4_9y"
-OPEN     = "X1_gd"          # the site of the fresh run
 AGED     = ROOT / "build" / "lib" / f"{CORNER}.lib"
+
+OPEN_SITE = "X1_gd"     # the one site of the fresh run at 1e15 Ohm
 
 SHARE    = check.read_bound()
 VDD      = 1.8
@@ -693,7 +694,7 @@ def test_fresh_library_with_open_sites(tmp_path, monkeypatch, capsys):
     assert FRESH.is_file(), f"no fresh library at {FRESH}"
     sites = tmp_path / "sites.csv"
     sites.write_text("".join(line for line in check.SITES_FILE.read_text().splitlines(keepends=True)
-                             if line.startswith(("#", "cell,", f"{check.CELL},{OPEN},"))))
+                             if line.startswith(("#", "cell,", f"{check.CELL},{OPEN_SITE},"))))
     monkeypatch.setattr(check, "measure", functools.partial(check.measure, sites_file=sites))
     work = tmp_path / "runs"
     code = check.main(["--library", str(FRESH), "--resistance", "1e15", "--work", str(work),
@@ -704,7 +705,7 @@ def test_fresh_library_with_open_sites(tmp_path, monkeypatch, capsys):
     assert code == 0, captured.out + captured.err
     assert list(figures) == [f"{label}_{edge}_ratio" for label, edge in KEYS] + ["worst_ratio"]
     assert [site["site"] for site in json.loads((work / check.DETAIL_FILE).read_text())["sites"]] \
-        == [OPEN]
+        == [OPEN_SITE]
     assert figures["worst_ratio"] <= 1
 
 

@@ -25,11 +25,23 @@ def measured():
     return kit.BUILD, json.loads(path.read_text())
 
 
+def replayed(build, record, monkeypatch):
+    """measure_i0 on the build's own readings, which stand in for the ngspice logs."""
+    logs = iter(f"idd_avg = {-reading['current']!r}\n" for reading in record["readings"])
+    monkeypatch.setattr(ageing, "_run_all", lambda jobs: [next(logs) for _ in jobs])
+    monkeypatch.setattr(ageing, "leakage_per_nmos",
+                        lambda build: record["inv_4"]["leakage_per_nmos"])
+    return ageing.measure_i0(build)
+
+
 # ---------------------------------------------------------------- I0 bench
-def test_i0_bench_at_two_gmin(measured):
+def test_i0_bench_at_two_gmin(measured, tmp_path, monkeypatch):
     build, record = measured
-    on_disk = ageing.load_i0(build / "ageing" / "i0.json")
-    assert on_disk == record
+    written = replayed(tmp_path, record, monkeypatch)
+    on_disk = ageing.load_i0(tmp_path / "ageing" / "i0.json")
+    assert on_disk == written
+    assert {key: written[key] for key in ("i0", "relative_difference", "inv_4")} == \
+        {key: record[key] for key in ("i0", "relative_difference", "inv_4")}
 
     gmins = [reading["gmin"] for reading in record["readings"]]
     assert gmins == [1e-18, 1e-21]

@@ -91,9 +91,11 @@ def records():
     reference = flow.load_toml("method.toml")["capacitance"]
     assert spec["slews"][reference["slew_index"]] * 1e-9 == pytest.approx(SLEW, rel=1e-12)
     assert spec["loads"][reference["load_index"]] * 1e-12 == pytest.approx(LOAD, rel=1e-12)
-    runs = [build_run(CELL, None, kit.CORNER)[1],
-            build_run(CELL, "X0_gs", SAMPLE)[1],
-            build_run(CELL, "X0_gd", SAMPLE)[1]]
+    runs = []
+    for site, corner in ((None, kit.CORNER), ("X0_gs", SAMPLE), ("X0_gd", SAMPLE)):
+        record, run = build_run(CELL, site, corner)
+        assert record["grid"] == {"slews": spec["slews"], "loads": spec["loads"]}, site
+        runs.append(run)
     for run in runs[1:]:
         assert run["resistance"] == pytest.approx(SAMPLE_OHMS, rel=1e-7)
     return runs

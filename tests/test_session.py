@@ -196,8 +196,9 @@ def _output_after_disable(bench_job, slew, load):
 
 @pytest.fixture(scope="module")
 def disable_levels(fresh_netlists):
-    """Z levels of both disable edges of a site, simulated once a site; the two
-    edges of a site share an xdist group, so they run on the same worker."""
+    """Z levels of both disable edges of a site, simulated once a site.
+
+    The two edges of a site share an xdist group and run on the same worker."""
     levels = {}
 
     def of(site):

@@ -96,12 +96,14 @@ def test_current_step_rule_holds_the_replaced_one(fresh_netlists, tmp_path):
     # The current rule's values are the build's fresh runs at the reference
     # points, whose windows follow the neighbours of the full grid. The
     # replaced rule runs on the three-point grid, where the window at the
-    # middle and last slew follows the slew before it there.
+    # middle and last slew follows the smaller slew before it there. Those
+    # windows are shorter and the old rule's step finer still, so the run is
+    # the finer reference for the library's own values.
     build = fresh_netlists
     method = flow.load_toml("method.toml")
     assert method["transient"]["steps"] != REPLACED_STEPS
-    # capacitance reference point inside the three-point grid
     replaced = copy.deepcopy(method)
+    # capacitance reference point inside the three-point grid
     replaced["capacitance"].update(slew_index=1, load_index=1)
     replaced["transient"]["steps"] = REPLACED_STEPS
 
