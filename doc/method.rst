@@ -418,10 +418,16 @@ so neither sets an aged entry of the probe grids.
 
 The check ``pidra/checks/aged_energy.py``, run by ``tests/test_aged_energy.py``,
 builds every ebufn_2 site circuit from the fresh netlist and the declared sites,
-works the energy out by the same rule on its own decks and with twice the
+works the energy out by the same rule on its own deck and with twice the
 window, takes its own largest over the sites, and compares it with the aged
 library's A to Z rise_power and fall_power at the smallest and the largest
-slew. Its bound is set in ``config/checks.toml`` so that a factor of 2 or rise
+slew. Every site circuit sits in one deck on its own supply, beside one open
+circuit, so the models are loaded once and the open circuit is simulated once.
+The circuits then share their time steps. Against one deck a site, each site's
+energy moved by at most 0.02% and the worst ratio from 0.330 to 0.334 of the
+bound, on the aged library of the clean clone of commit a04555f (two runs of
+2026-12-20). The one deck took 59 s on one core, where a deck a site took
+15 s (X0_gd, probe run). Its bound is set in ``config/checks.toml`` so that a factor of 2 or rise
 and fall tables swapped would fail.
 
 A site cell's pin capacitance is the charge into the pin over the edge less

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_aged_energy.py : aged ebufn_2 energy check parts and real runs
 # ----------------------------------------------------------------------------
-import functools
 import json
 import re
 import subprocess
@@ -25,8 +24,6 @@ CORNERS  = CASES / "aged_energy_corners.csv"
 FRESH    = ROOT / "lib" / "tt_025C_1v80.lib"
 CORNER   = "tt_025C_1v80_gr6p4_9y"
 AGED     = ROOT / "build" / "lib" / f"{CORNER}.lib"
-
-OPEN_SITE = "X1_gd"     # the one site of the fresh run at 1e15 Ohm
 
 SHARE    = check.read_bound()
 VDD      = 1.8
@@ -376,29 +373,36 @@ def test_output_that_never_crosses():
 
 
 # ---------------------------------------------------------------- decks and results
-def site_run(tmp_path, site=Site("X7_gd", "gd", "A", "a_27_47#")):
+def site_run(tmp_path, site=Site("X7_gd", "gd", "A", "a_27_47#"), index=0):
     chosen = case_targets()
     transients = check.plan_transients(chosen, check.read_method(), check.load_library(SMALL))
     folder = tmp_path / site.name
     folder.mkdir()
-    return check.SiteRun(site, 186401.68, folder / f"{site.name}.sp", folder / f"{site.name}.log",
-                         transients, VDD, 100)
+    return check.SiteRun(site, 186401.68, folder, tmp_path / check.DECK_FILE,
+                         tmp_path / check.LOG_FILE, transients, VDD, 100, index)
 
 
 def test_deck(tmp_path):
-    run = site_run(tmp_path)
-    check.write_deck(run, NETLIST, NETLIST.read_text(), Path("/models/sky130.lib.spice"), 25.0)
-    text = run.deck.read_text()
+    runs = [site_run(tmp_path), site_run(tmp_path, Site("X1_gs", "gs", "a_27_47#", "a_392_47#"), 1)]
+    check.write_deck(runs, NETLIST, NETLIST.read_text(), Path("/models/sky130.lib.spice"), 25.0)
+    text = runs[0].deck.read_text()
     assert ".subckt sky130_fd_sc_hd__ebufn_2__check_X7_gd A TE_B VGND VNB VPB VPWR Z" in text
+    assert ".subckt sky130_fd_sc_hd__ebufn_2__check_X1_gs A TE_B VGND VNB VPB VPWR Z" in text
     assert "Rsbd A a_27_47# 186401.68" in text
-    assert "xsite a 0 0 0 vsite vsite zsite sky130_fd_sc_hd__ebufn_2__check_X7_gd" in text
-    assert "csite zsite 0 1.5e-14" in text
-    assert "xopen a 0 0 0 vopen vopen zopen sky130_fd_sc_hd__ebufn_2\n" in text
-    assert "save v(a) v(zsite) vsite#branch vopen#branch @r.xsite.rsbd[i]\n" in text
-    assert "dc va 0 1.8 0.018000000000000002\nwrdata sweep.txt vsite#branch vopen#branch @r.xsite.rsbd[i]\n" \
-        in text
+    assert "Rsbd a_27_47# a_392_47# 186401.68" in text
+    assert "xsite0 a 0 0 0 vsite0 vsite0 zsite0 sky130_fd_sc_hd__ebufn_2__check_X7_gd" in text
+    assert "xsite1 a 0 0 0 vsite1 vsite1 zsite1 sky130_fd_sc_hd__ebufn_2__check_X1_gs" in text
+    assert "csite0 zsite0 0 1.5e-14" in text
+    assert text.count("\nxopen a 0 0 0 vopen vopen zopen sky130_fd_sc_hd__ebufn_2\n") == 1
+    assert ("save v(a) vopen#branch v(zsite0) vsite0#branch @r.xsite0.rsbd[i] "
+            "v(zsite1) vsite1#branch @r.xsite1.rsbd[i]\n") in text
+    assert ("dc va 0 1.8 0.018000000000000002\n"
+            "wrdata X7_gd/sweep.txt vsite0#branch vopen#branch @r.xsite0.rsbd[i]\n"
+            "wrdata X1_gs/sweep.txt vsite1#branch vopen#branch @r.xsite1.rsbd[i]\n") in text
+    assert "let high_zsite1 = v(zsite1)\nprint high_zsite1\n" in text
     assert text.count("\ntran ") == 4
-    assert "wrdata largest_slew_fall.txt v(a) v(zsite) vsite#branch @r.xsite.rsbd[i]\n" in text
+    assert "wrdata X7_gd/largest_slew_fall.txt v(a) v(zsite0) vsite0#branch @r.xsite0.rsbd[i]\n" in text
+    assert "wrdata X1_gs/largest_slew_fall.txt v(a) v(zsite1) vsite1#branch @r.xsite1.rsbd[i]\n" in text
     assert "alter @va[pulse] = [ 1.8 0.0 2e-11 2.6666666666666666e-09 " in text
     assert "set num_threads=1" in text
 
@@ -407,19 +411,19 @@ def test_deck_with_a_foreign_port(tmp_path):
     run = site_run(tmp_path)
     text = NETLIST.read_text().replace("VPB VPWR Z", "VPB VPWR KAPWR Z")
     with pytest.raises(AgedEnergyError, match="port KAPWR"):
-        check.write_deck(run, NETLIST, text, Path("/m.spice"), 25.0)
+        check.write_deck([run], NETLIST, text, Path("/m.spice"), 25.0)
 
 
 def test_deck_with_a_site_net_not_in_the_cell(tmp_path):
     run = site_run(tmp_path, Site("X9_gd", "gd", "A", "a_999_9#"))
     with pytest.raises(AgedEnergyError, match="net a_999_9# is not in subcircuit"):
-        check.write_deck(run, NETLIST, NETLIST.read_text(), Path("/m.spice"), 25.0)
+        check.write_deck([run], NETLIST, NETLIST.read_text(), Path("/m.spice"), 25.0)
 
 
 # Z of the site circuit settles 0.1 V short of the rail. Rsbd carries A / R,
 # and VPWR delivers a quarter of it.
-GOOD_READINGS = {"low_open": "-1.0e-11", "low_zsite": "0.0",
-                 "high_open": "-9.7e-06", "high_zsite": "1.7"}
+GOOD_READINGS = {"low_open": "-1.0e-11", "low_zsite0": "0.0",
+                 "high_open": "-9.7e-06", "high_zsite0": "1.7"}
 FAKE_SHARE    = 0.25
 
 
@@ -438,7 +442,7 @@ def fake_sweep(run):
     levels = np.linspace(0.0, VDD, run.sweep_steps + 1)
     resistor = levels / run.resistance
     open_circuit = fake_static(levels * 1.7 / VDD)
-    write_columns(run.deck.parent / check.SWEEP_FILE,
+    write_columns(run.folder / check.SWEEP_FILE,
                   ["v-sweep", "vsite#branch", "vopen#branch", "@r.xsite.rsbd[i]"],
                   [levels, -(open_circuit + FAKE_SHARE * resistor), -open_circuit, resistor])
 
@@ -455,16 +459,16 @@ def fake_results(run):
                            [first, last])
         resistor = level / run.resistance
         supply = fake_static(output) + FAKE_SHARE * resistor
-        write_columns(run.deck.parent / item.wave,
+        write_columns(run.folder / item.wave,
                       ["time", "v(a)", "v(zsite)", "vsite#branch", "@r.xsite.rsbd[i]"],
                       [time, level, output, -supply, resistor])
 
 
 def test_simulation_from_ngspice_results(tmp_path, monkeypatch):
     run = site_run(tmp_path)
-    monkeypatch.setattr(check, "run_deck", lambda run: fake_results(run) or dict(GOOD_READINGS))
-    result = check.simulate(run, NETLIST, NETLIST.read_text(), Path("/m.spice"), 25.0,
-                            check.read_method())
+    monkeypatch.setattr(check, "run_deck", lambda runs: fake_results(*runs) or dict(GOOD_READINGS))
+    [result] = check.simulate([run], NETLIST, NETLIST.read_text(), Path("/m.spice"), 25.0,
+                              check.read_method())
     assert sorted(result.energies) == sorted(KEYS)
     # A at 0 V carries no Rsbd current and takes the share of 0.018 V
     assert result.share.values == pytest.approx(np.full(101, FAKE_SHARE), rel=1e-6)
@@ -508,28 +512,28 @@ def test_missing_or_garbled_ngspice_result(tmp_path, monkeypatch, name):
     damage, message = DAMAGES[name]
     run = site_run(tmp_path)
 
-    def run_deck(run):
+    def run_deck(runs):
         fake_results(run)
-        damage(run.deck.parent)
+        damage(run.folder)
         return dict(GOOD_READINGS)
     monkeypatch.setattr(check, "run_deck", run_deck)
     with pytest.raises(AgedEnergyError, match=message):
-        check.simulate(run, NETLIST, NETLIST.read_text(), Path("/m.spice"), 25.0,
+        check.simulate([run], NETLIST, NETLIST.read_text(), Path("/m.spice"), 25.0,
                        check.read_method())
 
 
 @pytest.mark.parametrize("change, message", [
     ({"high_open": None}, "no reading high_open"),
     ({"low_open": "nan"}, "reading low_open is not finite"),
-    ({"high_zsite": "1.5"}, "Z has not settled to 1.5 V"),
+    ({"high_zsite0": "1.5"}, "Z has not settled to 1.5 V"),
 ])
 def test_missing_or_unsettled_reading(tmp_path, monkeypatch, change, message):
     run = site_run(tmp_path)
     readings = {name: value for name, value in {**GOOD_READINGS, **change}.items()
                 if value is not None}
-    monkeypatch.setattr(check, "run_deck", lambda run: fake_results(run) or readings)
+    monkeypatch.setattr(check, "run_deck", lambda runs: fake_results(run) or readings)
     with pytest.raises(AgedEnergyError, match=message):
-        check.simulate(run, NETLIST, NETLIST.read_text(), Path("/m.spice"), 25.0,
+        check.simulate([run], NETLIST, NETLIST.read_text(), Path("/m.spice"), 25.0,
                        check.read_method())
 
 
@@ -538,9 +542,9 @@ def test_missing_or_unsettled_reading(tmp_path, monkeypatch, change, message):
 def test_an_earlier_run_is_not_read(tmp_path, monkeypatch, name, written):
     run = site_run(tmp_path)
     fake_results(run)
-    monkeypatch.setattr(check, "run_deck", lambda run: written(run) or dict(GOOD_READINGS))
+    monkeypatch.setattr(check, "run_deck", lambda runs: written(run) or dict(GOOD_READINGS))
     with pytest.raises(AgedEnergyError, match=f"no ngspice result at .*{name}"):
-        check.simulate(run, NETLIST, NETLIST.read_text(), Path("/m.spice"), 25.0,
+        check.simulate([run], NETLIST, NETLIST.read_text(), Path("/m.spice"), 25.0,
                        check.read_method())
 
 
@@ -558,7 +562,7 @@ GOOD_LOG = "low_open = -1.0e-11\nhigh_open = -9.7e-06\naged energy done\n"
 
 def test_good_log(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, GOOD_LOG)
-    assert check.run_deck(site_run(tmp_path)) == {"low_open": "-1.0e-11", "high_open": "-9.7e-06"}
+    assert check.run_deck([site_run(tmp_path)]) == {"low_open": "-1.0e-11", "high_open": "-9.7e-06"}
 
 
 @pytest.mark.parametrize("text, returncode, message", [
@@ -570,7 +574,7 @@ def test_good_log(tmp_path, monkeypatch):
 def test_bad_log(tmp_path, monkeypatch, text, returncode, message):
     fake_ngspice(monkeypatch, text, returncode)
     with pytest.raises(AgedEnergyError, match=message):
-        check.run_deck(site_run(tmp_path))
+        check.run_deck([site_run(tmp_path)])
 
 
 def test_no_ngspice(tmp_path, monkeypatch):
@@ -578,18 +582,18 @@ def test_no_ngspice(tmp_path, monkeypatch):
         raise FileNotFoundError("ngspice")
     monkeypatch.setattr(subprocess, "run", run)
     with pytest.raises(AgedEnergyError, match="ngspice is not on PATH"):
-        check.run_deck(site_run(tmp_path))
+        check.run_deck([site_run(tmp_path)])
 
 
 # ---------------------------------------------------------------- command line
 def fake_measure(values):
-    def measure(library, resistance, work, netlist, jobs):
+    def measure(library, resistance, work, netlist):
         chosen = case_targets()
         sites = sorted({site for own in values.values() for site in own})
         statics = check.Statics({}, {})
         share = check.Share(np.array([0.0, VDD]), np.zeros(2))
         results, runs = [], []
-        for site in sites:
+        for index, site in enumerate(sites):
             energies = {}
             for target in chosen:
                 for edge in check.EDGES:
@@ -597,8 +601,9 @@ def fake_measure(values):
                     energies[(target.label, edge)] = check.Energy(value, 0.0, 1e-10, 0.0, 0.0,
                                                                   0.0, 0.0, value)
             results.append(check.SiteResult(site, energies, statics, share))
-            runs.append(check.SiteRun(Site(site, "gd", "A", "a_27_47#"), resistance,
-                                      Path(f"{site}.sp"), Path(f"{site}.log"), [], VDD, 100))
+            runs.append(check.SiteRun(Site(site, "gd", "A", "a_27_47#"), resistance, Path(site),
+                                      Path(check.DECK_FILE), Path(check.LOG_FILE), [], VDD, 100,
+                                      index))
         measure.resistance = resistance
         return chosen, runs, results
     return measure
@@ -685,33 +690,20 @@ def simulated(work):
 
 
 @pytest.mark.spice
-@pytest.mark.long(4)
-def test_fresh_library_with_open_sites(tmp_path, monkeypatch, capsys):
-    """A site at 1e15 Ohm: the fresh tables against its run, by the command's main.
-
-    At 1e15 Ohm every site is the fresh circuit with a resistor that carries
-    femtoamperes, so one site stands for the eight and saves seven decks."""
+@pytest.mark.long(3)
+def test_fresh_library_with_open_sites(tmp_path):
+    """Every site at 1e15 Ohm: the fresh tables against the site runs."""
     assert FRESH.is_file(), f"no fresh library at {FRESH}"
-    sites = tmp_path / "sites.csv"
-    sites.write_text("".join(line for line in check.SITES_FILE.read_text().splitlines(keepends=True)
-                             if line.startswith(("#", "cell,", f"{check.CELL},{OPEN_SITE},"))))
-    monkeypatch.setattr(check, "measure", functools.partial(check.measure, sites_file=sites))
     work = tmp_path / "runs"
-    code = check.main(["--library", str(FRESH), "--resistance", "1e15", "--work", str(work),
-                       "--jobs", "1"])
-    captured = capsys.readouterr()
-    figures = {name: float(value) for name, _, value
-               in (line.partition(" = ") for line in captured.out.splitlines())}
-    assert code == 0, captured.out + captured.err
+    result, figures = run_command(FRESH, work, "--resistance", "1e15")
+    assert result.returncode == 0, result.stdout + result.stderr
     assert list(figures) == [f"{label}_{edge}_ratio" for label, edge in KEYS] + ["worst_ratio"]
-    assert [site["site"] for site in json.loads((work / check.DETAIL_FILE).read_text())["sites"]] \
-        == [OPEN_SITE]
     assert figures["worst_ratio"] <= 1
 
 
 @pytest.fixture(scope="module")
 def aged_run(tmp_path_factory):
-    """Eight site decks on the built aged library, by the command line."""
+    """The eight sites in one deck on the built aged library, by the command line."""
     if not AGED.is_file():
         pytest.fail(f"no aged library at {AGED}; the envelope stage writes it")
     try:
@@ -719,7 +711,7 @@ def aged_run(tmp_path_factory):
     except AgedEnergyError as error:
         pytest.fail(f"the aged library holds no usable ebufn_2 internal energy: {error}")
     work = tmp_path_factory.mktemp("aged_energy") / "runs"
-    result, figures = run_command(AGED, work, "--corner", CORNER, "--jobs", "1")
+    result, figures = run_command(AGED, work, "--corner", CORNER)
     if sorted(figures) != sorted([f"{label}_{edge}_ratio" for label, edge in KEYS]
                                  + ["worst_ratio"]):
         pytest.fail(f"the check did not finish:\n{result.stdout}{result.stderr}")
@@ -730,7 +722,7 @@ def aged_run(tmp_path_factory):
 
 
 @pytest.mark.spice
-@pytest.mark.long(1)
+@pytest.mark.long(2)
 @pytest.mark.xdist_group("aged_energy_run")
 @pytest.mark.parametrize("key", KEYS, ids=lambda key: "_".join(key))
 def test_aged_library_against_site_runs(aged_run, key):
@@ -740,7 +732,7 @@ def test_aged_library_against_site_runs(aged_run, key):
 
 
 @pytest.mark.spice
-@pytest.mark.long(1)
+@pytest.mark.long(2)
 @pytest.mark.xdist_group("aged_energy_run")
 def test_aged_command_exit_follows_the_ratios(aged_run):
     result, figures, _ = aged_run
@@ -748,7 +740,7 @@ def test_aged_command_exit_follows_the_ratios(aged_run):
 
 
 @pytest.mark.spice
-@pytest.mark.long(1)
+@pytest.mark.long(2)
 @pytest.mark.xdist_group("aged_energy_run")
 @pytest.mark.parametrize("name, change", [("doubled", doubled), ("swapped", swapped)])
 def test_aged_figures_catch_doubled_and_swapped_tables(aged_run, tmp_path, name, change):

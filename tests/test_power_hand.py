@@ -552,7 +552,7 @@ def test_command_without_netlists(tmp_path, capsys):
 
 # ---------------------------------------------------------------- real run
 @pytest.mark.spice
-@pytest.mark.long(3)
+@pytest.mark.long(4)
 def test_fresh_library_against_direct_runs(tmp_path):
     """Six transients by the command line; their figures also judge doubled and swapped tables."""
     assert LIBRARY.is_file(), f"no fresh library at {LIBRARY}; the build writes it"

@@ -41,46 +41,61 @@ def cell_line(rsbd):
     return f"X1 a 0 0 vpwr vpwr y {CELL}\nRsbd a 0 {rsbd}"
 
 
-def measured_charge(tmp_path, name, rsbd, rising):
+def edges(source_lines, body, measures):
+    """Both input edges in one deck: the rising run, then the falling one."""
     ramp = SLEW / 0.6
-    low, high = (0, 1.8) if rising else (1.8, 0)
     stop = 3e-9
-    resistor = (f"let ir = v(a) / {rsbd}\nmeas tran qr integ ir from={START} to={stop}"
-                if rsbd else "let qr = 0")
-    return batch(tmp_path, name, f"""
+    lines = []
+    for edge, (low, high) in (("rise", (0, 1.8)), ("fall", (1.8, 0))):
+        lines += [f"alter @{source}[pulse] = [ {low} {high} {START} {ramp} {ramp} 1 2 ]"
+                  for source in source_lines]
+        lines += [f"tran 0.2p {stop}"]
+        lines += [line.format(edge=edge, start=START, stop=stop) for line in measures]
+        lines += ["destroy all"]
+    return body.format(ramp=ramp) + "\n.control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n"
+
+
+def measured_charges(folder, name, rsbd):
+    """Charge into the pin and through Rsbd over each edge, in C."""
+    resistor = (["let ir = v(a) / " + repr(rsbd),
+                 "meas tran qr_{edge} integ ir from={start} to={stop}"]
+                if rsbd else ["let qr_{edge} = 0"])
+    values = batch(folder, name, edges(["va"], f"""
 Vdd vpwr 0 1.8
-Va a 0 pulse({low} {high} {START} {ramp} {ramp} 1 2)
+Va a 0 pulse(0 1.8 {START} {{ramp}} {{ramp}} 1 2)
 {cell_line(rsbd)}
-Cl y 0 {LOAD}
-.control
-set num_threads=1
-tran 0.2p {stop}
-meas tran qa integ i(Va) from={START} to={stop}
-{resistor}
-print qa
-print qr
-.endc
-""")
+Cl y 0 {LOAD}""", ["meas tran qa_{edge} integ i(Va) from={start} to={stop}"] + resistor
+                      + ["print qa_{edge}", "print qr_{edge}"]))
+    return {edge: (values[f"qa_{edge}"], values[f"qr_{edge}"]) for edge in ("rise", "fall")}
 
 
-def copy_driven_charge(tmp_path, name, rising):
+def copy_driven_charges(folder, name):
     """X0_gd with the resistor's A end on its own copy of the input waveform."""
-    ramp = SLEW / 0.6
-    low, high = (0, 1.8) if rising else (1.8, 0)
-    stop = 3e-9
-    return batch(tmp_path, name, f"""
+    values = batch(folder, name, edges(["va", "vcopy"], f"""
 Vdd vpwr 0 1.8
-Va a 0 pulse({low} {high} {START} {ramp} {ramp} 1 2)
-Vcopy acopy 0 pulse({low} {high} {START} {ramp} {ramp} 1 2)
+Va a 0 pulse(0 1.8 {START} {{ramp}} {{ramp}} 1 2)
+Vcopy acopy 0 pulse(0 1.8 {START} {{ramp}} {{ramp}} 1 2)
 X1 a 0 0 vpwr vpwr y {CELL}
 Rsbd acopy y {SAMPLE_OHMS}
-Cl y 0 {LOAD}
-.control
-set num_threads=1
-tran 0.2p {stop}
-meas tran qa integ i(Va) from={START} to={stop}
-.endc
-""")
+Cl y 0 {LOAD}""", ["meas tran qa_{edge} integ i(Va) from={start} to={stop}"]))
+    return {edge: values[f"qa_{edge}"] for edge in ("rise", "fall")}
+
+
+@pytest.fixture(scope="module")
+def charges(tmp_path_factory):
+    """Batch charges of one circuit, both edges in one deck, run once a circuit.
+
+    The tests that read them share an xdist group and run on the same worker."""
+    folder = tmp_path_factory.mktemp("charges")
+    found = {}
+
+    def of(circuit):
+        if circuit not in found:
+            found[circuit] = {"fresh": lambda: measured_charges(folder, "cap_fresh", None),
+                              "X0_gs": lambda: measured_charges(folder, "cap_gs", SAMPLE_OHMS),
+                              "X0_gd": lambda: copy_driven_charges(folder, "copy_gd")}[circuit]()
+        return found[circuit]
+    return of
 
 
 @pytest.fixture(scope="module")
@@ -104,21 +119,25 @@ def records():
 @pytest.mark.spice
 def test_fresh_leakage_against_a_batch_operating_point(records, tmp_path):
     fresh = records[0]
-    for state, level in (("A", 1.8), ("!A", 0.0)):
-        values = batch(tmp_path, f"leak_{state.strip('!')}", f"""
+    values = batch(tmp_path, "leak", f"""
 .option gmin=1e-18
 Vdd vpwr 0 1.8
-Va a 0 {level}
+Va a 0 1.8
 {cell_line(None)}
 .control
 set num_threads=1
 op
-let p = -1.8 * i(Vdd) - {level} * i(Va)
-print p
+let p_a = -1.8 * i(Vdd) - 1.8 * i(Va)
+print p_a
+alter va dc = 0
+op
+let p_not_a = -1.8 * i(Vdd)
+print p_not_a
 .endc
 """)
+    for state, name in (("A", "p_a"), ("!A", "p_not_a")):
         ours = next(row["power"] for row in fresh["leakage"] if row["state"] == state)
-        assert ours == pytest.approx(values["p"], rel=1e-3)
+        assert ours == pytest.approx(values[name], rel=1e-3)
 
 
 def test_site_leakage_against_vdd_squared_over_r(records):
@@ -129,23 +148,25 @@ def test_site_leakage_against_vdd_squared_over_r(records):
 
 
 @pytest.mark.spice
+@pytest.mark.xdist_group("second_simulation_charges")
 @pytest.mark.parametrize("rising", [True, False])
-def test_pin_capacitance_against_a_batch_integral(records, tmp_path, rising):
+def test_pin_capacitance_against_a_batch_integral(records, charges, rising):
     edge = "rise" if rising else "fall"
-    for run, rsbd in ((records[0], None), (records[1], SAMPLE_OHMS)):
-        values = measured_charge(tmp_path, f"cap_{edge}_{bool(rsbd)}", rsbd, rising)
+    for run, circuit in ((records[0], "fresh"), (records[1], "X0_gs")):
+        into_pin, through_resistor = charges(circuit)[edge]
         # charge into the pin is -i(Va); the resistor's share leaves through Rsbd
-        charge = -values["qa"] - values["qr"]
+        charge = -into_pin - through_resistor
         expected = (charge if rising else -charge) / 1.8
         assert run["capacitance"]["A"][edge] == pytest.approx(expected, rel=5e-3)
 
 
 @pytest.mark.spice
+@pytest.mark.xdist_group("second_simulation_charges")
 @pytest.mark.parametrize("rising", [True, False])
-def test_site_capacitance_against_a_copy_driven_resistor(records, tmp_path, rising):
+def test_site_capacitance_against_a_copy_driven_resistor(records, charges, rising):
     # the input source then supplies no resistor current at all, so its charge
     # is the pin's own, with no subtraction in either computation
     edge = "rise" if rising else "fall"
-    charge = -copy_driven_charge(tmp_path, f"copy_{edge}", rising)["qa"]
+    charge = -charges("X0_gd")[edge]
     expected = (charge if rising else -charge) / 1.8
     assert records[2]["capacitance"]["A"][edge] == pytest.approx(expected, rel=5e-3)

@@ -91,7 +91,7 @@ def test_moved_fails_on_a_missing_arc():
 
 # ---------------------------------------------------------------- runs
 @pytest.mark.spice
-@pytest.mark.long(2)
+@pytest.mark.long(1)
 def test_current_step_rule_holds_the_replaced_one(fresh_netlists, tmp_path):
     # The current rule's values are the build's fresh runs at the reference
     # points, whose windows follow the neighbours of the full grid. The

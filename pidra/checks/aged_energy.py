@@ -2,7 +2,6 @@
 # aged_energy.py : aged ebufn_2 internal energy against site runs
 # ----------------------------------------------------------------------------
 import argparse
-import concurrent.futures
 import csv
 import json
 import math
@@ -38,10 +37,11 @@ CHECKS_FILE     = kit.CONFIG / "checks.toml"
 AGED_LIBRARY    = kit.BUILD / "lib" / "{corner}.lib"
 WORK            = kit.BUILD / "checks" / "aged_energy"
 DETAIL_FILE     = "aged_energy.json"
+DECK_FILE       = "aged_energy.sp"
+LOG_FILE        = "aged_energy.log"
 SWEEP_FILE      = "sweep.txt"
-RESISTOR        = "@r.xsite.rsbd[i]"       # read from Rsbd itself, gate net to terminal net
+RESISTOR        = "@r.xsite{index}.rsbd[i]"    # read from Rsbd itself, gate net to terminal net
 MODEL_SECTION   = "tt"
-JOBS            = 2
 
 WINDOW_FACTOR   = 2         # window after the ramp against the characterisation's
 STEPS           = 20000     # largest step is the run over this
@@ -277,11 +277,13 @@ class Transient:
 class SiteRun:
     site: object
     resistance: float
-    deck: Path
+    folder: Path            # the site's sweep and waves
+    deck: Path              # one deck and log for every site
     log: Path
     transients: list
     vdd: float
     sweep_steps: int
+    index: int              # suffix of the site's nodes and readings in the deck
 
 
 def plan_transients(chosen, method, library):
@@ -318,75 +320,99 @@ def _nodes(ports, supply, output):
     return nodes
 
 
-def write_deck(run, netlist, netlist_text, model, temperature):
-    """One deck a site: static states, the DC sweep of A and every transient.
+def write_deck(runs, netlist, netlist_text, model, temperature):
+    """One deck for every site: static states, the DC sweep of A and every transient.
 
-    The fresh cell stands beside the site circuit on its own supply as the
-    open circuit, driven by the same A."""
-    name = f"{CELL}__check_{run.site.name}"
-    try:
-        ports, subcircuit = site_subcircuit(netlist_text, CELL, name, run.site.gate,
-                                            run.site.terminal, run.resistance)
-    except BenchError as error:
-        raise AgedEnergyError(str(error)) from None
-    vdd = run.vdd
-    loads = {transient.load for transient in run.transients}
+    Each site circuit has its own supply, and the fresh cell stands beside them
+    on its own supply as the open circuit, all driven by the same A. The models
+    are loaded once, and the open circuit is simulated once for all sites."""
+    if not runs:
+        raise AgedEnergyError("no site to run")
+    first = runs[0]
+    if any((run.deck, run.transients, run.vdd, run.resistance, run.sweep_steps)
+           != (first.deck, first.transients, first.vdd, first.resistance, first.sweep_steps)
+           for run in runs):
+        raise AgedEnergyError("the sites of one deck must share its transients, Vdd and R")
+    vdd = first.vdd
+    loads = {transient.load for transient in first.transients}
     if len(loads) != 1:
         raise AgedEnergyError("the compared points must share one load")
     load = loads.pop()
 
-    lines = [f"* aged energy check: {CELL} site {run.site.name}, Rsbd {run.site.gate} to "
-             f"{run.site.terminal}, {run.resistance!r} Ohm",
+    lines = [f"* aged energy check: {CELL}, {len(runs)} sites, Rsbd {first.resistance!r} Ohm",
              f".lib {model} {MODEL_SECTION}",
              f".include {netlist}",
              f".temp {temperature!r}",
-             "",
-             subcircuit,
-             # width and period are far past the window, so the edge happens once
-             "va a 0 pulse(0 0 0 1e-12 1e-12 1 2)",
-             f"vsite vsite 0 {vdd!r}",
-             " ".join(["xsite"] + _nodes(ports, "vsite", "zsite") + [name]),
-             f"csite zsite 0 {load!r}",
-             f"vopen vopen 0 {vdd!r}",
-             " ".join(["xopen"] + _nodes(ports, "vopen", "zopen") + [CELL]),
-             "",
-             ".control",
-             "set num_threads=1",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             f"save v(a) v(zsite) vsite#branch vopen#branch {RESISTOR}"]
+             ""]
+    circuits, saved = [], ["v(a)", "vopen#branch"]
+    for run in runs:
+        name = f"{CELL}__check_{run.site.name}"
+        try:
+            ports, subcircuit = site_subcircuit(netlist_text, CELL, name, run.site.gate,
+                                                run.site.terminal, run.resistance)
+        except BenchError as error:
+            raise AgedEnergyError(str(error)) from None
+        supply, output = f"vsite{run.index}", f"zsite{run.index}"
+        lines.append(subcircuit)
+        circuits += [f"* site {run.site.name}: Rsbd {run.site.gate} to {run.site.terminal}",
+                     f"{supply} {supply} 0 {vdd!r}",
+                     " ".join([f"xsite{run.index}"] + _nodes(ports, supply, output) + [name]),
+                     f"csite{run.index} {output} 0 {load!r}"]
+        saved += [f"v({output})", f"{supply}#branch", RESISTOR.format(index=run.index)]
+
+    lines += [# width and period are far past the window, so the edge happens once
+              "va a 0 pulse(0 0 0 1e-12 1e-12 1 2)",
+              *circuits,
+              f"vopen vopen 0 {vdd!r}",
+              " ".join(["xopen"] + _nodes(ports, "vopen", "zopen") + [CELL]),
+              "",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "save " + " ".join(saved)]
 
     # static states with A at each rail
     for label, level in (("low", 0.0), ("high", vdd)):
-        lines += [f"alter @va[pulse] = [ {level!r} {level!r} 0 1e-12 1e-12 1 2 ]", "op"]
-        for reading, vector in (("open", "vopen#branch"), ("zsite", "v(zsite)")):
-            lines += [f"let {label}_{reading} = {vector}", f"print {label}_{reading}"]
+        lines += [f"alter @va[pulse] = [ {level!r} {level!r} 0 1e-12 1e-12 1 2 ]", "op",
+                  f"let {label}_open = vopen#branch", f"print {label}_open"]
+        for run in runs:
+            lines += [f"let {label}_zsite{run.index} = v(zsite{run.index})",
+                      f"print {label}_zsite{run.index}"]
         lines.append("destroy all")
 
     # supply share of the Rsbd current
-    lines += [f"dc va 0 {vdd!r} {vdd / run.sweep_steps!r}",
-              f"wrdata {SWEEP_FILE} vsite#branch vopen#branch {RESISTOR}",
-              "destroy all"]
+    lines.append(f"dc va 0 {vdd!r} {vdd / first.sweep_steps!r}")
+    lines += [f"wrdata {_wave(run, SWEEP_FILE)} vsite{run.index}#branch vopen#branch "
+              f"{RESISTOR.format(index=run.index)}" for run in runs]
+    lines.append("destroy all")
 
-    for transient in run.transients:
+    for transient in first.transients:
         low, high = (0.0, vdd) if transient.edge == "rise" else (vdd, 0.0)
         lines += [f"alter @va[pulse] = [ {low!r} {high!r} {transient.start!r} "
                   f"{transient.ramp!r} {transient.ramp!r} 1 2 ]",
-                  f"tran {transient.step!r} {transient.end!r} 0 {transient.step!r}",
-                  f"wrdata {transient.wave} v(a) v(zsite) vsite#branch {RESISTOR}",
-                  "destroy all"]
+                  f"tran {transient.step!r} {transient.end!r} 0 {transient.step!r}"]
+        lines += [f"wrdata {_wave(run, transient.wave)} v(a) v(zsite{run.index}) "
+                  f"vsite{run.index}#branch {RESISTOR.format(index=run.index)}" for run in runs]
+        lines.append("destroy all")
     lines += [f"echo {DONE_MARK}", ".endc", ".end", ""]
-    run.deck.write_text("\n".join(lines))
+    first.deck.write_text("\n".join(lines))
 
     # An earlier run's files are removed, so a run that writes none cannot pass on them.
-    for wave in [SWEEP_FILE] + [transient.wave for transient in run.transients]:
-        (run.deck.parent / wave).unlink(missing_ok=True)
+    for run in runs:
+        for wave in [SWEEP_FILE] + [transient.wave for transient in run.transients]:
+            (run.folder / wave).unlink(missing_ok=True)
 
 
-def run_deck(run):
+def _wave(run, name):
+    """A site's file as the deck names it, from the deck's own folder."""
+    return Path(run.folder.relative_to(run.deck.parent)) / name
+
+
+def run_deck(runs):
     """ngspice on the deck; readings by name, or an error naming deck and log."""
-    return run_ngspice(run.deck, run.log, f"site {run.site.name} (deck {run.deck}, log {run.log})",
-                       AgedEnergyError, DONE_MARK)
+    deck, log = runs[0].deck, runs[0].log
+    return run_ngspice(deck, log, f"deck {deck}, log {log}", AgedEnergyError, DONE_MARK)
 
 
 # ---------------------------------------------------------------- results
@@ -434,12 +460,12 @@ class Statics:
     output: dict            # A level to V at Z of the site circuit
 
 
-def read_statics(readings, vdd, where):
+def read_statics(readings, vdd, where, index):
     statics = Statics({}, {})
     for level in ("low", "high"):
         # ngspice reports the current into the source's positive node
         statics.open[level] = -vdd * reading(readings, f"{level}_open", where)
-        statics.output[level] = reading(readings, f"{level}_zsite", where)
+        statics.output[level] = reading(readings, f"{level}_zsite{index}", where)
     return statics
 
 
@@ -572,19 +598,16 @@ class SiteResult:
     share: Share
 
 
-def simulate(run, netlist, netlist_text, model, temperature, method):
-    """Deck, ngspice run and the energy of every transient of one site."""
-    write_deck(run, Path(netlist).resolve(), netlist_text, model, temperature)
-    readings = run_deck(run)
+def site_result(run, readings, method):
+    """The energy of every transient of one site, from the deck's readings and files."""
     where = f"site {run.site.name} (deck {run.deck}, log {run.log})"
-    statics = read_statics(readings, run.vdd, where)
+    statics = read_statics(readings, run.vdd, where, run.index)
     floor = method["share_floor"] * run.vdd / run.resistance
-    share = read_share(run.deck.parent / SWEEP_FILE, run.vdd, run.sweep_steps, floor)
+    share = read_share(run.folder / SWEEP_FILE, run.vdd, run.sweep_steps, floor)
     energies = {}
     for transient in run.transients:
         place = f"{where} {transient.target} {transient.edge}"
-        time, level, output, branch, resistor = read_columns(
-            run.deck.parent / transient.wave, 5)
+        time, level, output, branch, resistor = read_columns(run.folder / transient.wave, 5)
         if time[-1] < transient.end * (1 - 1e-6):
             raise AgedEnergyError(f"{place}: the run stops at {time[-1]:.4g} s, "
                                   f"short of {transient.end:.4g} s")
@@ -599,6 +622,22 @@ def simulate(run, netlist, netlist_text, model, temperature, method):
         except AgedEnergyError as error:
             raise AgedEnergyError(f"{place}: {error}") from None
     return SiteResult(run.site.name, energies, statics, share)
+
+
+def simulate(runs, netlist, netlist_text, model, temperature, method):
+    """Deck, ngspice run and the energy of every transient of every site."""
+    write_deck(runs, Path(netlist).resolve(), netlist_text, model, temperature)
+    readings = run_deck(runs)
+    results, failures = [], []
+    for run in runs:
+        try:
+            results.append(site_result(run, readings, method))
+        except AgedEnergyError as error:
+            failures.append(str(error))
+    if failures:
+        raise AgedEnergyError(f"{len(failures)} of {len(runs)} sites failed:\n"
+                              + "\n".join(failures))
+    return results
 
 
 # ---------------------------------------------------------------- comparison
@@ -693,7 +732,7 @@ def describe(item):
 
 # ---------------------------------------------------------------- main
 def measure(library_path, resistance, work=WORK, netlist=NETLIST, sites_file=SITES_FILE,
-            jobs=JOBS, method_file=METHOD_FILE):
+            method_file=METHOD_FILE):
     """Table values of both points and the site runs behind them."""
     method = read_method(method_file)
     library, chosen = read_targets(library_path, method)
@@ -705,25 +744,14 @@ def measure(library_path, resistance, work=WORK, netlist=NETLIST, sites_file=SIT
     except (PowerHandError, BenchError, kit.KitError) as error:
         raise AgedEnergyError(str(error)) from None
 
+    work = Path(work)
     runs = []
-    for site in sites:
-        folder = Path(work) / site.name
+    for index, site in enumerate(sites):
+        folder = work / site.name
         folder.mkdir(parents=True, exist_ok=True)
-        runs.append(SiteRun(site, resistance, folder / f"{site.name}.sp",
-                            folder / f"{site.name}.log", transients, library.voltage,
-                            method["sweep_steps"]))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = [pool.submit(simulate, run, netlist, netlist_text, model,
-                               library.temperature, method) for run in runs]
-    results, failures = [], []
-    for future in futures:
-        try:
-            results.append(future.result())
-        except (AgedEnergyError, BenchError) as error:
-            failures.append(str(error))
-    if failures:
-        raise AgedEnergyError(f"{len(failures)} of {len(runs)} sites failed:\n"
-                              + "\n".join(failures))
+        runs.append(SiteRun(site, resistance, folder, work / DECK_FILE, work / LOG_FILE,
+                            transients, library.voltage, method["sweep_steps"], index))
+    results = simulate(runs, netlist, netlist_text, model, library.temperature, method)
     return chosen, runs, results
 
 
@@ -753,7 +781,6 @@ def main(argv=None):
     parser.add_argument("--corners", default=str(CORNERS_FILE), help="corners.csv of the build")
     parser.add_argument("--netlist", default=str(NETLIST), help="fresh netlist of ebufn_2")
     parser.add_argument("--work", default=str(WORK), help="folder for decks, logs and detail")
-    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice processes at once")
     args = parser.parse_args(argv)
 
     try:
@@ -769,8 +796,7 @@ def main(argv=None):
         if args.library is None and corner is None:
             raise AgedEnergyError("name a --library or a --corner")
         library = args.library or str(AGED_LIBRARY).format(corner=corner)
-        chosen, runs, results = measure(library, resistance, args.work, args.netlist,
-                                        jobs=args.jobs)
+        chosen, runs, results = measure(library, resistance, args.work, args.netlist)
         comparisons = compare(chosen, site_values(chosen, results), share)
     except (AgedEnergyError, BenchError) as error:
         print(f"aged_energy: {error}", file=sys.stderr)
