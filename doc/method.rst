@@ -423,12 +423,12 @@ window, takes its own largest over the sites, and compares it with the aged
 library's A to Z rise_power and fall_power at the smallest and the largest
 slew. Every site circuit sits in one deck on its own supply, beside one open
 circuit, so the models are loaded once and the open circuit is simulated once.
-The circuits then share their time steps. Against one deck a site, each site's
-energy moved by at most 0.02% and the worst ratio from 0.330 to 0.334 of the
-bound, on the aged library of the clean clone of commit a04555f (two runs of
-2026-12-20). The one deck took 59 s on one core, where a deck a site took
-15 s (X0_gd, probe run). Its bound is set in ``config/checks.toml`` so that a factor of 2 or rise
-and fall tables swapped would fail.
+The circuits then share their time steps. Each site's energy moved by at most
+0.03% from the runs of one deck a site, and the worst ratio from 0.330 to 0.334
+of the bound, in two runs of 2026-12-20 on the aged library of the clean clone
+of commit a04555f. The one deck took 59 s on one core, and one deck a site took
+15 s (X0_gd, probe run). Its bound is set in ``config/checks.toml`` so that a
+factor of 2 or rise and fall tables swapped would fail.
 
 A site cell's pin capacitance is the charge into the pin over the edge less
 the charge that Rsbd conducts there, divided by the swing (section 2). Where

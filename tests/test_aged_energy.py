@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_aged_energy.py : aged ebufn_2 energy check parts and real runs
 # ----------------------------------------------------------------------------
+import dataclasses
 import json
 import re
 import subprocess
@@ -401,10 +402,21 @@ def test_deck(tmp_path):
             "wrdata X1_gs/sweep.txt vsite1#branch vopen#branch @r.xsite1.rsbd[i]\n") in text
     assert "let high_zsite1 = v(zsite1)\nprint high_zsite1\n" in text
     assert text.count("\ntran ") == 4
-    assert "wrdata X7_gd/largest_slew_fall.txt v(a) v(zsite0) vsite0#branch @r.xsite0.rsbd[i]\n" in text
-    assert "wrdata X1_gs/largest_slew_fall.txt v(a) v(zsite1) vsite1#branch @r.xsite1.rsbd[i]\n" in text
+    for index, site in enumerate(["X7_gd", "X1_gs"]):
+        assert (f"wrdata {site}/largest_slew_fall.txt v(a) v(zsite{index}) vsite{index}#branch "
+                f"@r.xsite{index}.rsbd[i]\n") in text
     assert "alter @va[pulse] = [ 1.8 0.0 2e-11 2.6666666666666666e-09 " in text
     assert "set num_threads=1" in text
+
+    # sites that disagree, share an index, or keep a folder outside the deck's are refused
+    for other, message in (
+            (dataclasses.replace(runs[1], resistance=1e5),
+             "X1_gs differs from site X7_gd in resistance"),
+            (dataclasses.replace(runs[1], index=0), "an index and a folder of its own"),
+            (dataclasses.replace(runs[1], folder=tmp_path.parent / "astray"),
+             "is not under the deck's folder")):
+        with pytest.raises(AgedEnergyError, match=message):
+            check.write_deck([runs[0], other], NETLIST, NETLIST.read_text(), Path("/m.spice"), 25.0)
 
 
 def test_deck_with_a_foreign_port(tmp_path):
@@ -465,20 +477,34 @@ def fake_results(run):
 
 
 def test_simulation_from_ngspice_results(tmp_path, monkeypatch):
-    run = site_run(tmp_path)
-    monkeypatch.setattr(check, "run_deck", lambda runs: fake_results(*runs) or dict(GOOD_READINGS))
-    [result] = check.simulate([run], NETLIST, NETLIST.read_text(), Path("/m.spice"), 25.0,
-                              check.read_method())
-    assert sorted(result.energies) == sorted(KEYS)
-    # A at 0 V carries no Rsbd current and takes the share of 0.018 V
-    assert result.share.values == pytest.approx(np.full(101, FAKE_SHARE), rel=1e-6)
-    for (target, edge), energy in result.energies.items():
-        assert energy.through_site > 0
-        # Only the load term is left, on the site's 1.7 V swing. The off-grid corners
-        # of the fake waves leave about 1e-19 J.
-        load_term = 15e-15 * VDD * 1.7 if edge == "rise" else 0.0
-        assert energy.internal == pytest.approx(-load_term, abs=1e-18)
-    assert result.statics.open["high"] == pytest.approx(VDD * 9.7e-6)
+    runs = [site_run(tmp_path), site_run(tmp_path, Site("X1_gs", "gs", "a_27_47#", "a_392_47#"), 1)]
+    readings = dict(GOOD_READINGS, low_zsite1="0.0", high_zsite1="1.7")
+
+    def run_deck(runs):
+        for run in runs:
+            fake_results(run)
+        return readings
+    monkeypatch.setattr(check, "run_deck", run_deck)
+    results = check.simulate(runs, NETLIST, NETLIST.read_text(), Path("/m.spice"), 25.0,
+                             check.read_method())
+    assert [result.site for result in results] == ["X7_gd", "X1_gs"]
+    for result in results:
+        assert sorted(result.energies) == sorted(KEYS)
+        # A at 0 V carries no Rsbd current and takes the share of 0.018 V
+        assert result.share.values == pytest.approx(np.full(101, FAKE_SHARE), rel=1e-6)
+        for (target, edge), energy in result.energies.items():
+            assert energy.through_site > 0
+            # Only the load term is left, on the site's 1.7 V swing. The off-grid corners
+            # of the fake waves leave about 1e-19 J.
+            load_term = 15e-15 * VDD * 1.7 if edge == "rise" else 0.0
+            assert energy.internal == pytest.approx(-load_term, abs=1e-18)
+        assert result.statics.open["high"] == pytest.approx(VDD * 9.7e-6)
+
+    # each site reads its own Z levels: the second site alone has not settled
+    readings["high_zsite1"] = "1.5"
+    with pytest.raises(AgedEnergyError, match=r"1 of 2 sites failed:\nsite X1_gs .* not settled"):
+        check.simulate(runs, NETLIST, NETLIST.read_text(), Path("/m.spice"), 25.0,
+                       check.read_method())
 
 
 def garble_line(path):
@@ -663,13 +689,14 @@ def test_command_without_corner_row(tmp_path, capsys):
 
 def test_command_with_a_failed_site(tmp_path, monkeypatch, capsys):
     def failing(*args, **kwargs):
-        raise AgedEnergyError("1 of 8 sites failed:\nsite X7_gd: ngspice exited with 1")
+        raise AgedEnergyError("1 of 8 sites failed:\nsite X7_gd (deck aged_energy.sp, log "
+                              "aged_energy.log) smallest_slew rise: Z has not settled to 1.5 V")
     monkeypatch.setattr(check, "measure", failing)
     assert check.main(["--library", str(SMALL), "--resistance", "1e15",
                        "--work", str(tmp_path)]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert "ngspice exited with 1" in captured.err
+    assert "site X7_gd (deck aged_energy.sp, log aged_energy.log)" in captured.err
 
 
 # ---------------------------------------------------------------- real runs

@@ -52,11 +52,12 @@ def edges(source_lines, body, measures):
         lines += [f"tran 0.2p {stop}"]
         lines += [line.format(edge=edge, start=START, stop=stop) for line in measures]
         lines += ["destroy all"]
-    return body.format(ramp=ramp) + "\n.control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n"
+    control = ["", ".control", "set num_threads=1"] + lines + [".endc", ""]
+    return body.format(ramp=ramp) + "\n".join(control)
 
 
 def measured_charges(folder, name, rsbd):
-    """Charge into the pin and through Rsbd over each edge, in C."""
+    """Charge of the input source and through Rsbd over each edge, in C."""
     resistor = (["let ir = v(a) / " + repr(rsbd),
                  "meas tran qr_{edge} integ ir from={start} to={stop}"]
                 if rsbd else ["let qr_{edge} = 0"])
@@ -89,13 +90,13 @@ def charges(tmp_path_factory):
     folder = tmp_path_factory.mktemp("charges")
     found = {}
 
-    def of(circuit):
+    def charges_of(circuit):
         if circuit not in found:
             found[circuit] = {"fresh": lambda: measured_charges(folder, "cap_fresh", None),
                               "X0_gs": lambda: measured_charges(folder, "cap_gs", SAMPLE_OHMS),
                               "X0_gd": lambda: copy_driven_charges(folder, "copy_gd")}[circuit]()
         return found[circuit]
-    return of
+    return charges_of
 
 
 @pytest.fixture(scope="module")
@@ -153,9 +154,9 @@ def test_site_leakage_against_vdd_squared_over_r(records):
 def test_pin_capacitance_against_a_batch_integral(records, charges, rising):
     edge = "rise" if rising else "fall"
     for run, circuit in ((records[0], "fresh"), (records[1], "X0_gs")):
-        into_pin, through_resistor = charges(circuit)[edge]
+        source, resistor = charges(circuit)[edge]
         # charge into the pin is -i(Va); the resistor's share leaves through Rsbd
-        charge = -into_pin - through_resistor
+        charge = -source - resistor
         expected = (charge if rising else -charge) / 1.8
         assert run["capacitance"]["A"][edge] == pytest.approx(expected, rel=5e-3)
 

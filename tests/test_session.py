@@ -201,13 +201,13 @@ def disable_levels(fresh_netlists):
     The two edges of a site share an xdist group and run on the same worker."""
     levels = {}
 
-    def of(site):
+    def levels_of(site):
         if site not in levels:
             bench_job = job(fresh_netlists, f"disable_{site}", site, [("aged", AGED_OHMS, True)],
                             cell=BUFFER_CELL)
             levels[site] = _in_child(_output_after_disable, bench_job, 0.005e-9, 0.0025e-12)
         return levels[site]
-    return of
+    return levels_of
 
 
 @pytest.mark.spice

@@ -329,10 +329,15 @@ def write_deck(runs, netlist, netlist_text, model, temperature):
     if not runs:
         raise AgedEnergyError("no site to run")
     first = runs[0]
-    if any((run.deck, run.transients, run.vdd, run.resistance, run.sweep_steps)
-           != (first.deck, first.transients, first.vdd, first.resistance, first.sweep_steps)
-           for run in runs):
-        raise AgedEnergyError("the sites of one deck must share its transients, Vdd and R")
+    shared = ("deck", "log", "transients", "vdd", "resistance", "sweep_steps")
+    for run in runs[1:]:
+        differ = [name for name in shared if getattr(run, name) != getattr(first, name)]
+        if differ:
+            raise AgedEnergyError(f"site {run.site.name} differs from site {first.site.name} "
+                                  f"in {', '.join(differ)}, which the sites of a deck share")
+    if len({run.index for run in runs}) != len(runs) \
+            or len({run.folder for run in runs}) != len(runs):
+        raise AgedEnergyError("every site of a deck needs an index and a folder of its own")
     vdd = first.vdd
     loads = {transient.load for transient in first.transients}
     if len(loads) != 1:
@@ -348,6 +353,7 @@ def write_deck(runs, netlist, netlist_text, model, temperature):
     for run in runs:
         name = f"{CELL}__check_{run.site.name}"
         try:
+            # a site subcircuit keeps the ports of the kit cell, which the open circuit takes
             ports, subcircuit = site_subcircuit(netlist_text, CELL, name, run.site.gate,
                                                 run.site.terminal, run.resistance)
         except BenchError as error:
@@ -360,8 +366,8 @@ def write_deck(runs, netlist, netlist_text, model, temperature):
                      f"csite{run.index} {output} 0 {load!r}"]
         saved += [f"v({output})", f"{supply}#branch", RESISTOR.format(index=run.index)]
 
-    lines += [# width and period are far past the window, so the edge happens once
-              "va a 0 pulse(0 0 0 1e-12 1e-12 1 2)",
+    # width and period are far past the window, so the edge happens once
+    lines += ["va a 0 pulse(0 0 0 1e-12 1e-12 1 2)",
               *circuits,
               f"vopen vopen 0 {vdd!r}",
               " ".join(["xopen"] + _nodes(ports, "vopen", "zopen") + [CELL]),
@@ -406,7 +412,11 @@ def write_deck(runs, netlist, netlist_text, model, temperature):
 
 def _wave(run, name):
     """A site's file as the deck names it, from the deck's own folder."""
-    return Path(run.folder.relative_to(run.deck.parent)) / name
+    try:
+        return run.folder.relative_to(run.deck.parent) / name
+    except ValueError:
+        raise AgedEnergyError(f"site {run.site.name}: folder {run.folder} is not under the "
+                              f"deck's folder {run.deck.parent}") from None
 
 
 def run_deck(runs):
@@ -603,11 +613,17 @@ def site_result(run, readings, method):
     where = f"site {run.site.name} (deck {run.deck}, log {run.log})"
     statics = read_statics(readings, run.vdd, where, run.index)
     floor = method["share_floor"] * run.vdd / run.resistance
-    share = read_share(run.folder / SWEEP_FILE, run.vdd, run.sweep_steps, floor)
+    try:
+        share = read_share(run.folder / SWEEP_FILE, run.vdd, run.sweep_steps, floor)
+    except AgedEnergyError as error:
+        raise AgedEnergyError(f"{where}: {error}") from None
     energies = {}
     for transient in run.transients:
         place = f"{where} {transient.target} {transient.edge}"
-        time, level, output, branch, resistor = read_columns(run.folder / transient.wave, 5)
+        try:
+            time, level, output, branch, resistor = read_columns(run.folder / transient.wave, 5)
+        except AgedEnergyError as error:
+            raise AgedEnergyError(f"{place}: {error}") from None
         if time[-1] < transient.end * (1 - 1e-6):
             raise AgedEnergyError(f"{place}: the run stops at {time[-1]:.4g} s, "
                                   f"short of {transient.end:.4g} s")
@@ -760,6 +776,7 @@ def detail(chosen, runs, results, comparisons, resistance, share):
         "cell": CELL, "resistance_ohm": resistance, "bound_share": share,
         "points": [{**asdict(target)} for target in chosen],
         "sites": [{"site": result.site, "deck": str(run.deck), "log": str(run.log),
+                   "folder": str(run.folder), "index": run.index,
                    "statics": asdict(result.statics),
                    "share": {"levels": result.share.levels.tolist(),
                              "values": result.share.values.tolist()},
