@@ -18,10 +18,11 @@ Two commands serve a fresh machine, from the repository's root.
 `make` creates `.venv` and installs the Python packages that the project imports
 (numpy, scipy, liberty-parser 0.0.29 and pytest) and pytest-xdist 3.9.0, which
 runs the tests on every core, from PyPI. Every package is served under its own
-name, and none is substituted. Stages can be run alone as
-`.venv/bin/python -m pidra STAGE`, where STAGE is one of `netlist`, `i0`,
-`corners`, `characterise`, `sample`, `endoflife`, `libraries`, `envelope` and
-`gridcheck`. Each stage reads only what an earlier stage wrote under `build/`,
+name, and none is substituted. The packages are installed only when `.venv` is
+created, so a `.venv` made before pytest-xdist joined them must be removed
+once. Stages can be run alone as `.venv/bin/python -m pidra STAGE`, where
+STAGE is one of `netlist`, `i0`, `corners`, `characterise`, `sample`,
+`endoflife`, `libraries`, `envelope` and `gridcheck`. Each stage reads only what an earlier stage wrote under `build/`,
 and prints its wall time. `make site CELL=... SITE=... CORNER=...` reruns one
 site at one corner and the libraries (method section 4). `make bench` runs the
 benchmarks of section 5.
@@ -220,8 +221,8 @@ Two workers stay within the 60 minutes with the second corner (53 minutes), so
 CI keeps all five cells in the aged sample and leaves none out. The second
 corner added 389 s of characterisation and 177 s of signoff on two cores.
 In these runs pytest ran its simulations one or two at a time, so it took
-about the same time on any number of cores. Section 5 gives its times since it
-runs on every core.
+about the same time on any number of cores. Section 5.1 gives its times since
+it runs on every core.
 
 The characterisation sessions of the two-core run are listed in the following
 table, from `build/records/CELL/*.json`. The sites of inv_4, nand3_1 and buf_8
@@ -266,6 +267,55 @@ same run one inv_4 session held 106.4 MB after 1,000 transients (105.7 MB once
 the models were loaded, limit 300 MB). CI does not run that session.
 Every characterisation session records its own resident memory, and
 `tests/test_memory.py` holds each one of the run under 300 MB.
+
+### 5.1 Test suite
+
+`make check` runs pytest on one xdist worker a core that the process may use
+(`-n auto`), and each test runs one single-threaded ngspice at a time in a run
+folder of its worker's own. The tests that share a simulating fixture form one
+xdist group and run on one worker, so the fixture is simulated once a run.
+Where a test simulated what `make` had already run (the same cell, site,
+corner and point), it reads the build's record instead: the inv_4 runs whose
+leakage and pin capacitance the batch decks check, the I0 record, and the
+current rule's values in the step rule test. The aged energy check runs every site in one deck (method
+section 11). A test deck without `set num_threads=1` ran ngspice's default of
+more than one thread, and three such decks at once on two cores took 68 s
+against 12.7 s with one thread (probe run), so every deck that the tests write
+sets it.
+
+The pytest wall times before and after are listed in the following table.
+Every run passed 542 tests with the same 3 listed misses. All ran on
+2026-12-20 on this machine. The runs before are of commit 3607dbc, the first
+inside its `.ci/run` on a clean clone and the others on a copy of that clone's
+build. The first run after is the `.ci/run` of commit 6aff468 on a clean clone,
+and the others are pytest of commit 6ab73c4, which added a two-site read test
+and clearer errors to the aged energy check, on that clone's build. Two cores
+are pinned with `taskset`, with nothing else running on them.
+
+| run | cores | before | after |
+|---|---|---|---|
+| `.ci/run` on a clean clone | 8 | 455 s | 88 s |
+| pytest alone on the build | 8 | 488 s | 86 s |
+| pytest alone on the build | 2 | 471 s | 203 s |
+
+pytest's own simulations therefore end within the 4 minutes allowed on two
+cores, with 37 s to spare in that run. The `.ci/run` of commit 6aff468 took
+1,011 s in all on eight cores, against 1,289 s for commit 3607dbc. The ten
+slowest items of the two-core run after are listed in the following table,
+with their simulations.
+
+| item | time (s) | simulations |
+|---|---|---|
+| `test_step_rule.py::test_current_step_rule_holds_the_replaced_one` | 78.4 | five fresh sessions under the old step rule, three slews by three loads |
+| `test_aged_energy.py` setup of `aged_run` | 62.8 | one deck, the eight ebufn_2 sites at 186.4 kOhm, four transients |
+| `test_aged_energy.py::test_fresh_library_with_open_sites` | 50.5 | one deck, the eight sites at 1e15 Ohm, four transients |
+| `test_power_hand.py::test_fresh_library_against_direct_runs` | 41.6 | six decks, one transient each |
+| `test_session.py::test_site_with_the_resistor_open_gives_the_fresh_energies` | 18.6 | two ebufn_2 sessions at one point |
+| `test_disable_bench.py` setup of `short_run` | 17.5 | two decks, two points a table and the second simulation |
+| `test_envelope_bench.py::test_three_state_end_to_end_at_fresh` | 14.8 | two ebufn_2 site decks, one point a table |
+| `test_second_simulation.py` first item of the `charges` group | 14.1 | batch decks of both edges, fresh inv_4 and X0_gs |
+| `test_site_capacitance.py::test_site_pin_capacitance_against_a_second_simulation` | 14.0 | two decks of nand3_1 X3_gd, one an edge |
+| `test_envelope_bench.py::test_two_points_end_to_end` | 13.4 | two inv_4 site decks, two points a table |
 
 ## 6. Layout
 
