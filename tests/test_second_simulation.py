@@ -41,14 +41,14 @@ def cell_line(rsbd):
     return f"X1 a 0 0 vpwr vpwr y {CELL}\nRsbd a 0 {rsbd}"
 
 
-def edges(source_lines, body, measures):
+def edges(sources, body, measures):
     """Both input edges in one deck: the rising run, then the falling one."""
     ramp = SLEW / 0.6
     stop = 3e-9
     lines = []
     for edge, (low, high) in (("rise", (0, 1.8)), ("fall", (1.8, 0))):
         lines += [f"alter @{source}[pulse] = [ {low} {high} {START} {ramp} {ramp} 1 2 ]"
-                  for source in source_lines]
+                  for source in sources]
         lines += [f"tran 0.2p {stop}"]
         lines += [line.format(edge=edge, start=START, stop=stop) for line in measures]
         lines += ["destroy all"]

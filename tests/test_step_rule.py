@@ -61,7 +61,8 @@ def _build_tables(record, run, slews, loads):
     rows = [grid["slews"].index(slew) for slew in slews]
     columns = [grid["loads"].index(load) for load in loads]
     return {(arc["pin"], arc["timing_type"], arc["sense"], arc["when"], arc["output_edge"]):
-            {kind: [[arc[kind][i][j] for j in columns] for i in rows] for kind in ("delay", "transition")}
+            {kind: [[arc[kind][i][j] for j in columns] for i in rows]
+             for kind in ("delay", "transition")}
             for arc in run["arcs"]}
 
 
