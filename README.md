@@ -300,7 +300,10 @@ are pinned with `taskset`, with nothing else running on them.
 
 pytest's own simulations therefore end within the 4 minutes allowed on two
 cores, with 37 s to spare in that run. The `.ci/run` of commit 6aff468 took
-1,011 s in all on eight cores, against 1,289 s for commit 3607dbc. The ten
+1,011 s in all on eight cores, against 1,289 s for commit 3607dbc. A `.ci/run`
+of commit aea5a79 on a clean clone pinned to two cores, while other runs used
+the other six, took 2,824 s in all against the 3,192 s of section 4, with
+pytest at 231 s and characterisation at 2,025 s. The ten
 slowest items of the two-core run after are listed in the following table,
 with their simulations.
 
