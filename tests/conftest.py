@@ -38,7 +38,8 @@ def fresh_netlists(tmp_path_factory):
 
 
 def build_run(cell, site, corner):
-    """The run of the build's record of a cell's site (None for fresh) at a named corner."""
+    """The run of the build's record of a cell's site (None for fresh) at a named corner,
+    on the cell's configured grid."""
     if corner == kit.CORNER:
         simulation = "fresh"
     else:
@@ -53,6 +54,9 @@ def build_run(cell, site, corner):
         record = json.loads(path.read_text())
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         pytest.fail(f"{path} cannot be read: {error}")
+    spec = flow.load_toml("cells.toml")["cells"][cell]
+    if record.get("grid") != {"slews": spec["slews"], "loads": spec["loads"]}:
+        pytest.fail(f"{path} was run on another grid than config/cells.toml gives {cell}")
     runs = [run for run in record.get("runs", []) if run.get("simulation") == simulation]
     if len(runs) != 1 or "arcs" not in runs[0]:
         pytest.fail(f"{path} holds no timed run at {corner}")

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_second_simulation.py : leakage and pin capacitance against batch decks
 # ----------------------------------------------------------------------------
+import functools
 import re
 import subprocess
 
@@ -88,15 +89,10 @@ def charges(tmp_path_factory):
 
     The tests that read them share an xdist group and run on the same worker."""
     folder = tmp_path_factory.mktemp("charges")
-    found = {}
-
-    def charges_of(circuit):
-        if circuit not in found:
-            found[circuit] = {"fresh": lambda: measured_charges(folder, "cap_fresh", None),
-                              "X0_gs": lambda: measured_charges(folder, "cap_gs", SAMPLE_OHMS),
-                              "X0_gd": lambda: copy_driven_charges(folder, "copy_gd")}[circuit]()
-        return found[circuit]
-    return charges_of
+    decks = {"fresh": lambda: measured_charges(folder, "cap_fresh", None),
+             "X0_gs": lambda: measured_charges(folder, "cap_gs", SAMPLE_OHMS),
+             "X0_gd": lambda: copy_driven_charges(folder, "copy_gd")}
+    return functools.cache(lambda circuit: decks[circuit]())
 
 
 @pytest.fixture(scope="module")
@@ -107,11 +103,8 @@ def records():
     reference = flow.load_toml("method.toml")["capacitance"]
     assert spec["slews"][reference["slew_index"]] * 1e-9 == pytest.approx(SLEW, rel=1e-12)
     assert spec["loads"][reference["load_index"]] * 1e-12 == pytest.approx(LOAD, rel=1e-12)
-    runs = []
-    for site, corner in ((None, kit.CORNER), ("X0_gs", SAMPLE), ("X0_gd", SAMPLE)):
-        record, run = build_run(CELL, site, corner)
-        assert record["grid"] == {"slews": spec["slews"], "loads": spec["loads"]}, site
-        runs.append(run)
+    runs = [build_run(CELL, site, corner)[1]
+            for site, corner in ((None, kit.CORNER), ("X0_gs", SAMPLE), ("X0_gd", SAMPLE))]
     for run in runs[1:]:
         assert run["resistance"] == pytest.approx(SAMPLE_OHMS, rel=1e-7)
     return runs

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_session.py : DC check, failed measurements and the record
 # ----------------------------------------------------------------------------
+import functools
 import json
 import multiprocessing
 
@@ -199,14 +200,11 @@ def disable_levels(fresh_netlists):
     """Z levels of both disable edges of a site, simulated once a site.
 
     The two edges of a site share an xdist group and run on the same worker."""
-    levels = {}
-
+    @functools.cache
     def levels_of(site):
-        if site not in levels:
-            bench_job = job(fresh_netlists, f"disable_{site}", site, [("aged", AGED_OHMS, True)],
-                            cell=BUFFER_CELL)
-            levels[site] = _in_child(_output_after_disable, bench_job, 0.005e-9, 0.0025e-12)
-        return levels[site]
+        bench_job = job(fresh_netlists, f"disable_{site}", site, [("aged", AGED_OHMS, True)],
+                        cell=BUFFER_CELL)
+        return _in_child(_output_after_disable, bench_job, 0.005e-9, 0.0025e-12)
     return levels_of
 
 

@@ -51,8 +51,7 @@ def moved(before, after, share, floor):
 def _tables(path):
     record = json.loads(path.read_text())
     arcs = record["runs"][0]["arcs"]
-    return {(arc["pin"], arc["timing_type"], arc["sense"], arc["when"], arc["output_edge"]): arc
-            for arc in arcs}
+    return {flow._arc_key(arc): arc for arc in arcs}
 
 
 def _build_tables(record, run, slews, loads):
@@ -60,9 +59,8 @@ def _build_tables(record, run, slews, loads):
     grid = record["grid"]
     rows = [grid["slews"].index(slew) for slew in slews]
     columns = [grid["loads"].index(load) for load in loads]
-    return {(arc["pin"], arc["timing_type"], arc["sense"], arc["when"], arc["output_edge"]):
-            {kind: [[arc[kind][i][j] for j in columns] for i in rows]
-             for kind in ("delay", "transition")}
+    return {flow._arc_key(arc): {kind: [[arc[kind][i][j] for j in columns] for i in rows]
+                                 for kind in ("delay", "transition")}
             for arc in run["arcs"]}
 
 
@@ -113,7 +111,6 @@ def test_current_step_rule_holds_the_replaced_one(fresh_netlists, tmp_path):
     for cell, spec in specs.items():
         slews, loads = reference_slews(spec["slews"]), reference_loads(spec["loads"])
         record, run = build_run(cell, None, kit.CORNER)
-        assert record["grid"] == {"slews": spec["slews"], "loads": spec["loads"]}, cell
         run_dir = tmp_path / cell / "replaced"
         job = session.Job(cell=cell, spec=dict(spec, slews=slews, loads=loads), method=replaced,
                           netlist=build / "netlists" / f"{cell}.sp",
