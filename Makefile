@@ -6,7 +6,7 @@ VENV     := .venv/installed
 PIDRA    := $(PYTHON) -m pidra
 PACKAGES := numpy scipy liberty-parser==0.0.29 pytest pytest-xdist==3.9.0
 
-.PHONY: all netlist i0 corners characterise sample endoflife libraries envelope gridcheck site test signoff check bench clean
+.PHONY: all netlist i0 corners characterise sample endoflife libraries envelope gridcheck site release test signoff check bench clean
 
 all: envelope
 
@@ -52,6 +52,15 @@ site: $(VENV)
 	$(PIDRA) characterise --cells $(CELL) --sites $(SITE) --corners $(CORNER)
 	$(PIDRA) libraries
 	$(PIDRA) envelope
+
+# Every default corner, judged corner by corner. The netlist, I0 and corner
+# stages run only when their files are missing, so that a resumed release
+# simulates nothing that is done; session records are reused by the stage.
+release: $(VENV)
+	test -f build/sites.csv || $(PIDRA) netlist
+	test -f build/ageing/i0.json || $(PIDRA) i0
+	test -f build/ageing/corners.csv || $(PIDRA) corners
+	$(PIDRA) release
 
 # One worker a core that this process may use, and one ngspice at a time in
 # each test. The tests of an xdist group share a simulation and one worker.

@@ -11,7 +11,8 @@ from . import flow, kit
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pidra")
     parser.add_argument("stage", choices=["netlist", "i0", "corners", "characterise", "sample",
-                                          "endoflife", "libraries", "envelope", "gridcheck"])
+                                          "endoflife", "libraries", "envelope", "gridcheck",
+                                          "release"])
     parser.add_argument("--cells", nargs="*", help="cells to run (default: every cell)")
     parser.add_argument("--sites", nargs="*", help="characterise only these sites of the cells")
     parser.add_argument("--corners", nargs="*",
@@ -51,6 +52,9 @@ def main(argv=None):
         elif args.stage == "libraries":
             for path in flow.libraries(build, args.scope):
                 print(f"wrote {path}")
+        elif args.stage == "release":
+            from . import release
+            print(f"released in {release.stage(build)}")
         elif args.stage == "envelope":
             from . import envelope
             for path in envelope.stage(build, args.scope):

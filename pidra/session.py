@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # session.py : one ngspice session per cell and site
 # ----------------------------------------------------------------------------
+import hashlib
 import json
 import time as clock
 from dataclasses import dataclass, field
@@ -14,6 +15,10 @@ from .spice import Session, SpiceError
 
 OPEN = 1e15
 HOLD = 1e-3
+
+# what a session's runs depend on besides the resistance and the grid
+INPUT_FILES = ("pidra/session.py", "pidra/measure.py", "pidra/spice.py", "pidra/logic.py",
+               "pidra/netlist.py", "pidra/sites.py", "pidra/kit.py", "decks/cell.sp")
 
 
 class CellError(RuntimeError):
@@ -34,6 +39,18 @@ class Job:
     @property
     def name(self):
         return f"{self.cell}/{self.site['site'] if self.site else 'fresh'}"
+
+
+def fingerprint(job):
+    """Hash of the code, deck, models, netlist, cell, site and rules that a
+    session's runs come from; the grid is left out, as it is kept beside it."""
+    digest = hashlib.sha256()
+    for name in INPUT_FILES:
+        digest.update((kit.ROOT / name).read_bytes())
+    spec = {key: value for key, value in job.spec.items() if key not in ("slews", "loads")}
+    digest.update(json.dumps([spec, job.method, job.site, str(kit.model_lib())], sort_keys=True).encode())
+    digest.update(Path(job.netlist).read_bytes())
+    return digest.hexdigest()[:20]
 
 
 def _node(pin):
@@ -786,6 +803,7 @@ def run(job):
     deck, log = bench.deck, bench.log
     dc = job.method["dc"]
     record = {"cell": job.cell, "site": job.site, "deck": str(deck), "log": str(log),
+              "inputs": fingerprint(job),
               "grid": {"slews": job.spec["slews"], "loads": job.spec["loads"]}, "runs": []}
     try:
         if job.site:
@@ -806,8 +824,12 @@ def run(job):
         record["seconds"] = clock.time() - began
         record["resident_mb"] = memory.resident_mb()
         bench.close()
+    # the record appears whole or not at all, so an interrupted session
+    # leaves nothing that a resumed release could take as done
     job.record.parent.mkdir(parents=True, exist_ok=True)
-    job.record.write_text(json.dumps(record, indent=1))
+    partial = job.record.with_name(job.record.name + ".partial")
+    partial.write_text(json.dumps(record, indent=1))
+    partial.replace(job.record)
     return job.record
 
 

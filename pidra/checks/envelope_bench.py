@@ -25,8 +25,9 @@ from pidra.table import TableError, lookup
 CHECKS_FILE     = Path("config/checks.toml")
 SITES_FILE      = Path("config/sites.csv")
 I0_FILE         = Path("build/ageing/i0.json")
-AGED_LIBRARY    = "build/lib/{corner}.lib"
-SITE_LIBRARY    = "build/lib/sites/{corner}.lib"
+LIBRARIES       = Path("build/lib")
+AGED_LIBRARY    = "{corner}.lib"
+SITE_LIBRARY    = "sites/{corner}.lib"
 DETAIL_FILE     = "envelope.json"
 SITES_HEADER    = ["cell", "site", "kind", "gate", "terminal", "devices"]
 SITE_KINDS      = {"gs", "gd"}
@@ -1275,7 +1276,7 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
-def bench(cell_name, limits_path, environment, points_wanted=None, jobs=None):
+def bench(cell_name, limits_path, environment, points_wanted=None, jobs=None, libraries=LIBRARIES):
     """Run the bench; returns (figures, failures, detail path)."""
     corner = read_corner(environment)
     limits = read_settings(limits_path, "limits", ["arc_error_pct", "arc_error_ps"])
@@ -1289,8 +1290,8 @@ def bench(cell_name, limits_path, environment, points_wanted=None, jobs=None):
     resistance = breakdown_resistance(i0_vdd, i0, corner.years, corner.gr)
 
     # libraries
-    aged_library = load_library(AGED_LIBRARY.format(corner=corner.name))
-    site_library = load_library(SITE_LIBRARY.format(corner=corner.name))
+    aged_library = load_library(Path(libraries) / AGED_LIBRARY.format(corner=corner.name))
+    site_library = load_library(Path(libraries) / SITE_LIBRARY.format(corner=corner.name))
     for library in (aged_library, site_library):
         if library.voltage is not None and not math.isclose(library.voltage, corner.vdd):
             raise BenchError(f"{library.path} is at {library.voltage} V, the corner at {corner.vdd} V")
@@ -1367,11 +1368,13 @@ def main(argv=None):
     parser.add_argument("--limits", required=True, help="TOML file with a [limits] table")
     parser.add_argument("--points", type=int, help="points per table instead of config/checks.toml")
     parser.add_argument("--jobs", type=int, help="ngspice processes at once, at most the CPU count")
+    parser.add_argument("--libraries", default=str(LIBRARIES),
+                        help="folder of CORNER.lib and sites/CORNER.lib (default %(default)s)")
     args = parser.parse_args(argv)
     jobs = min(args.jobs or cores(), cores())
 
     try:
-        result = bench(args.cell, args.limits, os.environ, args.points, jobs)
+        result = bench(args.cell, args.limits, os.environ, args.points, jobs, args.libraries)
     except (BenchError, TableError) as error:
         print(f"envelope_bench: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,599 @@
+# ----------------------------------------------------------------------------
+# release.py : every default corner, written and judged
+# ----------------------------------------------------------------------------
+import datetime
+import json
+import math
+import multiprocessing
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time as clock
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
+from concurrent.futures.process import BrokenProcessPool
+
+from . import envelope, flow, kit, session
+from .logic import Function
+
+CONFIGURATION = "sky130_aged"
+LIMITS        = "signoff/sky130_aged.limits.toml"
+PENDING       = kit.ROOT / "signoff" / "pending"
+REPORT        = kit.ROOT / "doc" / "release.md"
+ENERGY_CELL   = "sky130_fd_sc_hd__ebufn_2"
+VERDICT       = re.compile(r"^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\b")
+FIGURE        = re.compile(r"^(\w+) = (\S+)$")
+
+# bench rows of each cell, as the report names them
+BENCH_FIGURES = (("aged arcs", "envelope_arcs"), ("site arcs", "site_arcs"),
+                 ("aged leakage", "envelope_leakage"), ("site leakage", "site_leakage"))
+
+CAPACITANCE_DIFFERS = ("a site cell's pin capacitance leaves out the charge that its breakdown "
+                       "resistor conducts over the edge, which charge over swing counts")
+AGED_REASON = ("each table entry is the largest over the cell's breakdown sites, so no single netlist "
+               "reproduces it; the envelope bench runs every site and takes its own largest")
+
+
+class ReleaseError(flow.FlowError):
+    pass
+
+
+# ---------------------------------------------------------------- records
+def read_record(path):
+    """A session record, or None where there is none; one that cannot be read stops the release."""
+    if not path.exists():
+        return None
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ReleaseError(f"{path} cannot be read as a session record ({error}); it is not taken "
+                           "as done, so remove it to run its session again") from None
+    if not isinstance(record, dict) or not isinstance(record.get("runs"), list) \
+            or not isinstance(record.get("grid"), dict) or not isinstance(record.get("cell"), str):
+        raise ReleaseError(f"{path} is not a session record (cell, grid or runs missing); it is not "
+                           "taken as done, so remove it to run its session again")
+    return record
+
+
+def _close(value, reference):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) \
+        and math.isclose(value, reference, rel_tol=1e-9)
+
+
+def find_run(records, simulation, resistance, timed, grid):
+    """First finished run at one resistance: (record path, run) or None.
+
+    A timed run must come from a record of the cell's present grid."""
+    for path, record in records:
+        if timed and record["grid"] != grid:
+            continue
+        for run in record["runs"]:
+            if not isinstance(run, dict) or run.get("simulation") != simulation:
+                continue
+            if not _close(run.get("resistance"), resistance):
+                continue
+            if not isinstance(run.get("works"), bool) or not isinstance(run.get("dc"), list):
+                continue
+            if timed and not run.get("arcs"):
+                continue
+            return path, run
+    return None
+
+
+class Records:
+    """Session records of one build and release, read once each."""
+
+    def __init__(self, build, release, specs, method):
+        self.build = build
+        self.release = release
+        self.specs = specs
+        self.method = method
+        self.cache = {}
+
+    def of(self, cell, site):
+        """Records of one cell and site that came from the present code and inputs:
+        the CI session's, then the release's own sessions'. A record from other
+        inputs is passed over, and its session runs again."""
+        key = (cell, site["site"])
+        if key not in self.cache:
+            found = []
+            inputs = session.fingerprint(_job(self.build, self.release, self.specs[cell], self.method,
+                                              cell, site, [], "inputs"))
+            ci = flow._record_path(self.build, cell, site["site"])
+            own = sorted((self.release / "records" / cell).glob(f"{site['site']}.*.json"))
+            for path in [ci] + own:
+                record = read_record(path)
+                if record is None:
+                    continue
+                if record["cell"] != cell:
+                    raise ReleaseError(f"{path} is a record of {record['cell']}, not of {cell}; "
+                                       "remove it to run its session again")
+                if record.get("inputs") == inputs:
+                    found.append((path, record))
+            self.cache[key] = found
+        return self.cache[key]
+
+
+def _job(build, release, spec, method, cell, site, runs, kind):
+    tag = f"{kind}.{'-'.join(run[0] for run in runs)}"
+    return session.Job(cell=cell, spec=spec, method=method,
+                       netlist=build / "netlists" / f"{cell}.sp",
+                       run_dir=release / "run" / cell / f"{site['site']}.{tag}",
+                       record=release / "records" / cell / f"{site['site']}.{tag}.json",
+                       site=site, runs=runs)
+
+
+# ---------------------------------------------------------------- plan
+def dc_scan(build, release, specs, cells, rows, simulations, method):
+    """DC run of every site at every resistance, and the DC sessions still to run."""
+    records = Records(build, release, specs, method)
+    found, todo = {}, []
+    for cell in cells:
+        for site in [row for row in rows if row["cell"] == cell]:
+            runs, missing = {}, []
+            for simulation, resistance in simulations.items():
+                hit = find_run(records.of(cell, site), simulation, resistance, False, None)
+                if hit:
+                    runs[simulation] = hit
+                else:
+                    missing.append((simulation, resistance, False))
+            found[(cell, site["site"])] = runs
+            if missing:
+                todo.append(_job(build, release, specs[cell], method, cell, site, missing, "dc"))
+    return found, todo
+
+
+def timed_scan(build, release, specs, cells, rows, simulations, dc, method):
+    """Timed runs of every cell at each resistance where it works, the DC rows of
+    the cells that have ended, and the timed sessions still to run."""
+    records = Records(build, release, specs, method)
+    timed, ended, missing = {}, {}, {}
+    for cell in cells:
+        sites = [row for row in rows if row["cell"] == cell]
+        grid = {"slews": specs[cell]["slews"], "loads": specs[cell]["loads"]}
+        for simulation, resistance in simulations.items():
+            failing = {}
+            for site in sites:
+                _, run = dc[(cell, site["site"])][simulation]
+                if not run["works"]:
+                    failing[site["site"]] = [row for row in run["dc"] if not row.get("works")]
+            if failing:
+                ended[(cell, simulation)] = failing
+                continue
+            for site in sites:
+                hit = find_run(records.of(cell, site), simulation, resistance, True, grid)
+                if hit:
+                    timed.setdefault((cell, simulation), {})[site["site"]] = hit
+                else:
+                    missing.setdefault((cell, site["site"]), (site, []))[1].append(
+                        (simulation, resistance, True))
+    todo = [_job(build, release, specs[cell], method, cell, site, runs, "timed")
+            for (cell, _), (site, runs) in missing.items()]
+    todo.sort(key=lambda job: -estimate(job))
+    return timed, ended, todo
+
+
+def estimate(job):
+    """Transients that a session's timed runs take: table points times edges and side states."""
+    spec = job.spec
+    function = Function(spec["function"], spec["inputs"], spec.get("three_state"))
+    edges = 0
+    for pin in spec["inputs"]:
+        if pin == spec.get("three_state"):
+            edges += len(session.three_state_edges(function, pin))
+        else:
+            edges += len(session.edges(function, pin))
+    timed = sum(1 for run in job.runs if run[2])
+    return timed * edges * len(spec["slews"]) * len(spec["loads"])
+
+
+# ---------------------------------------------------------------- sessions
+def _run_job(job):
+    try:
+        return str(session.run(job)), None
+    except Exception as error:
+        return None, f"{job.name} ({job.record.name}): {error}"
+
+
+def run_sessions(todo, workers, say=print):
+    """Every session of the list, a line on the terminal as each ends; returns
+    the sessions and transients simulated. A failed session stops the release after
+    the others have ended, and every finished record is kept."""
+    if not todo:
+        return 0, 0
+    left = sum(estimate(job) for job in todo)
+    done, errors = 0, []
+    say(f"release: {len(todo)} sessions, about {left} transients, {min(workers, len(todo))} at a time")
+    executor = ProcessPoolExecutor(min(workers, len(todo)), mp_context=multiprocessing.get_context("spawn"),
+                                   max_tasks_per_child=1)
+    try:
+        futures = {executor.submit(_run_job, job): job for job in todo}
+        for count, future in enumerate(as_completed(futures), 1):
+            job = futures[future]
+            left -= estimate(job)
+            try:
+                path, error = future.result()
+            except BrokenProcessPool:
+                raise ReleaseError(f"the process of session {job.name} ended without a result (a crash "
+                                   "of ngspice or the memory limit); the finished records are kept") from None
+            if error:
+                errors.append(error)
+                say(f"release: session {count}/{len(todo)} {job.name} failed; {len(todo) - count} left")
+                continue
+            record = json.loads(open(path).read())
+            done += record["transients"]
+            names = ", ".join(run[0] for run in job.runs)
+            say(f"release: session {count}/{len(todo)} {job.name} ({names}): "
+                f"{record['transients']} transients in {record['seconds']:.0f} s; "
+                f"{len(todo) - count} sessions left, {done} transients done, about {max(left, 0)} left")
+    except BaseException:
+        # A session still running would write its record after the stop, so its
+        # process is ended here; the executor has no public call for that.
+        for process in list(executor._processes.values()):
+            process.terminate()
+        executor.shutdown(wait=False, cancel_futures=True)
+        raise
+    executor.shutdown()
+    if errors:
+        raise ReleaseError("sessions failed, and the finished ones are kept:\n  " + "\n  ".join(errors))
+    return len(todo), done
+
+
+def characterise(build, release, specs, cells, rows, simulations, method, workers, say=print):
+    """DC at every resistance, then timing where each cell works, reusing every finished record."""
+    dc, todo = dc_scan(build, release, specs, cells, rows, simulations, method)
+    sessions, transients = run_sessions(todo, workers, say)
+    if todo:
+        dc, todo = dc_scan(build, release, specs, cells, rows, simulations, method)
+        if todo:
+            raise ReleaseError(f"{len(todo)} DC sessions left no run, first {todo[0].record}")
+    timed, ended, todo = timed_scan(build, release, specs, cells, rows, simulations, dc, method)
+    more = run_sessions(todo, workers, say)
+    sessions, transients = sessions + more[0], transients + more[1]
+    if todo:
+        timed, ended, todo = timed_scan(build, release, specs, cells, rows, simulations, dc, method)
+        if todo:
+            raise ReleaseError(f"{len(todo)} timed sessions left no run, first {todo[0].record}")
+    return timed, ended, (sessions, transients)
+
+
+# ---------------------------------------------------------------- corners
+def _ohms(value):
+    for scale, unit in ((1e6, "MOhm"), (1e3, "kOhm")):
+        if value >= scale:
+            return f"{value / scale:.3g} {unit}"
+    return f"{value:.3g} Ohm"
+
+
+def _relative(path):
+    return os.path.relpath(path, kit.ROOT)
+
+
+def _list(names, indent):
+    return ("[\n" + ",\n".join(f'{" " * indent}"{name}"' for name in names) + "]")
+
+
+def configuration(corner, cells, rows, folder, method):
+    """Text of a corner's generated signoff configuration."""
+    name = corner["name"]
+    here = _relative(folder)
+    site_cells = [f"{row['cell']}__sbd_{row['site']}" for cell in cells for row in rows if row["cell"] == cell]
+    lines = [
+        "# " + "-" * 76,
+        f"# {CONFIGURATION}.toml : site and aged libraries of release corner {name}",
+        "# " + "-" * 76,
+        "# Generated by python -m pidra release (pidra/release.py); edit the generator, not this file.",
+        f'include = "{LIMITS}"',
+        f'name    = "{CONFIGURATION}-{name}"',
+        "",
+        "[[corner]]",
+        f'name       = "{name}"',
+        'process    = "tt"',
+        f"vdd        = {method['vdd']}",
+        f"temp       = {method['temp']:g}",
+        f"params     = {{years = {corner['years']!r}, gr = {corner['gr']!r}}}",
+        f'unlike_kit = "each cell carries a soft-breakdown resistor of {_ohms(corner["resistance"])} '
+        f'({corner["years"]:g} years at a growth rate of {corner["gr"]:g} per second), which the '
+        "kit's tables do not model\"",
+        f'lib        = ["{here}/sites/{name}.lib", "{here}/{name}.lib"]',
+        "",
+        "# every site cell of the cells that work at this corner, then their aged cells",
+        "[library]",
+        f"cells   = {_list(site_cells + list(cells), 11)}",
+        f'netlist = "{here}/netlists/{{cell}}.sp"',
+        "",
+        "[models]",
+        f'differs = {{capacitance = "{CAPACITANCE_DIFFERS}"}}',
+    ]
+    for cell in cells:
+        lines += ["", "[[cell]]", f'name    = "{cell}"', f'netlist = "build/netlists/{cell}.sp"',
+                  f'bench   = "envelope_{cell.split("__")[-1]}"', f'reason  = "{AGED_REASON}"']
+    for cell in cells:
+        short = cell.split("__")[-1]
+        lines += ["", "[[bench]]", f'name    = "envelope_{short}"',
+                  f'command = ".venv/bin/python -m pidra.checks.envelope_bench --cell {cell} '
+                  f'--limits {LIMITS} --libraries {here}"',
+                  f'cell    = "{cell}"']
+    for cell in cells:
+        short = cell.split("__")[-1]
+        for prefix, figure in flow.BENCH_ROWS.items():
+            bound = f"min    = 8" if figure == "points" else "max    = 1"
+            lines += ["", "[[spec]]", f'name   = "{prefix}_{short}"',
+                      f'figure = "envelope_{short}.{figure}"', bound,
+                      f'about  = "{prefix.replace("_", " ")} of {short}, as the CI configurations judge it"']
+    return "\n".join(lines) + "\n"
+
+
+def assemble(build, candidate, corners, specs, cells, rows, timed, ended, method):
+    """Libraries, site netlists and configuration of every corner that keeps a working cell."""
+    written, empty = [], []
+    for corner in corners:
+        simulation = corner["simulation"]
+        working = [cell for cell in cells if (cell, simulation) in timed]
+        ended_here = {cell: ended[(cell, simulation)] for cell in cells if (cell, simulation) in ended}
+        if not working:
+            empty.append({"corner": corner, "ended": ended_here})
+            continue
+        folder = candidate / corner["name"]
+        site_entries, aged_entries, sources = [], [], {}
+        for cell in working:
+            runs = {site: run for site, (_, run) in timed[(cell, simulation)].items()}
+            site_entries += flow.site_entries(build, cell, specs[cell], runs, corner, folder / "netlists")
+            aged_entries.append(envelope.aged_entry(cell, specs[cell], runs, corner))
+            sources[cell] = {site: str(path) for site, (path, _) in timed[(cell, simulation)].items()}
+        name = corner["name"]
+        flow.write_library(folder / "sites" / f"{name}.lib", corner, site_entries,
+                           "Generated by python -m pidra release from site ngspice runs")
+        flow.write_library(folder / f"{name}.lib", corner, aged_entries,
+                           "Generated by python -m pidra release, the largest value over the sites "
+                           "of each cell per point")
+        (folder / "ended.json").write_text(json.dumps(ended_here, indent=1) + "\n")
+        (folder / "records.json").write_text(json.dumps(sources, indent=1) + "\n")
+        path = folder / f"{CONFIGURATION}.toml"
+        path.write_text(configuration(corner, working, rows, folder, method))
+        errors = flow.configuration_errors(build, path, ended_here, cells)
+        if errors:
+            raise ReleaseError(f"{path} disagrees with the DC runs:\n  " + "\n  ".join(errors))
+        written.append({"corner": corner, "folder": folder, "cells": working, "ended": ended_here})
+    return written, empty
+
+
+# ---------------------------------------------------------------- judging
+def read_verdict(text):
+    """The verdict word of signoff's last line, or None when that line is no verdict."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines:
+        return None
+    match = VERDICT.match(lines[-1].strip())
+    return match.group(1) if match else None
+
+
+def signoff(item, say=print):
+    """Signoff run whole on one corner's configuration; its verdict and figures."""
+    folder, name = item["folder"], item["corner"]["name"]
+    log = folder / "signoff.log"
+    began = clock.monotonic()
+    report = kit.ROOT / "build" / "signoff" / f"{CONFIGURATION}-{name}" / "report.json"
+    if report.exists():
+        report.unlink()
+    with open(log, "w") as handle:
+        status = subprocess.run(["signoff", "run", _relative(folder / f"{CONFIGURATION}.toml")],
+                                cwd=kit.ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
+    verdict = read_verdict(log.read_text())
+    figures = {}
+    if report.is_file():
+        shutil.copyfile(report, folder / "signoff.json")
+        try:
+            figures = json.loads(report.read_text()).get("figures", {})
+        except (OSError, json.JSONDecodeError):
+            verdict = None
+    else:
+        verdict = None
+    passed = verdict == "PASS" and status == 0
+    say(f"release: signoff {name}: {verdict or 'no verdict'} (exit {status}) in "
+        f"{clock.monotonic() - began:.0f} s, log {_relative(log)}")
+    return {"verdict": verdict or "none", "status": status, "passed": passed, "figures": figures}
+
+
+def aged_energy(item):
+    """The ebufn_2 aged energy check on one corner's aged library."""
+    folder, name = item["folder"], item["corner"]["name"]
+    work = folder / "aged_energy"
+    work.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run([sys.executable, "-m", "pidra.checks.aged_energy", "--corner", name,
+                             "--library", str(folder / f"{name}.lib"), "--work", str(work)],
+                            cwd=kit.ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    (work / "aged_energy.out").write_text(result.stdout + result.stderr)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return {"passed": result.returncode == 0 and bool(figures), "status": result.returncode,
+            "figures": figures, "log": str(work / "aged_energy.out")}
+
+
+def judge(written, workers, say=print):
+    """Aged energy checks side by side, then signoff corner by corner."""
+    energy_items = [item for item in written if ENERGY_CELL in item["cells"]]
+    with ThreadPoolExecutor(max(1, min(workers, len(energy_items) or 1))) as pool:
+        for item, result in zip(energy_items, pool.map(aged_energy, energy_items)):
+            item["aged_energy"] = result
+            say(f"release: aged energy {item['corner']['name']}: "
+                f"{'pass' if result['passed'] else 'FAIL'} (exit {result['status']})")
+    for item in written:
+        item["signoff"] = signoff(item, say)
+    return written
+
+
+# ---------------------------------------------------------------- release rule
+def standing(written, rows):
+    """What stops the release: corners not passed and the rows of the unmet list."""
+    reasons = []
+    for item in written:
+        name = item["corner"]["name"]
+        if not item.get("signoff", {}).get("passed"):
+            reasons.append(f"{name}: signoff said {item.get('signoff', {}).get('verdict', 'nothing')}")
+        energy = item.get("aged_energy")
+        if energy is not None and not energy["passed"]:
+            reasons.append(f"{name}: the aged energy check failed (log {energy['log']})")
+    if not written:
+        reasons.append("no corner was written")
+    reasons += [f"signoff/pending holds {key}" for _, key, _ in rows]
+    return reasons
+
+
+def released(release):
+    """Folder of the earlier release, or None."""
+    current = release / "current"
+    return current.resolve() if current.is_symlink() else None
+
+
+def clear_candidates(release):
+    """Remove the candidates of earlier runs that were never released."""
+    kept = released(release)
+    for folder in sorted((release / "runs").glob("*")):
+        if folder.resolve() != kept:
+            shutil.rmtree(folder)
+
+
+def finish(release, candidate, reasons):
+    """Release the candidate when nothing stands; otherwise stop, leaving both as they are.
+
+    The candidate is never moved, because its configurations name its paths;
+    `current` is a link, switched in one step, and the earlier release is
+    removed only after the switch."""
+    if reasons:
+        raise ReleaseError(f"not released: {len(reasons)} items stand, and the candidate stays in "
+                           f"{_relative(candidate)}:\n  " + "\n  ".join(reasons))
+    earlier = released(release)
+    link = release / "current.new"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(os.path.relpath(candidate, release))
+    os.replace(link, release / "current")
+    if earlier is not None and earlier != candidate.resolve() and earlier.exists():
+        shutil.rmtree(earlier)
+    return release / "current"
+
+
+# ---------------------------------------------------------------- report
+def _ratio(value):
+    if value is None:
+        return "-"
+    return f"{value:.3f}" if value >= 1e-3 else f"{value:.1e}"
+
+
+def _commit():
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kit.ROOT,
+                                capture_output=True, text=True, check=True)
+        return result.stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+
+
+def _ended_text(ended):
+    parts = []
+    for cell, sites in ended.items():
+        failing = ", ".join(f"{site} ({', '.join(row['state'] for row in rows)})" for site, rows in sites.items())
+        parts.append(f"{cell.split('__')[-1]}: {failing}")
+    return "; ".join(parts) or "none"
+
+
+def report_text(run, written, empty, reasons):
+    lines = [
+        "# Release report",
+        "",
+        "Generated by `python -m pidra release` (`make release`) from its own run; "
+        "edit the generator in pidra/release.py, not this file.",
+        "",
+        f"Run: {run['date']}, commit {run['commit']}, folder {run['folder']}, "
+        f"{run['workers']} sessions at a time on "
+        f"{run['cores']} cores, {run['seconds'] / 60:.1f} minutes in all. Sessions simulated in this run: "
+        f"{run['sessions']} ({run['transients']} transients); every other run was read from a "
+        "finished session record. The growth rates are the study's assumptions, not fitted to sky130.",
+        "",
+        f"Outcome: {'released' if not reasons else 'not released'}.",
+    ]
+    if reasons:
+        lines += ["", "The release was stopped short by the following items.", ""]
+        lines += [f"- {reason}" for reason in reasons]
+    lines += ["", "## Corners written", "",
+              "Each written corner was judged by signoff run whole on its generated configuration. "
+              "The bench figures are the envelope bench's worst errors as a share of their bound "
+              "(at most 1), read from that corner's signoff report.", "",
+              "| corner | R | signoff | cell | aged arcs | site arcs | aged leakage | site leakage | points |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for item in written:
+        corner = item["corner"]
+        figures = item.get("signoff", {}).get("figures", {})
+        for cell in item["cells"]:
+            short = cell.split("__")[-1]
+            values = [figures.get(f"spec.{prefix}_{short}") for _, prefix in BENCH_FIGURES]
+            points = figures.get(f"spec.envelope_points_{short}")
+            lines.append(f"| {corner['name']} | {_ohms(corner['resistance'])} | "
+                         f"{item.get('signoff', {}).get('verdict', 'not run')} | {short} | "
+                         + " | ".join(_ratio(value) for value in values)
+                         + f" | {'-' if points is None else int(points)} |")
+    lines += ["", "The cells that have ended by the DC check at each written corner are listed in "
+              "the following table, each with its failing sites and input states.", "",
+              "| corner | cells ended |", "|---|---|"]
+    for item in written:
+        lines.append(f"| {item['corner']['name']} | {_ended_text(item['ended'])} |")
+    energy = [item for item in written if "aged_energy" in item]
+    if energy:
+        lines += ["", "The aged internal energy of ebufn_2 against its site runs, as a share of its "
+                  "bound, is given in the following table.", "", "| corner | result | figures |", "|---|---|---|"]
+        for item in energy:
+            result = item["aged_energy"]
+            text = ", ".join(f"{key} {value:.3f}" for key, value in result["figures"].items()) or "none"
+            lines.append(f"| {item['corner']['name']} | {'pass' if result['passed'] else 'fail'} | {text} |")
+    lines += ["", "## Corners not written", "",
+              "A corner at which no cell works is not written. These corners are listed in the "
+              "following table with the failing sites of every cell.", "", "| corner | R | cells ended |", "|---|---|---|"]
+    for item in empty:
+        lines.append(f"| {item['corner']['name']} | {_ohms(item['corner']['resistance'])} | "
+                     f"{_ended_text(item['ended'])} |")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- stage
+def stage(build=kit.BUILD, workers=None, say=print):
+    began = clock.monotonic()
+    release = build / "release"
+    config = flow.load_toml("cells.toml")
+    method = flow.load_toml("method.toml")
+    # every cell of the kit list is judged in the release, also one that the CI
+    # sample leaves out
+    specs = config["cells"]
+    cells = list(specs)
+    rows = flow._sites(build)
+    corners = flow._corners(build)
+    simulations = flow._simulations(corners)
+    workers = workers or flow.workers()
+
+    timed, ended, (sessions, transients) = characterise(build, release, specs, cells, rows,
+                                                        simulations, method, workers, say)
+    clear_candidates(release)
+    candidate = release / "runs" / datetime.datetime.now().strftime("%Y%m%d-%H%M%S")
+    written, empty = assemble(build, candidate, corners, specs, cells, rows, timed, ended, method)
+    for item in empty:
+        say(f"release: {item['corner']['name']} not written, no cell works there")
+    judge(written, workers, say)
+
+    from .pending import read
+    rows = read(PENDING)
+    say(f"release: {len(rows)} rows on {_relative(PENDING)}")
+    for _, key, reason in rows:
+        say(f"  {key:48s} {reason}")
+    reasons = standing(written, rows)
+    run = {"date": datetime.date.today().isoformat(), "commit": _commit(), "workers": workers,
+           "folder": _relative(candidate),
+           "cores": os.cpu_count(), "seconds": clock.monotonic() - began,
+           "sessions": sessions, "transients": transients}
+    REPORT.write_text(report_text(run, written, empty, reasons))
+    say(f"release: report {_relative(REPORT)}")
+    return finish(release, candidate, reasons)
