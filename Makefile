@@ -54,13 +54,20 @@ site: $(VENV)
 	$(PIDRA) envelope
 
 # Every default corner, judged corner by corner. The netlist, I0 and corner
-# stages run only when their files are missing, so that a resumed release
-# simulates nothing that is done; session records are reused by the stage.
-release: $(VENV)
-	test -f build/sites.csv || $(PIDRA) netlist
-	test -f build/ageing/i0.json || $(PIDRA) i0
-	test -f build/ageing/corners.csv || $(PIDRA) corners
+# stages run only when their files are missing or older than their inputs, so
+# that a resumed release simulates nothing that is done; the stage itself
+# reuses every finished session record.
+release: build/sites.csv build/ageing/corners.csv
 	$(PIDRA) release
+
+build/sites.csv: config/cells.toml config/sites.csv | $(VENV)
+	$(PIDRA) netlist
+
+build/ageing/i0.json: decks/i0.sp config/method.toml | $(VENV)
+	$(PIDRA) i0
+
+build/ageing/corners.csv: build/ageing/i0.json config/ageing.toml
+	$(PIDRA) corners
 
 # One worker a core that this process may use, and one ngspice at a time in
 # each test. The tests of an xdist group share a simulation and one worker.
