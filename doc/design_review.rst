@@ -707,3 +707,106 @@ table.
        architecture section 8 to be applied if two workers passed 60 minutes.
        The two-core run took 3,192 s (53 minutes), so nothing was cut.
      - The two-core ``.ci/run`` of commit ddb5a2d in the README.
+
+7. Review of the release plan
+=============================
+
+The plan of ``make release`` was given with the requirements to one reviewer
+who had no part in it. The reviewer worked cases against the code, the CI
+records and corner list of the build, and one ``signoff validate`` of a
+configuration of the planned form. The findings are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - L1
+     - The check of a generated configuration against the DC runs read only
+       the CI records, so on a tree without them the release stopped after
+       its DC sessions.
+     - high
+     - The release passes its own DC results to the check, and the cells
+       that it judges.
+     - ``tests/test_release.py``:
+       ``test_generated_configuration_follows_the_dc_runs``; the release run
+       of section 7 of the README, which reused no CI record.
+   * - L2
+     - The configurations named the candidate folder, which the plan renamed
+       on release, so a released configuration pointed at a moved folder.
+     - medium
+     - Each run writes to a folder of its own under ``build/release/runs``
+       that is never moved, and ``build/release/current`` is a link switched
+       in one step. The earlier release is removed after the switch.
+     - ``tests/test_release.py``:
+       ``test_nothing_of_the_earlier_release_moves_until_nothing_stands``.
+   * - L3
+     - Corner folders and signoff reports of an earlier candidate could
+       survive into a later one.
+     - medium
+     - Every run starts a new folder, earlier unreleased candidates are
+       removed, and a corner's signoff report is removed before its run.
+     - ``tests/test_release.py``:
+       ``test_nothing_of_the_earlier_release_moves_until_nothing_stands``.
+   * - L4
+     - A record counted as finished by cell, site, grid and resistance alone,
+       so runs from other code or rules could be mixed into one library.
+     - medium
+     - Each session record carries a hash of the session's code, deck,
+       models, netlist, cell entry, site row and method rules. A record of
+       other inputs is not reused.
+     - ``tests/test_release.py``: ``test_record_from_other_inputs_is_run_again``.
+   * - L5
+     - A rule that re-ran the union of a site's simulations would simulate
+       finished runs again.
+     - medium
+     - Not built that way. A session runs only the simulations that no
+       finished record holds, and writes a record named by them.
+     - ``tests/test_release.py``:
+       ``test_scans_take_finished_runs_and_list_the_rest``,
+       ``test_interrupted_release_runs_only_the_missing_session``.
+   * - L6
+     - The plan left out the README budget, the unmet rows, method section 5
+       and row D7, and put the work at 14 minutes where the records gave 17.
+     - medium
+     - Built with the release, with the figures of its run.
+     - README section 4.2, method section 12, row D7, ``signoff/pending``.
+   * - L7
+     - With rows on the unmet list every release stops short, and the plan
+       wrote the report after the stop.
+     - low
+     - The report and the unmet list are written and printed before the
+       rule, which ends with ``not released`` and the count of items that
+       stand.
+     - ``tests/test_release.py``: ``test_release_rule``; the release run.
+   * - L8
+     - No key was given for a cell left out of one release corner.
+     - low
+     - None yet. The release run found no such cell, so none was built.
+     - The release run's report.
+   * - L9
+     - A worker that dies (a crash of ngspice, the memory limit) would hang a
+       ``multiprocessing`` pool for ever.
+     - low
+     - The sessions run in a ``ProcessPoolExecutor``, which stops with a
+       message naming the session.
+     - Not tested with a crashing session.
+   * - L10
+     - The release took its cells from the CI sample's list, which may drop
+       mux2i_1 while the release must judge it.
+     - low
+     - The release judges every cell of ``config/cells.toml``.
+     - The release run, with all five cells at 1.40 MOhm.
+   * - L11
+     - A release after a change of the corner list used an old
+       ``corners.csv``, and two rows of the unmet list named only the sample
+       corner for arcs that are left out at every corner.
+     - low
+     - ``make release`` remakes the netlist, I0 and corner files when their
+       inputs are newer, and the two rows say every corner.
+     - ``make -n release``; ``signoff/pending``.

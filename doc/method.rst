@@ -149,13 +149,6 @@ real driver                gate-to-drain, is simulated behind the weakest
                            applies at the pin, and the path delay is compared
                            with OpenSTA within 10%. A miss leaves the receiving
                            cell out of that corner's aged library.
-release corners            ``make release`` writes every corner that keeps a
-                           working cell, with a generated configuration of its
-                           own, and runs signoff, the envelope bench and the
-                           project's aged checks on it. A cell that has ended
-                           by the DC check is a result of the release, and a
-                           corner with no working cell is reported and not
-                           written (design review D7).
 =========================  =====================================================
 
 6. Aged library
@@ -441,3 +434,70 @@ It runs nand3_1 ``X3_gd`` pin A, the pin with the largest share of conduction,
 in a plain deck at the reference point, takes the resistor's current from its
 node voltages, and holds the library's rise and fall capacitance within 3% of
 that second simulation.
+
+12. Release
+===========
+
+``make release`` writes and judges the aged library of every default corner.
+It runs the DC check of every site of every cell of ``config/cells.toml`` at
+each distinct resistance of the corner list, and then times each site at every
+resistance where all sites of its cell pass. Corners of equal t·GR share these
+runs and differ only in their names and operating conditions. A cell that has
+ended by the DC check is a result of the release and never a row of the unmet
+list. A corner at which no cell works is not written, and the report lists it
+with the failing sites of every cell (design review D7).
+
+A release session is one cell and site over the resistances that no finished
+record holds. The DC sessions of a run come first, and then one timed session
+a site. A session's record is written under
+``build/release/records/CELL/SITE.KIND.SIMULATIONS.json`` whole or not at all,
+so an interrupted session leaves no record and runs again. A record is
+finished when it parses and its hash of inputs equals the present one. The
+hash covers the session code, the deck template, the model file's path, the
+cell's netlist, its entry of ``config/cells.toml`` without the grid, the site
+row and the method rules, and a timed run must lie on the cell's present grid.
+The records of the CI sessions under ``build/records`` are taken on the same
+terms. A record that does not parse, or that names another cell, stops the
+release with its path and is never taken as done. A record of other inputs is
+passed over, and its session runs again. The sessions run one a core (or
+``PIDRA_WORKERS``), with one ngspice thread each, and each prints a line as it
+ends with its transients, the sessions left, and the transients done and about
+left (table points times the edges and side states of the cell's arcs).
+
+Each run writes a folder of its own under ``build/release/runs``, which holds
+one folder for each corner written. Its files are listed in the following
+table.
+
+=========================  =====================================================
+file                       contents
+=========================  =====================================================
+``CORNER.lib``             aged library, the largest over the sites per entry
+``sites/CORNER.lib``       site library
+``netlists/*.sp``          site netlists with the corner's R
+``sky130_aged.toml``       generated signoff configuration
+``ended.json``             cells that have ended, with their failing DC rows
+``records.json``           session record of every site run taken
+``signoff.log``            signoff's output, its verdict on the last line
+``signoff.json``           signoff's report of the run
+``aged_energy/``           ebufn_2 energy check, where ebufn_2 works
+=========================  =====================================================
+
+The configuration is named ``sky130_aged-CORNER``, a variant of
+``sky130_aged``, so each corner has a signoff folder of its own and the CI
+configuration's folder is left alone. It includes the locked
+``signoff/sky130_aged.limits.toml``, lists the site cells of the working cells
+and then the working cells, and judges each aged cell by the envelope bench
+with ``--libraries`` naming the corner's folder, under the same five
+``[[spec]]`` rows per cell as the CI configurations. Before signoff runs, the
+file is held to the release's own DC results by the check that holds the CI
+configurations to theirs. Signoff is run whole on each corner in turn, and its
+verdict is its last line. The aged energy check runs at every corner where
+ebufn_2 works.
+
+The release is cut only when every written corner says SIGNOFF PASS, every
+aged energy check passes, and ``signoff/pending`` holds no row. The link
+``build/release/current`` is then switched to the run's folder in one step,
+and the earlier release is removed after the switch. Otherwise the run prints
+the items that stand and ends with ``not released`` and a non-zero exit, and
+``current`` is left as it was. The run's folder stays as the candidate until
+the next run removes it. Every run writes ``doc/release.md``.

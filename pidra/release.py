@@ -196,7 +196,7 @@ def _run_job(job):
         return None, f"{job.name} ({job.record.name}): {error}"
 
 
-def run_sessions(todo, workers, say=print):
+def run_sessions(todo, workers, say=print, runner=_run_job):
     """Every session of the list, a line on the terminal as each ends; returns
     the sessions and transients simulated. A failed session stops the release after
     the others have ended, and every finished record is kept."""
@@ -208,7 +208,7 @@ def run_sessions(todo, workers, say=print):
     executor = ProcessPoolExecutor(min(workers, len(todo)), mp_context=multiprocessing.get_context("spawn"),
                                    max_tasks_per_child=1)
     try:
-        futures = {executor.submit(_run_job, job): job for job in todo}
+        futures = {executor.submit(runner, job): job for job in todo}
         for count, future in enumerate(as_completed(futures), 1):
             job = futures[future]
             left -= estimate(job)
@@ -219,14 +219,14 @@ def run_sessions(todo, workers, say=print):
                                    "of ngspice or the memory limit); the finished records are kept") from None
             if error:
                 errors.append(error)
-                say(f"release: session {count}/{len(todo)} {job.name} failed; {len(todo) - count} left")
+                say(f"release: session {count}/{len(todo)} {job.name} failed; sessions left {len(todo) - count}")
                 continue
             record = json.loads(open(path).read())
             done += record["transients"]
             names = ", ".join(run[0] for run in job.runs)
             say(f"release: session {count}/{len(todo)} {job.name} ({names}): "
                 f"{record['transients']} transients in {record['seconds']:.0f} s; "
-                f"{len(todo) - count} sessions left, {done} transients done, about {max(left, 0)} left")
+                f"sessions left {len(todo) - count}, transients done {done} and about {max(left, 0)} left")
     except BaseException:
         # A session still running would write its record after the stop, so its
         # process is ended here; the executor has no public call for that.
@@ -325,15 +325,44 @@ def configuration(corner, cells, rows, folder, method):
     return "\n".join(lines) + "\n"
 
 
-def assemble(build, candidate, corners, specs, cells, rows, timed, ended, method):
-    """Libraries, site netlists and configuration of every corner that keeps a working cell."""
+def left_out_cells(ageing, corners, cells, rows):
+    """Cells left out of release corners for a miss, by corner; each needs its row on the unmet list."""
+    names = {corner["name"] for corner in corners}
+    keys = {key for _, key, _ in rows}
+    result = {}
+    for entry in ageing.get("left_out", []):
+        if not isinstance(entry, dict) or set(entry) != {"cell", "corners"} \
+                or not isinstance(entry["corners"], list):
+            raise ReleaseError(f"[[left_out]] entry {entry} of config/ageing.toml must give exactly "
+                               "cell and a list of corners")
+        if entry["cell"] not in cells:
+            raise ReleaseError(f"[[left_out]] of config/ageing.toml names {entry['cell']}, which is no cell")
+        for name in entry["corners"]:
+            if name not in names:
+                raise ReleaseError(f"[[left_out]] of config/ageing.toml names corner {name}, which is "
+                                   "not in the corner list")
+            key = f"pidra:left_out:{entry['cell']}:{name}"
+            if key not in keys:
+                raise ReleaseError(f"{entry['cell']} is left out of {name} but {key} is not on "
+                                   f"{_relative(PENDING)} with its measured error")
+            result.setdefault(name, []).append(entry["cell"])
+    return result
+
+
+def assemble(build, candidate, corners, specs, cells, rows, timed, ended, method, left_out=None):
+    """Libraries, site netlists and configuration of every corner that keeps a working cell.
+
+    `left_out` maps a corner name to the working cells that are left out of it
+    for a miss."""
+    left_out = left_out or {}
     written, empty = [], []
     for corner in corners:
         simulation = corner["simulation"]
-        working = [cell for cell in cells if (cell, simulation) in timed]
+        missed = [cell for cell in left_out.get(corner["name"], []) if (cell, simulation) in timed]
+        working = [cell for cell in cells if (cell, simulation) in timed and cell not in missed]
         ended_here = {cell: ended[(cell, simulation)] for cell in cells if (cell, simulation) in ended}
         if not working:
-            empty.append({"corner": corner, "ended": ended_here})
+            empty.append({"corner": corner, "ended": ended_here, "left_out": missed})
             continue
         folder = candidate / corner["name"]
         site_entries, aged_entries, sources = [], [], {}
@@ -352,10 +381,12 @@ def assemble(build, candidate, corners, specs, cells, rows, timed, ended, method
         (folder / "records.json").write_text(json.dumps(sources, indent=1) + "\n")
         path = folder / f"{CONFIGURATION}.toml"
         path.write_text(configuration(corner, working, rows, folder, method))
-        errors = flow.configuration_errors(build, path, ended_here, cells)
+        # a cell left out for a miss is held off the configuration as an ended one is
+        errors = flow.configuration_errors(build, path, dict(ended_here, **{cell: {} for cell in missed}), cells)
         if errors:
             raise ReleaseError(f"{path} disagrees with the DC runs:\n  " + "\n  ".join(errors))
-        written.append({"corner": corner, "folder": folder, "cells": working, "ended": ended_here})
+        written.append({"corner": corner, "folder": folder, "cells": working, "ended": ended_here,
+                        "left_out": missed})
     return written, empty
 
 
@@ -503,7 +534,7 @@ def _ended_text(ended):
     return "; ".join(parts) or "none"
 
 
-def report_text(run, written, empty, reasons):
+def report_text(run, written, empty, reasons, pending=()):
     lines = [
         "# Release report",
         "",
@@ -543,6 +574,15 @@ def report_text(run, written, empty, reasons):
               "| corner | cells ended |", "|---|---|"]
     for item in written:
         lines.append(f"| {item['corner']['name']} | {_ended_text(item['ended'])} |")
+    missed = [(item["corner"]["name"], cell) for item in written + empty for cell in item.get("left_out", [])]
+    if missed:
+        lines += ["", "The cells left out of a corner because their model misses there are listed "
+                  "in the following table, each with its row of the unmet list.", "",
+                  "| corner | cell | measured error |", "|---|---|---|"]
+        reasons_by_key = {key: reason for _, key, reason in pending}
+        for name, cell in missed:
+            lines.append(f"| {name} | {cell.split('__')[-1]} | "
+                         f"{reasons_by_key.get(f'pidra:left_out:{cell}:{name}', 'no row')} |")
     energy = [item for item in written if "aged_energy" in item]
     if energy:
         lines += ["", "The aged internal energy of ebufn_2 against its site runs, as a share of its "
@@ -574,26 +614,27 @@ def stage(build=kit.BUILD, workers=None, say=print):
     corners = flow._corners(build)
     simulations = flow._simulations(corners)
     workers = workers or flow.workers()
+    from .pending import read
+    pending = read(PENDING)
+    left_out = left_out_cells(flow.load_toml("ageing.toml"), corners, cells, pending)
 
     timed, ended, (sessions, transients) = characterise(build, release, specs, cells, rows,
                                                         simulations, method, workers, say)
     clear_candidates(release)
     candidate = release / "runs" / datetime.datetime.now().strftime("%Y%m%d-%H%M%S")
-    written, empty = assemble(build, candidate, corners, specs, cells, rows, timed, ended, method)
+    written, empty = assemble(build, candidate, corners, specs, cells, rows, timed, ended, method, left_out)
     for item in empty:
         say(f"release: {item['corner']['name']} not written, no cell works there")
     judge(written, workers, say)
 
-    from .pending import read
-    rows = read(PENDING)
-    say(f"release: {len(rows)} rows on {_relative(PENDING)}")
-    for _, key, reason in rows:
+    say(f"release: {len(pending)} rows on {_relative(PENDING)}")
+    for _, key, reason in pending:
         say(f"  {key:48s} {reason}")
-    reasons = standing(written, rows)
+    reasons = standing(written, pending)
     run = {"date": datetime.date.today().isoformat(), "commit": _commit(), "workers": workers,
            "folder": _relative(candidate),
            "cores": os.cpu_count(), "seconds": clock.monotonic() - began,
            "sessions": sessions, "transients": transients}
-    REPORT.write_text(report_text(run, written, empty, reasons))
+    REPORT.write_text(report_text(run, written, empty, reasons, pending))
     say(f"release: report {_relative(REPORT)}")
     return finish(release, candidate, reasons)

@@ -2,6 +2,7 @@
 # test_release.py : release sessions, configurations, rule and report
 # ----------------------------------------------------------------------------
 import json
+import os
 import re
 import shutil
 import tomllib
@@ -245,6 +246,18 @@ def test_interrupted_release_runs_only_the_missing_session(fresh_netlists, tmp_p
     assert counts == (0, 0) and lines == []
 
 
+def session_that_dies(job):
+    os._exit(3)
+
+
+def test_session_process_that_dies_stops_the_release_with_its_name(tmp_path):
+    build, release = small_build(tmp_path)
+    job = rel._job(build, release, SPECS[INV], METHOD, INV, site_rows(INV)[0], [("simA", 2e5, True)], "timed")
+    with pytest.raises(ReleaseError, match=re.escape(job.name)):
+        rel.run_sessions([job], 1, lambda text: None, session_that_dies)
+    assert not job.record.exists()
+
+
 # ---------------------------------------------------------------- configuration
 def ended_at(name):
     aged = flow.load_toml("cells.toml")["aged"]
@@ -290,6 +303,57 @@ def test_corner_without_a_working_cell_is_not_written(tmp_path):
     assert not (tmp_path / "next" / name).exists()
     text = rel.report_text(RUN, [], empty, ["no corner was written"])
     assert f"| {name} | 436 Ohm | mux2i_1: X3_gd (A) |" in text
+
+
+def pending_row(cell, name):
+    return (1, f"pidra:left_out:{cell}:{name}", "left out: measured error")
+
+
+def test_left_out_cell_needs_its_row():
+    corners = flow._corners(kit.BUILD)
+    name = "tt_025C_1v80_gr6p4_9p5y"
+    ageing = {"left_out": [{"cell": INV, "corners": [name]}]}
+    assert rel.left_out_cells(ageing, corners, list(SPECS), [pending_row(INV, name)]) == {name: [INV]}
+    with pytest.raises(ReleaseError, match=f"pidra:left_out:{INV}:{name} is not on"):
+        rel.left_out_cells(ageing, corners, list(SPECS), [pending_row(BUF, name)])
+
+
+@pytest.mark.parametrize("entry, message", [
+    ({"cell": INV}, "must give exactly"),
+    ({"cell": INV, "corners": "tt_025C_1v80_gr6p4_9p5y"}, "must give exactly"),
+    ({"cell": INV, "corners": ["tt_025C_1v80_gr6p4_9p5y"], "reason": "x"}, "must give exactly"),
+    ({"cell": "nokit_inv", "corners": ["tt_025C_1v80_gr6p4_9p5y"]}, "which is no cell"),
+    ({"cell": INV, "corners": ["tt_025C_1v80_gr6p4_99y"]}, "not in the corner list")])
+def test_garbled_left_out_entry_fails(entry, message):
+    rows = [pending_row(INV, "tt_025C_1v80_gr6p4_9p5y")]
+    with pytest.raises(ReleaseError, match=message):
+        rel.left_out_cells({"left_out": [entry]}, flow._corners(kit.BUILD), list(SPECS), rows)
+
+
+def test_cell_left_out_for_a_miss_leaves_the_corner_and_its_configuration(tmp_path):
+    row = corner("tt_025C_1v80_gr6p4_9p5y")
+    simulation, cells, rows = row["simulation"], list(SPECS), flow._sites(kit.BUILD)
+    timed, ended = {}, {}
+    for cell in cells:
+        failing = flow.dc_failures(kit.BUILD, [cell], row)[cell]
+        if failing:
+            ended[(cell, simulation)] = failing
+        else:
+            runs = flow.site_runs(kit.BUILD, cell, row)[0]
+            timed[(cell, simulation)] = {site: (flow._record_path(kit.BUILD, cell, site), run)
+                                         for site, run in runs.items()}
+    assert sorted(cell for cell, _ in timed) == sorted([INV, "sky130_fd_sc_hd__nand3_1", BUF])
+    written, _ = rel.assemble(kit.BUILD, tmp_path, [row], SPECS, cells, rows, timed, ended, METHOD,
+                              {row["name"]: [INV]})
+    assert written[0]["cells"] == ["sky130_fd_sc_hd__nand3_1", BUF]
+    assert written[0]["left_out"] == [INV]
+    text = (tmp_path / row["name"] / "sky130_aged.toml").read_text()
+    assert INV not in text
+    library = (tmp_path / row["name"] / f"{row['name']}.lib").read_text()
+    assert INV not in library and BUF in library
+
+    report = rel.report_text(RUN, written, [], ["x"], [pending_row(INV, row["name"])])
+    assert f"| {row['name']} | inv_4 | left out: measured error |" in report
 
 
 # ---------------------------------------------------------------- judging and rule
@@ -368,3 +432,10 @@ def test_report_row_against_its_signoff_figures():
     # a missing figure shows as a dash, never as zero
     del figures["spec.site_arcs_inv_4"]
     assert "| inv_4 | 0.489 | - |" in rel.report_text(RUN, written, [], ["x"])
+
+
+def test_committed_left_out_cells_stand_on_the_unmet_list():
+    from pidra.pending import read
+    left_out = rel.left_out_cells(flow.load_toml("ageing.toml"), flow._corners(kit.BUILD), list(SPECS),
+                                  read(rel.PENDING))
+    assert all(left_out.values())
