@@ -592,11 +592,14 @@ def report_text(run, written, empty, reasons, pending=()):
             text = ", ".join(f"{key} {value:.3f}" for key, value in result["figures"].items()) or "none"
             lines.append(f"| {item['corner']['name']} | {'pass' if result['passed'] else 'fail'} | {text} |")
     lines += ["", "## Corners not written", "",
-              "A corner at which no cell works is not written. These corners are listed in the "
-              "following table with the failing sites of every cell.", "", "| corner | R | cells ended |", "|---|---|---|"]
+              "A corner is not written when no cell works there, or when every cell that works "
+              "is left out for a miss. These corners are listed in the following table with the "
+              "failing sites of every cell that has ended.", "",
+              "| corner | R | cells ended | cells left out |", "|---|---|---|---|"]
     for item in empty:
+        missed = ", ".join(cell.split("__")[-1] for cell in item.get("left_out", [])) or "none"
         lines.append(f"| {item['corner']['name']} | {_ohms(item['corner']['resistance'])} | "
-                     f"{_ended_text(item['ended'])} |")
+                     f"{_ended_text(item['ended'])} | {missed} |")
     return "\n".join(lines) + "\n"
 
 
@@ -624,7 +627,11 @@ def stage(build=kit.BUILD, workers=None, say=print):
     candidate = release / "runs" / datetime.datetime.now().strftime("%Y%m%d-%H%M%S")
     written, empty = assemble(build, candidate, corners, specs, cells, rows, timed, ended, method, left_out)
     for item in empty:
-        say(f"release: {item['corner']['name']} not written, no cell works there")
+        if item["left_out"]:
+            say(f"release: {item['corner']['name']} not written, every cell that works there is left "
+                f"out for a miss ({', '.join(item['left_out'])})")
+        else:
+            say(f"release: {item['corner']['name']} not written, no cell works there")
     judge(written, workers, say)
 
     say(f"release: {len(pending)} rows on {_relative(PENDING)}")

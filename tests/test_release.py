@@ -302,7 +302,7 @@ def test_corner_without_a_working_cell_is_not_written(tmp_path):
     assert written == [] and [item["corner"]["name"] for item in empty] == [name]
     assert not (tmp_path / "next" / name).exists()
     text = rel.report_text(RUN, [], empty, ["no corner was written"])
-    assert f"| {name} | 436 Ohm | mux2i_1: X3_gd (A) |" in text
+    assert f"| {name} | 436 Ohm | mux2i_1: X3_gd (A) | none |" in text
 
 
 def pending_row(cell, name):
