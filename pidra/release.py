@@ -544,7 +544,7 @@ def report_text(run, written, empty, reasons, pending=()):
         f"Run: {run['date']}, commit {run['commit']}, folder {run['folder']}, "
         f"{run['workers']} sessions at a time on "
         f"{run['cores']} cores, {run['seconds'] / 60:.1f} minutes in all. Sessions simulated in this run: "
-        f"{run['sessions']} ({run['transients']} transients); every other run was read from a "
+        f"{run['sessions']} ({run['transients']:,} transients); every other run was read from a "
         "finished session record. The growth rates are the study's assumptions, not fitted to sky130.",
         "",
         f"Outcome: {'released' if not reasons else 'not released'}.",
