@@ -85,8 +85,9 @@ The findings of the design review are listed in the following table.
        ``test_distinct_products_get_distinct_simulations``,
        ``test_default_ages``. The default list has 9 distinct resistances, not
        the 7 that the design's budget counts, because the widening adds 8.0 and
-       12.0 years to the 7 ages inside the span. The release time is on the
-       unmet list as ``pidra:corners``.
+       12.0 years to the 7 ages inside the span. The release's wall time and
+       transients are in the README (section 4.1, ``make release`` of
+       2026-12-21).
    * - R6
      - The CI sample broke its budget, and a buf_8 output at 5 pF needs a
        window past a fixed 6.4 ns.
@@ -194,7 +195,9 @@ in the following table.
      - high
      - ``make release`` runs signoff, the envelope bench and the aged checks on
        every corner that it writes, and refuses the release unless all pass.
-     - Not built: ``pidra:release_checks``.
+     - ``tests/test_release.py``: ``test_release_rule``,
+       ``test_nothing_of_the_earlier_release_moves_until_nothing_stands``; the
+       ``make release`` runs of 2026-12-21 (method section 12).
    * - S4
      - Internal energy of inv_4 with 67.85 kOhm from A to Y: subtracting the
        starting state's leakage left 201.5 fJ (5 ns window) and 436.6 fJ
@@ -306,8 +309,12 @@ could show. Its findings are listed in the following table.
      - medium
      - One configuration holds all corners, rows for the DC-failing cells are
        written from the DC results, and a release passes on PASS or on OPEN
-       with only those rows.
-     - Not built: ``pidra:release_checks``.
+       with only those rows. This fix was replaced by D7's: one generated
+       configuration per corner, listing the cells that work there, and a
+       release only on SIGNOFF PASS at every corner with no row on the unmet
+       list (method section 12).
+     - ``tests/test_release.py``: ``test_generated_configuration_follows_the_dc_runs``,
+       ``test_release_rule``.
    * - A7
      - The driver rule named gate-to-source sites and one driver. Gate-to-drain
        sites load the driver as much (1.583 V against 1.581 V at 68 kOhm behind
@@ -446,8 +453,8 @@ After the first build the architecture's sample, checks and budget were
 amended from measured results, and the project's design review of the first
 release lists the findings of their review in its section 3. The findings that
 the builds of the five-cell sample and of the older CI corner answer are
-listed in the following table. The release half of D7 stands on the unmet list
-under ``pidra:corners`` and ``pidra:release_checks`` until it is built.
+listed in the following table. The release half of D7 was built with
+``make release`` (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -556,8 +563,11 @@ under ``pidra:corners`` and ``pidra:release_checks`` until it is built.
        libraries, stands in the ``.ended`` file and in the README's end-of-life
        table, and the release writes no corner without a working cell.
      - The end-of-life table, printed by ``python -m pidra endoflife`` and held
-       to the build by ``tests/test_endoflife.py``. The release half is not
-       built (``pidra:corners``).
+       to the build by ``tests/test_endoflife.py``. The first ``make release``
+       run of 2026-12-21 (commit a38b253) wrote 18 corners, each with its own
+       generated configuration, and did not write the 9 corners of 3.28 kOhm
+       and below, where no cell works. Its report is ``doc/release.md``, and
+       ``tests/test_release.py`` covers a corner without a working cell.
    * - D8
      - Method section 5 dropped only a cell's failing sites from the site
        library, while the architecture's section 8 dropped the whole cell.
@@ -775,7 +785,7 @@ table.
        and row D7, and put the work at 14 minutes where the records gave 17.
      - medium
      - Built with the release, with the figures of its run.
-     - README section 4.2, method section 12, row D7, ``signoff/pending``.
+     - README section 4.1, method section 12, row D7, ``signoff/pending``.
    * - L7
      - With rows on the unmet list every release stops short, and the plan
        wrote the report after the stop.

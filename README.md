@@ -22,10 +22,11 @@ name, and none is substituted. The packages are installed only when `.venv` is
 created, so a `.venv` made before pytest-xdist joined them must be removed
 once. Stages can be run alone as `.venv/bin/python -m pidra STAGE`, where
 STAGE is one of `netlist`, `i0`, `corners`, `characterise`, `sample`,
-`endoflife`, `libraries`, `envelope` and `gridcheck`. Each stage reads only what an earlier stage wrote under `build/`,
+`endoflife`, `libraries`, `envelope`, `gridcheck` and `release`. Each stage reads only what an earlier stage wrote under `build/`,
 and prints its wall time. `make site CELL=... SITE=... CORNER=...` reruns one
 site at one corner and the libraries (method section 4). `make bench` runs the
-benchmarks of section 5.
+benchmarks of section 5. `make release` writes and judges every default
+corner outside CI (section 4.1).
 
 ## 2. Tools
 
@@ -46,8 +47,10 @@ bench once for each of the five cells, which judges the aged cells and every
 site cell, and it plants the `fastest_site` fault in a copy of the project. In
 `sky130_aged_older` it does the same for the three cells that still work at
 the second CI corner and their 12 site cells, and plants the `growth_sign` and
-`gd_for_gs` faults. The unmet list is `signoff/pending`, which CI prints, and
-no release is cut while it holds a row.
+`gd_for_gs` faults. `make release` runs signoff whole on the configuration
+that it generates for each corner it writes. The unmet list is
+`signoff/pending`, which CI prints, and no release is cut while it holds a
+row.
 
 ## 3. Method
 
@@ -237,6 +240,37 @@ ended.
 | mux2i_1 | 1 fresh, 9 sites | 1,464 + 13,176 | 180 + 1,492 | 123 and 113 |
 | ebufn_2 | 1 fresh, 8 sites | 782 + 6,256 | 120 + 843 | 154 and 135 |
 | buf_8 | 1 fresh, 4 sites | 338 + 2,704 | 81 + 673 | 239 and 249 |
+
+### 4.1 Release
+
+`make release` writes the site and aged libraries of every default corner at
+which a cell works, and judges each corner with signoff run whole on a
+configuration generated for it (method section 12). Its first run on this
+machine (commit a38b253, 2026-12-21, eight sessions at a time) took 2,664 s.
+The characterisation took 1,512 s, in 29 DC sessions and 29 timed sessions
+(90,164 transients, 10,556 s of session time), and reused none of the CI
+records, which carried no hash of their inputs yet. Judging 18 corners took the
+rest, of which signoff took 1,019 s, one corner at a time. A second run
+(commit 6b427c0), with the cells left out that missed in the first, simulated
+no session and took 975 s to judge the 15 corners that it wrote, each of which
+signoff passed. Its report is `doc/release.md`. The outcome per resistance is
+listed in the following table.
+
+| R | corners (years at 1.6e-8, 3.2e-8, 6.4e-8) | cells written | ended by the DC check | left out for a miss |
+|---|---|---|---|---|
+| 1.40 MOhm | 32, 16, 8 | all five | none | none |
+| 512 kOhm | 34, 17, 8.5 | inv_4, nand3_1, mux2i_1, buf_8 | none | ebufn_2 |
+| 186 kOhm | 36, 18, 9 | all five | none | none |
+| 67.9 kOhm | 38, 19, 9.5 | inv_4, nand3_1, buf_8 | mux2i_1, ebufn_2 | none |
+| 24.7 kOhm | 40, 20, 10 | inv_4 | nand3_1, mux2i_1, ebufn_2 | buf_8 |
+| 9.01 kOhm | 42, 21, 10.5 | none, not written | inv_4, nand3_1, mux2i_1, ebufn_2 | buf_8 |
+| 3.28 kOhm and below | 44 to 48, 22 to 24, 11 to 12 | none, not written | all five | none |
+
+Each cell left out for a miss stands on the unmet list with its measured
+error. ebufn_2 at 512 kOhm and buf_8 at 24.7 kOhm miss signoff's factor of
+1.35 on one pin's rise plus fall energy (1.51 and 1.38), and buf_8 at
+9.01 kOhm also misses the envelope bench on delay and slew. No release is cut
+while the list holds a row.
 
 ## 5. Benchmarks
 
