@@ -4,7 +4,7 @@
 import json
 import math
 
-from . import flow, kit, liberty
+from . import flow, kit
 
 
 class EnvelopeError(RuntimeError):

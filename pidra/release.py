@@ -13,6 +13,7 @@ import sys
 import time as clock
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
 from concurrent.futures.process import BrokenProcessPool
+from pathlib import Path
 
 from . import envelope, flow, kit, session
 from .logic import Function
@@ -221,7 +222,7 @@ def run_sessions(todo, workers, say=print, runner=_run_job):
                 errors.append(error)
                 say(f"release: session {count}/{len(todo)} {job.name} failed; sessions left {len(todo) - count}")
                 continue
-            record = json.loads(open(path).read())
+            record = json.loads(Path(path).read_text())
             done += record["transients"]
             names = ", ".join(run[0] for run in job.runs)
             say(f"release: session {count}/{len(todo)} {job.name} ({names}): "

@@ -288,6 +288,16 @@ def test_an_update_replaces_only_its_own_run(tmp_path):
     assert not update.exists()
 
 
+def test_an_update_from_other_inputs_marks_the_record_mixed(tmp_path):
+    base = _record(tmp_path / "X0_gd.json", [{"simulation": "s1"}, {"simulation": "s2"}], inputs="a")
+    _record(tmp_path / "X0_gd.update.json", [{"simulation": "s2"}], inputs="a")
+    flow.merge_record(base, tmp_path / "X0_gd.update.json")
+    assert json.loads(base.read_text())["inputs"] == "a"
+    _record(tmp_path / "X0_gd.update.json", [{"simulation": "s2"}], inputs="b")
+    flow.merge_record(base, tmp_path / "X0_gd.update.json")
+    assert json.loads(base.read_text())["inputs"] == "mixed"
+
+
 def test_an_update_without_a_full_record_fails_and_keeps_the_update(tmp_path):
     update = _record(tmp_path / "X0_gd.update.json", [{"simulation": "s2"}])
     with pytest.raises(flow.FlowError, match="X0_gd.json is missing"):
