@@ -494,6 +494,15 @@ configurations to theirs. Signoff is run whole on each corner in turn, and its
 verdict is its last line. The aged energy check runs at every corner where
 ebufn_2 works.
 
+A working cell whose model misses at a corner is left out of that corner by
+an entry of ``[[left_out]]`` in ``config/ageing.toml``, which names the cell
+and its corners, and it stands on the unmet list as
+``pidra:left_out:CELL:CORNER`` with its measured error. The release stops
+before its first session when a pair has no such row. A corner whose every
+working cell is left out is not written either, and the report says so. The
+first release run left out ebufn_2 at 512 kOhm and buf_8 at 24.7 and
+9.01 kOhm (README section 4.1).
+
 The release is cut only when every written corner says SIGNOFF PASS, every
 aged energy check passes, and ``signoff/pending`` holds no row. The link
 ``build/release/current`` is then switched to the run's folder in one step,
