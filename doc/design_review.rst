@@ -805,7 +805,10 @@ table.
      - low
      - The sessions run in a ``ProcessPoolExecutor``, which stops with a
        message naming the session.
-     - Not tested with a crashing session.
+     - ``tests/test_release.py``:
+       ``test_session_process_that_dies_stops_the_release_with_its_name``,
+       with a stand-in session that ends its own process. No crash of ngspice
+       itself was run.
    * - L10
      - The release took its cells from the CI sample's list, which may drop
        mux2i_1 while the release must judge it.
