@@ -190,14 +190,7 @@ def estimate(job):
 
 
 # ---------------------------------------------------------------- sessions
-def _run_job(job):
-    try:
-        return str(session.run(job)), None
-    except Exception as error:
-        return None, f"{job.name} ({job.record.name}): {error}"
-
-
-def run_sessions(todo, workers, say=print, runner=_run_job):
+def run_sessions(todo, workers, say=print, runner=flow._run_job):
     """Every session of the list, a line on the terminal as each ends; returns
     the sessions and transients simulated. A failed session stops the release after
     the others have ended, and every finished record is kept."""
@@ -319,7 +312,7 @@ def configuration(corner, cells, rows, folder, method):
     for cell in cells:
         short = cell.split("__")[-1]
         for prefix, figure in flow.BENCH_ROWS.items():
-            bound = f"min    = 8" if figure == "points" else "max    = 1"
+            bound = "min    = 8" if figure == "points" else "max    = 1"
             lines += ["", "[[spec]]", f'name   = "{prefix}_{short}"',
                       f'figure = "envelope_{short}.{figure}"', bound,
                       f'about  = "{prefix.replace("_", " ")} of {short}, as the CI configurations judge it"']
@@ -382,8 +375,9 @@ def assemble(build, candidate, corners, specs, cells, rows, timed, ended, method
         (folder / "records.json").write_text(json.dumps(sources, indent=1) + "\n")
         path = folder / f"{CONFIGURATION}.toml"
         path.write_text(configuration(corner, working, rows, folder, method))
-        # a cell left out for a miss is held off the configuration as an ended one is
-        errors = flow.configuration_errors(build, path, dict(ended_here, **{cell: {} for cell in missed}), cells)
+        # a cell left out for a miss is not judged here, so the check leaves it out too
+        errors = flow.configuration_errors(build, path, ended_here,
+                                           [cell for cell in cells if cell not in missed])
         if errors:
             raise ReleaseError(f"{path} disagrees with the DC runs:\n  " + "\n  ".join(errors))
         written.append({"corner": corner, "folder": folder, "cells": working, "ended": ended_here,
@@ -450,7 +444,7 @@ def aged_energy(item):
 def judge(written, workers, say=print):
     """Aged energy checks side by side, then signoff corner by corner."""
     energy_items = [item for item in written if ENERGY_CELL in item["cells"]]
-    with ThreadPoolExecutor(max(1, min(workers, len(energy_items) or 1))) as pool:
+    with ThreadPoolExecutor(min(workers, len(energy_items)) or 1) as pool:
         for item, result in zip(energy_items, pool.map(aged_energy, energy_items)):
             item["aged_energy"] = result
             say(f"release: aged energy {item['corner']['name']}: "
