@@ -13,7 +13,7 @@ import pytest
 
 from pidra.checks import aged_energy as check
 from pidra.checks.aged_energy import AgedEnergyError
-from pidra.checks.envelope_bench import BenchError, Site
+from pidra.checks.reader import BenchError, Site
 from test_power_hand import doubled, swapped, variant
 
 ROOT     = Path(__file__).parent.parent

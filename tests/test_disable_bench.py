@@ -13,8 +13,8 @@ from pathlib import Path
 import pytest
 
 from pidra.checks import disable_bench as bench
-from pidra.checks.envelope_bench import (BenchError, Table, choose_points, error_ratio,
-                                         load_library, read_settings)
+from pidra.checks.reader import (BenchError, Table, choose_points, error_ratio, load_library,
+                                 read_settings)
 
 ROOT     = Path(__file__).parent.parent
 CASES    = Path(__file__).parent / "cases"

@@ -12,7 +12,8 @@ from pathlib import Path
 import pytest
 
 from pidra.checks import envelope_bench as bench
-from pidra.checks.envelope_bench import BenchError
+from pidra.checks import reader
+from pidra.checks.reader import BenchError
 
 ROOT    = Path(__file__).parent.parent
 CASES   = Path(__file__).parent / "cases"
@@ -31,7 +32,7 @@ FIGURES = ["arc_error_ratio", "leakage_error_ratio", "site_arc_error_ratio",
 
 
 def arc_limits():
-    limits = bench.read_settings(LIMITS, "limits", ["arc_error_pct", "arc_error_ps"])
+    limits = reader.read_settings(LIMITS, "limits", ["arc_error_pct", "arc_error_ps"])
     return limits["arc_error_pct"] / 100, limits["arc_error_ps"] * 1e-12
 
 
@@ -40,7 +41,7 @@ def test_resistance_at_sample_corner():
     # t = 9 * 365.25 * 86400 s = 284018400 s, t * GR = 18.1771776
     # exp(-18.1771776) = 1.27571e-8, Vdd / I0 = 1.8 / 1.231898e-13 = 1.461160e13 Ohm
     # R = 1.461160e13 * 1.27571e-8 = 186401.7 Ohm
-    resistance = bench.breakdown_resistance(1.8, 1.231898e-13, 9.0, 6.4e-8)
+    resistance = reader.breakdown_resistance(1.8, 1.231898e-13, 9.0, 6.4e-8)
     assert resistance == pytest.approx(186401.7, abs=0.1)
 
 
@@ -50,23 +51,23 @@ def test_ratio_on_the_percentage_side():
     simulated = 100e-12
     bound = share * simulated
     assert bound > floor
-    assert 1 < bench.error_ratio(simulated + 1.001 * bound, simulated, share, floor) < 1.01
-    assert 0.99 < bench.error_ratio(simulated - 0.999 * bound, simulated, share, floor) < 1
+    assert 1 < reader.error_ratio(simulated + 1.001 * bound, simulated, share, floor) < 1.01
+    assert 0.99 < reader.error_ratio(simulated - 0.999 * bound, simulated, share, floor) < 1
 
 
 def test_ratio_on_the_floor_side():
     share, floor = arc_limits()
     simulated = 10e-12
     assert share * simulated < floor
-    assert 1 < bench.error_ratio(simulated - 1.001 * floor, simulated, share, floor) < 1.01
-    assert 0.99 < bench.error_ratio(simulated + 0.999 * floor, simulated, share, floor) < 1
+    assert 1 < reader.error_ratio(simulated - 1.001 * floor, simulated, share, floor) < 1.01
+    assert 0.99 < reader.error_ratio(simulated + 0.999 * floor, simulated, share, floor) < 1
 
 
 def test_ratio_of_a_negative_delay_uses_its_size():
     share, floor = arc_limits()
     simulated = -200e-12
     bound = share * abs(simulated)
-    assert bench.error_ratio(simulated + 0.5 * bound, simulated, share, floor) == pytest.approx(0.5)
+    assert reader.error_ratio(simulated + 0.5 * bound, simulated, share, floor) == pytest.approx(0.5)
 
 
 # ---------------------------------------------------------------- largest over sites
@@ -95,10 +96,10 @@ def interval(axis, value):
 
 
 def test_points_are_fixed_and_off_the_grid():
-    settings = bench.read_settings(CHECKS, "envelope", ["points", "seed"])
+    settings = reader.read_settings(CHECKS, "envelope", ["points", "seed"])
     assert settings["points"] >= 8
-    first = bench.choose_points(INDEX_1, INDEX_2, settings["points"], settings["seed"])
-    second = bench.choose_points(INDEX_1, INDEX_2, settings["points"], settings["seed"])
+    first = reader.choose_points(INDEX_1, INDEX_2, settings["points"], settings["seed"])
+    second = reader.choose_points(INDEX_1, INDEX_2, settings["points"], settings["seed"])
     assert first == second
     assert len(first) == settings["points"]
 
@@ -113,24 +114,24 @@ def test_points_are_fixed_and_off_the_grid():
 
 
 def test_another_seed_moves_the_points():
-    assert bench.choose_points(INDEX_1, INDEX_2, 10, 1) != bench.choose_points(INDEX_1, INDEX_2, 10, 2)
+    assert reader.choose_points(INDEX_1, INDEX_2, 10, 1) != reader.choose_points(INDEX_1, INDEX_2, 10, 2)
 
 
 # ---------------------------------------------------------------- side states
 def test_side_states_of_nand3():
-    tree = bench.parse_function("!(A&B&C)")
+    tree = reader.parse_function("!(A&B&C)")
     for pin in "ABC":
         others = {name: True for name in "ABC" if name != pin}
-        assert bench.side_states(tree, pin) == [(others, "negative")]
+        assert reader.side_states(tree, pin) == [(others, "negative")]
 
 
 def test_side_states_of_mux2i():
-    tree = bench.parse_function("!((A0&!S)|(A1&S))")
-    assert bench.side_states(tree, "A0") == [({"A1": False, "S": False}, "negative"),
+    tree = reader.parse_function("!((A0&!S)|(A1&S))")
+    assert reader.side_states(tree, "A0") == [({"A1": False, "S": False}, "negative"),
                                              ({"A1": True, "S": False}, "negative")]
-    assert bench.side_states(tree, "A1") == [({"A0": False, "S": True}, "negative"),
+    assert reader.side_states(tree, "A1") == [({"A0": False, "S": True}, "negative"),
                                              ({"A0": True, "S": True}, "negative")]
-    assert bench.side_states(tree, "S") == [({"A0": False, "A1": True}, "negative"),
+    assert reader.side_states(tree, "S") == [({"A0": False, "A1": True}, "negative"),
                                             ({"A0": True, "A1": False}, "positive")]
 
 
@@ -140,34 +141,34 @@ def test_side_states_of_mux2i():
     ("!(A & B) + 0",  lambda a, b: not (a and b)),
 ])
 def test_function_operators(text, truth):
-    tree = bench.parse_function(text)
+    tree = reader.parse_function(text)
     for a in (False, True):
         for b in (False, True):
-            assert bench.evaluate(tree, {"A": a, "B": b}) == truth(a, b)
+            assert reader.evaluate(tree, {"A": a, "B": b}) == truth(a, b)
 
 
 def test_xor_binds_before_and():
-    tree = bench.parse_function("A&B^C")
-    assert bench.evaluate(tree, {"A": True, "B": True, "C": True}) is False
-    assert bench.evaluate(tree, {"A": False, "B": True, "C": False}) is False
+    tree = reader.parse_function("A&B^C")
+    assert reader.evaluate(tree, {"A": True, "B": True, "C": True}) is False
+    assert reader.evaluate(tree, {"A": False, "B": True, "C": False}) is False
 
 
 @pytest.mark.parametrize("text", ["(A&B", "A&", "A$B"])
 def test_garbled_function(text):
     with pytest.raises(BenchError, match="function"):
-        bench.parse_function(text)
+        reader.parse_function(text)
 
 
 def test_when_names_one_state():
-    assert bench.when_state("!A&B", ["A", "B"]) == {"A": False, "B": True}
+    assert reader.when_state("!A&B", ["A", "B"]) == {"A": False, "B": True}
     with pytest.raises(BenchError, match="2 input states"):
-        bench.when_state("A", ["A", "B"])
+        reader.when_state("A", ["A", "B"])
 
 
 # ---------------------------------------------------------------- subcircuit copy
 def test_site_subcircuit_places_the_resistor_inside():
     text = (CASES / "envelope_cells.spice").read_text()
-    ports, copy = bench.site_subcircuit(text, "sky130_fd_sc_hd__nand3_1",
+    ports, copy = reader.site_subcircuit(text, "sky130_fd_sc_hd__nand3_1",
                                         "sky130_fd_sc_hd__nand3_1__bench_X1_gd",
                                         "B", "a_193_47#", 186401.7)
     lines = copy.splitlines()
@@ -185,67 +186,67 @@ def test_netlist_follows_include_lines(tmp_path):
     (tmp_path / "cells" / "cells.spice").write_text((CASES / "envelope_cells.spice").read_text())
     top = tmp_path / "top.spice"
     top.write_text('* The cells of bench envelope\n.include "cells/cells.spice"\n')
-    text = bench.read_netlist(top)
-    ports, _ = bench.site_subcircuit(text, "sky130_fd_sc_hd__nand3_1", "copy", "B", "a_193_47#", 1e5)
+    text = reader.read_netlist(top)
+    ports, _ = reader.site_subcircuit(text, "sky130_fd_sc_hd__nand3_1", "copy", "B", "a_193_47#", 1e5)
     assert ports == ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]
 
 
 def test_netlist_with_a_missing_include_fails(tmp_path):
     top = tmp_path / "top.spice"
     top.write_text(".include absent.spice\n")
-    with pytest.raises(bench.BenchError, match="absent.spice cannot be read"):
-        bench.read_netlist(top)
+    with pytest.raises(reader.BenchError, match="absent.spice cannot be read"):
+        reader.read_netlist(top)
 
 
 def test_site_subcircuit_refuses_a_foreign_net():
     text = (CASES / "envelope_cells.spice").read_text()
     with pytest.raises(BenchError, match="a_109_47# is not in subcircuit sky130_fd_sc_hd__inv_4"):
-        bench.site_subcircuit(text, "sky130_fd_sc_hd__inv_4", "copy", "A", "a_109_47#", 1e5)
+        reader.site_subcircuit(text, "sky130_fd_sc_hd__inv_4", "copy", "A", "a_109_47#", 1e5)
     with pytest.raises(BenchError, match="no subcircuit nokit_inv"):
-        bench.site_subcircuit(text, "nokit_inv", "copy", "A", "Y", 1e5)
+        reader.site_subcircuit(text, "nokit_inv", "copy", "A", "Y", 1e5)
 
 
 # ---------------------------------------------------------------- bad inputs
 def test_garbled_sites_line():
     with pytest.raises(BenchError, match=r"envelope_sites_garbled.csv line 6: expected 6 fields"):
-        bench.read_sites(CASES / "envelope_sites_garbled.csv", CELL)
+        reader.read_sites(CASES / "envelope_sites_garbled.csv", CELL)
 
 
 def test_sites_of_an_undeclared_cell():
     with pytest.raises(BenchError, match="declares no site of nokit_inv"):
-        bench.read_sites(ROOT / "config" / "sites.csv", "nokit_inv")
+        reader.read_sites(ROOT / "config" / "sites.csv", "nokit_inv")
 
 
 def test_i0_that_is_not_a_number():
     with pytest.raises(BenchError, match="i0 is not a positive number: '1.231898e-13 A'"):
-        bench.read_i0(CASES / "envelope_i0_text.json")
+        reader.read_i0(CASES / "envelope_i0_text.json")
 
 
 def test_missing_limit_key():
     with pytest.raises(BenchError, match=r"\[limits\] has no key arc_error_ps"):
-        bench.read_settings(CASES / "envelope_limits_missing.toml", "limits",
+        reader.read_settings(CASES / "envelope_limits_missing.toml", "limits",
                             ["arc_error_pct", "arc_error_ps"])
 
 
 def test_missing_library_file(tmp_path):
     with pytest.raises(BenchError, match="no library at"):
-        bench.load_library(tmp_path / f"{CORNER}.lib")
+        reader.load_library(tmp_path / f"{CORNER}.lib")
 
 
 def test_cell_absent_from_site_library():
-    library = bench.load_library(SMALL)
+    library = reader.load_library(SMALL)
     with pytest.raises(BenchError, match=f"cell {CELL}__sbd_X0_gd is not in"):
-        bench.read_cell(library, f"{CELL}__sbd_X0_gd")
+        reader.read_cell(library, f"{CELL}__sbd_X0_gd")
 
 
 def test_small_library_reads():
-    library = bench.load_library(SMALL)
-    cell = bench.read_cell(library, f"{CELL}__sbd_X0_gs")
+    library = reader.load_library(SMALL)
+    cell = reader.read_cell(library, f"{CELL}__sbd_X0_gs")
     assert library.time_scale == 1e-9 and library.capacity_scale == 1e-12
     assert library.power_scale == 1e-9
     assert cell.supplies == {"VGND": 0.0, "VNB": 0.0, "VPB": 1.0, "VPWR": 1.0}
     assert cell.leakage == {"!A": 0.0009, "A": 17381.8}
-    assert bench.common_grid([cell]) == ((0.01, 0.1, 1.0), (0.001, 0.01, 0.1))
+    assert reader.common_grid([cell]) == ((0.01, 0.1, 1.0), (0.001, 0.01, 0.1))
     assert cell.arcs[0].tables["cell_fall"].at(0.055, 0.0055) == pytest.approx(0.0235)
 
 
@@ -336,10 +337,10 @@ def read_log(tmp_path, monkeypatch, text, returncode=0):
         return subprocess.CompletedProcess(command, returncode)
 
     monkeypatch.setattr(bench.subprocess, "run", fake_run)
-    library = bench.load_library(SMALL)
+    library = reader.load_library(SMALL)
     case = bench.Case("c0", "Y", "A", "rise", "fall", {}, 0, 0.05, 0.005, 1e-9)
     leak = bench.LeakageCase("l0", "!A", {"A": False})
-    run = bench.SiteRun(bench.Site("X0_gs", "gs", "A", "VGND"), tmp_path / "deck.sp",
+    run = bench.SiteRun(reader.Site("X0_gs", "gs", "A", "VGND"), tmp_path / "deck.sp",
                         tmp_path / "deck.log")
     return bench.run_site(run, [case], [leak], library, 1.8)
 
@@ -386,9 +387,9 @@ def test_largest_over_side_states(tmp_path, monkeypatch):
         monkeypatch.setattr(bench.subprocess, "run", fake_run)
         cases = [bench.Case(f"c{number}", "Y", "A0", "rise", "fall", {"A1": level, "S": False},
                             0, 0.05, 0.005, 1e-9) for number, level in enumerate((False, True))]
-        run = bench.SiteRun(bench.Site("X9_gd", "gd", "A0", "Y"), tmp_path / "deck.sp",
+        run = bench.SiteRun(reader.Site("X9_gd", "gd", "A0", "Y"), tmp_path / "deck.sp",
                             tmp_path / "deck.log")
-        run = bench.run_site(run, cases, [], bench.load_library(SMALL), 1.8)
+        run = bench.run_site(run, cases, [], reader.load_library(SMALL), 1.8)
         assert run.failures == []
         assert run.arcs[(arc, "cell_rise", 0)] == pytest.approx(50e-12)
         assert run.arcs[(arc, "rise_transition", 0)] == pytest.approx(50e-12)
@@ -400,8 +401,8 @@ def mux_cell(text=None):
     if text is not None:
         path = Path(text[0]) / "mux.lib"
         path.write_text(MUX.read_text().replace(*text[1:]))
-    library = bench.load_library(path)
-    return bench.read_cell(library, MUX_CELL), library
+    library = reader.load_library(path)
+    return reader.read_cell(library, MUX_CELL), library
 
 
 def test_when_keyed_arcs_are_found_apart():
@@ -452,8 +453,8 @@ def test_when_naming_the_related_pin(tmp_path):
 
 # ---------------------------------------------------------------- three-state arcs
 def ebufn_cell(name=EBUFN_CELL):
-    library = bench.load_library(EBUFN)
-    return bench.read_cell(library, name), library
+    library = reader.load_library(EBUFN)
+    return reader.read_cell(library, name), library
 
 
 def test_three_state_groups_read():
@@ -463,7 +464,7 @@ def test_three_state_groups_read():
                                               ("Z", "TE_B", "three_state_enable", ""),
                                               ("Z", "TE_B", "three_state_disable", "")]
     disable = cell.arc(("Z", "TE_B", "three_state_disable", ""))
-    assert set(disable.tables) == set(bench.TABLE_NAMES)
+    assert set(disable.tables) == set(reader.TABLE_NAMES)
     # one value per slew along the load axis, read between the slews as any table
     assert disable.tables["cell_rise"].at(0.055, 0.002) == pytest.approx(0.0365)
     assert disable.tables["cell_rise"].at(0.055, 0.09) == pytest.approx(0.0365)
@@ -495,8 +496,8 @@ def test_enable_sense_against_the_edge(tmp_path):
     path.write_text(EBUFN.read_text().replace(
         '"negative_unate";\n                timing_type : "three_state_enable"',
         '"positive_unate";\n                timing_type : "three_state_enable"'))
-    library = bench.load_library(path)
-    cell = bench.read_cell(library, EBUFN_CELL)
+    library = reader.load_library(path)
+    cell = reader.read_cell(library, EBUFN_CELL)
     with pytest.raises(BenchError, match="is positive_unate, but TE_B falls on that edge"):
         bench.transient_cases(cell, [], [(0.05, 0.005)], library)
 
@@ -507,7 +508,7 @@ def test_three_state_deck(tmp_path):
     corner = bench.Corner(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
                           folder=tmp_path, name=CORNER, vdd=1.8, temp=25.0, years=9.0, gr=6.4e-8)
     deck = tmp_path / "deck.sp"
-    bench.write_deck(deck, corner, cell, bench.Site("X0_gs", "gs", "TE_B", "VGND"), "copy",
+    bench.write_deck(deck, corner, cell, reader.Site("X0_gs", "gs", "TE_B", "VGND"), "copy",
                      ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"], ".subckt copy\n.ends\n",
                      cases, bench.leakage_cases(cell), library, [(0.05, 0.005)])
     lines = deck.read_text().splitlines()
@@ -550,7 +551,7 @@ def test_enable_output_off_its_rail_at_the_edge(level, good):
 # ---------------------------------------------------------------- three-state comparison
 def filled_runs(aged, points):
     """Two site runs that hold each aged table value."""
-    runs = [bench.SiteRun(bench.Site(name, name[-2:], "TE_B", "VGND"), Path(f"{name}.sp"),
+    runs = [bench.SiteRun(reader.Site(name, name[-2:], "TE_B", "VGND"), Path(f"{name}.sp"),
                           Path(f"{name}.log")) for name in ("X0_gs", "X0_gd")]
     for run in runs:
         for arc in aged.arcs:
@@ -595,10 +596,10 @@ def test_site_cell_with_an_arc_the_aged_cell_lacks():
 
 
 def test_garbled_disable_table():
-    library = bench.load_library(CASES / "envelope_ebufn_garbled.lib")
+    library = reader.load_library(CASES / "envelope_ebufn_garbled.lib")
     with pytest.raises(BenchError, match="three_state_disable timing from TE_B fall_transition: "
                                          "values are not rows of numbers of one length"):
-        bench.read_cell(library, EBUFN_CELL)
+        reader.read_cell(library, EBUFN_CELL)
 
 
 # ---------------------------------------------------------------- disable waveform
@@ -676,7 +677,7 @@ def test_disable_case_without_its_wave(tmp_path, monkeypatch):
                       "three_state_disable", "", 0.5)
     stale = tmp_path / "deck_c0.txt"
     stale.write_text(WAVE.read_text())
-    run = bench.SiteRun(bench.Site("X0_gs", "gs", "TE_B", "VGND"), tmp_path / "deck.sp",
+    run = bench.SiteRun(reader.Site("X0_gs", "gs", "TE_B", "VGND"), tmp_path / "deck.sp",
                         tmp_path / "deck.log")
     run = bench.run_site(run, [case], [], library, 1.8)
     assert run.arcs == {}

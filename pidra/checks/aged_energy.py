@@ -13,8 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from pidra import kit
-from pidra.checks.envelope_bench import (BenchError, _read_table, _templates, _text, find_cell,
-                                         read_netlist, read_settings, read_sites, site_subcircuit)
+from pidra.checks.reader import (BenchError, find_cell, read_netlist, read_settings, read_sites,
+                                 read_table, site_subcircuit, table_templates, to_text)
 from pidra.checks.power_hand import (Point, PowerHandError, load_library,
                                      read_cell_power, read_energy_table, run_ngspice,
                                      select_group, table_value)
@@ -192,12 +192,12 @@ def delay_tables(library):
         cell = find_cell(library, CELL)
     except BenchError as error:
         raise AgedEnergyError(str(error)) from None
-    templates = _templates(library)
+    templates = table_templates(library)
     where = f"{library.path} cell {CELL} pin {OUTPUT}"
-    timings = [timing for pin in cell.get_groups("pin") if _text(pin.args[0]) == OUTPUT
+    timings = [timing for pin in cell.get_groups("pin") if to_text(pin.args[0]) == OUTPUT
                for timing in pin.get_groups("timing")
                if timing.get("related_pin") is not None
-               and RELATED in _text(timing.get("related_pin")).split()]
+               and RELATED in to_text(timing.get("related_pin")).split()]
     if len(timings) != 1:
         raise AgedEnergyError(f"{where}: {len(timings)} timing groups from {RELATED}, not one")
     tables = {}
@@ -209,7 +209,7 @@ def delay_tables(library):
                 raise AgedEnergyError(f"{where} timing from {RELATED}: {len(groups)} {name} "
                                       "groups, not one")
             try:
-                found.append(_read_table(groups[0], templates, f"{where} {name}"))
+                found.append(read_table(groups[0], templates, f"{where} {name}"))
             except (BenchError, ValueError, TypeError) as error:
                 raise AgedEnergyError(str(error)) from None
         tables[edge] = found

@@ -15,11 +15,12 @@ from pathlib import Path
 
 import numpy as np
 
-from pidra.checks.envelope_bench import (SUPPLY_LEVELS, BenchError, _attribute, _logical_lines,
-                                         _number, _read_table, _templates, _text, choose_points,
-                                         error_ratio, evaluate, find_cell, function_pins,
-                                         load_library, parse_function, read_netlist,
-                                         read_settings, report)
+from pidra.checks.reader import (CURRENT_SHARE, SETTLE_DRIFT, SETTLE_SPAN, STEADY_SHARE,
+                                 SUPPLY_LEVELS, BenchError, choose_points, crossing, error_ratio,
+                                 evaluate, find_cell, function_pins, load_library, logical_lines,
+                                 parse_function, read_netlist, read_settings, read_table,
+                                 read_wave, report, required_attribute, table_templates,
+                                 to_number, to_text)
 from pidra.table import TableError
 
 # ---------------------------------------------------------------- settings
@@ -28,7 +29,6 @@ DETAIL_FILE     = "disable.json"
 JOBS            = 2         # ngspice processes at once, one a table
 SETTING_KEYS    = ["points", "seed", "second_share", "second_slew_ns", "second_load_pf"]
 TABLE_LEVELS    = {"cell_rise": False, "cell_fall": True}     # Z before the edge
-CURRENT_SHARE   = 0.10      # of the enabled current, end of the disable delay
 MOVE_SHARE      = 0.10      # of Vdd, movement of Z in the second simulation
 PULL_OHMS       = 50e3
 
@@ -36,9 +36,6 @@ PULL_OHMS       = 50e3
 RAMP_START      = 20e-12    # s, quiet time before the TE_B ramp
 WINDOW_AFTER    = 3e-9      # s after the ramp
 TIME_STEP       = 1e-12     # s, largest step
-SETTLE_SPAN     = 0.05      # last share of the window for the settle test
-SETTLE_DRIFT    = 0.02      # share of the enabled current, change over that span
-STEADY_SHARE    = 1e-3      # change before the edge, of the current or of Vdd
 CAPACITY_HZ     = 1e6       # Hz, small-signal capacitance of the disabled Z
 
 LOG_FAULTS      = re.compile(r"error|failed|abort|too small|singular|not converge",
@@ -70,12 +67,12 @@ def read_corner(environment):
     for path in (header, netlist):
         if not path.is_file():
             raise BenchError(f"no file at {path}")
-    vdd = _number(need("SIGNOFF_VDD"), "SIGNOFF_VDD")
+    vdd = to_number(need("SIGNOFF_VDD"), "SIGNOFF_VDD")
     if vdd <= 0:
         raise BenchError(f"SIGNOFF_VDD is {vdd}, not a positive supply")
     return Corner(header=header, netlist=netlist, folder=Path(need("SIGNOFF_DIR")).resolve(),
                   name=need("SIGNOFF_CORNER"), vdd=vdd,
-                  temp=_number(need("SIGNOFF_TEMP"), "SIGNOFF_TEMP"))
+                  temp=to_number(need("SIGNOFF_TEMP"), "SIGNOFF_TEMP"))
 
 
 def read_disable_settings(path):
@@ -109,48 +106,48 @@ def read_disable(library, name):
 
     supplies = {}
     for group in cell.get_groups("pg_pin"):
-        pg_type = _text(_attribute(group, "pg_type", f"{where} pg_pin {group.args[0]}"))
+        pg_type = to_text(required_attribute(group, "pg_type", f"{where} pg_pin {group.args[0]}"))
         if pg_type not in SUPPLY_LEVELS:
             raise BenchError(f"{where}: pg_pin {group.args[0]} has pg_type {pg_type}")
-        supplies[_text(group.args[0])] = SUPPLY_LEVELS[pg_type]
+        supplies[to_text(group.args[0])] = SUPPLY_LEVELS[pg_type]
 
     inputs, found = [], []
     for pin in cell.get_groups("pin"):
-        pin_name = _text(pin.args[0])
-        if _text(_attribute(pin, "direction", f"{where} pin {pin_name}")) == "input":
+        pin_name = to_text(pin.args[0])
+        if to_text(required_attribute(pin, "direction", f"{where} pin {pin_name}")) == "input":
             inputs.append(pin_name)
             continue
         for timing in pin.get_groups("timing"):
-            if _text(timing.get("timing_type", "")) == "three_state_disable":
+            if to_text(timing.get("timing_type", "")) == "three_state_disable":
                 found.append((pin, pin_name, timing))
     if len(found) != 1:
         raise BenchError(f"{where} has {len(found)} three_state_disable timing groups, not one")
     pin, output, timing = found[0]
     place = f"{where} pin {output} three_state_disable"
 
-    related = _text(_attribute(timing, "related_pin", place)).split()
+    related = to_text(required_attribute(timing, "related_pin", place)).split()
     if len(related) != 1 or related[0] not in inputs:
         raise BenchError(f"{place}: related_pin {' '.join(related)!r} is not one input")
     related = related[0]
-    three_state = parse_function(_text(_attribute(pin, "three_state", f"{where} pin {output}")))
+    three_state = parse_function(to_text(required_attribute(pin, "three_state", f"{where} pin {output}")))
     if function_pins(three_state) != {related}:
         raise BenchError(f"{where} pin {output}: three_state names other pins than {related}")
     enabled = [level for level in (False, True) if not evaluate(three_state, {related: level})]
     if len(enabled) != 1:
         raise BenchError(f"{where} pin {output}: three_state never or always enables the output")
 
-    function = parse_function(_text(_attribute(pin, "function", f"{where} pin {output}")))
+    function = parse_function(to_text(required_attribute(pin, "function", f"{where} pin {output}")))
     data = sorted(function_pins(function))
     if related in data or set(data) | {related} != set(inputs):
         raise BenchError(f"{where}: inputs {inputs} are not the function's pins and {related}")
 
-    templates = _templates(library)
+    templates = table_templates(library)
     tables, states = {}, {}
     for table_name, level in TABLE_LEVELS.items():
         groups = timing.get_groups(table_name)
         if len(groups) != 1:
             raise BenchError(f"{place} holds {len(groups)} {table_name} tables, not one")
-        tables[table_name] = _read_table(groups[0], templates, f"{place} {table_name}")
+        tables[table_name] = read_table(groups[0], templates, f"{place} {table_name}")
         matches = [dict(zip(data, levels))
                    for levels in itertools.product((False, True), repeat=len(data))
                    if evaluate(function, dict(zip(data, levels))) == level]
@@ -164,7 +161,7 @@ def read_disable(library, name):
 # ---------------------------------------------------------------- decks
 def cell_subcircuit(netlist_text, cell):
     """Ports and text of one subcircuit of the netlist."""
-    lines = _logical_lines(netlist_text)
+    lines = logical_lines(netlist_text)
     starts = [number for number, line in enumerate(lines)
               if line.split()[:1] and line.split()[0].lower() == ".subckt"
               and len(line.split()) > 1 and line.split()[1].lower() == cell.lower()]
@@ -284,38 +281,8 @@ def run_deck(deck):
     return text, failures
 
 
-def read_wave(path, names):
-    """Columns of one wrdata file as arrays, time first."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise BenchError(f"no waveform at {path}") from None
-    if not lines or lines[0].split() != ["time"] + names:
-        raise BenchError(f"{path}: header is not time {' '.join(names)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise BenchError(f"{path} line {number}: {line.strip()!r} is not numbers") from None
-        if len(row) != len(names) + 1 or not all(math.isfinite(value) for value in row):
-            raise BenchError(f"{path} line {number}: expected {len(names) + 1} finite numbers")
-        rows.append(row)
-    data = np.array(rows)
-    if len(rows) < 3 or np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path}: fewer than three rows, or time does not increase")
-    return data.T
 
 
-def crossing(time, values, level, after):
-    """First time after a given time at which values pass level, or None."""
-    above = values >= level
-    for number in range(1, len(time)):
-        if time[number] > after and above[number] != above[number - 1]:
-            low, high = values[number - 1], values[number]
-            return time[number - 1] + (level - low) * (time[number] - time[number - 1]) / (high - low)
-    return None
 
 
 def input_time(time, edge, vdd, threshold):
@@ -362,7 +329,7 @@ def reading(text, name):
     matches = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
     if len(matches) != 1:
         raise BenchError(f"{len(matches)} readings of {name}, not one")
-    return _number(matches[0], f"reading {name}")
+    return to_number(matches[0], f"reading {name}")
 
 
 # ---------------------------------------------------------------- comparison

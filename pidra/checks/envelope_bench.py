@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import argparse
 import concurrent.futures
-import csv
 import itertools
 import json
 import math
@@ -11,15 +10,18 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
-from liberty.types import EscapedString
 
-from pidra.table import TableError, lookup
+from pidra.checks.reader import (CURRENT_SHARE, SETTLE_DRIFT, SETTLE_SPAN, STEADY_SHARE,
+                                 BenchError, Site, arc_label, breakdown_resistance,
+                                 choose_points, common_grid, crossing, error_ratio, evaluate,
+                                 function_pins, load_library, parse_function, read_cell, read_i0,
+                                 read_netlist, read_settings, read_sites, read_wave, report,
+                                 side_states, site_subcircuit, to_number, when_state)
+from pidra.table import TableError
 
 # ---------------------------------------------------------------- settings
 CHECKS_FILE     = Path("config/checks.toml")
@@ -29,12 +31,7 @@ LIBRARIES       = Path("build/lib")
 AGED_LIBRARY    = "{corner}.lib"
 SITE_LIBRARY    = "sites/{corner}.lib"
 DETAIL_FILE     = "envelope.json"
-SITES_HEADER    = ["cell", "site", "kind", "gate", "terminal", "devices"]
-SITE_KINDS      = {"gs", "gd"}
-TABLE_NAMES     = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-SECONDS_A_YEAR  = 365.25 * 86400
 LEAKAGE_GMIN    = 1e-18
-TIMING_TYPES    = ("combinational", "three_state_enable", "three_state_disable")
 
 # transient window and step
 RAMP_START      = 20e-12    # s, quiet time before the input ramp
@@ -58,26 +55,13 @@ RELEASE_LOWER   = 0.2
 HOLD_LEVELS     = {"three_state_enable": {"rise": 0.0, "fall": 1.0},     # of Vdd, by output edge
                    "three_state_disable": {"rise": 0.5, "fall": 0.5}}
 
-# points inside an interval, as shares of its width
-INSIDE_LOW      = 0.2
-INSIDE_HIGH     = 0.8
-POINT_DIGITS    = 6
 
-# pg_type to a share of Vdd
-SUPPLY_LEVELS   = {"primary_power": 1.0, "nwell": 1.0,
-                   "primary_ground": 0.0, "pwell": 0.0}
-
-TIME_UNITS      = {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}
-CAPACITY_UNITS  = {"ff": 1e-15, "pf": 1e-12}
-POWER_UNITS     = {"pw": 1e-12, "nw": 1e-9, "uw": 1e-6, "mw": 1e-3}
 
 LOG_FAULTS      = re.compile(r"error|failed|abort|too small|singular|not converge",
                              re.IGNORECASE)
 DONE_MARK       = "envelope bench done"
 
 
-class BenchError(Exception):
-    pass
 
 
 # ---------------------------------------------------------------- inputs
@@ -93,14 +77,6 @@ class Corner:
     gr: float
 
 
-def _number(text, where):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise BenchError(f"{where} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{where} is not finite: {text!r}")
-    return value
 
 
 def read_corner(environment):
@@ -119,601 +95,24 @@ def read_corner(environment):
             raise BenchError(f"no file at {path}")
     return Corner(header=header, netlist=netlist, folder=folder,
                   name=need("SIGNOFF_CORNER"),
-                  vdd=_number(need("SIGNOFF_VDD"), "SIGNOFF_VDD"),
-                  temp=_number(need("SIGNOFF_TEMP"), "SIGNOFF_TEMP"),
-                  years=_number(need("SIGNOFF_YEARS"), "SIGNOFF_YEARS"),
-                  gr=_number(need("SIGNOFF_GR"), "SIGNOFF_GR"))
+                  vdd=to_number(need("SIGNOFF_VDD"), "SIGNOFF_VDD"),
+                  temp=to_number(need("SIGNOFF_TEMP"), "SIGNOFF_TEMP"),
+                  years=to_number(need("SIGNOFF_YEARS"), "SIGNOFF_YEARS"),
+                  gr=to_number(need("SIGNOFF_GR"), "SIGNOFF_GR"))
 
 
-def read_settings(path, table, keys):
-    """Numbers of one TOML table; a missing key or a non-number stops the bench."""
-    path = Path(path)
-    try:
-        content = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise BenchError(f"no settings file at {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path} is not valid TOML: {error}") from None
-    if not isinstance(content.get(table), dict):
-        raise BenchError(f"{path} has no table [{table}]")
-    values = {}
-    for key in keys:
-        if key not in content[table]:
-            raise BenchError(f"{path} [{table}] has no key {key}")
-        value = content[table][key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value):
-            raise BenchError(f"{path} [{table}] {key} is not a number: {value!r}")
-        values[key] = value
-    return values
 
 
-@dataclass(frozen=True)
-class Site:
-    name: str
-    kind: str
-    gate: str
-    terminal: str
 
 
-def read_sites(path, cell):
-    """Declared sites of one cell, in file order."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise BenchError(f"no sites file at {path}") from None
-    numbered = [(number, line) for number, line in enumerate(lines, 1)
-                if line.strip() and not line.lstrip().startswith("#")]
-    if not numbered:
-        raise BenchError(f"{path} holds no header")
-    rows = list(csv.reader(line for _, line in numbered))
-    if [cell.strip() for cell in rows[0]] != SITES_HEADER:
-        raise BenchError(f"{path} line {numbered[0][0]}: header is not {','.join(SITES_HEADER)}")
 
-    sites = []
-    for (number, _), row in zip(numbered[1:], rows[1:]):
-        if len(row) != len(SITES_HEADER) or not all(value.strip() for value in row[:5]):
-            raise BenchError(f"{path} line {number}: expected {len(SITES_HEADER)} fields, "
-                             f"got {row}")
-        name, site, kind, gate, terminal = (value.strip() for value in row[:5])
-        if kind not in SITE_KINDS:
-            raise BenchError(f"{path} line {number}: kind {kind!r} is neither gs nor gd")
-        if name == cell:
-            sites.append(Site(site, kind, gate, terminal))
-    if not sites:
-        raise BenchError(f"{path} declares no site of {cell}")
-    names = [site.name for site in sites]
-    if len(set(names)) != len(names):
-        raise BenchError(f"{path} declares a site of {cell} twice")
-    return sites
 
 
-def read_i0(path):
-    """I0 and the supply it was taken at."""
-    path = Path(path)
-    try:
-        content = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise BenchError(f"no I0 file at {path}") from None
-    except json.JSONDecodeError as error:
-        raise BenchError(f"{path} is not valid JSON: {error}") from None
-    if not isinstance(content, dict):
-        raise BenchError(f"{path} holds no object")
-    values = []
-    for key in ("i0", "vdd"):
-        if key not in content:
-            raise BenchError(f"{path} has no key {key}")
-        value = content[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value) or value <= 0:
-            raise BenchError(f"{path} {key} is not a positive number: {value!r}")
-        values.append(float(value))
-    return tuple(values)
 
 
-def breakdown_resistance(vdd, i0, years, gr):
-    return vdd / i0 * math.exp(-years * SECONDS_A_YEAR * gr)
 
 
-def error_ratio(table, simulated, share, floor):
-    return abs(table - simulated) / max(share * abs(simulated), floor)
 
-
-# ---------------------------------------------------------------- logic
-OPERAND_START = re.compile(r"[A-Za-z_01(!]")
-TOKENS        = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]\.]*|[01])|([!'&*|+^()]))")
-
-
-def parse_function(text):
-    """Liberty function or when expression as a tree of tuples."""
-    tokens = []
-    position = 0
-    text = text.strip()
-    while position < len(text):
-        match = TOKENS.match(text, position)
-        if not match or match.end() == position:
-            raise BenchError(f"function {text!r}: cannot read from {text[position:]!r}")
-        tokens.append(match.group(1) or match.group(2))
-        position = match.end()
-        while position < len(text) and text[position].isspace():
-            position += 1
-    place = 0
-
-    def peek():
-        return tokens[place] if place < len(tokens) else None
-
-    def take():
-        nonlocal place
-        if place >= len(tokens):
-            raise BenchError(f"function {text!r} ends early")
-        place += 1
-        return tokens[place - 1]
-
-    def either():
-        node = both()
-        while peek() in ("|", "+"):
-            take()
-            node = ("or", node, both())
-        return node
-
-    def both():
-        node = exclusive()
-        while peek() is not None and (peek() in ("&", "*") or OPERAND_START.match(peek())):
-            if peek() in ("&", "*"):
-                take()
-            node = ("and", node, exclusive())
-        return node
-
-    def exclusive():
-        node = unary()
-        while peek() == "^":
-            take()
-            node = ("xor", node, unary())
-        return node
-
-    def unary():
-        if peek() == "!":
-            take()
-            return ("not", unary())
-        node = primary()
-        while peek() == "'":
-            take()
-            node = ("not", node)
-        return node
-
-    def primary():
-        token = take()
-        if token == "(":
-            node = either()
-            if take() != ")":
-                raise BenchError(f"function {text!r}: unbalanced parentheses")
-            return node
-        if token in ("0", "1"):
-            return ("const", token == "1")
-        if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_\[\]\.]*", token):
-            return ("pin", token)
-        raise BenchError(f"function {text!r}: unexpected {token!r}")
-
-    tree = either()
-    if place != len(tokens):
-        raise BenchError(f"function {text!r}: unexpected {tokens[place]!r}")
-    return tree
-
-
-def evaluate(tree, values):
-    kind = tree[0]
-    if kind == "const":
-        return tree[1]
-    if kind == "pin":
-        return values[tree[1]]
-    if kind == "not":
-        return not evaluate(tree[1], values)
-    left, right = evaluate(tree[1], values), evaluate(tree[2], values)
-    if kind == "and":
-        return left and right
-    if kind == "or":
-        return left or right
-    return left != right
-
-
-def function_pins(tree):
-    if tree[0] == "pin":
-        return {tree[1]}
-    if tree[0] == "const":
-        return set()
-    return set().union(*(function_pins(node) for node in tree[1:]))
-
-
-def side_states(tree, pin):
-    """Every state of the other pins under which pin moves the output.
-
-    Each entry is (state, sense), sense "positive" when the output follows pin.
-    """
-    others = sorted(function_pins(tree) - {pin})
-    states = []
-    for levels in itertools.product((False, True), repeat=len(others)):
-        state = dict(zip(others, levels))
-        low = evaluate(tree, {**state, pin: False})
-        high = evaluate(tree, {**state, pin: True})
-        if low != high:
-            states.append((state, "positive" if high else "negative"))
-    return states
-
-
-def when_state(text, inputs):
-    """The one input state that a when expression names."""
-    tree = parse_function(text)
-    unknown = function_pins(tree) - set(inputs)
-    if unknown:
-        raise BenchError(f"when {text!r} names {sorted(unknown)}, not inputs of the cell")
-    matches = []
-    for levels in itertools.product((False, True), repeat=len(inputs)):
-        state = dict(zip(inputs, levels))
-        if evaluate(tree, state):
-            matches.append(state)
-    if len(matches) != 1:
-        raise BenchError(f"when {text!r} holds {len(matches)} input states, not one")
-    return matches[0]
-
-
-# ---------------------------------------------------------------- liberty
-@dataclass
-class Table:
-    index_1: list
-    index_2: list
-    values: np.ndarray
-
-    def at(self, slew, load):
-        return lookup(self.index_1, self.index_2, self.values, slew, load)
-
-
-@dataclass
-class Arc:
-    output: str
-    related: str
-    sense: str
-    tables: dict
-    timing_type: str = "combinational"
-    when: str = ""
-
-    @property
-    def key(self):
-        return (self.output, self.related, self.timing_type, self.when)
-
-
-def arc_label(key):
-    output, related, timing_type, when = key
-    label = f"{related} to {output}"
-    if timing_type != "combinational":
-        label += f" {timing_type}"
-    return label + (f" when {when}" if when else "")
-
-
-@dataclass
-class CellView:
-    name: str
-    inputs: list
-    functions: dict
-    supplies: dict
-    arcs: list
-    leakage: dict = field(default_factory=dict)
-    three_states: dict = field(default_factory=dict)
-
-    def arc(self, key):
-        for arc in self.arcs:
-            if arc.key == key:
-                return arc
-        return None
-
-
-@dataclass
-class LibraryView:
-    path: Path
-    group: object
-    time_scale: float
-    capacity_scale: float
-    power_scale: float
-    thresholds: dict
-    slew_derate: float
-    voltage: float | None
-    temperature: float | None
-
-
-def _text(value):
-    if isinstance(value, EscapedString):
-        return str(value.value)
-    return str(value)
-
-
-def _attribute(group, name, where):
-    value = group.get(name)
-    if value is None:
-        raise BenchError(f"{where} has no {name}")
-    return value
-
-
-def _unit(text, units, where):
-    match = re.fullmatch(r"\s*([0-9.eE+-]*)\s*([A-Za-z]+)\s*", text)
-    if not match or match.group(2).lower() not in units:
-        raise BenchError(f"{where}: unit {text!r} is not one of {sorted(units)}")
-    factor = _number(match.group(1), where) if match.group(1) else 1.0
-    return factor * units[match.group(2).lower()]
-
-
-def load_library(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise BenchError(f"no library at {path}") from None
-    try:
-        group = parse_liberty(text)
-    except Exception as error:
-        raise BenchError(f"{path} does not parse: {error}") from None
-    where = str(path)
-
-    capacity = _attribute(group, "capacitive_load_unit", where)
-    if not isinstance(capacity, list) or len(capacity) != 2:
-        raise BenchError(f"{where}: capacitive_load_unit {capacity!r} is not (number, unit)")
-    capacity_scale = _number(capacity[0], f"{where} capacitive_load_unit") \
-        * _unit(_text(capacity[1]), CAPACITY_UNITS, where)
-
-    thresholds = {}
-    for name in ("input_threshold_pct_rise", "input_threshold_pct_fall",
-                 "output_threshold_pct_rise", "output_threshold_pct_fall",
-                 "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-                 "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
-        thresholds[name] = _number(_attribute(group, name, where), f"{where} {name}") / 100
-    for edge in ("rise", "fall"):
-        if thresholds[f"slew_upper_threshold_pct_{edge}"] <= thresholds[f"slew_lower_threshold_pct_{edge}"]:
-            raise BenchError(f"{where}: slew thresholds of {edge} are not increasing")
-    derate = group.get("slew_derate_from_library")
-    voltage = group.get("nom_voltage")
-    temperature = group.get("nom_temperature")
-    return LibraryView(
-        path=path, group=group,
-        time_scale=_unit(_text(_attribute(group, "time_unit", where)), TIME_UNITS, where),
-        capacity_scale=capacity_scale,
-        power_scale=_unit(_text(_attribute(group, "leakage_power_unit", where)), POWER_UNITS, where),
-        thresholds=thresholds,
-        slew_derate=1.0 if derate is None else _number(derate, f"{where} slew_derate_from_library"),
-        voltage=None if voltage is None else _number(voltage, f"{where} nom_voltage"),
-        temperature=None if temperature is None else _number(temperature, f"{where} nom_temperature"))
-
-
-def _templates(library):
-    templates = {}
-    for group in library.group.get_groups("lu_table_template"):
-        templates[_text(group.args[0])] = group
-    return templates
-
-
-def _read_table(group, templates, where):
-    template_name = _text(group.args[0]) if group.args else ""
-    template = templates.get(template_name)
-    if template is None:
-        raise BenchError(f"{where}: template {template_name!r} is not in the library")
-    variables = (_text(template.get("variable_1", "")), _text(template.get("variable_2", "")))
-    if variables != ("input_net_transition", "total_output_net_capacitance"):
-        raise BenchError(f"{where}: template {template_name} has variables {variables}, "
-                         "not input_net_transition by total_output_net_capacitance")
-    axes = []
-    for name in ("index_1", "index_2"):
-        source = group if group.get(name) is not None else template
-        if source.get(name) is None:
-            raise BenchError(f"{where}: no {name}")
-        try:
-            axes.append([float(value) for value in np.asarray(source.get_array(name)).ravel()])
-        except (TypeError, ValueError):
-            raise BenchError(f"{where}: {name} is not a list of numbers") from None
-    try:
-        values = np.asarray(group.get_array("values"), dtype=float)
-    except (TypeError, ValueError):
-        raise BenchError(f"{where}: values are not rows of numbers of one length") from None
-    if values.shape != (len(axes[0]), len(axes[1])):
-        raise BenchError(f"{where}: values are {values.shape}, axes "
-                         f"{len(axes[0])} by {len(axes[1])}")
-    return Table(axes[0], axes[1], values)
-
-
-def find_cell(library, name):
-    """The one cell group of that name."""
-    cells = [group for group in library.group.get_groups("cell") if _text(group.args[0]) == name]
-    if not cells:
-        raise BenchError(f"cell {name} is not in {library.path}")
-    if len(cells) > 1:
-        raise BenchError(f"cell {name} is in {library.path} more than once")
-    return cells[0]
-
-
-def read_cell(library, name):
-    """Pins, timing tables and leakage states of one cell."""
-    cell = find_cell(library, name)
-    where = f"{library.path} cell {name}"
-    templates = _templates(library)
-
-    supplies = {}
-    for group in cell.get_groups("pg_pin"):
-        pg_type = _text(_attribute(group, "pg_type", f"{where} pg_pin {group.args[0]}"))
-        if pg_type not in SUPPLY_LEVELS:
-            raise BenchError(f"{where}: pg_pin {group.args[0]} has pg_type {pg_type}")
-        supplies[_text(group.args[0])] = SUPPLY_LEVELS[pg_type]
-
-    inputs, functions, arcs, three_states = [], {}, [], {}
-    for pin in cell.get_groups("pin"):
-        pin_name = _text(pin.args[0])
-        direction = _text(_attribute(pin, "direction", f"{where} pin {pin_name}"))
-        if direction == "input":
-            inputs.append(pin_name)
-            continue
-        if direction != "output":
-            raise BenchError(f"{where}: pin {pin_name} is {direction}, which the bench does not drive")
-        functions[pin_name] = _text(_attribute(pin, "function", f"{where} pin {pin_name}"))
-        if pin.get("three_state") is not None:
-            three_states[pin_name] = _text(pin.get("three_state"))
-        for timing in pin.get_groups("timing"):
-            timing_type = _text(timing.get("timing_type", "combinational"))
-            place = (f"{where} pin {pin_name} {timing_type} timing from "
-                     f"{_text(timing.get('related_pin', '?'))}")
-            if timing_type not in TIMING_TYPES:
-                raise BenchError(f"{place}: timing_type {timing_type} is not one of "
-                                 f"{', '.join(TIMING_TYPES)}")
-            if timing_type != "combinational" and pin.get("three_state") is None:
-                raise BenchError(f"{place}: {timing_type} on a pin without three_state")
-            when = re.sub(r"\s+", "", _text(timing.get("when", "")))
-            sense = _text(_attribute(timing, "timing_sense", place))
-            if sense not in ("positive_unate", "negative_unate", "non_unate"):
-                raise BenchError(f"{place}: timing_sense {sense} is not known")
-            tables = {}
-            for table_name in TABLE_NAMES:
-                groups = timing.get_groups(table_name)
-                if len(groups) > 1:
-                    raise BenchError(f"{place}: {table_name} appears twice")
-                if groups:
-                    tables[table_name] = _read_table(groups[0], templates, f"{place} {table_name}")
-            if not tables:
-                raise BenchError(f"{place}: no delay or transition table")
-            for related in _text(_attribute(timing, "related_pin", place)).split():
-                arc = Arc(pin_name, related, sense, tables, timing_type, when)
-                if any(other.key == arc.key for other in arcs):
-                    raise BenchError(f"{place}: arc {arc_label(arc.key)} appears twice")
-                arcs.append(arc)
-
-    view = CellView(name, inputs, functions, supplies, arcs, three_states=three_states)
-    for group in cell.get_groups("leakage_power"):
-        when = _text(group.get("when", "")).strip()
-        if not when:
-            raise BenchError(f"{where}: leakage_power without when")
-        if when in view.leakage:
-            raise BenchError(f"{where}: leakage state {when} appears twice")
-        view.leakage[when] = _number(_attribute(group, "value", f"{where} leakage {when}"),
-                                     f"{where} leakage {when}")
-    return view
-
-
-def common_grid(cells):
-    """The one grid of every timing table of the cells."""
-    grid = None
-    for cell in cells:
-        for arc in cell.arcs:
-            for table_name, table in arc.tables.items():
-                axes = (tuple(table.index_1), tuple(table.index_2))
-                if grid is None:
-                    grid = axes
-                elif axes != grid:
-                    raise BenchError(f"cell {cell.name}: {table_name} of {arc_label(arc.key)} "
-                                     "is on another grid than the cell's other tables")
-    if grid is None:
-        raise BenchError(f"cell {cells[0].name} has no timing table")
-    return grid
-
-
-# ---------------------------------------------------------------- points
-def _significant(value):
-    return float(f"{value:.{POINT_DIGITS}g}")
-
-
-def choose_points(index_1, index_2, count, seed):
-    """Off-grid points, the four corner intervals first, the rest at random."""
-    count = int(count)
-    if count < 1:
-        raise BenchError(f"points is {count}; at least one is needed")
-    last_1, last_2 = len(index_1) - 2, len(index_2) - 2
-    if last_1 < 0 or last_2 < 0:
-        raise BenchError("an axis needs at least two points")
-    random = np.random.default_rng(int(seed))
-
-    corners = []
-    for pair in [(0, 0), (last_1, last_2), (0, last_2), (last_1, 0)]:
-        if pair not in corners:
-            corners.append(pair)
-    intervals = corners[:count]
-    others = [(i, j) for i in range(last_1 + 1) for j in range(last_2 + 1) if (i, j) not in corners]
-    wanted = count - len(intervals)
-    if wanted > 0:
-        if not others:
-            others = corners
-        picks = random.choice(len(others), size=wanted, replace=wanted > len(others))
-        intervals += [others[pick] for pick in picks]
-
-    points = []
-    for i, j in intervals:
-        u, v = random.uniform(INSIDE_LOW, INSIDE_HIGH, size=2)
-        slew = _significant(index_1[i] + u * (index_1[i + 1] - index_1[i]))
-        load = _significant(index_2[j] + v * (index_2[j + 1] - index_2[j]))
-        if not (index_1[i] < slew < index_1[i + 1] and index_2[j] < load < index_2[j + 1]):
-            raise BenchError(f"interval {i},{j} is too narrow for a point off the grid")
-        points.append((slew, load))
-    return points
-
-
-# ---------------------------------------------------------------- decks
-def _logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
-
-
-def read_netlist(path, depth=0):
-    """Netlist text with its .include lines replaced by the files they name."""
-    path = Path(path)
-    if depth > 8:
-        raise BenchError(f"{path}: .include nested too deep")
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"netlist {path} cannot be read: {error}") from None
-    lines = []
-    for line in text.splitlines():
-        words = line.split(None, 1)
-        if words and words[0].lower() == ".include":
-            if len(words) < 2:
-                raise BenchError(f"{path}: .include names no file")
-            target = Path(words[1].strip().strip('"').strip("'"))
-            lines.append(read_netlist(target if target.is_absolute() else path.parent / target,
-                                      depth + 1))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
-def site_subcircuit(netlist_text, cell, name, gate, terminal, resistance):
-    """The kit subcircuit under a new name with Rsbd between two of its nets."""
-    lines = _logical_lines(netlist_text)
-    start = None
-    for number, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            if start is not None:
-                raise BenchError(f"netlist defines {cell} twice")
-            start = number
-    if start is None:
-        raise BenchError(f"netlist has no subcircuit {cell}")
-    end = next((number for number in range(start + 1, len(lines))
-                if lines[number].split()[:1] and lines[number].split()[0].lower() == ".ends"), None)
-    if end is None:
-        raise BenchError(f"subcircuit {cell} has no .ends")
-
-    ports = [word for word in lines[start].split()[2:] if "=" not in word]
-    nets = {port.lower() for port in ports}
-    for line in lines[start + 1:end]:
-        words = line.split()
-        if words and not words[0].startswith("*"):
-            nets.update(word.lower() for word in words[1:] if "=" not in word)
-    for net in (gate, terminal):
-        if net.lower() not in nets:
-            raise BenchError(f"net {net} is not in subcircuit {cell}")
-
-    body = [" ".join([".subckt", name] + lines[start].split()[2:])]
-    body += lines[start + 1:end]
-    body.append(f"Rsbd {gate} {terminal} {resistance!r}")
-    body.append(f".ends {name}")
-    return ports, "\n".join(body) + "\n"
 
 
 @dataclass
@@ -1043,31 +442,28 @@ def disable_times(path, related, hold, vdd, threshold):
     The current into the held output is divided by its value at the start of
     the edge, so the share carries the sign and starts at 1.
     """
-    # disable_bench imports this module at its top, so it is imported here
-    from pidra.checks import disable_bench as fresh
-
-    time, edge, current = fresh.read_wave(path, [f"v({related})", f"i({hold})"])
+    time, edge, current = read_wave(path, [f"v({related})", f"i({hold})"])
     enabled = float(np.interp(RAMP_START, time, current))
-    if enabled == 0 or abs(current[0] - enabled) > fresh.STEADY_SHARE * abs(enabled):
+    if enabled == 0 or abs(current[0] - enabled) > STEADY_SHARE * abs(enabled):
         raise BenchError(f"{path}: enabled current {enabled:.4g} A is zero or not steady "
                          "before the edge")
     share = current / enabled
-    start = fresh.crossing(time, edge, threshold * vdd, 0.0)
+    start = crossing(time, edge, threshold * vdd, 0.0)
     if start is None:
         raise BenchError(f"{path}: {related} never crosses {threshold:.0%} of Vdd")
-    released = fresh.crossing(time, share, fresh.CURRENT_SHARE, RAMP_START)
+    released = crossing(time, share, CURRENT_SHARE, RAMP_START)
     if released is None:
-        raise BenchError(f"{path}: the current share never falls through {fresh.CURRENT_SHARE}")
-    upper = fresh.crossing(time, share, RELEASE_UPPER, RAMP_START)
-    lower = None if upper is None else fresh.crossing(time, share, RELEASE_LOWER, upper)
+        raise BenchError(f"{path}: the current share never falls through {CURRENT_SHARE}")
+    upper = crossing(time, share, RELEASE_UPPER, RAMP_START)
+    lower = None if upper is None else crossing(time, share, RELEASE_LOWER, upper)
     if lower is None:
         raise BenchError(f"{path}: the current share never falls from {RELEASE_UPPER} "
                          f"through {RELEASE_LOWER}")
-    late = share[time >= time[-1] * (1 - fresh.SETTLE_SPAN)]
-    if abs(share[-1]) >= fresh.CURRENT_SHARE or late.max() - late.min() > fresh.SETTLE_DRIFT:
+    late = share[time >= time[-1] * (1 - SETTLE_SPAN)]
+    if abs(share[-1]) >= CURRENT_SHARE or late.max() - late.min() > SETTLE_DRIFT:
         raise BenchError(f"{path}: current share not settled, {share[-1]:.4g} at the end of "
                          f"the window, {late.max() - late.min():.4g} change over its last "
-                         f"{fresh.SETTLE_SPAN:.0%}")
+                         f"{SETTLE_SPAN:.0%}")
     return released - start, lower - upper, enabled
 
 
@@ -1128,7 +524,7 @@ def run_site(run, cases, leaks, library, vdd):
     def reading(name):
         if name not in readings:
             raise BenchError(f"no reading {name}")
-        return _number(readings[name], f"reading {name}")
+        return to_number(readings[name], f"reading {name}")
 
     for case in cases:
         try:
@@ -1381,23 +777,7 @@ def main(argv=None):
     return report("envelope_bench", *result)
 
 
-def report(name, figures, lines, detail):
-    """Figures as signoff reads them on stdout, the rest on stderr; the exit status."""
-    if figures is None:
-        print(f"{name}: {len(lines)} failures", file=sys.stderr)
-        for line in lines:
-            print(line, file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line, file=sys.stderr)
-    print(f"detail in {detail}", file=sys.stderr)
-    for figure, value in figures.items():
-        print(f"{figure} = {value}" if isinstance(value, int) else f"{figure} = {value:.7g}")
-    return 0
 
 
 if __name__ == "__main__":
-    # Run the package's copy of this module, so that the BenchError raised in
-    # disable_bench, which imports the package's copy, is the one caught.
-    from pidra.checks.envelope_bench import main as package_main
-    sys.exit(package_main())
+    sys.exit(main())

@@ -16,9 +16,8 @@ from pathlib import Path
 import numpy as np
 
 from pidra import kit
-from pidra.checks.envelope_bench import (BenchError, _number, _text, _unit, evaluate, find_cell,
-                                         function_pins, load_library, parse_function,
-                                         read_settings)
+from pidra.checks.reader import (BenchError, evaluate, find_cell, function_pins, load_library,
+                                 parse_function, read_settings, to_number, to_text, unit_scale)
 
 # ---------------------------------------------------------------- settings
 NETLISTS        = Path("build/netlists")
@@ -151,7 +150,7 @@ def _axis(group, template, name, where):
 
 def read_energy_table(group, templates, where):
     """One rise_power or fall_power group as slews, loads and values."""
-    name = _text(group.args[0]) if group.args else ""
+    name = to_text(group.args[0]) if group.args else ""
     template = templates.get(name)
     if template is None:
         raise PowerHandError(f"{where}: template {name!r} is not a power_lut_template "
@@ -163,7 +162,7 @@ def read_energy_table(group, templates, where):
         variable = template.get(f"variable_{number}")
         if variable is None:
             continue
-        variable = _text(variable)
+        variable = to_text(variable)
         if variable not in AXIS_NAMES or AXIS_NAMES[variable] in axes:
             raise PowerHandError(f"{where}: template {name} variable_{number} is {variable!r}")
         axes[AXIS_NAMES[variable]] = (number, _axis(group, template, f"index_{number}", where))
@@ -198,7 +197,7 @@ def energy_scale(library):
     if text is None:
         raise PowerHandError(f"{library.path} has no voltage_unit")
     try:
-        volt = _unit(_text(text), VOLTAGE_UNITS, f"{library.path} voltage_unit")
+        volt = unit_scale(to_text(text), VOLTAGE_UNITS, f"{library.path} voltage_unit")
     except BenchError as error:
         raise PowerHandError(str(error)) from None
     return library.capacity_scale * volt ** 2
@@ -211,17 +210,17 @@ def read_cell_power(library, name):
     except BenchError as error:
         raise PowerHandError(str(error)) from None
     where = f"{library.path} cell {name}"
-    templates = {_text(group.args[0]): group
+    templates = {to_text(group.args[0]): group
                  for group in library.group.get_groups("power_lut_template")}
 
     inputs, outputs, groups = [], {}, []
     for pin in cell.get_groups("pin"):
-        pin_name = _text(pin.args[0])
+        pin_name = to_text(pin.args[0])
         place = f"{where} pin {pin_name}"
         direction = pin.get("direction")
         if direction is None:
             raise PowerHandError(f"{place} has no direction")
-        direction = _text(direction)
+        direction = to_text(direction)
         if direction == "input":
             inputs.append(pin_name)
         elif direction == "output":
@@ -230,9 +229,9 @@ def read_cell_power(library, name):
                 raise PowerHandError(f"{place} has no function")
             three_state = pin.get("three_state")
             try:
-                outputs[pin_name] = (parse_function(_text(function)),
+                outputs[pin_name] = (parse_function(to_text(function)),
                                      None if three_state is None
-                                     else parse_function(_text(three_state)))
+                                     else parse_function(to_text(three_state)))
             except BenchError as error:
                 raise PowerHandError(f"{place}: {error}") from None
         else:
@@ -250,8 +249,8 @@ def read_cell_power(library, name):
                 if found:
                     tables[edge] = found[0]
             groups.append(EnergyGroup(pin_name,
-                                      None if related is None else _text(related).strip(),
-                                      None if when is None else _text(when).strip(), tables,
+                                      None if related is None else to_text(related).strip(),
+                                      None if when is None else to_text(when).strip(), tables,
                                       group_place))
     return CellPower(name, inputs, outputs, groups, templates)
 
@@ -534,7 +533,7 @@ def hand_energy(readings, run, number, where):
         if name not in readings:
             raise PowerHandError(f"{where}: no reading {name}")
         try:
-            return _number(readings[name], f"{where}: reading {name}")
+            return to_number(readings[name], f"{where}: reading {name}")
         except BenchError as error:
             raise PowerHandError(str(error)) from None
 
