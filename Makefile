@@ -6,9 +6,9 @@ VENV     := .venv/installed
 PIDRA    := $(PYTHON) -m pidra
 PACKAGES := numpy scipy liberty-parser==0.0.29 pytest pytest-xdist==3.9.0
 
-.PHONY: all netlist i0 corners characterise sample endoflife libraries envelope gridcheck site release test signoff check bench clean
+.PHONY: all netlist i0 corners characterise sample endoflife libraries envelope derate gridcheck site release test signoff check bench clean
 
-all: envelope
+all: derate
 
 # python packages that the project and its tests use
 $(VENV):
@@ -39,6 +39,9 @@ libraries: sample
 
 envelope: libraries endoflife
 	$(PIDRA) envelope
+
+derate: envelope
+	$(PIDRA) derate
 
 gridcheck: libraries
 	$(PIDRA) gridcheck
@@ -75,15 +78,17 @@ test: $(VENV)
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -n auto --dist loadgroup --no-loadscope-reorder --durations=10
 
 # every configuration runs whole, then the unmet list is printed
-signoff: envelope
+signoff: derate
 	status=0; \
 	signoff run signoff/sky130_fresh.toml || status=1; \
 	signoff run signoff/sky130_aged.toml || status=1; \
 	signoff run signoff/sky130_aged_older.toml || status=1; \
+	signoff run signoff/sky130_early.toml || status=1; \
+	signoff run signoff/sky130_early_older.toml || status=1; \
 	$(PYTHON) -m pidra.pending signoff/pending || status=1; \
 	exit $$status
 
-check: envelope test
+check: derate test
 
 bench: $(VENV)
 	$(PYTHON) benchmarks/transient.py

@@ -37,10 +37,13 @@ def _shape(site, what, table):
     return len(table), len(table[0])
 
 
-def _largest_table(sites, arcs, key, kind):
-    """Entry by entry, the largest value and the site that gives it."""
+def _extreme_table(sites, arcs, key, kind, smallest=False):
+    """Entry by entry, the largest (or smallest) value and the site that gives it.
+
+    A tie keeps the site that comes first in `sites`."""
     rows, columns = _shape(sites[0], f"{_label(key)} {kind}", arcs[sites[0]][key][kind])
-    values = [[-math.inf] * columns for _ in range(rows)]
+    start = math.inf if smallest else -math.inf
+    values = [[start] * columns for _ in range(rows)]
     origin = [[None] * columns for _ in range(rows)]
     for site in sites:
         table = arcs[site][key][kind]
@@ -50,7 +53,7 @@ def _largest_table(sites, arcs, key, kind):
         for i in range(rows):
             for j in range(columns):
                 value = _value(site, f"{_label(key)} {kind} at point ({i}, {j})", table[i][j])
-                if value > values[i][j]:
+                if (value < values[i][j]) if smallest else (value > values[i][j]):
                     values[i][j] = value
                     origin[i][j] = site
     return values, origin
@@ -88,6 +91,25 @@ def _largest_input_energy(runs, sites):
     return result
 
 
+def _extreme_capacitance(runs, sites, smallest=False):
+    """Rise and fall capacitance of each pin, the largest (or smallest) over the sites."""
+    pins = set(runs[sites[0]].get("capacitance", {}))
+    for site in sites:
+        if set(runs[site].get("capacitance", {})) != pins:
+            raise EnvelopeError(f"site {site} and site {sites[0]} differ in their pin capacitances")
+    values, origin = {}, {}
+    for pin in sorted(pins):
+        values[pin], origin[pin] = {}, {}
+        for edge in ("rise", "fall"):
+            best = None
+            for site in sites:
+                value = _value(site, f"pin {pin} {edge} capacitance", runs[site]["capacitance"][pin][edge])
+                if best is None or ((value < best) if smallest else (value > best)):
+                    best, origin[pin][edge] = value, site
+            values[pin][edge] = best
+    return values, origin
+
+
 def largest(runs):
     """One run from the runs of a cell's sites, each entry the largest over them.
 
@@ -114,8 +136,8 @@ def largest(runs):
         sides = {site: arcs[site][key].get("sides") for site in sites}
         if any(value != sides[sites[0]] for value in sides.values()):
             raise EnvelopeError(f"sites disagree on the side states of {_label(key)}: {sides}")
-        delay, delay_site = _largest_table(sites, arcs, key, "delay")
-        transition, transition_site = _largest_table(sites, arcs, key, "transition")
+        delay, delay_site = _extreme_table(sites, arcs, key, "delay")
+        transition, transition_site = _extreme_table(sites, arcs, key, "transition")
         arc = {"pin": pin, "timing_type": timing_type, "when": condition,
                "output_edge": output_edge, "sense": senses.pop(), "sides": sides[sites[0]],
                "delay": delay, "transition": transition,
@@ -129,7 +151,7 @@ def largest(runs):
             raise EnvelopeError(f"site {lacking[0]} has no internal energy for {_label(key)}, "
                                 f"while site {having} has")
         if not lacking:
-            arc["energy"], arc["energy_site"] = _largest_table(sites, arcs, key, "energy")
+            arc["energy"], arc["energy_site"] = _extreme_table(sites, arcs, key, "energy")
         result_arcs.append(arc)
 
     # leakage per state
@@ -154,54 +176,136 @@ def largest(runs):
 
     # pin capacitance; the writer takes rise and fall only, so a three-state
     # output's per-state values are not carried
-    capacitance = {}
-    pins = set(runs[sites[0]].get("capacitance", {}))
-    for site in sites:
-        if set(runs[site].get("capacitance", {})) != pins:
-            raise EnvelopeError(f"site {site} and site {sites[0]} differ in their pin capacitances")
-    for pin in sorted(pins):
-        capacitance[pin] = {edge: max(_value(site, f"pin {pin} {edge} capacitance",
-                                             runs[site]["capacitance"][pin][edge]) for site in sites)
-                            for edge in ("rise", "fall")}
+    capacitance, capacitance_site = _extreme_capacitance(runs, sites)
 
     return {"arcs": result_arcs, "leakage": leakage, "capacitance": capacitance,
-            "input_energy": _largest_input_energy(runs, sites)}
+            "capacitance_site": capacitance_site, "input_energy": _largest_input_energy(runs, sites)}
+
+
+FRESH = "fresh"
+
+
+def smallest(runs, fresh):
+    """Early timing of a cell: delay and transition entry by entry the smallest
+    over the sites' runs and the fresh run, and the pin capacitances likewise.
+
+    Returns {"arcs": {key: arc}, "capacitance": ..., "capacitance_site": ...},
+    with "fresh" as the name of the fresh run. A tie keeps fresh."""
+    if not runs:
+        raise EnvelopeError("no site run to take the smallest of")
+    if FRESH in runs:
+        raise EnvelopeError(f"a site is named {FRESH}")
+    named = {FRESH: fresh, **runs}
+    names = list(named)
+    arcs = {name: _tables(name, run) for name, run in named.items()}
+    keys = set(arcs[FRESH])
+    for name in names[1:]:
+        if set(arcs[name]) != keys:
+            missing = sorted(keys ^ set(arcs[name]))
+            raise EnvelopeError(f"site {name} and the fresh cell differ in their arcs: {missing}")
+    result = {}
+    for key in sorted(keys, key=lambda item: tuple(str(part) for part in item)):
+        senses = {arcs[name][key]["sense"] for name in names}
+        if len(senses) != 1:
+            raise EnvelopeError(f"sites and fresh disagree on the sense of {_label(key)}: {sorted(senses)}")
+        delay, delay_site = _extreme_table(names, arcs, key, "delay", smallest=True)
+        transition, transition_site = _extreme_table(names, arcs, key, "transition", smallest=True)
+        result[key] = {"delay": delay, "transition": transition,
+                       "delay_site": delay_site, "transition_site": transition_site}
+    capacitance, capacitance_site = _extreme_capacitance(named, names, smallest=True)
+    return {"arcs": result, "capacitance": capacitance, "capacitance_site": capacitance_site}
+
+
+def early(runs, fresh):
+    """One run whose timing is the smallest over sites and fresh; energy and
+    leakage are the aged run's, the largest over the sites."""
+    late = largest(runs)
+    timing = smallest(runs, fresh)
+    arcs = []
+    for arc in late["arcs"]:
+        key = (arc["pin"], arc["timing_type"], arc["when"], arc["output_edge"])
+        arcs.append(dict(arc, **timing["arcs"][key]))
+    return dict(late, arcs=arcs, capacitance=timing["capacitance"],
+                capacitance_site=timing["capacitance_site"])
+
+
+def site_map(run):
+    """Names of the site that gave each entry of a largest or early run."""
+    arcs = []
+    for arc in run["arcs"]:
+        arcs.append({"pin": arc["pin"], "timing_type": arc["timing_type"], "when": arc["when"],
+                     "output_edge": arc["output_edge"],
+                     "delay": arc["delay_site"] if arc["delay"] is not None else None,
+                     "transition": arc["transition_site"] if arc["transition"] is not None else None,
+                     "energy": arc.get("energy_site")})
+    result = {"arcs": arcs, "capacitance": run["capacitance_site"]}
+    if "leakage" in run:
+        result["leakage"] = {row["state"]: row["site"] for row in run["leakage"]}
+    energy = run.get("input_energy") or {}
+    result["input_energy"] = {pin: {edge: energy[pin][f"{edge}_site"] for edge in ("rise", "fall")}
+                              for pin in energy}
+    return result
 
 
 # ---------------------------------------------------------------- stage
 def stage(build=kit.BUILD, scope="sample"):
-    """Aged library of each corner in scope; a cell with a failing site is left out."""
+    """Aged and early library and site map of each corner in scope; a cell with a
+    failing site is left out of all three."""
     config = flow.load_toml("cells.toml")
     specs, aged = config["cells"], config["aged"]
     written = []
     for corner, cells, ended in flow.corners_in_scope(build, scope, aged):
-        entries = []
+        views = []
         for name in cells:
             runs, failing = flow.site_runs(build, name, corner)
             if failing:
                 ended[name] = failing
                 continue
-            entries.append(aged_entry(name, specs[name], runs, corner))
-        path = build / "lib" / f"{corner['name']}.lib"
-        flow.write_library(path, corner, entries, COMMENT)
-        path.with_suffix(".ended").write_text(json.dumps(ended, indent=1) + "\n")
-        written.append(path)
+            views.append(corner_entries(name, specs[name], runs, flow.fresh_run(build, name, specs[name]),
+                                        corner))
+        paths = write_views(build / "lib", corner, views, "python -m pidra envelope")
+        paths[0].with_suffix(".ended").write_text(json.dumps(ended, indent=1) + "\n")
+        written += paths
     return written
 
 
-COMMENT = ("Generated by python -m pidra envelope, the largest value "
-           "over the sites of each cell per point")
-
-
-def aged_entry(name, spec, runs, corner):
-    """Library entry of a working cell at one corner, the largest over its sites' runs."""
+def corner_entries(name, spec, runs, fresh, corner):
+    """Aged and early library entries of a working cell at one corner, and the
+    site that each of their entries took."""
     try:
-        run = largest(runs)
+        late = largest(runs)
+        soon = early(runs, fresh)
     except EnvelopeError as error:
         raise EnvelopeError(f"{name} at {corner['name']}: {error}") from None
-    comment = f"largest over sites {', '.join(runs)} at {corner['resistance']:.6g} Ohm"
+    resistance = f"{corner['resistance']:.6g} Ohm"
+    late_comment = f"largest over sites {', '.join(runs)} at {resistance}"
+    early_comment = f"delay and transition the smallest over fresh and sites {', '.join(runs)} at {resistance}"
+    # an edge left out of the aged cell is left out of the early cell too
     edges = flow.left_out(spec, runs)
     if edges:
-        run = flow.without(run, edges, name)
-        comment += "; left out: " + ", ".join(" ".join(edge) for edge in edges)
-    return (name, name, spec, flow._area(name), run, comment)
+        late = flow.without(late, edges, name)
+        soon = flow.without(soon, edges, name)
+        note = "; left out: " + ", ".join(" ".join(edge) for edge in edges)
+        late_comment += note
+        early_comment += note
+    area = flow._area(name)
+    return ((name, name, spec, area, late, late_comment),
+            (name, name, spec, area, soon, early_comment),
+            {"aged": site_map(late), "early": site_map(soon)})
+
+
+def write_views(folder, corner, views, command):
+    """CORNER.lib, CORNER_early.lib and CORNER.sites.json in one folder."""
+    name = corner["name"]
+    aged_path = flow.write_library(folder / f"{name}.lib", corner, [view[0] for view in views],
+                                   f"Generated by {command}, the largest value over the sites of "
+                                   "each cell per point")
+    early_path = flow.write_library(folder / f"{name}_early.lib", corner, [view[1] for view in views],
+                                    f"Generated by {command}, the smallest delay and transition over "
+                                    "the sites and the fresh cell of each cell per point",
+                                    library_name=f"{name}_early")
+    sites_path = folder / f"{name}.sites.json"
+    sites_path.write_text(json.dumps({
+        "generated_by": command, "corner": name, "resistance": corner["resistance"],
+        "cells": {view[0][0]: view[2] for view in views}}, indent=1) + "\n")
+    return [aged_path, early_path, sites_path]

@@ -287,12 +287,12 @@ def list_errors(corner, listed, ended, cells):
     return errors
 
 
-def configuration_errors(build, path, ended=None, aged=None):
-    """A signoff configuration's site and aged cells against the DC records of the build.
+def configuration_errors(build, path, ended=None, aged=None, kind="aged"):
+    """A signoff configuration's site and aged (or early) cells against the DC records of the build.
 
     `ended` maps each cell that has ended at the corner to its failing sites, where
     the caller has read the DC runs already, and `aged` lists the cells judged
-    (default: the aged cells of cells.toml)."""
+    (default: the aged cells of cells.toml). An early configuration holds no site cell."""
     try:
         with open(path, "rb") as handle:
             configuration = tomllib.load(handle)
@@ -314,7 +314,7 @@ def configuration_errors(build, path, ended=None, aged=None):
 
     # site cells follow their aged cell, in both directions
     wanted = {f"{row['cell']}__sbd_{row['site']}" for row in _sites(build)
-              if row["cell"] in aged and row["cell"] not in ended}
+              if row["cell"] in aged and row["cell"] not in ended and kind == "aged"}
     present = {name for name in library if "__sbd_" in name}
     for name in sorted(present - wanted):
         errors.append(f"site cell {name} is listed in {path} but its cell has ended or it is no site of the build")
@@ -323,17 +323,28 @@ def configuration_errors(build, path, ended=None, aged=None):
     for name in listed:
         if name not in library:
             errors.append(f"aged cell {name} has a [[cell]] entry but is not in [library] cells of {path}")
-    return errors + bench_errors(configuration, path, [cell for cell in aged if cell not in ended])
+    return errors + bench_errors(configuration, path, [cell for cell in aged if cell not in ended], kind)
 
 
-# bench rows of each aged cell: row prefix, figure the bench prints
-BENCH_ROWS = {"envelope_arcs": "arc_error_ratio", "envelope_leakage": "leakage_error_ratio",
-              "site_arcs": "site_arc_error_ratio", "site_leakage": "site_leakage_error_ratio",
-              "envelope_points": "points"}
+# benches of each working cell by kind of configuration: bench prefix, module,
+# its option, and the rows with the figure that each binds. The first bench
+# judges the cell in place of signoff's logic and arcs checks.
+BENCHES = {
+    "aged":  [("envelope", "envelope_bench", "",
+               {"envelope_arcs": "arc_error_ratio", "envelope_leakage": "leakage_error_ratio",
+                "site_arcs": "site_arc_error_ratio", "site_leakage": "site_leakage_error_ratio",
+                "early_arcs": "early_error_ratio", "envelope_points": "points"}),
+              ("derate", "derate_check", "",
+               {"derate_error": "derate_error_ratio", "derate_bound": "derate_bound_miss_ps",
+                "derate_points": "derate_points"})],
+    "early": [("early", "envelope_bench", "--early",
+               {"early_arcs": "early_error_ratio", "early_points": "points"})],
+}
+BENCH_ROWS = BENCHES["aged"][0][3]
 
 
-def bench_errors(configuration, path, working):
-    """Each working cell judged by its own envelope bench and rows; no bench or row for another cell."""
+def bench_errors(configuration, path, working, kind="aged"):
+    """Each working cell judged by its own benches and rows; no bench or row for another cell."""
     errors = []
     cells = {row.get("name"): row for row in configuration.get("cell", [])}
     benches = {row.get("name"): row for row in configuration.get("bench", [])}
@@ -341,23 +352,29 @@ def bench_errors(configuration, path, working):
     expected_benches, expected_rows = set(), set()
     for cell in working:
         short = cell.split("__")[-1]
-        bench = f"envelope_{short}"
-        expected_benches.add(bench)
-        if cells.get(cell, {}).get("bench") != bench:
-            errors.append(f"[[cell]] {cell} of {path} is not judged by bench {bench}")
-        if benches.get(bench, {}).get("cell") != cell or f"--cell {cell} " not in benches[bench].get("command", ""):
-            errors.append(f"{path} has no [[bench]] {bench} that runs the envelope bench on {cell}")
-        for prefix, figure in BENCH_ROWS.items():
-            name = f"{prefix}_{short}"
-            expected_rows.add(name)
-            row = rows.get(name)
-            if row is None or row.get("figure") != f"{bench}.{figure}":
-                errors.append(f"{path} has no [[spec]] {name} on figure {bench}.{figure}")
+        for number, (prefix, module, option, figures) in enumerate(BENCHES[kind]):
+            bench = f"{prefix}_{short}"
+            expected_benches.add(bench)
+            if number == 0 and cells.get(cell, {}).get("bench") != bench:
+                errors.append(f"[[cell]] {cell} of {path} is not judged by bench {bench}")
+            command = benches.get(bench, {}).get("command", "")
+            if benches.get(bench, {}).get("cell") != cell or f"pidra.checks.{module} --cell {cell} " not in command \
+                    or (option and f" {option}" not in command):
+                errors.append(f"{path} has no [[bench]] {bench} that runs pidra.checks.{module} "
+                              f"{option + ' ' if option else ''}on {cell}")
+            for row_prefix, figure in figures.items():
+                name = f"{row_prefix}_{short}"
+                expected_rows.add(name)
+                row = rows.get(name)
+                if row is None or row.get("figure") != f"{bench}.{figure}":
+                    errors.append(f"{path} has no [[spec]] {name} on figure {bench}.{figure}")
+    prefixes = {prefix for entry in BENCHES.values() for prefix, _, _, _ in entry}
+    row_prefixes = {row for entry in BENCHES.values() for _, _, _, figures in entry for row in figures}
     for bench in sorted(set(benches) - expected_benches):
-        if bench.startswith("envelope_"):
+        if any(bench.startswith(prefix + "_") for prefix in prefixes):
             errors.append(f"[[bench]] {bench} of {path} judges no working cell of its corner")
     for name in sorted(set(rows) - expected_rows):
-        if any(name.startswith(prefix + "_") for prefix in BENCH_ROWS):
+        if any(name.startswith(prefix + "_") for prefix in row_prefixes):
             errors.append(f"[[spec]] {name} of {path} binds no working cell of its corner")
     return errors
 
@@ -425,6 +442,27 @@ def site_runs(build, cell, corner):
     return runs, failing
 
 
+def fresh_run(build, cell, spec):
+    """Timed run of the fresh cell, on the cell's present grid."""
+    path = _need(_record_path(build, cell, None), "characterise")
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise FlowError(f"{path} cannot be read: {error}") from None
+    runs = record.get("runs") if isinstance(record, dict) else None
+    if not isinstance(runs, list) or len(runs) != 1 or not isinstance(runs[0], dict) \
+            or runs[0].get("simulation") != "fresh":
+        raise FlowError(f"{path} holds no fresh run")
+    run = runs[0]
+    if "arcs" not in run:
+        raise FlowError(f"fresh {cell} has no timing: "
+                        + json.dumps([row for row in run.get("dc", []) if not row.get("works")]))
+    grid = {"slews": spec["slews"], "loads": spec["loads"]}
+    if record.get("grid") != grid:
+        raise FlowError(f"{path} was timed on another grid than config/cells.toml gives {cell}")
+    return run
+
+
 def _area(cell):
     from .netlist import cell_area
     return cell_area(cell)
@@ -439,12 +477,7 @@ def libraries(build, scope="sample"):
     # fresh library
     entries = []
     for name in fresh:
-        record = json.loads(_need(_record_path(build, name, None), "characterise").read_text())
-        run = record["runs"][0]
-        if "arcs" not in run:
-            raise FlowError(f"fresh {name} has no timing: "
-                            + json.dumps([r for r in run["dc"] if not r["works"]]))
-        entries.append((name, name, specs[name], _area(name), run, None))
+        entries.append((name, name, specs[name], _area(name), fresh_run(build, name, specs[name]), None))
     path = build / "lib" / f"{kit.CORNER}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(liberty.library(kit.CORNER, kit.CORNER, entries,
@@ -489,9 +522,9 @@ def site_entries(build, name, spec, runs, corner, netlist_folder):
     return entries
 
 
-def write_library(path, corner, entries, comment):
+def write_library(path, corner, entries, comment, library_name=None):
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(liberty.library(corner["name"], corner["name"], entries, comment))
+    path.write_text(liberty.library(library_name or corner["name"], corner["name"], entries, comment))
     return path
 
 

@@ -15,10 +15,11 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_compl
 from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
-from . import envelope, flow, kit, session
+from . import derate, envelope, flow, kit, liberty, session
 from .logic import Function
 
 CONFIGURATION = "sky130_aged"
+EARLY         = "sky130_early"
 LIMITS        = "signoff/sky130_aged.limits.toml"
 PENDING       = kit.ROOT / "signoff" / "pending"
 REPORT        = kit.ROOT / "doc" / "release.md"
@@ -28,12 +29,18 @@ FIGURE        = re.compile(r"^(\w+) = (\S+)$")
 
 # bench rows of each cell, as the report names them
 BENCH_FIGURES = (("aged arcs", "envelope_arcs"), ("site arcs", "site_arcs"),
-                 ("aged leakage", "envelope_leakage"), ("site leakage", "site_leakage"))
+                 ("aged leakage", "envelope_leakage"), ("site leakage", "site_leakage"),
+                 ("early arcs", "early_arcs"), ("derate", "derate_error"), ("derate bound", "derate_bound"))
 
 CAPACITANCE_DIFFERS = ("a site cell's pin capacitance leaves out the charge that its breakdown "
                        "resistor conducts over the edge, which charge over swing counts")
 AGED_REASON = ("each table entry is the largest over the cell's breakdown sites, so no single netlist "
                "reproduces it; the envelope bench runs every site and takes its own largest")
+EARLY_REASON = ("each delay and slew entry is the smallest over the fresh cell and its breakdown sites, so "
+                "no single netlist reproduces it; the envelope bench runs the fresh cell and every site and "
+                "takes its own smallest")
+BENCH_OPTIONS = {"envelope_bench": "--libraries {here}",
+                 "derate_check": "--libraries {here} --fresh {fresh} --derates {here}"}
 
 
 class ReleaseError(flow.FlowError):
@@ -125,7 +132,44 @@ def _job(build, release, spec, method, cell, site, runs, kind):
                        site=site, runs=runs)
 
 
+def _fresh_job(build, release, spec, method, cell):
+    return session.Job(cell=cell, spec=spec, method=method,
+                       netlist=build / "netlists" / f"{cell}.sp",
+                       run_dir=release / "run" / cell / "fresh.timed",
+                       record=release / "records" / cell / "fresh.timed.json",
+                       runs=[("fresh", None, True)])
+
+
 # ---------------------------------------------------------------- plan
+def fresh_scan(build, release, specs, cells, method):
+    """Timed fresh run of every cell, for the early libraries, and the fresh
+    sessions still to run. The CI session's record is taken where it came from
+    the present code, inputs and grid."""
+    found, todo = {}, []
+    for cell in cells:
+        spec = specs[cell]
+        job = _fresh_job(build, release, spec, method, cell)
+        inputs = session.fingerprint(job)
+        grid = {"slews": spec["slews"], "loads": spec["loads"]}
+        for path in (flow._record_path(build, cell, None), job.record):
+            record = read_record(path)
+            if record is None:
+                continue
+            if record["cell"] != cell:
+                raise ReleaseError(f"{path} is a record of {record['cell']}, not of {cell}; "
+                                   "remove it to run its session again")
+            if record.get("inputs") != inputs or record["grid"] != grid:
+                continue
+            run = next((run for run in record["runs"] if isinstance(run, dict)
+                        and run.get("simulation") == "fresh" and run.get("arcs")), None)
+            if run is not None:
+                found[cell] = (path, run)
+                break
+        else:
+            todo.append(job)
+    return found, todo
+
+
 def dc_scan(build, release, specs, cells, rows, simulations, method):
     """DC run of every site at every resistance, and the DC sessions still to run."""
     records = Records(build, release, specs, method)
@@ -243,13 +287,18 @@ def characterise(build, release, specs, cells, rows, simulations, method, worker
         if todo:
             raise ReleaseError(f"{len(todo)} DC sessions left no run, first {todo[0].record}")
     timed, ended, todo = timed_scan(build, release, specs, cells, rows, simulations, dc, method)
-    more = run_sessions(todo, workers, say)
+    fresh, fresh_todo = fresh_scan(build, release, specs, cells, method)
+    more = run_sessions(todo + fresh_todo, workers, say)
     sessions, transients = sessions + more[0], transients + more[1]
     if todo:
         timed, ended, todo = timed_scan(build, release, specs, cells, rows, simulations, dc, method)
         if todo:
             raise ReleaseError(f"{len(todo)} timed sessions left no run, first {todo[0].record}")
-    return timed, ended, (sessions, transients)
+    if fresh_todo:
+        fresh, fresh_todo = fresh_scan(build, release, specs, cells, method)
+        if fresh_todo:
+            raise ReleaseError(f"{len(fresh_todo)} fresh sessions left no run, first {fresh_todo[0].record}")
+    return timed, ended, fresh, (sessions, transients)
 
 
 # ---------------------------------------------------------------- corners
@@ -268,8 +317,8 @@ def _list(names, indent):
     return ("[\n" + ",\n".join(f'{" " * indent}"{name}"' for name in names) + "]")
 
 
-def configuration(corner, cells, rows, folder, method):
-    """Text of a corner's generated signoff configuration."""
+def configuration(corner, cells, rows, folder, method, fresh):
+    """Text of a corner's generated signoff configuration; `fresh` is the fresh library's path."""
     name = corner["name"]
     here = _relative(folder)
     site_cells = [f"{row['cell']}__sbd_{row['site']}" for cell in cells for row in rows if row["cell"] == cell]
@@ -300,22 +349,67 @@ def configuration(corner, cells, rows, folder, method):
         "[models]",
         f'differs = {{capacitance = "{CAPACITANCE_DIFFERS}"}}',
     ]
+    lines += bench_lines(cells, "aged", AGED_REASON, here, fresh)
+    return "\n".join(lines) + "\n"
+
+
+def bench_lines(cells, kind, reason, here, fresh):
+    """[[cell]], [[bench]] and [[spec]] entries of the working cells, as flow.BENCHES gives them."""
+    lines = []
+    benches = flow.BENCHES[kind]
     for cell in cells:
         lines += ["", "[[cell]]", f'name    = "{cell}"', f'netlist = "build/netlists/{cell}.sp"',
-                  f'bench   = "envelope_{cell.split("__")[-1]}"', f'reason  = "{AGED_REASON}"']
-    for cell in cells:
-        short = cell.split("__")[-1]
-        lines += ["", "[[bench]]", f'name    = "envelope_{short}"',
-                  f'command = ".venv/bin/python -m pidra.checks.envelope_bench --cell {cell} '
-                  f'--limits {LIMITS} --libraries {here}"',
-                  f'cell    = "{cell}"']
-    for cell in cells:
-        short = cell.split("__")[-1]
-        for prefix, figure in flow.BENCH_ROWS.items():
-            bound = "min    = 8" if figure == "points" else "max    = 1"
-            lines += ["", "[[spec]]", f'name   = "{prefix}_{short}"',
-                      f'figure = "envelope_{short}.{figure}"', bound,
-                      f'about  = "{prefix.replace("_", " ")} of {short}, as the CI configurations judge it"']
+                  f'bench   = "{benches[0][0]}_{cell.split("__")[-1]}"', f'reason  = "{reason}"']
+    for prefix, module, option, _ in benches:
+        for cell in cells:
+            where = BENCH_OPTIONS[module].format(here=here, fresh=fresh)
+            lines += ["", "[[bench]]", f'name    = "{prefix}_{cell.split("__")[-1]}"',
+                      f'command = ".venv/bin/python -m pidra.checks.{module} --cell {cell} '
+                      f'--limits {LIMITS} {where}{" " + option if option else ""}"',
+                      f'cell    = "{cell}"']
+    for _, _, _, figures in benches:
+        for cell in cells:
+            short = cell.split("__")[-1]
+            bench = next(f"{prefix}_{short}" for prefix, _, _, rows in benches if rows is figures)
+            for row, figure in figures.items():
+                if figure.endswith("points"):
+                    bound = "min    = 8" if row != "derate_points" else "min    = 1"
+                elif figure.endswith("_ps"):
+                    bound = f"max    = {flow.spec_limits(CONFIGURATION)[1] * 1e12:g}"
+                else:
+                    bound = "max    = 1"
+                lines += ["", "[[spec]]", f'name   = "{row}_{short}"', f'figure = "{bench}.{figure}"', bound,
+                          f'about  = "{row.replace("_", " ")} of {short}, as the CI configurations judge it"']
+    return lines
+
+
+def early_configuration(corner, cells, folder, method):
+    """Text of a corner's generated signoff configuration of the early library."""
+    name = corner["name"]
+    here = _relative(folder)
+    lines = [
+        "# " + "-" * 76,
+        f"# {EARLY}.toml : early library of release corner {name}",
+        "# " + "-" * 76,
+        "# Generated by python -m pidra release (pidra/release.py); edit the generator, not this file.",
+        f'include = "{LIMITS}"',
+        f'name    = "{EARLY}-{name}"',
+        "",
+        "[[corner]]",
+        f'name       = "{name}"',
+        'process    = "tt"',
+        f"vdd        = {method['vdd']}",
+        f"temp       = {method['temp']:g}",
+        f"params     = {{years = {corner['years']!r}, gr = {corner['gr']!r}}}",
+        f'unlike_kit = "each table entry is the smallest over the fresh cell and the cell with a soft-breakdown '
+        f'resistor of {_ohms(corner["resistance"])} ({corner["years"]:g} years at a growth rate of '
+        f"{corner['gr']:g} per second) at each site, which the kit's tables do not model\"",
+        f'lib        = ["{here}/{name}_early.lib"]',
+        "",
+        "[library]",
+        f"cells   = {_list(list(cells), 11)}",
+    ]
+    lines += bench_lines(cells, "early", EARLY_REASON, here, None)
     return "\n".join(lines) + "\n"
 
 
@@ -343,13 +437,22 @@ def left_out_cells(ageing, corners, cells, rows):
     return result
 
 
-def assemble(build, candidate, corners, specs, cells, rows, timed, ended, method, left_out=None):
-    """Libraries, site netlists and configuration of every corner that keeps a working cell.
+def assemble(build, candidate, corners, specs, cells, rows, timed, ended, fresh, method, left_out=None):
+    """Libraries, site map, site netlists and configuration of every corner that keeps a working cell.
 
     `left_out` maps a corner name to the working cells that are left out of it
     for a miss."""
     left_out = left_out or {}
     written, empty = [], []
+
+    # the fresh library that each corner's derate file is read with
+    fresh_path = candidate / f"{kit.CORNER}.lib"
+    entries = [(cell, cell, specs[cell], flow._area(cell), fresh[cell][1], None) for cell in cells if cell in fresh]
+    fresh_path.parent.mkdir(parents=True, exist_ok=True)
+    fresh_path.write_text(liberty.library(kit.CORNER, kit.CORNER, entries,
+                                          "Generated by python -m pidra release from fresh ngspice runs"))
+    bound = derate.bound_ns()
+
     for corner in corners:
         simulation = corner["simulation"]
         missed = [cell for cell in left_out.get(corner["name"], []) if (cell, simulation) in timed]
@@ -359,29 +462,37 @@ def assemble(build, candidate, corners, specs, cells, rows, timed, ended, method
             empty.append({"corner": corner, "ended": ended_here, "left_out": missed})
             continue
         folder = candidate / corner["name"]
-        site_entries, aged_entries, sources = [], [], {}
+        site_entries, views, sources = [], [], {}
         for cell in working:
+            if cell not in fresh:
+                raise ReleaseError(f"{cell} has no fresh run for the early library of {corner['name']}")
             runs = {site: run for site, (_, run) in timed[(cell, simulation)].items()}
             site_entries += flow.site_entries(build, cell, specs[cell], runs, corner, folder / "netlists")
-            aged_entries.append(envelope.aged_entry(cell, specs[cell], runs, corner))
+            views.append(envelope.corner_entries(cell, specs[cell], runs, fresh[cell][1], corner))
             sources[cell] = {site: str(path) for site, (path, _) in timed[(cell, simulation)].items()}
+            sources[cell]["fresh"] = str(fresh[cell][0])
         name = corner["name"]
         flow.write_library(folder / "sites" / f"{name}.lib", corner, site_entries,
                            "Generated by python -m pidra release from site ngspice runs")
-        flow.write_library(folder / f"{name}.lib", corner, aged_entries,
-                           "Generated by python -m pidra release, the largest value over the sites "
-                           "of each cell per point")
+        envelope.write_views(folder, corner, views, "python -m pidra release")
+        _, factors = derate.write(fresh_path, folder / f"{name}.lib", folder / f"{name}_early.lib", name,
+                                  folder / f"derate_{name}.tcl", bound)
         (folder / "ended.json").write_text(json.dumps(ended_here, indent=1) + "\n")
         (folder / "records.json").write_text(json.dumps(sources, indent=1) + "\n")
         path = folder / f"{CONFIGURATION}.toml"
-        path.write_text(configuration(corner, working, rows, folder, method))
+        path.write_text(configuration(corner, working, rows, folder, method, _relative(fresh_path)))
+        early_path = folder / f"{EARLY}.toml"
+        early_path.write_text(early_configuration(corner, working, folder, method))
         # a cell left out for a miss is not judged here, so the check leaves it out too
-        errors = flow.configuration_errors(build, path, ended_here,
-                                           [cell for cell in cells if cell not in missed])
+        judged = [cell for cell in cells if cell not in missed]
+        errors = flow.configuration_errors(build, path, ended_here, judged)
+        errors += flow.configuration_errors(build, early_path, ended_here, judged, kind="early")
         if errors:
-            raise ReleaseError(f"{path} disagrees with the DC runs:\n  " + "\n  ".join(errors))
+            raise ReleaseError(f"the configurations of {folder} disagree with the DC runs:\n  "
+                               + "\n  ".join(errors))
         written.append({"corner": corner, "folder": folder, "cells": working, "ended": ended_here,
-                        "left_out": missed})
+                        "left_out": missed,
+                        "derate_left_out": [(factor.key, factor.reason) for factor in factors if factor.reason]})
     return written, empty
 
 
@@ -395,21 +506,21 @@ def read_verdict(text):
     return match.group(1) if match else None
 
 
-def signoff(item, say=print):
-    """Signoff run whole on one corner's configuration; its verdict and figures."""
+def signoff(item, say=print, configuration=CONFIGURATION):
+    """Signoff run whole on one of a corner's configurations; its verdict and figures."""
     folder, name = item["folder"], item["corner"]["name"]
-    log = folder / "signoff.log"
+    log = folder / ("signoff.log" if configuration == CONFIGURATION else f"signoff_{configuration}.log")
     began = clock.monotonic()
-    report = kit.ROOT / "build" / "signoff" / f"{CONFIGURATION}-{name}" / "report.json"
+    report = kit.ROOT / "build" / "signoff" / f"{configuration}-{name}" / "report.json"
     if report.exists():
         report.unlink()
     with open(log, "w") as handle:
-        status = subprocess.run(["signoff", "run", _relative(folder / f"{CONFIGURATION}.toml")],
+        status = subprocess.run(["signoff", "run", _relative(folder / f"{configuration}.toml")],
                                 cwd=kit.ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
     verdict = read_verdict(log.read_text())
     figures = {}
     if report.is_file():
-        shutil.copyfile(report, folder / "signoff.json")
+        shutil.copyfile(report, log.with_suffix(".json"))
         try:
             figures = json.loads(report.read_text()).get("figures", {})
         except (OSError, json.JSONDecodeError):
@@ -417,7 +528,7 @@ def signoff(item, say=print):
     else:
         verdict = None
     passed = verdict == "PASS" and status == 0
-    say(f"release: signoff {name}: {verdict or 'no verdict'} (exit {status}) in "
+    say(f"release: signoff {configuration} {name}: {verdict or 'no verdict'} (exit {status}) in "
         f"{clock.monotonic() - began:.0f} s, log {_relative(log)}")
     return {"verdict": verdict or "none", "status": status, "passed": passed, "figures": figures}
 
@@ -449,8 +560,10 @@ def judge(written, workers, say=print):
             item["aged_energy"] = result
             say(f"release: aged energy {item['corner']['name']}: "
                 f"{'pass' if result['passed'] else 'FAIL'} (exit {result['status']})")
+    # the early configuration reuses the bench runs of the aged one, so it comes after
     for item in written:
         item["signoff"] = signoff(item, say)
+        item["signoff_early"] = signoff(item, say, EARLY)
     return written
 
 
@@ -460,8 +573,12 @@ def standing(written, rows):
     reasons = []
     for item in written:
         name = item["corner"]["name"]
-        if not item.get("signoff", {}).get("passed"):
-            reasons.append(f"{name}: signoff said {item.get('signoff', {}).get('verdict', 'nothing')}")
+        for key, configuration in (("signoff", CONFIGURATION), ("signoff_early", EARLY)):
+            if not item.get(key, {}).get("passed"):
+                reasons.append(f"{name}: signoff of {configuration} said "
+                               f"{item.get(key, {}).get('verdict', 'nothing')}")
+        for key, reason in item.get("derate_left_out", []):
+            reasons.append(f"{name}: derate factor {key} is left out: {reason}")
         energy = item.get("aged_energy")
         if energy is not None and not energy["passed"]:
             reasons.append(f"{name}: the aged energy check failed (log {energy['log']})")
@@ -548,11 +665,14 @@ def report_text(run, written, empty, reasons, pending=()):
         lines += ["", "The release was stopped short by the following items.", ""]
         lines += [f"- {reason}" for reason in reasons]
     lines += ["", "## Corners written", "",
-              "Each written corner was judged by signoff run whole on its generated configuration. "
-              "The bench figures are the envelope bench's worst errors as a share of their bound "
-              "(at most 1), read from that corner's signoff report.", "",
-              "| corner | R | signoff | cell | aged arcs | site arcs | aged leakage | site leakage | points |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "Each written corner was judged by signoff run whole on its two generated configurations, "
+              "of the site and aged libraries and of the early library. The bench figures are the "
+              "envelope and derate benches' worst errors as a share of their bound (at most 1), and the "
+              "derate bound's worst miss in ps (at most 2), read from that corner's signoff report of "
+              "the aged configuration.", "",
+              "| corner | R | signoff | early signoff | cell | aged arcs | site arcs | aged leakage | "
+              "site leakage | early arcs | derate | derate bound (ps) | points |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for item in written:
         corner = item["corner"]
         figures = item.get("signoff", {}).get("figures", {})
@@ -561,7 +681,8 @@ def report_text(run, written, empty, reasons, pending=()):
             values = [figures.get(f"spec.{prefix}_{short}") for _, prefix in BENCH_FIGURES]
             points = figures.get(f"spec.envelope_points_{short}")
             lines.append(f"| {corner['name']} | {_ohms(corner['resistance'])} | "
-                         f"{item.get('signoff', {}).get('verdict', 'not run')} | {short} | "
+                         f"{item.get('signoff', {}).get('verdict', 'not run')} | "
+                         f"{item.get('signoff_early', {}).get('verdict', 'not run')} | {short} | "
                          + " | ".join(_ratio(value) for value in values)
                          + f" | {'-' if points is None else int(points)} |")
     lines += ["", "The cells that have ended by the DC check at each written corner are listed in "
@@ -578,6 +699,13 @@ def report_text(run, written, empty, reasons, pending=()):
         for name, cell in missed:
             lines.append(f"| {name} | {cell.split('__')[-1]} | "
                          f"{reasons_by_key.get(f'pidra:left_out:{cell}:{name}', 'no row')} |")
+    derates = [(item["corner"]["name"], key, reason) for item in written
+               for key, reason in item.get("derate_left_out", [])]
+    if derates:
+        lines += ["", "The derate factors left out of a corner's derate file are listed in the following "
+                  "table, each with its reason.", "", "| corner | cell, input edge, sense | reason |",
+                  "|---|---|---|"]
+        lines += [f"| {name} | {key} | {reason} |" for name, key, reason in derates]
     energy = [item for item in written if "aged_energy" in item]
     if energy:
         lines += ["", "The aged internal energy of ebufn_2 against its site runs, as a share of its "
@@ -616,11 +744,12 @@ def stage(build=kit.BUILD, workers=None, say=print):
     pending = read(PENDING)
     left_out = left_out_cells(flow.load_toml("ageing.toml"), corners, cells, pending)
 
-    timed, ended, (sessions, transients) = characterise(build, release, specs, cells, rows,
-                                                        simulations, method, workers, say)
+    timed, ended, fresh, (sessions, transients) = characterise(build, release, specs, cells, rows,
+                                                               simulations, method, workers, say)
     clear_candidates(release)
     candidate = release / "runs" / datetime.datetime.now().strftime("%Y%m%d-%H%M%S")
-    written, empty = assemble(build, candidate, corners, specs, cells, rows, timed, ended, method, left_out)
+    written, empty = assemble(build, candidate, corners, specs, cells, rows, timed, ended, fresh, method,
+                              left_out)
     for item in empty:
         if item["left_out"]:
             say(f"release: {item['corner']['name']} not written, every cell that works there is left "

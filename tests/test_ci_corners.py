@@ -10,6 +10,8 @@ from tests.test_flow import CORNERS, write_corners
 
 CONFIGURATIONS = sorted(str(path.relative_to(kit.ROOT)) for path in (kit.ROOT / "signoff").glob("sky130_aged*.toml")
                         if not path.name.endswith(".limits.toml"))
+EARLY_CONFIGURATIONS = sorted(str(path.relative_to(kit.ROOT))
+                              for path in (kit.ROOT / "signoff").glob("sky130_early*.toml"))
 
 
 def small_build(tmp_path, monkeypatch, failing=()):
@@ -31,18 +33,22 @@ def small_build(tmp_path, monkeypatch, failing=()):
     return build
 
 
-def configuration(tmp_path, aged, sites, benches=None, dropped=()):
-    """A configuration listing `aged` and `sites`, with a bench and its rows for each of `benches`."""
-    path = tmp_path / "aged.toml"
+def configuration(tmp_path, aged, sites, benches=None, dropped=(), kind="aged"):
+    """A configuration listing `aged` and `sites`, with the benches and rows of
+    its kind for each of `benches`."""
+    path = tmp_path / f"{kind}.toml"
     cells = ", ".join(f'"{name}"' for name in sites + aged)
+    first = flow.BENCHES[kind][0][0]
     text = f'[[corner]]\nname = "c_old"\n\n[library]\ncells = [{cells}]\n'
-    text += "".join(f'\n[[cell]]\nname = "{name}"\nbench = "envelope_{name}"\n' for name in aged)
+    text += "".join(f'\n[[cell]]\nname = "{name}"\nbench = "{first}_{name}"\n' for name in aged)
     for name in aged if benches is None else benches:
-        text += (f'\n[[bench]]\nname = "envelope_{name}"\ncell = "{name}"\n'
-                 f'command = "python -m pidra.checks.envelope_bench --cell {name} --limits x.toml"\n')
-        for prefix, figure in flow.BENCH_ROWS.items():
-            if f"{prefix}_{name}" not in dropped:
-                text += f'\n[[spec]]\nname = "{prefix}_{name}"\nfigure = "envelope_{name}.{figure}"\n'
+        for prefix, module, option, figures in flow.BENCHES[kind]:
+            text += (f'\n[[bench]]\nname = "{prefix}_{name}"\ncell = "{name}"\n'
+                     f'command = "python -m pidra.checks.{module} --cell {name} --limits x.toml'
+                     f'{" " + option if option else ""}"\n')
+            for row, figure in figures.items():
+                if f"{row}_{name}" not in dropped:
+                    text += f'\n[[spec]]\nname = "{row}_{name}"\nfigure = "{prefix}_{name}.{figure}"\n'
     path.write_text(text)
     return path
 
@@ -55,6 +61,25 @@ def site_cells(*cells):
 def test_lists_that_match_the_dc_scan_pass(tmp_path, monkeypatch):
     build = small_build(tmp_path, monkeypatch, failing={("c2", "X1_gd")})
     assert flow.configuration_errors(build, configuration(tmp_path, ["c1"], site_cells("c1"))) == []
+    early = configuration(tmp_path, ["c1"], [], kind="early")
+    assert flow.configuration_errors(build, early, kind="early") == []
+
+
+def test_early_configuration_with_a_site_cell_or_without_its_bench_fails(tmp_path, monkeypatch):
+    build = small_build(tmp_path, monkeypatch, failing={("c2", "X1_gd")})
+    errors = flow.configuration_errors(build, configuration(tmp_path, ["c1"], site_cells("c1"), kind="early"),
+                                       kind="early")
+    assert any("c1__sbd_X0_gd is listed" in error for error in errors)
+    errors = flow.configuration_errors(build, configuration(tmp_path, ["c1"], [], dropped=("early_arcs_c1",),
+                                                            kind="early"), kind="early")
+    assert errors == [f"{tmp_path / 'early.toml'} has no [[spec]] early_arcs_c1 on figure early_c1.early_error_ratio"]
+
+
+def test_aged_configuration_without_its_derate_rows_fails(tmp_path, monkeypatch):
+    build = small_build(tmp_path, monkeypatch, failing={("c2", "X1_gd")})
+    path = configuration(tmp_path, ["c1"], site_cells("c1"), dropped=("derate_bound_c1",))
+    assert flow.configuration_errors(build, path) == \
+        [f"{path} has no [[spec]] derate_bound_c1 on figure derate_c1.derate_bound_miss_ps"]
 
 
 @pytest.mark.parametrize("site", ["X0_gd", "X1_gd"])
@@ -94,7 +119,8 @@ def test_a_working_cell_without_its_bench_is_named(tmp_path, monkeypatch):
     build = small_build(tmp_path, monkeypatch)
     errors = flow.configuration_errors(build, configuration(tmp_path, ["c1", "c2"], site_cells("c1", "c2"),
                                                             benches=["c1"]))
-    assert any("no [[bench]] envelope_c2 that runs the envelope bench on c2" in error for error in errors)
+    assert any("no [[bench]] envelope_c2 that runs pidra.checks.envelope_bench on c2" in error for error in errors)
+    assert any("no [[bench]] derate_c2 that runs pidra.checks.derate_check on c2" in error for error in errors)
 
 
 def test_a_bench_left_for_an_ended_cell_is_named(tmp_path, monkeypatch):
@@ -134,8 +160,14 @@ def test_each_aged_configuration_lists_exactly_the_working_cells(name):
     assert flow.configuration_errors(kit.BUILD, kit.ROOT / name) == []
 
 
+@pytest.mark.parametrize("name", EARLY_CONFIGURATIONS)
+def test_each_early_configuration_lists_exactly_the_working_cells(name):
+    assert flow.configuration_errors(kit.BUILD, kit.ROOT / name, kind="early") == []
+
+
 def test_both_aged_configurations_are_held():
     assert CONFIGURATIONS == ["signoff/sky130_aged.toml", "signoff/sky130_aged_older.toml"]
+    assert EARLY_CONFIGURATIONS == ["signoff/sky130_early.toml", "signoff/sky130_early_older.toml"]
 
 
 def test_the_older_corner_of_the_flow_matches_its_configuration():

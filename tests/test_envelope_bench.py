@@ -28,7 +28,7 @@ WAVE    = CASES / "envelope_disable_wave.txt"
 MUX_CELL   = "sky130_fd_sc_hd__mux2i_1"
 EBUFN_CELL = "sky130_fd_sc_hd__ebufn_2"
 FIGURES = ["arc_error_ratio", "leakage_error_ratio", "site_arc_error_ratio",
-           "site_leakage_error_ratio", "points", "resistance_ohm"]
+           "site_leakage_error_ratio", "early_error_ratio", "points", "resistance_ohm"]
 
 
 def arc_limits():
@@ -250,8 +250,9 @@ def test_small_library_reads():
     assert cell.arcs[0].tables["cell_fall"].at(0.055, 0.0055) == pytest.approx(0.0235)
 
 
-def project(tmp_path, aged=True, site_text=None, aged_text=None, i0=1.231898e-13):
-    """A project root with the bench's inputs and no simulation behind them."""
+def project(tmp_path, aged=True, site_text=None, aged_text=None, i0=1.231898e-13, early_text=None):
+    """A project root with the bench's inputs and no simulation behind them; the
+    early library is the aged one under its own name unless given."""
     (tmp_path / "config").mkdir()
     shutil.copy(CHECKS, tmp_path / "config")
     shutil.copy(ROOT / "config" / "sites.csv", tmp_path / "config")
@@ -266,6 +267,9 @@ def project(tmp_path, aged=True, site_text=None, aged_text=None, i0=1.231898e-13
             aged_text = site_text.replace(f'"{CELL}__sbd_X0_gs"', f'"{CELL}"')
     if aged:
         (tmp_path / "build" / "lib" / f"{CORNER}.lib").write_text(aged_text)
+        if early_text is None:
+            early_text = aged_text.replace(f'library ("{CORNER}")', f'library ("{CORNER}_early")', 1)
+        (tmp_path / "build" / "lib" / f"{CORNER}_early.lib").write_text(early_text)
     return tmp_path
 
 
@@ -690,7 +694,8 @@ def test_two_points_end_to_end(tmp_path):
     """Committed site and aged libraries of the sample corner."""
     pdk = Path(os.environ["PDK_ROOT"])
     root = project(tmp_path, site_text=(ROOT / "lib" / "sites" / f"{CORNER}.lib").read_text(),
-                   aged_text=(ROOT / "lib" / f"{CORNER}.lib").read_text())
+                   aged_text=(ROOT / "lib" / f"{CORNER}.lib").read_text(),
+                   early_text=(ROOT / "lib" / f"{CORNER}_early.lib").read_text())
     header = tmp_path / "header.spice"
     header.write_text(f"* {CORNER}\n"
                       f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
@@ -708,7 +713,7 @@ def test_two_points_end_to_end(tmp_path):
     assert figures["points"] == 2
     assert figures["resistance_ohm"] == pytest.approx(186401.7, abs=0.1)
     for name in ("arc_error_ratio", "leakage_error_ratio", "site_arc_error_ratio",
-                 "site_leakage_error_ratio"):
+                 "site_leakage_error_ratio", "early_error_ratio"):
         assert figures[name] <= 1, name
 
     detail = json.loads((root / "run" / "envelope.json").read_text())
@@ -719,6 +724,19 @@ def test_two_points_end_to_end(tmp_path):
         assert item["simulated"] == largest
         assert item["sites"][item["site"]]["simulated"] == largest
     assert "Rsbd A Y 186401.68" in (root / "run" / f"{CELL}__sbd_X0_gd.sp").read_text()
+    assert "Rsbd" not in (root / "run" / f"{CELL}__fresh.sp").read_text()
+    assert len(detail["early"]) == 4 * 2
+    for item in detail["early"]:
+        own = [detail_item for detail_item in detail["arcs"]
+               if (detail_item["table"], detail_item["slew_ns"], detail_item["load_pf"])
+               == (item["table"], item["slew_ns"], item["load_pf"])][0]
+        assert item["simulated"] <= min(site["simulated"] for site in own["sites"].values())
+
+    # a second run takes every deck's readings from the first
+    again = run_bench(root, environment(root, header, netlist), "--points", "2", "--jobs", "1", "--early")
+    assert again.returncode == 0, again.stderr
+    assert "kept from an earlier run" in again.stderr
+    assert f"early_error_ratio = {figures['early_error_ratio']:.7g}" in again.stdout
 
 
 def cell_block(text, name):
@@ -766,3 +784,89 @@ def test_three_state_end_to_end_at_fresh(tmp_path):
     kinds = {(item["timing_type"], item["table"]) for item in detail["arcs"]}
     assert len(kinds) == len(detail["arcs"]) == 12
     assert len(detail["leakage"]) == 4
+
+
+# ---------------------------------------------------------------- early tables
+LIMIT_TABLE = reader.read_settings(LIMITS, "limits", ["arc_error_pct", "arc_error_ps"])
+FLOOR = LIMIT_TABLE["arc_error_ps"] * 1e-12
+
+
+@pytest.mark.parametrize("order", [("X0_gs", "fresh"), ("fresh", "X0_gs")])
+def test_smallest_over_sites_and_fresh_in_both_orders(order):
+    values = {"X0_gs": 30e-12, "fresh": -2e-12}
+    assert bench.smallest_over_sites({name: values[name] for name in order}) == (-2e-12, "fresh")
+
+
+def early_runs(cell, point, offset, order):
+    """A site run and a fresh run whose smallest lies `offset` s from the table at one point."""
+    runs = {}
+    for name in ("X0_gs", "fresh"):
+        run = bench.SiteRun(reader.Site(name, "gs", "A", "VGND"), Path(f"{name}.sp"), Path(f"{name}.log"))
+        for arc in cell.arcs:
+            for table_name, table in arc.tables.items():
+                value = table.at(*point) * 1e-9 + offset
+                run.arcs[(arc.key, table_name, 0)] = value if name == "X0_gs" else value + 5e-12
+        runs[name] = run
+    return [runs[name] for name in order]
+
+
+@pytest.mark.parametrize("order", [("X0_gs", "fresh"), ("fresh", "X0_gs")])
+@pytest.mark.parametrize("offset, within", [(0.999 * FLOOR, True), (1.001 * FLOOR, False)])
+def test_early_table_just_inside_and_just_past_its_bound(order, offset, within):
+    # the table's delays lie near 20 ps, so the 2 ps floor is the bound
+    library = reader.load_library(SMALL)
+    cell = reader.read_cell(library, f"{CELL}__sbd_X0_gs")
+    point = (0.055, 0.0055)
+    items = bench.compare_early(cell, cell, early_runs(cell, point, offset, order), [point], library,
+                                LIMIT_TABLE)
+    worst = max(items, key=lambda item: item["ratio"])
+    assert (worst["ratio"] <= 1) == within
+    assert worst["site"] == "X0_gs"
+    assert len(items) == sum(len(arc.tables) for arc in cell.arcs)
+
+
+def test_early_cell_with_other_tables_fails():
+    library = reader.load_library(SMALL)
+    aged = reader.read_cell(library, f"{CELL}__sbd_X0_gs")
+    early = reader.read_cell(library, f"{CELL}__sbd_X0_gs")
+    del early.arcs[0].tables["cell_fall"]
+    with pytest.raises(BenchError, match="differ in the tables of"):
+        bench.compare_early(early, aged, early_runs(aged, (0.055, 0.0055), 0.0, ("X0_gs", "fresh")),
+                            [(0.055, 0.0055)], library, LIMIT_TABLE)
+
+
+def test_early_point_missing_from_a_run_fails():
+    library = reader.load_library(SMALL)
+    cell = reader.read_cell(library, f"{CELL}__sbd_X0_gs")
+    runs = early_runs(cell, (0.055, 0.0055), 0.0, ("X0_gs", "fresh"))
+    runs[1].arcs.clear()
+    with pytest.raises(BenchError, match=r"no simulated .* for \['fresh'\]"):
+        bench.compare_early(cell, cell, runs, [(0.055, 0.0055)], library, LIMIT_TABLE)
+
+
+def test_garbled_kept_readings_fail(tmp_path):
+    library = reader.load_library(SMALL)
+    deck, header = tmp_path / "deck.sp", tmp_path / "header.spice"
+    deck.write_text("* deck\n")
+    header.write_text("* header\n")
+    run = bench.SiteRun(reader.Site("X0_gs", "gs", "A", "VGND"), deck, tmp_path / "deck.log")
+    kept = tmp_path / "kept"
+    kept.mkdir()
+    (kept / f"{bench.run_key(deck, header, library, 1.8)}.json").write_text('{"arcs": [{"arc": 1}]')
+    with pytest.raises(BenchError, match="cannot be read"):
+        bench.kept_run(run, [], [], library, 1.8, header, kept)
+
+
+def test_kept_readings_follow_the_deck_and_the_header(tmp_path):
+    library = reader.load_library(SMALL)
+    deck, header = tmp_path / "deck.sp", tmp_path / "header.spice"
+    deck.write_text(f".include {header}\n* deck\n")
+    header.write_text("* header\n")
+    first = bench.run_key(deck, header, library, 1.8)
+    moved = tmp_path / "other.spice"
+    moved.write_text("* header\n")
+    deck.write_text(f".include {moved}\n* deck\n")
+    assert bench.run_key(deck, moved, library, 1.8) == first
+    moved.write_text("* header of another corner\n")
+    assert bench.run_key(deck, moved, library, 1.8) != first
+    assert bench.run_key(deck, header, library, 1.62) != bench.run_key(deck, header, library, 1.8)

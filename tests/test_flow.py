@@ -140,11 +140,14 @@ def site_build(tmp_path, monkeypatch, works):
         path = build / "records" / cell / f"{site}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps({"runs": [run]}))
-    (build / "records" / "c1" / "fresh.json").write_text(json.dumps({"runs": [{"arcs": []}]}))
-    (build / "records" / "c2" / "fresh.json").write_text(json.dumps({"runs": [{"arcs": []}]}))
+    grid = {"slews": [0.1, 1.0], "loads": [0.01, 0.1]}
+    for cell in ("c1", "c2"):
+        (build / "records" / cell / "fresh.json").write_text(
+            json.dumps({"grid": grid, "runs": [{"simulation": "fresh", "arcs": []}]}))
 
     written = []
-    config = {"cells.toml": {"cells": {"c1": {}, "c2": {}}, "fresh": ["c1", "c2"], "aged": ["c1", "c2"]},
+    config = {"cells.toml": {"cells": {"c1": dict(grid), "c2": dict(grid)}, "fresh": ["c1", "c2"],
+                             "aged": ["c1", "c2"]},
               "ageing.toml": {"sample": "c_young"}}
     monkeypatch.setattr(flow, "load_toml", lambda name: config[name])
     monkeypatch.setattr(flow, "_area", lambda name: 1.0)

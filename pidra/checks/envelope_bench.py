@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import concurrent.futures
+import hashlib
 import itertools
 import json
 import math
@@ -29,8 +30,12 @@ SITES_FILE      = Path("config/sites.csv")
 I0_FILE         = Path("build/ageing/i0.json")
 LIBRARIES       = Path("build/lib")
 AGED_LIBRARY    = "{corner}.lib"
+EARLY_LIBRARY   = "{corner}_early.lib"
 SITE_LIBRARY    = "sites/{corner}.lib"
 DETAIL_FILE     = "envelope.json"
+EARLY_DETAIL    = "early.json"
+RUNS_KEPT       = Path("build/bench/envelope_runs")
+FRESH           = "fresh"
 LEAKAGE_GMIN    = 1e-18
 
 # transient window and step
@@ -425,6 +430,7 @@ class SiteRun:
     arcs: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
+    kept: Path | None = None        # readings taken from an earlier run
 
 
 def describe(case, library):
@@ -544,10 +550,56 @@ def run_site(run, cases, leaks, library, vdd):
     return run
 
 
-def run_sites(runs, cases, leaks, library, vdd, jobs):
+def run_sites(runs, cases, leaks, library, vdd, jobs, header=None, kept=None):
+    """Every deck, each in its own ngspice; with a header and a folder, a deck
+    whose readings are kept there from an earlier run is not run again."""
+    def one(run):
+        if kept is None:
+            return run_site(run, cases, leaks, library, vdd)
+        return kept_run(run, cases, leaks, library, vdd, header, kept)
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, len(runs)))) as pool:
-        futures = [pool.submit(run_site, run, cases, leaks, library, vdd) for run in runs]
+        futures = [pool.submit(one, run) for run in runs]
         return [future.result() for future in futures]
+
+
+# ---------------------------------------------------------------- reuse
+def run_key(deck, header, library, vdd):
+    """Hash of what a deck's readings depend on: its text, the model header's
+    content and the thresholds that turn crossings into delays."""
+    digest = hashlib.sha256()
+    digest.update(Path(deck).read_text().replace(str(header), "HEADER").encode())
+    digest.update(Path(header).read_bytes())
+    digest.update(json.dumps([library.thresholds, library.slew_derate, library.time_scale, vdd],
+                             sort_keys=True).encode())
+    return digest.hexdigest()[:24]
+
+
+def kept_run(run, cases, leaks, library, vdd, header, kept):
+    """Readings of one deck, from the folder where an earlier run of the same deck
+    left them, or from ngspice; a run with a failure is never kept."""
+    path = Path(kept) / f"{run_key(run.deck, header, library, vdd)}.json"
+    if path.is_file():
+        try:
+            content = json.loads(path.read_text())
+            run.arcs = {(tuple(item["arc"]), item["table"], int(item["point"])): float(item["value"])
+                        for item in content["arcs"]}
+            run.leakage = {when: float(value) for when, value in content["leakage"].items()}
+        except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+            raise BenchError(f"{path} cannot be read ({error}); remove it to run the deck again") from None
+        run.kept = path
+        return run
+    run = run_site(run, cases, leaks, library, vdd)
+    if not run.failures:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_suffix(".partial")
+        partial.write_text(json.dumps({
+            "deck": str(run.deck),
+            "arcs": [{"arc": list(key[0]), "table": key[1], "point": key[2], "value": value}
+                     for key, value in run.arcs.items()],
+            "leakage": run.leakage}, indent=1) + "\n")
+        partial.replace(path)
+    return run
 
 
 # ---------------------------------------------------------------- comparison
@@ -555,6 +607,43 @@ def largest_over_sites(values):
     """Largest value and the site that gave it, from {site: value}."""
     site = max(values, key=lambda name: values[name])
     return values[site], site
+
+
+def smallest_over_sites(values):
+    """Smallest value and the site (or fresh) that gave it, from {site: value}."""
+    site = min(values, key=lambda name: values[name])
+    return values[site], site
+
+
+def compare_early(early, aged, runs, points, library, limits):
+    """Items of the early tables against the smallest over the site runs and the
+    fresh run; `runs` holds the fresh run too."""
+    time = library.time_scale
+    share, floor = limits["arc_error_pct"] / 100, limits["arc_error_ps"] * 1e-12
+    expected = {arc.key: sorted(arc.tables) for arc in aged.arcs}
+    found = {arc.key: sorted(arc.tables) for arc in early.arcs}
+    if found != expected:
+        differ = sorted(arc_label(key) for key in set(found) | set(expected)
+                        if found.get(key) != expected.get(key))
+        raise BenchError(f"early cell {early.name} and the aged cell differ in the tables of {differ}")
+    items = []
+    for arc in early.arcs:
+        label = arc_label(arc.key)
+        for table_name, table in arc.tables.items():
+            for number, (slew, load) in enumerate(points):
+                key = (arc.key, table_name, number)
+                missing = [run.site.name for run in runs if key not in run.arcs]
+                if missing:
+                    raise BenchError(f"no simulated {table_name} of {label} at point {number} for {missing}")
+                least, site = smallest_over_sites({run.site.name: run.arcs[key] for run in runs})
+                value = table.at(slew, load) * time
+                items.append({"cell": early.name, "table": table_name, "pin": arc.output,
+                              "related_pin": arc.related, "timing_type": arc.timing_type,
+                              "when": arc.when, "slew_ns": slew * time / 1e-9,
+                              "load_pf": load * library.capacity_scale / 1e-12,
+                              "table_value": value / 1e-9, "simulated": least / 1e-9,
+                              "ratio": error_ratio(value, least, share, floor), "site": site})
+    return items
 
 
 def compare(aged, site_cells, runs, points, library, limits, leakage_limits):
@@ -672,8 +761,10 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
-def bench(cell_name, limits_path, environment, points_wanted=None, jobs=None, libraries=LIBRARIES):
-    """Run the bench; returns (figures, failures, detail path)."""
+def bench(cell_name, limits_path, environment, points_wanted=None, jobs=None, libraries=LIBRARIES,
+          early_only=False, kept=RUNS_KEPT):
+    """Run the bench; returns (figures, failures, detail path). With early_only,
+    the figures are those of the early library alone."""
     corner = read_corner(environment)
     limits = read_settings(limits_path, "limits", ["arc_error_pct", "arc_error_ps"])
     envelope = read_settings(CHECKS_FILE, "envelope",
@@ -688,18 +779,21 @@ def bench(cell_name, limits_path, environment, points_wanted=None, jobs=None, li
     # libraries
     aged_library = load_library(Path(libraries) / AGED_LIBRARY.format(corner=corner.name))
     site_library = load_library(Path(libraries) / SITE_LIBRARY.format(corner=corner.name))
-    for library in (aged_library, site_library):
+    early_library = load_library(Path(libraries) / EARLY_LIBRARY.format(corner=corner.name))
+    for library in (aged_library, site_library, early_library):
         if library.voltage is not None and not math.isclose(library.voltage, corner.vdd):
             raise BenchError(f"{library.path} is at {library.voltage} V, the corner at {corner.vdd} V")
         if library.temperature is not None and not math.isclose(library.temperature, corner.temp):
             raise BenchError(f"{library.path} is at {library.temperature} C, "
                              f"the corner at {corner.temp} C")
     for name in ("time_scale", "capacity_scale", "power_scale", "thresholds", "slew_derate"):
-        if getattr(aged_library, name) != getattr(site_library, name):
-            raise BenchError(f"aged and site libraries differ in {name}")
+        for library in (site_library, early_library):
+            if getattr(aged_library, name) != getattr(library, name):
+                raise BenchError(f"{aged_library.path} and {library.path} differ in {name}")
     aged = read_cell(aged_library, cell_name)
+    early = read_cell(early_library, cell_name)
     site_cells = [read_cell(site_library, f"{cell_name}__sbd_{site.name}") for site in sites]
-    index_1, index_2 = common_grid([aged] + site_cells)
+    index_1, index_2 = common_grid([aged, early] + site_cells)
 
     # points and cases
     # the points come from the bench's own seed, never signoff's sample seed
@@ -709,7 +803,7 @@ def bench(cell_name, limits_path, environment, points_wanted=None, jobs=None, li
     cases = transient_cases(aged, site_cells, points, aged_library)
     leaks = leakage_cases(aged)
 
-    # decks
+    # decks, one a site and one of the fresh cell
     corner.folder.mkdir(parents=True, exist_ok=True)
     netlist_text = read_netlist(corner.netlist)
     runs = []
@@ -721,14 +815,47 @@ def bench(cell_name, limits_path, environment, points_wanted=None, jobs=None, li
         write_deck(deck, corner, aged, site, subcircuit_name, ports, subcircuit, cases, leaks,
                    aged_library, points)
         runs.append(SiteRun(site, deck, deck.with_suffix(".log")))
+    fresh_site = Site(FRESH, FRESH, "", "")
+    ports, subcircuit = site_subcircuit(netlist_text, cell_name, f"{cell_name}__bench_fresh",
+                                        None, None, None)
+    deck = corner.folder / f"{cell_name}__fresh.sp"
+    write_deck(deck, corner, aged, fresh_site, f"{cell_name}__bench_fresh", ports, subcircuit, cases,
+               leaks, aged_library, points)
+    runs.append(SiteRun(fresh_site, deck, deck.with_suffix(".log")))
 
-    runs = run_sites(runs, cases, leaks, aged_library, corner.vdd, jobs or cores())
+    runs = run_sites(runs, cases, leaks, aged_library, corner.vdd, jobs or cores(), corner.header, kept)
     failures = [f"site {run.site.name}: {failure}; deck {run.deck}; log {run.log}"
                 for run in runs for failure in run.failures]
     if failures:
         return None, failures, None
+    site_runs, fresh = runs[:-1], runs[-1]
 
-    arcs, leakage, (least, fewest) = compare(aged, site_cells, runs, points, aged_library,
+    early_items = compare_early(early, aged, runs, points, aged_library, limits)
+    early_least = min((sum(1 for item in early_items if (item["pin"], item["related_pin"], item["timing_type"],
+                                                        item["when"], item["table"]) == key)
+                       for key in {(item["pin"], item["related_pin"], item["timing_type"], item["when"],
+                                    item["table"]) for item in early_items}), default=0)
+    kept_from = {run.site.name: str(run.kept) for run in runs if run.kept}
+    run_files = {run.site.name: {"deck": str(run.deck), "log": str(run.log)} for run in runs}
+    common = {"cell": cell_name, "corner": corner.name, "resistance_ohm": resistance,
+              "i0": i0, "i0_vdd": i0_vdd, "seed": seed,
+              "points": [{"slew_ns": slew * aged_library.time_scale / 1e-9,
+                          "load_pf": load * aged_library.capacity_scale / 1e-12} for slew, load in points],
+              "decks": run_files, "kept": kept_from}
+    tail = [f"resistance_ohm {resistance:.7g}: I0 {i0:.7g} A at {i0_vdd:.7g} V, "
+            f"{corner.years:.7g} years, growth rate {corner.gr:.7g} per second"]
+    if kept_from:
+        tail.append(f"readings of {', '.join(kept_from)} kept from an earlier run of the same decks "
+                    f"in {kept}")
+
+    if early_only:
+        figures = {"early_error_ratio": max((item["ratio"] for item in early_items), default=0.0),
+                   "points":            early_least}
+        detail = corner.folder / EARLY_DETAIL
+        detail.write_text(json.dumps({**common, "figures": figures, "early": early_items}, indent=1) + "\n")
+        return figures, early_lines(early_items) + [f"least points {early_least}"] + tail, detail
+
+    arcs, leakage, (least, fewest) = compare(aged, site_cells, site_runs, points, aged_library,
                                              limits, envelope)
     figures = {
         "arc_error_ratio":          max((item["ratio"] for item in arcs), default=0.0),
@@ -737,46 +864,48 @@ def bench(cell_name, limits_path, environment, points_wanted=None, jobs=None, li
                                          for own in item["sites"].values()), default=0.0),
         "site_leakage_error_ratio": max((own["ratio"] for item in leakage
                                          for own in item["sites"].values()), default=0.0),
-        "points":                   least,
+        "early_error_ratio":        max((item["ratio"] for item in early_items), default=0.0),
+        "points":                   min(least, early_least),
         "resistance_ohm":           resistance,
     }
     detail = corner.folder / DETAIL_FILE
-    detail.write_text(json.dumps({
-        "cell": cell_name, "corner": corner.name, "resistance_ohm": resistance,
-        "i0": i0, "i0_vdd": i0_vdd, "seed": seed,
-        "points": [{"slew_ns": slew * aged_library.time_scale / 1e-9,
-                    "load_pf": load * aged_library.capacity_scale / 1e-12} for slew, load in points],
-        "figures": figures,
-        "decks": {run.site.name: {"deck": str(run.deck), "log": str(run.log)} for run in runs},
-        "arcs": arcs, "leakage": leakage,
-    }, indent=1) + "\n")
-    lines = worst_lines(arcs, leakage)
+    detail.write_text(json.dumps({**common, "figures": figures, "arcs": arcs, "leakage": leakage,
+                                  "early": early_items}, indent=1) + "\n")
+    lines = worst_lines(arcs, leakage) + early_lines(early_items)
     lines.append(f"least points {least}: {fewest}")
-    lines.append(f"resistance_ohm {resistance:.7g}: I0 {i0:.7g} A at {i0_vdd:.7g} V, "
-                 f"{corner.years:.7g} years, growth rate {corner.gr:.7g} per second")
-    return figures, lines, detail
+    return figures, lines + tail, detail
+
+
+def early_lines(items):
+    item = _worst_aged(items)
+    if item is None:
+        return ["worst early_error_ratio: nothing compared"]
+    where, unit = _where(item)
+    return [f"worst early_error_ratio {item['ratio']:.4g}: {where}: early table {item['table_value']:.6g} "
+            f"{unit}, simulated {item['simulated']:.6g} {unit} (smallest at {item['site']})"]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pidra.checks.envelope_bench",
-                                     description="aged tables against direct ngspice runs")
+                                     description="aged and early tables against direct ngspice runs")
     parser.add_argument("--cell", required=True, help="kit name of the cell")
     parser.add_argument("--limits", required=True, help="TOML file with a [limits] table")
     parser.add_argument("--points", type=int, help="points per table instead of config/checks.toml")
     parser.add_argument("--jobs", type=int, help="ngspice processes at once, at most the CPU count")
     parser.add_argument("--libraries", default=str(LIBRARIES),
-                        help="folder of CORNER.lib and sites/CORNER.lib (default %(default)s)")
+                        help="folder of CORNER.lib, CORNER_early.lib and sites/CORNER.lib "
+                             "(default %(default)s)")
+    parser.add_argument("--early", action="store_true",
+                        help="print the early library's figures alone")
     args = parser.parse_args(argv)
     jobs = min(args.jobs or cores(), cores())
 
     try:
-        result = bench(args.cell, args.limits, os.environ, args.points, jobs, args.libraries)
+        result = bench(args.cell, args.limits, os.environ, args.points, jobs, args.libraries, args.early)
     except (BenchError, TableError) as error:
         print(f"envelope_bench: {error}", file=sys.stderr)
         return 1
     return report("envelope_bench", *result)
-
-
 
 
 if __name__ == "__main__":

@@ -617,7 +617,8 @@ def read_netlist(path, depth=0):
 
 
 def site_subcircuit(netlist_text, cell, name, gate, terminal, resistance):
-    """The kit subcircuit under a new name with Rsbd between two of its nets."""
+    """The kit subcircuit under a new name with Rsbd between two of its nets;
+    with no gate, the fresh cell under the new name."""
     lines = logical_lines(netlist_text)
     start = None
     for number, line in enumerate(lines):
@@ -639,13 +640,14 @@ def site_subcircuit(netlist_text, cell, name, gate, terminal, resistance):
         words = line.split()
         if words and not words[0].startswith("*"):
             nets.update(word.lower() for word in words[1:] if "=" not in word)
-    for net in (gate, terminal):
+    for net in (gate, terminal) if gate is not None else ():
         if net.lower() not in nets:
             raise BenchError(f"net {net} is not in subcircuit {cell}")
 
     body = [" ".join([".subckt", name] + lines[start].split()[2:])]
     body += lines[start + 1:end]
-    body.append(f"Rsbd {gate} {terminal} {resistance!r}")
+    if gate is not None:
+        body.append(f"Rsbd {gate} {terminal} {resistance!r}")
     body.append(f".ends {name}")
     return ports, "\n".join(body) + "\n"
 
