@@ -823,3 +823,106 @@ table.
      - ``make release`` remakes the netlist, I0 and corner files when their
        inputs are newer, and the two rows say every corner.
      - ``make -n release``; ``signoff/pending``.
+
+8. Review of the early library and derate plan
+==============================================
+
+The plan for the early library, the site map, the derate file and its check
+was given with the requirements to one reviewer who had no part in it. The
+reviewer worked the cases on the committed sample libraries with the
+project's table reader and with OpenSTA, and did not run signoff, ngspice or
+the release. The reviewer's brief lacked the project's style guide and
+registry rules by mistake. The findings are listed in the following table, with
+rows E3 and E5 of the project's design review of the first release, which this
+build answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - E3
+     - The 20 ps floor guarded only the fresh delay, so buf_8 A to X rise at
+       4.2 ns and 1.03 fF gave an early factor of -1.348, and the check
+       sampled only grid cells where interpolation holds the bound by
+       construction.
+     - high
+     - Ratios only where both delays are at least 20 ps; a factor at or below
+       zero stops the stage; OpenSTA judges the file at every grid point with
+       a fresh delay of at least 20 ps, and the worst miss elsewhere is
+       reported.
+     - ``tests/test_derate.py``: ``test_negative_site_delay_is_left_out_and_its_miss_reported``,
+       ``test_fresh_delay_just_under_and_just_over_20_ps``,
+       ``test_site_delay_just_under_and_just_over_20_ps``,
+       ``test_unequal_ratios_in_both_orders``,
+       ``test_factor_that_would_come_out_at_or_below_zero_is_refused``,
+       ``test_missing_library_fails``; the ``derate_*`` benches of
+       ``sky130_aged`` and ``sky130_aged_older`` in ``.ci/run``.
+   * - E5
+     - An early library that keeps the ebufn_2 edges left out of the aged one
+       made OpenSTA print four warnings when the two were read as ``-max`` and
+       ``-min``.
+     - medium
+     - The early cell drops the same edges by the same ``left_out`` entries.
+     - ``tests/test_early.py``:
+       ``test_edge_left_out_of_aged_is_left_out_of_early``,
+       ``test_aged_and_early_read_together_without_warning`` at both CI
+       corners.
+   * - K1
+     - At 9 years the early factor of a rising input of nand3_1, mux2i_1,
+       ebufn_2 and buf_8 lies 16 to 86 ps above the early table at grid
+       points with a fresh delay of at least 20 ps, where the early delay is
+       negative or under 20 ps (mux2i_1 S to Y fall at 1.6 ns and 0.4 fF:
+       -36.86 ps early against 54.12 ps fresh), and at 9.5 years those of
+       inv_4, nand3_1 and buf_8 miss by 4.6 to 140 ps. No positive factor can
+       reach them, so the check's bound cannot hold.
+     - high
+     - The bound and its domain are kept. A factor that misses it is left out
+       of the file as a comment with its reason and stands on the unmet list
+       with its error; the stage stops when a row is missing or stale.
+     - ``tests/test_derate.py``:
+       ``test_early_miss_just_inside_and_past_the_bound``,
+       ``test_rows_of_left_out_factors_in_both_directions``,
+       ``test_built_derate_file_covers_every_working_cell``; the nine
+       ``pidra:left_out:derate:*`` rows.
+   * - K2
+     - OpenSTA prints ``Warning 469: derating factor greater than 2.0`` on the
+       nand3_1 late factor of a rising input, 2.754 at 9 years and 5.462 at
+       9.5 years, so the check fails on its warning rule.
+     - high
+     - A factor above 2 is left out with that reason and listed. The warning
+       is not suppressed.
+     - ``tests/test_derate.py``: ``test_factor_just_over_2_is_left_out``;
+       ``tests/test_derate_check.py``:
+       ``test_factor_on_which_opensta_warns_fails``.
+   * - K3
+     - OpenSTA adds ebufn_2 Z's own capacitance (3.18 fF rise, 3.02 fF fall)
+       to ``set_load``, so a check at the grid load reads A to Z fall at
+       5.52 fF, and the 2.5 fF column cannot be reached.
+     - medium
+     - The check gives ``set_load`` the grid load less that capacitance, and
+       looks a load below it up at the capacitance itself, where the tables
+       are interpolated, in OpenSTA, the tables and the ngspice run alike.
+     - ``tests/test_derate_check.py``:
+       ``test_three_state_load_below_the_pin_capacitance_is_looked_up_at_it``;
+       ``derate_ebufn_2`` in ``sky130_aged``.
+   * - K4
+     - A derate cannot name a timing type, so OpenSTA derates the fresh
+       tables of the ebufn_2 edges that the aged library leaves out (enable Z
+       fall: 24.4 ps below the slowest site cell that keeps the table at
+       1.6 ns and 23.4 fF at 9 years).
+     - medium
+     - The check judges only tables that the aged cell holds, and the file
+       names the edges that it does not cover.
+     - The ``not covered`` comment of each derate file. The miss against the
+       site cells is not reported by the check.
+   * - K5
+     - "Early = min over the same" could be read as the late domain, which
+       gives negative early factors.
+     - low
+     - The rule names both delays of each ratio.
+     - Method section 14.

@@ -250,6 +250,29 @@ miss of each comparison as a share of its bound (``arc_error_ratio``,
 8. The bench exits non-zero when any simulation fails, and its detail per
 point is left in ``envelope.json`` in the signoff run folder.
 
+The bench also writes one deck of the fresh cell, the same subcircuit with no
+``Rsbd``, at the same points and in the same side states. At every point it
+takes the smallest value over the site runs and the fresh run and compares it
+with the early library's table, looked up as OpenSTA does, under the same
+bound, and it prints the worst miss as ``early_error_ratio``, held at most 1
+by a binding row of each cell in both aged configurations. An early cell whose
+tables differ from the aged cell's stops the bench. With ``--early`` it prints
+the early figures alone (``early_error_ratio`` and ``points``), which the early
+configurations bind.
+
+The readings of each deck are kept in ``build/bench/envelope_runs`` under a
+hash of the deck's text (with the model header's path replaced by the header's
+content), the library's thresholds and Vdd, and a deck whose hash is found
+there is not run again. A run with any failure is never kept, and a kept file
+that does not parse stops the bench with its path. The early configurations
+run after the aged ones in CI and in the release, so their benches read what
+the aged configurations' benches simulated. The shared library, netlist,
+logic, settings and waveform helpers of every bench are in
+``pidra/checks/reader.py``. Moving them there changed no figure: the
+``signoff run --only spec`` of ``sky130_fresh`` and ``sky130_aged`` gave equal
+figures and byte-equal bench logs, detail files and decks (43 files) at commit
+54c3906 and with the move, on the same build.
+
 9. Arcs, three-state and power of the fresh corner
 ===================================================
 
@@ -465,20 +488,27 @@ ends with its transients, the sessions left, and the transients done and about
 left (table points times the edges and side states of the cell's arcs).
 
 Each run writes a folder of its own under ``build/release/runs``, which holds
-one folder for each corner written. Its files are listed in the following
+the fresh library of the run's fresh sessions and one folder for each corner
+written. The fresh session of each cell is taken from the CI record where its
+hash and grid match, and is run otherwise. Its files are listed in the following
 table.
 
 =========================  =====================================================
 file                       contents
 =========================  =====================================================
 ``CORNER.lib``             aged library, the largest over the sites per entry
+``CORNER_early.lib``       early library (section 13)
+``CORNER.sites.json``      site of every aged and early entry (section 13)
+``derate_CORNER.tcl``      derate file (section 14)
 ``sites/CORNER.lib``       site library
 ``netlists/*.sp``          site netlists with the corner's R
 ``sky130_aged.toml``       generated signoff configuration
+``sky130_early.toml``      generated signoff configuration of the early library
 ``ended.json``             cells that have ended, with their failing DC rows
 ``records.json``           session record of every site run taken
 ``signoff.log``            signoff's output, its verdict on the last line
 ``signoff.json``           signoff's report of the run
+``signoff_sky130_early*``  the same two files of the early configuration
 ``aged_energy/``           ebufn_2 energy check, where ebufn_2 works
 =========================  =====================================================
 
@@ -503,10 +533,129 @@ working cell is left out is not written either, and the report says so. The
 first release run left out ebufn_2 at 512 kOhm and buf_8 at 24.7 and
 9.01 kOhm (README section 4.1).
 
-The release is cut only when every written corner says SIGNOFF PASS, every
-aged energy check passes, and ``signoff/pending`` holds no row. The link
+The early configuration ``sky130_early-CORNER`` lists the early library alone
+and judges each cell by the envelope bench with ``--early``, and it is run after
+the aged one. The release is cut only when both configurations of every
+written corner say SIGNOFF PASS, every aged energy check passes, no derate
+factor is left out, and ``signoff/pending`` holds no row. The link
 ``build/release/current`` is then switched to the run's folder in one step,
 and the earlier release is removed after the switch. Otherwise the run prints
 the items that stand and ends with ``not released`` and a non-zero exit, and
 ``current`` is left as it was. The run's folder stays as the candidate until
 the next run removes it. Every run writes ``doc/release.md``.
+
+13. Early library
+=================
+
+The ``envelope`` stage also writes ``CORNER_early.lib`` for every aged corner,
+under the library name ``CORNER_early``. It holds the aged library's cells
+under their kit names. Each delay and transition entry, three-state tables
+included, is the smallest over the cell's site runs and its fresh run at that
+point, and each pin's rise and fall capacitance is the smallest over the same
+runs, since a smaller load on the driving net is the early bound. Internal
+energy, input-pin energy and leakage are the aged library's. A tie keeps the
+fresh cell. A delay can be negative, and is written as measured. The fresh run
+must be on the cell's present grid and hold the same arcs and senses as the
+sites, or the stage stops, as it does on a missing or unreadable site or fresh
+record. An arc edge left out of the aged cell (section 6) is left out of the
+early cell by the same entries, so that the two read together with no warning
+(design review E5).
+
+Beside the two libraries, ``CORNER.sites.json`` names for every entry of the
+aged and the early cell the site that gave it, or ``fresh``: each delay,
+transition and energy table entry, each leakage state, each input-pin energy
+and each pin capacitance. A left-out edge holds null. The derate check and the
+path check read it.
+
+Signoff refuses a cell twice in one corner, and the early library holds the
+aged cells under the same names, so it cannot sit beside the aged library in
+``sky130_aged``. Each CI corner therefore has a configuration of its own,
+``sky130_early`` and ``sky130_early_older``, which lists the early library
+alone, so that OpenSTA and Yosys read it in signoff's liberty check, and
+judges each cell by the envelope bench with ``--early`` under binding rows
+``early_arcs_CELL`` (at most 1) and ``early_points_CELL`` (at least 8). A test
+reads each corner's aged library as ``-max`` and its early library as ``-min``
+in OpenSTA and fails on any warning.
+
+14. Derate summary and its check
+================================
+
+The ``derate`` stage writes ``build/sta/derate_CORNER.tcl`` for every aged
+corner from the fresh, aged and early libraries. The file holds one
+``set_timing_derate -cell_delay`` line per working cell, input edge and sense,
+with the cell named as ``[get_lib_cells */CELL]``, and is read after the fresh
+library. OpenSTA picks a cell delay derate by the edge at the arc's input, so a
+factor covers every table that its input edge reaches: the same output edge
+for a positive_unate arc, the other for a negative_unate one, both for
+non_unate, and both tables of a three-state group from the one input edge of
+its sense (TE_B fall for enable and rise for disable on ebufn_2, as a review
+run showed in OpenSTA with a factor of each edge and sense). The rules are listed in the following table.
+
+=========================  =====================================================
+item                       rule
+=========================  =====================================================
+ratio domain               grid points where the fresh delay and the aged (late)
+                           or early (early) delay are both at least 20 ps
+late factor                the largest aged / fresh over the domain, rounded up
+                           to 6 significant digits
+early factor               the smallest early / fresh over the domain, rounded
+                           down to 6 significant digits
+refused                    a factor at or below zero, or an input edge whose
+                           tables have no point in the domain, stops the stage
+left out                   a factor above 2, on which OpenSTA warns (message
+                           469), or one that lies more than 2 ps on the wrong
+                           side of its table at a grid point with a fresh delay
+                           of at least 20 ps outside its domain; it is written
+                           as a comment with its reason and stands on the unmet
+                           list as ``pidra:left_out:derate:CORNER:CELL:EDGE:SENSE``
+comments                   the point each factor was taken at, and per cell,
+                           edge and sense the worst miss at the points left out
+                           of its domain
+not covered                arc edges left out of the aged library; OpenSTA still
+                           derates their fresh tables, since a derate cannot
+                           name a timing type, and the file says so
+=========================  =====================================================
+
+The stage stops when a left-out factor has no row on the unmet list, or a row
+names a factor that is written. An early site delay that is negative, or far
+below 20 ps, where the fresh delay is not, cannot be reached by any positive
+factor, so the early factor of a rising input is left out of most cells at
+both CI corners (README section 4.2), and the aged and early libraries stay the
+accurate view.
+
+The derate check (``pidra/checks/derate_check.py``, ``sta/derate.tcl``) is a
+bench of each aged configuration, one for each working cell. OpenSTA reads the
+fresh library, a Verilog module of one instance of the cell and the derate
+file, and reads the max and the min arrival at the output at every grid point
+of every delay table of the aged cell, for every input edge that reaches it,
+with the ``when`` of a conditional arc set by ``set_case_analysis``. Time is
+in ps in OpenSTA, so each arrival keeps six decimals of a ps. OpenSTA adds a
+three-state output's own capacitance to ``set_load``, so the load given is the
+grid load less that capacitance, and a grid load below it is looked up at the
+capacitance itself, where the tables are interpolated. Any line of OpenSTA's
+output with a warning or an error fails the check. The figures are listed in
+the following table.
+
+==========================  ====================================================
+figure                      definition
+==========================  ====================================================
+``derate_error_ratio``      at the point where each written factor was taken,
+                            OpenSTA's derated delay against an ngspice run of
+                            the site (or fresh cell) that ``CORNER.sites.json``
+                            names there, with R from the bench's own expression,
+                            as a share of 5% or 2 ps; at most 1
+``derate_bound_miss_ps``    the worst amount by which a late-derated delay lies
+                            below the aged table or an early-derated one above
+                            the early table, over every grid point with a fresh
+                            delay of at least 20 ps, and zero when none does; at
+                            most 2
+``derate_outside_miss_ps``  the same over the other grid points, reported
+``derate_points``           points judged by the bound; at least 1
+==========================  ====================================================
+
+A factor that the file leaves out is not judged. Two tests recompute one late
+and one early factor of mux2i_1 at the sample corner as OpenSTA's delay with
+the aged (or early) library over its delay with the fresh library at the
+factor's point, within 1e-4, and check that the factor of the other edge or
+sense lies further off than that.
+

@@ -12,7 +12,6 @@ FLOOR_NS    = 0.020     # both delays of a ratio at least this
 DIGITS      = 6         # significant digits of a written factor
 WARN_ABOVE  = 2.0       # OpenSTA warns on a derate above this (message 469)
 EDGES       = ("rise", "fall")
-SENSES      = ("late", "early")
 THREE_STATE = ("three_state_enable", "three_state_disable")
 
 
@@ -105,6 +104,10 @@ def _tables(fresh_cell, other_cell, which):
     return result
 
 
+def _ratio(point):
+    return point.other / point.fresh
+
+
 def _miss(factor, point):
     """How far the derated fresh delay lies on the wrong side of the table, in ns."""
     if factor.sense == "late":
@@ -161,9 +164,8 @@ def cell_factors(fresh_cell, aged_cell, early_cell):
             if not inside:
                 raise DerateError(f"{cell.name}: no {edge} input point has both delays of at least "
                                   f"{FLOOR_NS * 1e3:g} ps for the {sense} factor")
-            ratio = (lambda point: point.other / point.fresh)
-            chosen = max(inside, key=ratio) if sense == "late" else min(inside, key=ratio)
-            value = _round(ratio(chosen), up=sense == "late")
+            chosen = max(inside, key=_ratio) if sense == "late" else min(inside, key=_ratio)
+            value = _round(_ratio(chosen), up=sense == "late")
             if not value > 0:
                 raise DerateError(f"{cell.name}: {sense} {edge} factor {value} is not above zero")
             factor = Factor(cell.name, edge, sense, value, chosen, len(inside), outside)

@@ -226,7 +226,7 @@ def test_check_of_inv_4_at_the_sample_corner(tmp_path):
                      SIGNOFF_TEMP="25", SIGNOFF_YEARS="9.0", SIGNOFF_GR="6.4e-08")
     result = subprocess.run([sys.executable, "-m", "pidra.checks.derate_check", "--cell", INV,
                              "--limits", str(LIMITS), "--libraries", str(LIB), "--derates", str(STA),
-                             "--fresh", str(LIB / f"{kit.CORNER}.lib"), "--jobs", "1"],
+                             "--fresh", str(LIB / f"{kit.CORNER}.lib"), "--jobs", "2"],
                             cwd=ROOT, env=variables, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr
     figures = dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in result.stdout.splitlines())

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import concurrent.futures
+import dataclasses
 import json
 import os
 import re
@@ -320,34 +321,42 @@ def check(cell_name, limits_path, environment, libraries, fresh_path, derates, j
     resistance = breakdown_resistance(i0_vdd, i0, corner.years, corner.gr)
     sites = {site.name: site for site in read_sites(SITES_FILE, cell_name)}
     netlist_text = read_netlist(corner.netlist)
-    runs, wanted = [], []
-    for factor in written:
+    # one deck a site, holding the points of every factor that the site set
+    wanted, by_site = [], {}
+    for number, factor in enumerate(written):
         query = taken_query(points, factor)
         name = taken_site(sites_map, cell_name, factor, query, aged_cell)
         site = Site(FRESH, FRESH, "", "") if name == FRESH else sites.get(name)
         if site is None:
             raise BenchError(f"the site map names {name}, which config/sites.csv does not declare")
-        cases = [case for case in transient_cases(aged_cell, [fresh_cell, early_cell],
-                                                  [(query.slew, query.load)], fresh_library)
+        cases = [dataclasses.replace(case, point=number)
+                 for case in transient_cases(aged_cell, [fresh_cell, early_cell],
+                                             [(query.slew, query.load)], fresh_library)
                  if case.arc == query.arc.key and f"cell_{case.output_edge}" == query.table]
+        wanted.append((number, factor, query, site.name))
+        by_site.setdefault(site.name, (site, []))[1].extend(cases)
+    runs, decks = [], []
+    for site, cases in by_site.values():
+        cases = [dataclasses.replace(case, key=f"c{index}") for index, case in enumerate(cases)]
         subcircuit_name = f"{cell_name}__derate_{site.name}"
         ports, subcircuit = site_subcircuit(netlist_text, cell_name, subcircuit_name,
-                                            site.gate or None, site.terminal or None,
-                                            resistance)
-        deck = corner.folder / f"{factor.sense}_{factor.edge}_{site.name}.sp"
+                                            site.gate or None, site.terminal or None, resistance)
+        deck = corner.folder / f"{cell_name}__{site.name}.sp"
         write_deck(deck, corner, aged_cell, site, subcircuit_name, ports, subcircuit, cases, [],
-                   fresh_library, [(query.slew, query.load)])
+                   fresh_library, [(cases[0].slew, cases[0].load)])
         runs.append(SiteRun(site, deck, deck.with_suffix(".log")))
-        wanted.append((factor, query, cases))
-    runs = _run_all(runs, wanted, fresh_library, corner.vdd, jobs or cores())
+        decks.append(cases)
+    runs = _run_all(runs, decks, fresh_library, corner.vdd, jobs or cores())
     failures = [f"{run.site.name}: {failure}; deck {run.deck}; log {run.log}"
                 for run in runs for failure in run.failures]
     if failures:
         return None, failures, None
 
     items = []
-    for run, (factor, query, _) in zip(runs, wanted):
-        key = (query.arc.key, query.table, 0)
+    by_name = {run.site.name: run for run in runs}
+    for number, factor, query, name in wanted:
+        run = by_name[name]
+        key = (query.arc.key, query.table, number)
         if key not in run.arcs:
             raise BenchError(f"no simulated {query.table} of {factor.label}; deck {run.deck}")
         simulated = run.arcs[key]
@@ -355,7 +364,7 @@ def check(cell_name, limits_path, environment, libraries, fresh_path, derates, j
         derated = late if factor.sense == "late" else early
         items.append({"sense": factor.sense, "edge": factor.edge, "factor": factor.value,
                       "taken_at": factor.label, "slew_ns": query.slew, "load_pf": query.load,
-                      "site": run.site.name, "derated_ns": derated, "simulated_ns": simulated / 1e-9,
+                      "site": name, "derated_ns": derated, "simulated_ns": simulated / 1e-9,
                       "ratio": error_ratio(derated * 1e-9, simulated, share, floor)})
 
     figures = {
@@ -385,11 +394,11 @@ def check(cell_name, limits_path, environment, libraries, fresh_path, derates, j
     return figures, lines, detail
 
 
-def _run_all(runs, wanted, library, vdd, jobs):
-    """Each factor's deck with its own cases, in parallel."""
+def _run_all(runs, decks, library, vdd, jobs):
+    """Each site's deck with its own cases, in parallel."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, len(runs)))) as pool:
         futures = [pool.submit(run_sites, [run], cases, [], library, vdd, 1)
-                   for run, (_, _, cases) in zip(runs, wanted)]
+                   for run, cases in zip(runs, decks)]
         return [future.result()[0] for future in futures]
 
 

@@ -12,7 +12,7 @@ Two commands serve a fresh machine, from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: netlists, I0, corners, the DC scan of all 29 sites, the five cells fresh and with every site at the two CI corners (all five at the sample corner, the three that still work half a year later), the end-of-life table, and the fresh, site and aged libraries |
+| `make` | the main job: netlists, I0, corners, the DC scan of all 29 sites, the five cells fresh and with every site at the two CI corners (all five at the sample corner, the three that still work half a year later), the end-of-life table, the fresh, site, aged and early libraries with their site maps, and the derate files |
 | `make check` | the test command, which `.ci/run` calls: the main job and the pytest suite, on one worker a core |
 
 `make` creates `.venv` and installs the Python packages that the project imports
@@ -22,7 +22,8 @@ name, and none is substituted. The packages are installed only when `.venv` is
 created, so a `.venv` made before pytest-xdist joined them must be removed
 once. Stages can be run alone as `.venv/bin/python -m pidra STAGE`, where
 STAGE is one of `netlist`, `i0`, `corners`, `characterise`, `sample`,
-`endoflife`, `libraries`, `envelope`, `gridcheck` and `release`. Each stage reads only what an earlier stage wrote under `build/`,
+`endoflife`, `libraries`, `envelope`, `derate`, `gridcheck` and `release`.
+Each stage reads only what an earlier stage wrote under `build/`,
 and prints its wall time. `make site CELL=... SITE=... CORNER=...` reruns one
 site at one corner and the libraries (method section 4). `make bench` runs the
 benchmarks of section 5. `make release` writes and judges every default
@@ -36,19 +37,25 @@ The project needs these tools on PATH, as the machine image provides them.
 |---|---|
 | ngspice 45 with libngspice | every simulation |
 | `signoff` | the project's sign-off of both libraries |
-| OpenSTA (`sta`) and Yosys | read the libraries inside signoff; `sta` also looks up one table in `tests/test_table.py` |
+| OpenSTA (`sta`) and Yosys | read the libraries inside signoff; `sta` also times the derate files (`sta/derate.tcl`), reads each aged and early library together, and looks up one table in `tests/test_table.py` |
 | `$PDK_ROOT/sky130A` | kit SPICE, LEF and Liberty, and the combined device models |
 
-Signoff is run on `signoff/sky130_fresh.toml`, `signoff/sky130_aged.toml` and
-`signoff/sky130_aged_older.toml` by `make signoff`, and by `.ci/run` after the
+Signoff is run on `signoff/sky130_fresh.toml`, `signoff/sky130_aged.toml`,
+`signoff/sky130_aged_older.toml`, `signoff/sky130_early.toml` and
+`signoff/sky130_early_older.toml` by `make signoff`, and by `.ci/run` after the
 test command. Only its last line, SIGNOFF PASS, is signed off. In
 `sky130_aged` it simulates the 29 site cells and runs the project's envelope
-bench once for each of the five cells, which judges the aged cells and every
-site cell, and it plants the `fastest_site` fault in a copy of the project. In
+bench once for each of the five cells, which judges the aged cells, every
+site cell and the early tables, and the derate check of each cell, and it
+plants the `fastest_site` fault in a copy of the project. In
 `sky130_aged_older` it does the same for the three cells that still work at
 the second CI corner and their 12 site cells, and plants the `growth_sign` and
-`gd_for_gs` faults. `make release` runs signoff whole on the configuration
-that it generates for each corner it writes. The unmet list is
+`gd_for_gs` faults. The early library holds the aged cells under their kit
+names, and signoff refuses a cell twice in one corner, so each early library
+has a configuration of its own, whose cells the envelope bench judges with
+`--early` from the readings that the aged configuration's run left in
+`build/bench/envelope_runs`. `make release` runs signoff whole on the two
+configurations that it generates for each corner it writes. The unmet list is
 `signoff/pending`, which CI prints, and no release is cut while it holds a
 row.
 
@@ -272,6 +279,60 @@ error. ebufn_2 at 512 kOhm and buf_8 at 24.7 kOhm miss signoff's factor of
 9.01 kOhm also misses the envelope bench on delay and slew. No release is cut
 while the list holds a row.
 
+### 4.2 Early library and derate summary
+
+Each aged corner also gets an early library, whose delay and transition
+entries are the smallest over the cell's sites and the fresh cell, with a site
+map beside it, and a derate file for OpenSTA (method sections 13 and 14). In
+the `.ci/run` of a clean clone of commit 53acacb on 2026-12-21 (eight cores),
+the envelope bench read the early tables against the smallest over its own
+site and fresh runs at 0.40 to 0.49 of the bound at 9 years (inv_4 0.491,
+nand3_1 0.399, mux2i_1 0.456, ebufn_2 0.401, buf_8 0.422) and 0.44 to 0.61 at
+9.5 years (inv_4 0.495, nand3_1 0.611, buf_8 0.444), at 10 points a table,
+and all four aged and early configurations said SIGNOFF PASS. The early
+libraries and derate files of that run equal the ones of this machine's build
+byte for byte.
+
+The factors of both CI corners are listed in the following table, from the
+derate files of the same run. A factor is taken where both delays of its ratio
+are at least 20 ps. A factor marked left out is written as a comment only and
+stands on the unmet list with its reason: the late factor of nand3_1 lies above
+2, on which OpenSTA warns, and each early factor so marked lies more than 2 ps
+above the early table at a grid point where the fresh delay is at least 20 ps
+but the early delay is far below it or negative, which no positive factor can
+reach. The last column gives the worst miss at the grid points outside the
+factor's domain, late below the aged table and early above the early table,
+where a negative figure is a margin. The ebufn_2 edges that the aged library
+leaves out (enable to Z falling and 1 to Z) are not covered by the file,
+although OpenSTA derates their fresh tables.
+
+| corner | cell | input | late, taken at | early, taken at | worst miss outside the domain, late / early |
+|---|---|---|---|---|---|
+| 9 y | inv_4 | rise | 1.00004, A to Y fall at 0.3 ns, 2.2 fF | 0.815631, A to Y fall at 1.25 ns, 10 fF | 0.01 ps / 24.08 ps |
+| 9 y | inv_4 | fall | 1.00204, A to Y rise at 0.005 ns, 200 fF | 0.98176, A to Y rise at 0.9 ns, 0.4 fF | -0.02 ps / -0.20 ps |
+| 9 y | nand3_1 | rise | 2.75382 left out, B to Y fall at 1.6 ns, 0.778 fF | 0.53314 left out, A to Y fall at 1.2 ns, 1.51 fF | 44.64 ps / 39.63 ps |
+| 9 y | nand3_1 | fall | 1.00573, C to Y rise at 0.00949 ns, 160 fF | 0.720094, B to Y rise at 1.6 ns, 0.4 fF | -0.11 ps / -5.20 ps |
+| 9 y | mux2i_1 | rise | 1.93465, S to Y fall when !A0&A1 at 1.6 ns, 0.4 fF | 0.197814 left out, S to Y fall when !A0&A1 at 1.6 ns, 2.29 fF | none / 47.57 ps |
+| 9 y | mux2i_1 | fall | 1.09829, A0 to Y rise at 1.6 ns, 0.4 fF | 0.723844, S to Y rise when !A0&A1 at 1.6 ns, 0.4 fF | none / none |
+| 9 y | ebufn_2 | rise | 1.03745, TE_B to Z rise disable at 0.005 ns, 2.5 fF | 0.57004 left out, A to Z rise at 1.6 ns, 2.5 fF | none / 85.53 ps |
+| 9 y | ebufn_2 | fall | 1.09416, A to Z fall at 1.6 ns, 89.5 fF | 0.726669, A to Z fall at 1.6 ns, 2.5 fF | none / none |
+| 9 y | buf_8 | rise | 1.00601, A to X rise at 0.005 ns, 5300 fF | 0.27594 left out, A to X rise at 4.7 ns, 28.6 fF | 0.29 ps / 100.34 ps |
+| 9 y | buf_8 | fall | 1.03767, A to X fall at 5.3 ns, 794 fF | 0.907415, A to X fall at 5.3 ns, 0.4 fF | none / none |
+| 9.5 y | inv_4 | rise | 1.00011, A to Y fall at 1.25 ns, 10 fF | 0.642677 left out, A to Y fall at 1.6 ns, 16 fF | 0.02 ps / 50.89 ps |
+| 9.5 y | inv_4 | fall | 1.00527, A to Y rise at 0.005 ns, 200 fF | 0.953673, A to Y rise at 0.9 ns, 1.2 fF | -0.06 ps / -0.51 ps |
+| 9.5 y | nand3_1 | rise | 5.46164 left out, B to Y fall at 1.6 ns, 0.778 fF | 0.281016 left out, A to Y fall at 1.2 ns, 2.95 fF | 123.71 ps / 89.98 ps |
+| 9.5 y | nand3_1 | fall | 1.01515, C to Y rise at 0.00949 ns, 160 fF | 0.307338, B to Y rise at 1.6 ns, 0.4 fF | -0.29 ps / -12.80 ps |
+| 9.5 y | buf_8 | rise | 1.01672, A to X rise at 0.005 ns, 5300 fF | 0.256688 left out, A to X rise at 3.3 ns, 28.6 fF | 0.81 ps / 217.89 ps |
+| 9.5 y | buf_8 | fall | 1.1096, A to X fall at 5.3 ns, 794 fF | 0.76653, A to X fall at 5.3 ns, 0.4 fF | none / none |
+
+In the same run the derate check put OpenSTA's derated delay at each written
+factor's point within 0.0007 to 0.0041 of its bound of the ngspice run of the
+site that set it, and within 0.095 for ebufn_2, whose factor points lie at
+2.5 fF, below Z's own 3.02 fF that OpenSTA adds to the load, so they were
+compared at 3.02 fF (design review K3). No late-derated delay lay below the
+aged table, and no early-derated one above the early table, at any of the 393
+to 1,320 grid points a cell where the fresh delay is at least 20 ps.
+
 ## 5. Benchmarks
 
 `make bench` writes `build/bench/transient.json`. The figures below come from
@@ -359,12 +420,12 @@ with their simulations.
 | folder | contents |
 |---|---|
 | `pidra/` | Python package, one module per stage |
-| `pidra/checks/` | the project's own checks, apart from characterisation: the envelope and disable benches, the internal power hand check, the aged energy check and the site-current hand check |
-| `sta/` | OpenSTA scripts |
+| `pidra/checks/` | the project's own checks, apart from characterisation: the envelope and disable benches, the derate check, the internal power hand check, the aged energy check and the site-current hand check, with the library, netlist and settings reader that they share (`reader.py`) |
+| `sta/` | OpenSTA scripts: one table lookup, and the derated delays of one cell instance (`derate.tcl`) |
 | `decks/` | SPICE deck templates |
 | `config/` | cells and grids, measurement rules, ageing corners, declared sites |
 | `signoff/` | signoff configurations, locked limits and the unmet list |
-| `lib/` | committed sample libraries, written by `python -m pidra libraries` and compared with the rebuilt ones by signoff's `rebuilt` check |
+| `lib/` | committed sample libraries, written by `python -m pidra libraries` (fresh and site) and `python -m pidra envelope` (aged and early) and compared with the rebuilt ones by signoff's `rebuilt` check |
 | `tests/` | pytest tests; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere, `faults/` the planted faults |
 | `benchmarks/` | transient time and session memory |
 | `doc/` | method amendments and the design review table |
