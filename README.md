@@ -330,8 +330,9 @@ factor's point within 0.0007 to 0.0041 of its bound of the ngspice run of the
 site that set it, and within 0.095 for ebufn_2, whose factor points lie at
 2.5 fF, below Z's own 3.02 fF that OpenSTA adds to the load, so they were
 compared at 3.02 fF (design review K3). No late-derated delay lay below the
-aged table, and no early-derated one above the early table, at any of the 393
-to 1,320 grid points a cell where the fresh delay is at least 20 ps.
+aged table, and no early-derated one above the early table, at any grid point
+where the fresh delay is at least 20 ps (393 to 1,320 comparisons a cell, one
+for each grid point, input edge and written factor).
 
 ## 5. Benchmarks
 
