@@ -260,7 +260,18 @@ records, which carried no hash of their inputs yet. Judging 18 corners took the
 rest, of which signoff took 1,019 s, one corner at a time. A second run
 (commit 6b427c0), with the cells left out that missed in the first, simulated
 no session and took 975 s to judge the 15 corners that it wrote, each of which
-signoff passed. Its report is `doc/release.md`. The outcome per resistance is
+signoff passed. A third run (commit 5dcc2c2, 2026-12-21, six sessions at a time
+pinned to six cores while a two-core CI run used the other two) wrote the early
+library, site map and derate file of every corner as well, on a copy of this
+machine's CI build. It reused the CI records of the two CI resistances and the
+five fresh cells, simulated 29 timed sessions (56,452 transients) for the
+other resistances, and took 66.3 minutes. Both generated configurations of
+each of the 15 corners written said SIGNOFF PASS, and every aged energy check
+passed; the run was not released, because the unmet list holds 27 rows and 36
+derate factors were left out across the corners: at 512 kOhm the early
+factors of a rising input of mux2i_1 and buf_8, at 186 and 67.9 kOhm the
+factors left out at the CI corners (section 4.2), and at 24.7 kOhm the early
+factor of a rising input of inv_4. None was left out at 1.40 MOhm. Its report is `doc/release.md`. The outcome per resistance is
 listed in the following table.
 
 | R | corners (years at 1.6e-8, 3.2e-8, 6.4e-8) | cells written | ended by the DC check | left out for a miss |
