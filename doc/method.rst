@@ -264,7 +264,10 @@ The readings of each deck are kept in ``build/bench/envelope_runs`` under a
 hash of the deck's text (with the model header's path replaced by the header's
 content), the library's thresholds and Vdd, and a deck whose hash is found
 there is not run again. A run with any failure is never kept, and a kept file
-that does not parse stops the bench with its path. The early configurations
+that does not parse stops the bench with its path. The model files that the
+header includes are named in the hash but their contents are not, nor is the
+ngspice version, so after a change of either the folder must be removed; a
+clean clone in CI has none. The early configurations
 run after the aged ones in CI and in the release, so their benches read what
 the aged configurations' benches simulated. The shared library, netlist,
 logic, settings and waveform helpers of every bench are in

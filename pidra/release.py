@@ -629,6 +629,10 @@ def _ratio(value):
     return f"{value:.3f}" if value >= 1e-3 else f"{value:.1e}"
 
 
+def _ps(value):
+    return "-" if value is None else f"{value:.2f}"
+
+
 def _commit():
     try:
         result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kit.ROOT,
@@ -678,12 +682,13 @@ def report_text(run, written, empty, reasons, pending=()):
         figures = item.get("signoff", {}).get("figures", {})
         for cell in item["cells"]:
             short = cell.split("__")[-1]
-            values = [figures.get(f"spec.{prefix}_{short}") for _, prefix in BENCH_FIGURES]
+            values = [(prefix, figures.get(f"spec.{prefix}_{short}")) for _, prefix in BENCH_FIGURES]
             points = figures.get(f"spec.envelope_points_{short}")
             lines.append(f"| {corner['name']} | {_ohms(corner['resistance'])} | "
                          f"{item.get('signoff', {}).get('verdict', 'not run')} | "
                          f"{item.get('signoff_early', {}).get('verdict', 'not run')} | {short} | "
-                         + " | ".join(_ratio(value) for value in values)
+                         + " | ".join(_ps(value) if prefix == "derate_bound" else _ratio(value)
+                                      for prefix, value in values)
                          + f" | {'-' if points is None else int(points)} |")
     lines += ["", "The cells that have ended by the DC check at each written corner are listed in "
               "the following table, each with its failing sites and input states.", "",

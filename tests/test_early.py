@@ -235,6 +235,16 @@ def test_built_early_library_is_the_smallest_over_sites_and_fresh(index):
                         assert value == pytest.approx(expected, rel=1e-6, abs=1e-9), (name, key, kind, i, j)
                         assert tables[mapped[kind][i][j]][i][j] * 1e9 == pytest.approx(expected, rel=1e-12)
                         compared += 1
+
+        # pin capacitance, the smallest over the same runs
+        for pin in [g for g in cells[name].get_groups("pin") if g.get("capacitance") is not None]:
+            pin_name = _text(pin.args[0])
+            for edge in ("rise", "fall"):
+                expected = min(run["capacitance"][pin_name][edge] for run in named.values()) * 1e12
+                assert float(pin[f"{edge}_capacitance"]) == pytest.approx(expected, rel=1e-6), (name, pin_name)
+                site = sites_map["cells"][name]["early"]["capacitance"][pin_name][edge]
+                assert named[site]["capacitance"][pin_name][edge] * 1e12 == pytest.approx(expected, rel=1e-12)
+                compared += 1
     assert compared > 0
 
 

@@ -451,7 +451,7 @@ def test_report_row_against_its_signoff_figures():
                 "derate_left_out": [("sky130_fd_sc_hd__inv_4:rise:early", "misses by 4.6 ps")]}]
     text = rel.report_text(RUN, written, [], [])
     assert ("| tt_025C_1v80_gr6p4_9p5y | 67.9 kOhm | PASS | PASS | inv_4 | 0.489 | 0.495 | 8.5e-06 | 0.001 "
-            "| 0.495 | 0.004 | 0.0e+00 | 10 |") in text
+            "| 0.495 | 0.004 | 0.00 | 10 |") in text
     assert "| tt_025C_1v80_gr6p4_9p5y | sky130_fd_sc_hd__inv_4:rise:early | misses by 4.6 ps |" in text
     assert "| tt_025C_1v80_gr6p4_9p5y | mux2i_1: X6_gd (A) |" in text
     assert "Outcome: released." in text

@@ -227,15 +227,34 @@ commit 1efe0b8, which changed no figure. Each stage prints its own time.
 | `signoff run` of `sky130_aged_older`, with three benches and two faults | 121 s | 127 s | 177 s |
 | `.ci/run` in all | 1,374 s | 1,647 s | 3,192 s |
 
-Two workers stay within the 60 minutes with the second corner (53 minutes), so
-CI keeps all five cells in the aged sample and leaves none out. The second
+Two workers stayed within the 60 minutes with the second corner (53 minutes)
+on that machine, so CI kept all five cells in the aged sample and left none
+out. The second
 corner added 389 s of characterisation and 177 s of signoff on two cores.
 In these runs pytest ran its simulations one or two at a time, so it took
 about the same time on any number of cores. Section 5.1 gives its times since
 it runs on every core.
 
-The characterisation sessions of the two-core run are listed in the following
-table, from `build/records/CELL/*.json`. The sites of inv_4, nand3_1 and buf_8
+The early library, the derate check and the two early configurations (method
+sections 13 and 14) added to signoff's time. The `.ci/run` of a clean clone of
+commit 53acacb on 2026-12-21, on eight cores while other runs shared the
+machine, took 1,612 s: `make check` 1,147 s (characterisation 907 s, pytest
+161 s with 668 passed and 3 listed misses), and signoff 59 s (`sky130_fresh`),
+197 s (`sky130_aged`), 201 s (`sky130_aged_older`), 4 s and 4 s (the early
+configurations, which read the aged benches' kept runs). On two cores (a clean
+clone of commit 5dcc2c2 pinned with `taskset`) the five signoff runs took 40,
+443, 345, 10 and 5 s, 843 s against 506 s in the table above, most of it after
+a release run on the other six cores had ended. The machine of 2026-12-21 is
+an Intel Xeon at 2.0 GHz, where the table above was made on an AMD EPYC, and
+its sessions ran 1.3 to 1.5 times slower a transient with the same session
+code (inv_4 134 to 143 ms, nand3_1 111 to 129 ms, mux2i_1 144 to 173 ms and
+buf_8 288 to 343 ms, in a clean clone of commit 213e70a pinned alone to two
+cores). On that machine two cores did not finish the characterisation within
+46 minutes (26 of its 34 sessions), so `.ci/run` does not end within the 60
+minutes there, and the unmet list holds the figure (`pidra:ci_two_cores`).
+
+The characterisation sessions of the two-core run of commit ddb5a2d are listed
+in the following table, from `build/records/CELL/*.json`. The sites of inv_4, nand3_1 and buf_8
 run the fresh cell's transients once at each CI corner, and those of mux2i_1
 and ebufn_2 once. Every session of the run held 106.8 to 107.3 MB when it
 ended.
