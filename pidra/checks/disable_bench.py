@@ -16,11 +16,11 @@ from pathlib import Path
 import numpy as np
 
 from pidra.checks.reader import (CURRENT_SHARE, SETTLE_DRIFT, SETTLE_SPAN, STEADY_SHARE,
-                                 SUPPLY_LEVELS, BenchError, choose_points, crossing, error_ratio,
-                                 evaluate, find_cell, function_pins, load_library, logical_lines,
-                                 parse_function, read_netlist, read_settings, read_table,
-                                 read_wave, report, required_attribute, table_templates,
-                                 to_number, to_text)
+                                 BenchError, choose_points, crossing, error_ratio, evaluate,
+                                 find_cell, function_pins, load_library, logical_lines,
+                                 parse_function, read_netlist, read_settings, read_supplies,
+                                 read_table, read_wave, report, required_attribute,
+                                 table_templates, to_number, to_text)
 from pidra.table import TableError
 
 # ---------------------------------------------------------------- settings
@@ -104,12 +104,7 @@ def read_disable(library, name):
     cell = find_cell(library, name)
     where = f"{library.path} cell {name}"
 
-    supplies = {}
-    for group in cell.get_groups("pg_pin"):
-        pg_type = to_text(required_attribute(group, "pg_type", f"{where} pg_pin {group.args[0]}"))
-        if pg_type not in SUPPLY_LEVELS:
-            raise BenchError(f"{where}: pg_pin {group.args[0]} has pg_type {pg_type}")
-        supplies[to_text(group.args[0])] = SUPPLY_LEVELS[pg_type]
+    supplies = read_supplies(cell, where)
 
     inputs, found = [], []
     for pin in cell.get_groups("pin"):

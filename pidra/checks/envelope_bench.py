@@ -2,6 +2,7 @@
 # envelope_bench.py : aged tables against direct ngspice runs
 # ----------------------------------------------------------------------------
 import argparse
+import collections
 import concurrent.futures
 import hashlib
 import itertools
@@ -831,10 +832,9 @@ def bench(cell_name, limits_path, environment, points_wanted=None, jobs=None, li
     site_runs, fresh = runs[:-1], runs[-1]
 
     early_items = compare_early(early, aged, runs, points, aged_library, limits)
-    early_least = min((sum(1 for item in early_items if (item["pin"], item["related_pin"], item["timing_type"],
-                                                        item["when"], item["table"]) == key)
-                       for key in {(item["pin"], item["related_pin"], item["timing_type"], item["when"],
-                                    item["table"]) for item in early_items}), default=0)
+    per_table = collections.Counter((item["pin"], item["related_pin"], item["timing_type"], item["when"],
+                                     item["table"]) for item in early_items)
+    early_least = min(per_table.values(), default=0)
     kept_from = {run.site.name: str(run.kept) for run in runs if run.kept}
     run_files = {run.site.name: {"deck": str(run.deck), "log": str(run.log)} for run in runs}
     common = {"cell": cell_name, "corner": corner.name, "resistance_ohm": resistance,

@@ -461,18 +461,24 @@ def find_cell(library, name):
     return cells[0]
 
 
-def read_cell(library, name):
-    """Pins, timing tables and leakage states of one cell."""
-    cell = find_cell(library, name)
-    where = f"{library.path} cell {name}"
-    templates = table_templates(library)
-
+def read_supplies(cell, where):
+    """Each pg_pin of a cell group and the share of Vdd that its pg_type sets."""
     supplies = {}
     for group in cell.get_groups("pg_pin"):
         pg_type = to_text(required_attribute(group, "pg_type", f"{where} pg_pin {group.args[0]}"))
         if pg_type not in SUPPLY_LEVELS:
             raise BenchError(f"{where}: pg_pin {group.args[0]} has pg_type {pg_type}")
         supplies[to_text(group.args[0])] = SUPPLY_LEVELS[pg_type]
+    return supplies
+
+
+def read_cell(library, name):
+    """Pins, timing tables and leakage states of one cell."""
+    cell = find_cell(library, name)
+    where = f"{library.path} cell {name}"
+    templates = table_templates(library)
+
+    supplies = read_supplies(cell, where)
 
     inputs, functions, arcs, three_states = [], {}, [], {}
     for pin in cell.get_groups("pin"):
