@@ -6,9 +6,9 @@ VENV     := .venv/installed
 PIDRA    := $(PYTHON) -m pidra
 PACKAGES := numpy scipy liberty-parser==0.0.29 pytest pytest-xdist==3.9.0
 
-.PHONY: all netlist i0 corners characterise sample endoflife libraries envelope derate gridcheck site release test signoff check bench clean
+.PHONY: all netlist i0 corners characterise sample endoflife libraries envelope derate ringstudy gridcheck site release test signoff check bench clean
 
-all: derate
+all: derate ringstudy
 
 # python packages that the project and its tests use
 $(VENV):
@@ -42,6 +42,11 @@ envelope: libraries endoflife
 
 derate: envelope
 	$(PIDRA) derate
+
+# inv_4's site library at the ring study's resistance, from sessions that the
+# characterise stage runs beside the others
+ringstudy: characterise
+	$(PIDRA) ringstudy
 
 gridcheck: libraries
 	$(PIDRA) gridcheck
@@ -78,7 +83,7 @@ test: $(VENV)
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -n auto --dist loadgroup --no-loadscope-reorder --durations=10
 
 # every configuration runs whole, then the unmet list is printed
-signoff: derate
+signoff: derate ringstudy
 	status=0; \
 	signoff run signoff/sky130_fresh.toml || status=1; \
 	signoff run signoff/sky130_aged.toml || status=1; \
@@ -88,7 +93,7 @@ signoff: derate
 	$(PYTHON) -m pidra.pending signoff/pending || status=1; \
 	exit $$status
 
-check: derate test
+check: derate ringstudy test
 
 bench: $(VENV)
 	$(PYTHON) benchmarks/transient.py

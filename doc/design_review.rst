@@ -926,3 +926,95 @@ build answers.
      - low
      - The rule names both delays of each ratio.
      - Method section 14.
+
+9. Review of the ring check
+===========================
+
+The ring check was built to the architecture's section 7 as amended after the
+first release's review, and row E4 of that review is answered here. The built
+check was then given, with the requirements, to one reviewer who had no part
+in it. The reviewer ran the check at the sample corner (once at a Vdd of
+1.7 V), the fresh and study rings, small decks through the deck writer and
+the period measure, and OpenSTA on altered SDF files and libraries, and read
+the rest. The reviewer's brief carried the registry rules and a shortened form
+of the project's style guide. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - E4
+     - OpenSTA's ``write_sdf`` writes three decimals in a 1 ns timescale, so
+       the 7-stage ring read back 371.000 ps against 371.911 ps from the
+       library, past the 0.1 ps bound.
+     - medium
+     - ``write_sdf -digits 6``; the read-back run uses the unit delay
+       calculator, so an arc that the file lacks is not timed from the
+       library.
+     - ``tests/test_ring.py``:
+       ``test_sdf_read_back_times_every_arc_from_the_file``; the
+       ``ring_sdf`` rows of ``sky130_fresh``, ``sky130_aged`` and
+       ``sky130_aged_older``.
+   * - N1
+     - A study ring that stops (a 3-stage ring with X0_gs at 300 Ohm, in one
+       deck with the fresh ring) made the whole check fail, though the study
+       is reported and not gated.
+     - medium
+     - The study's rings run in decks of their own, and a failure of their
+       simulation or timing is written into their row.
+     - ``tests/test_ring.py``:
+       ``test_a_study_ring_that_stops_is_reported_and_gates_nothing``.
+   * - N2
+     - A ring whose swing decays passed: the aged 3-stage ring with X0_gd in
+       every stage at 9.1 kOhm shrank from 0.95 V to 0.89 V of swing within
+       its cycles, which stayed within 1% of each other.
+     - medium
+     - The period is measured from the waveform of node 1. Each measured
+       cycle must reach both rails within 10% of Vdd, and the swing of the
+       last may differ from the first by at most 1% of Vdd.
+     - ``tests/test_ring.py``: ``test_a_ring_short_of_either_rail_fails``,
+       ``test_a_ring_whose_swing_decays_fails``.
+   * - N3
+     - With SIGNOFF_VDD at 1.7 V against libraries at 1.8 V the check passed
+       at 0.973 of its bound.
+     - low
+     - Every library read must be at the corner's Vdd and temperature.
+     - ``tests/test_ring.py``:
+       ``test_library_at_another_voltage_temperature_or_threshold_fails``.
+   * - N4
+     - The SDF read-back run wrote its log over the first run's.
+     - low
+     - The read-back run writes ``NAME_sdf.out`` and ``NAME_sdf.log``, and a
+       run that times out leaves what it printed in its log.
+     - Read in the code; no test.
+   * - N5
+     - A period is the sum of two path delays only where each edge's input
+       and output thresholds are equal, and nothing checked them.
+     - low
+     - The check fails on a library whose thresholds differ.
+     - ``tests/test_ring.py``:
+       ``test_library_at_another_voltage_temperature_or_threshold_fails``.
+   * - N6
+     - An early library without inv_4 would let OpenSTA time ``-min`` from the
+       aged tables with no warning (min equal to max).
+     - low
+     - The check reads inv_4 from the early library before timing, and fails
+       where the early period is longer than the late one.
+     - ``tests/test_ring.py``:
+       ``test_the_aged_case_keeps_the_longest_site_in_either_order``
+       (early below late); the missing cell is caught by the library read.
+   * - N7
+     - The window comment said that a ring 40% slower than timed runs out of
+       time, where the ninth rising crossing comes about 8.1 periods in and
+       the limit is near 70%. The log reader took any ``word = number``
+       line.
+     - low
+     - Comment corrected; the measures are taken from the waveform file, not
+       the log.
+     - ``config/checks.toml``; ``tests/test_ring.py``:
+       ``test_a_deck_that_stops_short_fails``.

@@ -662,3 +662,90 @@ the aged (or early) library over its delay with the fresh library at the
 factor's point, within 1e-4, and check that the factor of the other edge or
 sense lies further off than that.
 
+
+15. Ring check
+==============
+
+The ring check (``pidra/checks/ring.py``, ``decks/ring.sp``, ``sta/ring.tcl``)
+times rings of 3, 5 and 7 inv_4 stages in OpenSTA and compares each period
+with the closed ring in ngspice (architecture section 7). It is a bench of
+``sky130_fresh`` and of each aged configuration, and of the configuration that
+the release generates for every corner where inv_4 works. The cases are listed
+in the following table.
+
+============  ==================================  ==================================
+case          ngspice ring                        OpenSTA ring
+============  ==================================  ==================================
+fresh         no site                             fresh library
+aged          one site in every stage, once for   aged library in every stage, and
+              each site, the longest kept         aged ``-max`` with early ``-min``
+one site      stage 1 broken, once for each site  stage 1 and the load stage from
+                                                  the site library, the others fresh
+study         as one site, at 10 kOhm             as one site, from the study's own
+                                                  site library
+============  ==================================  ==================================
+
+An aged corner runs the fresh, aged and one-site cases, and the fresh corner
+runs the fresh case and the study case. Both sites of inv_4 have pin A as
+their gate, and the architecture times the stage that drives such a site from
+its load-site cell. The load sites are not built yet
+(``pidra:input_pin_sites`` on the unmet list), so that stage is timed from
+the fresh library, and the ring's own simulation holds the load that the
+broken pin puts on it. The bound is 10% of the simulated
+period for every case but the study, which is reported beside the ring
+study's table 1 and not gated.
+
+The ngspice deck holds every case of one stage count as a ring of its own in
+one circuit, built from the netlists that signoff hands the bench (the fresh
+cell) and the corner's site netlists, with every stage fed from one supply.
+Each ring starts from alternating levels, so that its last stage disagrees
+with its first. One transient runs them all, so ``alter`` is not needed, and
+ngspice writes node 1 of each ring to a waveform file. A cycle runs from one
+rising 50% crossing of node 1 to the next, and the period is the mean over
+cycles 3 to 8. The check fails, with the deck and log named, on a ring that
+crosses fewer than nine times in the simulated time, whose cycles differ by
+more than 1% of the mean, whose node 1 stays more than 10% of Vdd from either
+rail in a measured cycle, or whose swing in cycle 8 differs from cycle 3 by
+more than 1% of Vdd (design review N2). The simulated time is 14 timed periods
+of the slowest ring of the deck, so a ring more than about 70% slower than
+timed stops short, and the largest time step is 1 ps (``config/checks.toml``
+gives the run that set it). The study's rings run in decks of their own, and a
+failure of their simulation or timing is written into their row and gates
+nothing (N1). Every library read must be at the corner's Vdd and temperature,
+with equal input and output thresholds for each edge (N3, N5).
+
+The opened ring is a structural Verilog module of the stages from port
+``in`` to port ``out``, where one more stage loads the last output. In the
+one-site case that load stage is the broken cell, since it stands for stage 1
+of the closed ring. ``sta/ring.tcl`` sets the input slew of each edge to the
+last stage's output slew of the same edge and repeats until neither moves by
+0.1 ps or more, and it fails after 30 steps. With the aged library as
+``-max`` and the early library as ``-min``, the min period must not be longer
+than the max (N6). The period is the path delay from
+a rising input plus the one from a falling input. OpenSTA then writes the SDF
+file of the ring with ``write_sdf -digits 6`` (design review E4), and a second
+OpenSTA run reads it back with the unit delay calculator, so an arc that the
+file lacks is not timed from the library. Any warning or error of OpenSTA
+fails the check. The figures are listed in the following table.
+
+=====================  ===========================================================
+figure                 definition
+=====================  ===========================================================
+``ring_error_ratio``   worst timed period against the simulated one over the
+                       gated cases, as a share of 10%; at most 1
+``ring_sdf_ratio``     worst period read back from the SDF file against the
+                       library's own, as a share of 0.1 ps; at most 1
+``ring_cases``         rings compared under the bound: 3 at the fresh corner and
+                       12 at an aged corner
+=====================  ===========================================================
+
+The study's site library (``build/study/ring_study.lib``, written by the
+``ringstudy`` stage) comes from sessions of inv_4's two sites at 10 kOhm,
+which the characterise stage runs beside the others. These sessions time the
+site whatever its DC check gives, because inv_4 ``X0_gd`` ends at 9.01 kOhm and
+10 kOhm lies just above it. The library belongs to no ageing corner and is
+never released.
+
+Two tests time the 3-stage ring from the fresh and from the older aged
+library by hand with ``pidra/table.py`` at the slews that OpenSTA settled on
+and the pin capacitance of A, and hold each path delay within 0.01 ps.

@@ -12,7 +12,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pidra")
     parser.add_argument("stage", choices=["netlist", "i0", "corners", "characterise", "sample",
                                           "endoflife", "libraries", "envelope", "derate",
-                                          "gridcheck", "release"])
+                                          "ringstudy", "gridcheck", "release"])
     parser.add_argument("--cells", nargs="*", help="cells to run (default: every cell)")
     parser.add_argument("--sites", nargs="*", help="characterise only these sites of the cells")
     parser.add_argument("--corners", nargs="*",
@@ -58,6 +58,10 @@ def main(argv=None):
         elif args.stage == "envelope":
             from . import envelope
             for path in envelope.stage(build, args.scope):
+                print(f"wrote {path}")
+        elif args.stage == "ringstudy":
+            from . import ringstudy
+            for path in ringstudy.stage(build):
                 print(f"wrote {path}")
         elif args.stage == "derate":
             from . import derate

@@ -159,6 +159,10 @@ def _run_job(job):
 
 def characterise(build, cells=None, fresh=None, aged=None, scope="sample", sites=None, corners=None):
     todo = jobs(build, cells, fresh, aged, scope, sites, corners)
+    if cells is None and sites is None and corners is None and scope == "sample":
+        # the ring study's sessions fill the cores that the longest sessions leave
+        from . import ringstudy
+        todo += ringstudy.jobs(build)
     if not todo:
         raise FlowError("no session to run")
     with multiprocessing.get_context("spawn").Pool(min(workers(), len(todo)), maxtasksperchild=1) as pool:
@@ -336,11 +340,22 @@ BENCHES = {
                 "early_arcs": "early_error_ratio", "envelope_points": "points"}),
               ("derate", "derate_check", "",
                {"derate_error": "derate_error_ratio", "derate_bound": "derate_bound_miss_ps",
-                "derate_points": "derate_points"})],
+                "derate_points": "derate_points"}),
+              ("ring", "ring", "",
+               {"ring_error": "ring_error_ratio", "ring_sdf": "ring_sdf_ratio", "ring_cases": "ring_cases"})],
     "early": [("early", "envelope_bench", "--early",
                {"early_arcs": "early_error_ratio", "early_points": "points"})],
 }
 BENCH_ROWS = BENCHES["aged"][0][3]
+# benches that judge some cells only, by bench prefix; the others judge every working cell
+BENCH_CELLS = {"ring": {"sky130_fd_sc_hd__inv_4"}}
+# least value of each count row, by row prefix; ratio rows have max 1
+ROW_LEAST = {"envelope_points": 8, "early_points": 8, "derate_points": 1, "ring_cases": 12}
+
+
+def judged_by(prefix, cell):
+    """Whether the bench of that prefix judges the cell where it works."""
+    return prefix not in BENCH_CELLS or cell in BENCH_CELLS[prefix]
 
 
 def bench_errors(configuration, path, working, kind="aged"):
@@ -353,6 +368,8 @@ def bench_errors(configuration, path, working, kind="aged"):
     for cell in working:
         short = cell.split("__")[-1]
         for number, (prefix, module, option, figures) in enumerate(BENCHES[kind]):
+            if not judged_by(prefix, cell):
+                continue
             bench = f"{prefix}_{short}"
             expected_benches.add(bench)
             if number == 0 and cells.get(cell, {}).get("bench") != bench:

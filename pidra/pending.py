@@ -8,6 +8,8 @@ from pathlib import Path
 # signoff checks and project checks that judge accuracy
 SIGNOFF_GATES = {"arcs", "reference"}
 OWN_GATES = {"envelope", "disable", "ring", "path", "derate", "interpolation", "kit_median"}
+# [[spec]] rows of the own benches that judge accuracy, by row prefix
+SPEC_GATES = ("envelope_", "site_arcs", "site_leakage", "early_", "derate_", "disable_", "ring_")
 NOT_BUILT = "not built"
 
 _ROW = re.compile(r"^(\S+)\s+(\S.*)$")
@@ -44,7 +46,7 @@ def gate_rows(rows):
         check = parts[1]
         if parts[0].startswith("sky130_"):
             item = parts[2] if len(parts) > 2 else ""
-            if check in SIGNOFF_GATES or (check == "spec" and "envelope" in item):
+            if check in SIGNOFF_GATES or (check == "spec" and item.startswith(SPEC_GATES)):
                 found.append((number, key, "signoff's accuracy checks cannot be pending"))
         elif check in OWN_GATES and not reason.startswith(NOT_BUILT):
             found.append((number, key, "a built accuracy check cannot be pending"))

@@ -30,7 +30,8 @@ FIGURE        = re.compile(r"^(\w+) = (\S+)$")
 # bench rows of each cell, as the report names them
 BENCH_FIGURES = (("aged arcs", "envelope_arcs"), ("site arcs", "site_arcs"),
                  ("aged leakage", "envelope_leakage"), ("site leakage", "site_leakage"),
-                 ("early arcs", "early_arcs"), ("derate", "derate_error"), ("derate bound", "derate_bound"))
+                 ("early arcs", "early_arcs"), ("derate", "derate_error"), ("derate bound", "derate_bound"),
+                 ("ring", "ring_error"))
 
 CAPACITANCE_DIFFERS = ("a site cell's pin capacitance leaves out the charge that its breakdown "
                        "resistor conducts over the edge, which charge over swing counts")
@@ -40,7 +41,8 @@ EARLY_REASON = ("each delay and slew entry is the smallest over the fresh cell a
                 "no single netlist reproduces it; the envelope bench runs the fresh cell and every site and "
                 "takes its own smallest")
 BENCH_OPTIONS = {"envelope_bench": "--libraries {here}",
-                 "derate_check": "--libraries {here} --fresh {fresh} --derates {here}"}
+                 "derate_check": "--libraries {here} --fresh {fresh} --derates {here}",
+                 "ring": "--libraries {here} --fresh {fresh} --netlists {here}/netlists"}
 
 
 class ReleaseError(flow.FlowError):
@@ -372,18 +374,18 @@ def bench_lines(cells, kind, reason, here, fresh):
         lines += ["", "[[cell]]", f'name    = "{cell}"', f'netlist = "build/netlists/{cell}.sp"',
                   f'bench   = "{benches[0][0]}_{cell.split("__")[-1]}"', f'reason  = "{reason}"']
     for prefix, module, option, _ in benches:
-        for cell in cells:
+        for cell in [cell for cell in cells if flow.judged_by(prefix, cell)]:
             where = BENCH_OPTIONS[module].format(here=here, fresh=fresh)
             lines += ["", "[[bench]]", f'name    = "{prefix}_{cell.split("__")[-1]}"',
                       f'command = ".venv/bin/python -m pidra.checks.{module} --cell {cell} '
                       f'--limits {LIMITS} {where}{" " + option if option else ""}"',
                       f'cell    = "{cell}"']
     for prefix, _, _, figures in benches:
-        for cell in cells:
+        for cell in [cell for cell in cells if flow.judged_by(prefix, cell)]:
             short = cell.split("__")[-1]
             for row, figure in figures.items():
-                if figure.endswith("points"):
-                    bound = "min    = 1" if row == "derate_points" else "min    = 8"
+                if row in flow.ROW_LEAST:
+                    bound = f"min    = {flow.ROW_LEAST[row]}"
                 elif figure.endswith("_ps"):
                     bound = f"max    = {floor_ps:g}"
                 else:
@@ -663,12 +665,13 @@ def report_text(run, written, empty, reasons, pending=()):
     lines += ["", "## Corners written", "",
               "Each written corner was judged by signoff run whole on its two generated configurations, "
               "of the site and aged libraries and of the early library. The bench figures are the "
-              "envelope and derate benches' worst errors as a share of their bound (at most 1), and the "
-              "derate bound's worst miss in ps (at most 2), read from that corner's signoff report of "
+              "envelope and derate benches' and the ring check's worst errors as a share of their bound "
+              "(at most 1; the ring check judges inv_4 alone), and the derate bound's worst miss in ps "
+              "(at most 2), read from that corner's signoff report of "
               "the aged configuration.", "",
               "| corner | R | signoff | early signoff | cell | aged arcs | site arcs | aged leakage | "
-              "site leakage | early arcs | derate | derate bound (ps) | points |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "site leakage | early arcs | derate | derate bound (ps) | ring | points |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for item in written:
         corner = item["corner"]
         figures = item.get("signoff", {}).get("figures", {})

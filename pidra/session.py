@@ -35,6 +35,9 @@ class Job:
     record: Path
     site: dict | None = None    # row of sites.csv
     runs: list = field(default_factory=list)    # (simulation, resistance, timed)
+    # a study session times each run whatever its DC check, for the ring
+    # study's site library only; no corner's library is written from it
+    study: bool = False
 
     @property
     def name(self):
@@ -816,7 +819,7 @@ def run(job):
             entry["dc"] = dc_check(bench, dc["rail_share"], dc["release_share"], reference_drive)
             entry["works"] = all(row["works"] for row in entry["dc"])
             entry["leakage"] = leakage(bench, dc["leakage_gmin"], dc["transient_gmin"])
-            if entry["works"] and timed:
+            if timed and (entry["works"] or job.study):
                 entry["arcs"], entry["capacitance"], entry["input_energy"] = characterise_arcs(bench, job.site, resistance)
             record["runs"].append(entry)
     finally:

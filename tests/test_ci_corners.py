@@ -43,6 +43,8 @@ def configuration(tmp_path, aged, sites, benches=None, dropped=(), kind="aged"):
     text += "".join(f'\n[[cell]]\nname = "{name}"\nbench = "{first}_{name}"\n' for name in aged)
     for name in aged if benches is None else benches:
         for prefix, module, option, figures in flow.BENCHES[kind]:
+            if not flow.judged_by(prefix, name):
+                continue
             text += (f'\n[[bench]]\nname = "{prefix}_{name}"\ncell = "{name}"\n'
                      f'command = "python -m pidra.checks.{module} --cell {name} --limits x.toml'
                      f'{" " + option if option else ""}"\n')

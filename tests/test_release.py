@@ -294,7 +294,15 @@ def test_generated_configuration_follows_the_dc_runs(tmp_path):
     assert all(entry.startswith(rel._relative(folder)) for entry in configuration["corner"][0]["lib"])
     assert all(f"--libraries {rel._relative(folder)}" in bench["command"] for bench in configuration["bench"])
     assert all(f"--fresh {fresh}" in bench["command"] for bench in configuration["bench"]
-               if "derate_check" in bench["command"])
+               if "derate_check" in bench["command"] or "checks.ring" in bench["command"])
+    # the ring check judges inv_4 alone, with the corner's site netlists
+    rings = [bench for bench in configuration["bench"] if bench["name"].startswith("ring_")]
+    assert [bench["name"] for bench in rings] == ["ring_inv_4"]
+    assert f"--netlists {rel._relative(folder)}/netlists" in rings[0]["command"]
+    bounds = {row["name"]: (row.get("min"), row.get("max")) for row in configuration["spec"]}
+    assert bounds["ring_error_inv_4"] == (None, 1) and bounds["ring_sdf_inv_4"] == (None, 1)
+    assert bounds["ring_cases_inv_4"] == (12, None)
+    assert not any(row.startswith("ring_") and not row.endswith("inv_4") for row in bounds)
 
     # a working cell left out, and an ended cell listed, are each named
     path.write_text(rel.configuration(corner(name), [INV], rows, folder, METHOD, fresh))
@@ -444,14 +452,15 @@ def test_report_row_against_its_signoff_figures():
     figures = {"spec.envelope_arcs_inv_4": 0.4891985, "spec.site_arcs_inv_4": 0.4952952,
                "spec.envelope_leakage_inv_4": 8.513681e-06, "spec.site_leakage_inv_4": 1.25e-3,
                "spec.early_arcs_inv_4": 0.4952952, "spec.derate_error_inv_4": 4.07e-3,
-               "spec.derate_bound_inv_4": 0.0, "spec.envelope_points_inv_4": 10.0}
+               "spec.derate_bound_inv_4": 0.0, "spec.ring_error_inv_4": 0.6530994,
+               "spec.envelope_points_inv_4": 10.0}
     written = [{"corner": row, "cells": [INV], "ended": {MUX: {"X6_gd": failing(dc_rows(False))}},
                 "signoff": {"verdict": "PASS", "passed": True, "figures": figures},
                 "signoff_early": {"verdict": "PASS", "passed": True, "figures": {}},
                 "derate_left_out": [("sky130_fd_sc_hd__inv_4:rise:early", "misses by 4.6 ps")]}]
     text = rel.report_text(RUN, written, [], [])
     assert ("| tt_025C_1v80_gr6p4_9p5y | 67.9 kOhm | PASS | PASS | inv_4 | 0.489 | 0.495 | 8.5e-06 | 0.001 "
-            "| 0.495 | 0.004 | 0.00 | 10 |") in text
+            "| 0.495 | 0.004 | 0.00 | 0.653 | 10 |") in text
     assert "| tt_025C_1v80_gr6p4_9p5y | sky130_fd_sc_hd__inv_4:rise:early | misses by 4.6 ps |" in text
     assert "| tt_025C_1v80_gr6p4_9p5y | mux2i_1: X6_gd (A) |" in text
     assert "Outcome: released." in text

@@ -1,0 +1,3 @@
+* Test case of pidra/checks/ring.py, written here: a header that holds no model,
+* for rings of resistors alone.
+.temp 25

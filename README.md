@@ -12,7 +12,7 @@ Two commands serve a fresh machine, from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: netlists, I0, corners, the DC scan of all 29 sites, the five cells fresh and with every site at the two CI corners (all five at the sample corner, the three that still work half a year later), the end-of-life table, the fresh, site, aged and early libraries with their site maps, and the derate files |
+| `make` | the main job: netlists, I0, corners, the DC scan of all 29 sites, the five cells fresh and with every site at the two CI corners (all five at the sample corner, the three that still work half a year later), the end-of-life table, the fresh, site, aged and early libraries with their site maps, the derate files, and inv_4's site library at the ring study's 10 kOhm |
 | `make check` | the test command, which `.ci/run` calls: the main job and the pytest suite, on one worker a core |
 
 `make` creates `.venv` and installs the Python packages that the project imports
@@ -22,7 +22,8 @@ name, and none is substituted. The packages are installed only when `.venv` is
 created, so a `.venv` made before pytest-xdist joined them must be removed
 once. Stages can be run alone as `.venv/bin/python -m pidra STAGE`, where
 STAGE is one of `netlist`, `i0`, `corners`, `characterise`, `sample`,
-`endoflife`, `libraries`, `envelope`, `derate`, `gridcheck` and `release`.
+`endoflife`, `libraries`, `envelope`, `derate`, `ringstudy`, `gridcheck` and
+`release`.
 Each stage reads only what an earlier stage wrote under `build/`,
 and prints its wall time. `make site CELL=... SITE=... CORNER=...` reruns one
 site at one corner and the libraries (method section 4). `make bench` runs the
@@ -37,7 +38,7 @@ The project needs these tools on PATH, as the machine image provides them.
 |---|---|
 | ngspice 45 with libngspice | every simulation |
 | `signoff` | the project's sign-off of both libraries |
-| OpenSTA (`sta`) and Yosys | read the libraries inside signoff; `sta` also times the derate files (`sta/derate.tcl`), reads each aged and early library together, and looks up one table in `tests/test_table.py` |
+| OpenSTA (`sta`) and Yosys | read the libraries inside signoff; `sta` also times the derate files (`sta/derate.tcl`) and the inv_4 rings (`sta/ring.tcl`), reads each aged and early library together, and looks up one table in `tests/test_table.py` |
 | `$PDK_ROOT/sky130A` | kit SPICE, LEF and Liberty, and the combined device models |
 
 Signoff is run on `signoff/sky130_fresh.toml`, `signoff/sky130_aged.toml`,
@@ -46,8 +47,9 @@ Signoff is run on `signoff/sky130_fresh.toml`, `signoff/sky130_aged.toml`,
 test command. Only its last line, SIGNOFF PASS, is signed off. In
 `sky130_aged` it simulates the 29 site cells and runs the project's envelope
 bench once for each of the five cells, which judges the aged cells, every
-site cell and the early tables, and the derate check of each cell, and it
-plants the `fastest_site` fault in a copy of the project. In
+site cell and the early tables, the derate check of each cell and the ring
+check of inv_4, and it plants the `fastest_site` fault in a copy of the
+project. In `sky130_fresh` it runs the disable bench and the fresh rings. In
 `sky130_aged_older` it does the same for the three cells that still work at
 the second CI corner and their 12 site cells, and plants the `growth_sign` and
 `gd_for_gs` faults. The early library holds the aged cells under their kit
