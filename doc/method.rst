@@ -519,9 +519,10 @@ The configuration is named ``sky130_aged-CORNER``, a variant of
 ``sky130_aged``, so each corner has a signoff folder of its own and the CI
 configuration's folder is left alone. It includes the locked
 ``signoff/sky130_aged.limits.toml``, lists the site cells of the working cells
-and then the working cells, and judges each aged cell by the envelope bench
-with ``--libraries`` naming the corner's folder, under the same five
-``[[spec]]`` rows per cell as the CI configurations. Before signoff runs, the
+and then the working cells. It judges each aged cell by the envelope bench
+and the derate check, and inv_4 by the ring check as well, with
+``--libraries`` naming the corner's folder and under the same ``[[spec]]``
+rows as the CI configurations. Before signoff runs, the
 file is held to the release's own DC results by the check that holds the CI
 configurations to theirs. Signoff is run whole on each corner in turn, and its
 verdict is its last line. The aged energy check runs at every corner where

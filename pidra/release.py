@@ -40,8 +40,8 @@ AGED_REASON = ("each table entry is the largest over the cell's breakdown sites,
 EARLY_REASON = ("each delay and slew entry is the smallest over the fresh cell and its breakdown sites, so "
                 "no single netlist reproduces it; the envelope bench runs the fresh cell and every site and "
                 "takes its own smallest")
-BENCH_OPTIONS = {"envelope_bench": "--libraries {here}",
-                 "derate_check": "--libraries {here} --fresh {fresh} --derates {here}",
+BENCH_OPTIONS = {"envelope_bench": "--limits {limits} --libraries {here}",
+                 "derate_check": "--limits {limits} --libraries {here} --fresh {fresh} --derates {here}",
                  "ring": "--libraries {here} --fresh {fresh} --netlists {here}/netlists"}
 
 
@@ -375,10 +375,10 @@ def bench_lines(cells, kind, reason, here, fresh):
                   f'bench   = "{benches[0][0]}_{cell.split("__")[-1]}"', f'reason  = "{reason}"']
     for prefix, module, option, _ in benches:
         for cell in [cell for cell in cells if flow.judged_by(prefix, cell)]:
-            where = BENCH_OPTIONS[module].format(here=here, fresh=fresh)
+            where = BENCH_OPTIONS[module].format(limits=LIMITS, here=here, fresh=fresh)
             lines += ["", "[[bench]]", f'name    = "{prefix}_{cell.split("__")[-1]}"',
                       f'command = ".venv/bin/python -m pidra.checks.{module} --cell {cell} '
-                      f'--limits {LIMITS} {where}{" " + option if option else ""}"',
+                      f'{where}{" " + option if option else ""}"',
                       f'cell    = "{cell}"']
     for prefix, _, _, figures in benches:
         for cell in [cell for cell in cells if flow.judged_by(prefix, cell)]:

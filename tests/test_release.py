@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_release.py : release sessions, configurations, rule and report
 # ----------------------------------------------------------------------------
+import importlib
 import json
 import os
 import re
@@ -303,6 +304,17 @@ def test_generated_configuration_follows_the_dc_runs(tmp_path):
     assert bounds["ring_error_inv_4"] == (None, 1) and bounds["ring_sdf_inv_4"] == (None, 1)
     assert bounds["ring_cases_inv_4"] == (12, None)
     assert not any(row.startswith("ring_") and not row.endswith("inv_4") for row in bounds)
+
+    # every bench command is one that its module's options accept; without
+    # signoff's environment each then stops on the first variable it lacks
+    for bench in configuration["bench"] + tomllib.loads(early.read_text())["bench"]:
+        words = bench["command"].split()
+        assert words[:2] == [".venv/bin/python", "-m"]
+        module = importlib.import_module(words[2])
+        try:
+            assert module.main(words[3:]) == 1, bench["command"]
+        except SystemExit as error:
+            pytest.fail(f"{bench['command']}: its options were refused ({error.code})")
 
     # a working cell left out, and an ended cell listed, are each named
     path.write_text(rel.configuration(corner(name), [INV], rows, folder, METHOD, fresh))

@@ -1,19 +1,8 @@
 # ----------------------------------------------------------------------------
 # ring.py : inv_4 rings, the period timed by OpenSTA against ngspice
 # ----------------------------------------------------------------------------
-# The ring check of architecture section 7. ngspice simulates each closed ring
-# from the project's netlists; OpenSTA times the same ring opened at the first
-# stage's input, with one more stage as the load of the last output, the input
-# slew iterated to the last stage's output slew. Cases at an aged corner:
-#   fresh  no site                              fresh library
-#   aged   one site in every stage, each site,  aged library in every stage,
-#          the longest period kept              and aged -max with early -min
-#   site   stage 1 broken, each site            stage 1 (and the load stage,
-#                                               which stands for it) from the
-#                                               site library, the others fresh
-# At the fresh corner the fresh case, and the study case: the site case at the
-# ring study's resistance, from the study's own site library, reported beside
-# the study's table 1 and not gated.
+# The cases and figures are those of method section 15. The study case is
+# reported beside the ring study's table 1 and gates nothing.
 import argparse
 import concurrent.futures
 import json
@@ -47,7 +36,6 @@ STA_FAULTS      = re.compile(r"warning|error", re.IGNORECASE)
 STA_DONE        = "ring.tcl done"
 LOG_FAULTS      = re.compile(r"error|abort|too small|singular|not converge", re.IGNORECASE)
 DONE_MARK       = "ring deck done"
-CASES           = ("fresh", "aged", "site", "study")
 GATED           = ("fresh", "aged", "site")
 
 

@@ -255,6 +255,15 @@ cores). On that machine two cores did not finish the characterisation within
 46 minutes (26 of its 34 sessions), so `.ci/run` does not end within the 60
 minutes there, and the unmet list holds the figure (`pidra:ci_two_cores`).
 
+The ring check (section 4.3) added its benches and the ring study's two
+sessions. The `.ci/run` of a clean clone of commit 43a4b64 on 2026-12-21, on
+eight cores, took 1,315 s: `make check` 938 s (characterisation 768 s with
+the two study sessions of 302 transients each, pytest 110 s with 700 passed
+and 3 listed misses), and signoff 37 s (`sky130_fresh`), 171 s
+(`sky130_aged`), 162 s (`sky130_aged_older`), 4 s and 2 s. The ring benches
+ran from 9 s (fresh corner) to 103 s (sample corner) beside the other benches
+of their configuration.
+
 The characterisation sessions of the two-core run of commit ddb5a2d are listed
 in the following table, from `build/records/CELL/*.json`. The sites of inv_4, nand3_1 and buf_8
 run the fresh cell's transients once at each CI corner, and those of mux2i_1
@@ -365,6 +374,77 @@ compared at 3.02 fF (design review K3). No late-derated delay lay below the
 aged table, and no early-derated one above the early table, at any grid point
 where the fresh delay is at least 20 ps (393 to 1,320 comparisons a cell, one
 for each grid point, input edge and written factor).
+
+### 4.3 Rings
+
+Rings of 3, 5 and 7 inv_4 stages are timed by OpenSTA from the fresh, aged,
+early and site libraries and simulated closed in ngspice (method section 15).
+The bound is 10% of the simulated period. The rings of the `.ci/run` of a
+clean clone of commit 43a4b64 on 2026-12-21 (eight cores) are listed in the
+following table, from the `ring.json` that each configuration's ring bench
+wrote. The error is the timed period against the simulated one as a share of
+10%, the SDF column is the period read back from the six-digit SDF file less
+the library's own, and the last column gives the aged ring read with the aged
+library as `-max` and the early library as `-min`. The fresh rings of the aged
+configurations equal the fresh corner's.
+
+| corner | case | site | stages | ngspice (ps) | OpenSTA (ps) | error | SDF (ps) | max / min (ps) |
+|---|---|---|---|---|---|---|---|---|
+| fresh | fresh | - | 3 | 152.27 | 159.41 | 0.469 | 0.0001 | - |
+| fresh | fresh | - | 5 | 264.31 | 265.69 | 0.052 | 0.0001 | - |
+| fresh | fresh | - | 7 | 370.68 | 371.97 | 0.035 | 0.0002 | - |
+| 9 y | aged | X0_gs (longest) | 3 | 151.96 | 160.07 | 0.534 | 0.0000 | 160.07 / 158.65 |
+| 9 y | one site | X0_gs | 3 | 152.17 | 159.41 | 0.476 | 0.0001 | - |
+| 9 y | one site | X0_gd | 3 | 151.48 | 159.37 | 0.521 | 0.0005 | - |
+| 9 y | aged | X0_gs (longest) | 5 | 263.91 | 266.78 | 0.109 | 0.0001 | 266.78 / 264.41 |
+| 9 y | one site | X0_gs | 5 | 264.24 | 265.69 | 0.055 | 0.0002 | - |
+| 9 y | one site | X0_gd | 5 | 263.46 | 265.65 | 0.083 | 0.0004 | - |
+| 9 y | aged | X0_gs (longest) | 7 | 370.13 | 373.49 | 0.091 | 0.0001 | 373.49 / 370.17 |
+| 9 y | one site | X0_gs | 7 | 370.61 | 371.97 | 0.037 | 0.0002 | - |
+| 9 y | one site | X0_gd | 7 | 369.83 | 371.93 | 0.057 | 0.0004 | - |
+| 9.5 y | aged | X0_gs (longest) | 3 | 151.39 | 161.28 | 0.653 | 0.0018 | 161.28 / 157.32 |
+| 9.5 y | one site | X0_gs | 3 | 152.01 | 159.41 | 0.487 | 0.0002 | - |
+| 9.5 y | one site | X0_gd | 3 | 150.17 | 159.33 | 0.610 | 0.0002 | - |
+| 9.5 y | aged | X0_gs (longest) | 5 | 263.19 | 268.80 | 0.213 | 0.0031 | 268.80 / 262.20 |
+| 9.5 y | one site | X0_gs | 5 | 264.13 | 265.69 | 0.059 | 0.0002 | - |
+| 9.5 y | one site | X0_gd | 5 | 262.07 | 265.60 | 0.135 | 0.0002 | - |
+| 9.5 y | aged | X0_gs (longest) | 7 | 369.15 | 376.32 | 0.194 | 0.0043 | 376.32 / 367.09 |
+| 9.5 y | one site | X0_gs | 7 | 370.50 | 371.97 | 0.040 | 0.0003 | - |
+| 9.5 y | one site | X0_gd | 7 | 368.45 | 371.88 | 0.093 | 0.0003 | - |
+
+Every ring lies within 0.653 of the bound, and the 3-stage rings come
+closest. The opened ring starts from an ideal ramp and each stage drives one
+pin capacitance, so the timed 3-stage fresh ring reads 4.7% long, against
+0.5% and 0.4% at 5 and 7 stages. With one site in every stage, X0_gs gives
+the longer ring at both corners, while X0_gd runs faster than fresh (145.79,
+252.78 and 354.60 ps at 9.5 years). The early library's `-min` period lies
+above those X0_gd rings (157.32, 262.20 and 367.09 ps), so it does not bound
+them. Both sites of inv_4 have pin A as their gate, where Rsbd also loads the
+stage that drives the pin, and a site cell timed under an ideal input ramp
+cannot show that load. The load sites of the input-pin rule are meant to time
+it and are not built yet (`pidra:input_pin_sites` on the unmet list). The
+`-min` period is reported and not gated.
+
+The study case times one X0_gd or X0_gs stage at 10 kOhm from a site library
+written for it, beside the ring-oscillator study's table 1 (Analysis of
+Performance Degradation of Integrated Circuits due to Transistor Aging Effects
+in Nano-Scale, section III), whose 90 nm rings put the gate-to-drain
+resistor in one inverter. The figures of the same run are listed in the
+following table. The study reports no perceptible change for gate-to-source
+breakdown.
+
+| stages | fresh (ps) | X0_gd at 10 kOhm (ps) | X0_gd, OpenSTA's change | X0_gs at 10 kOhm (ps) | study fresh (ps) | study gate-to-drain (ps) |
+|---|---|---|---|---|---|---|
+| 3 | 152.27 | 142.18 (-6.63%) | +0.33% | 151.78 (-0.32%) | 59 | 52 (-11.9%) |
+| 5 | 264.31 | 254.79 (-3.61%) | +0.20% | 264.50 (+0.07%) | 102 | 97 (-4.90%) |
+| 7 | 370.68 | 361.29 (-2.53%) | +0.14% | 370.92 (+0.06%) | 144 | 132 (-8.33%) |
+
+Both sets shorten the period with a gate-to-drain site, by less in sky130
+than in the study's 90 nm rings. OpenSTA from the site library moves the
+period by 0.3% at most, since the site cell is timed under an ideal input ramp
+in the same way, so the 3-stage study ring misses the 10% bound (12.5%). The study
+case is not gated, and inv_4 has ended at 10 kOhm by the DC check: its X0_gd
+site holds 1.61 V for a 1 there, short of the 1.62 V that the check asks.
 
 ## 5. Benchmarks
 
