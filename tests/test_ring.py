@@ -88,6 +88,11 @@ def test_sdf_read_back_times_every_arc_from_the_file(tmp_path):
     assert cut.read_text() != text
     missing = ring.run_sta(tmp_path, "cut", ["ringinv"] * 4, libraries=[HAND], sdf_read=cut)["sdf"]
     assert abs(missing.period - timed["max"].period) > 10e-12
+    # a warning of read_sdf fails the run
+    stranger = tmp_path / "stranger.sdf"
+    stranger.write_text(text.replace("(INSTANCE u2)", "(INSTANCE u9)"))
+    with pytest.raises(BenchError, match="(?i)warning"):
+        ring.run_sta(tmp_path, "stranger", ["ringinv"] * 4, libraries=[HAND], sdf_read=stranger)
 
 
 # ---------------------------------------------------------------- results file
