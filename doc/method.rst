@@ -535,7 +535,8 @@ and its corners, and it stands on the unmet list as
 before its first session when a pair has no such row. A corner whose every
 working cell is left out is not written either, and the report says so. The
 first release run left out ebufn_2 at 512 kOhm and buf_8 at 24.7 and
-9.01 kOhm (README section 4.1).
+9.01 kOhm, and the ring check left out inv_4 at 24.7 kOhm (README section
+4.1).
 
 The early configuration ``sky130_early-CORNER`` lists the early library alone
 and judges each cell by the envelope bench with ``--early``, and it is run after
@@ -743,9 +744,9 @@ figure                 definition
 The study's site library (``build/study/ring_study.lib``, written by the
 ``ringstudy`` stage) comes from sessions of inv_4's two sites at 10 kOhm,
 which the characterise stage runs beside the others. These sessions time the
-site whatever its DC check gives, because inv_4 ``X0_gd`` ends at 9.01 kOhm and
-10 kOhm lies just above it. The library belongs to no ageing corner and is
-never released.
+site whatever its DC check gives, because inv_4 ``X0_gd`` fails that check at
+10 kOhm (1.61 V for a 1, where 1.62 V is asked). The library belongs to no
+ageing corner and is never released.
 
 Two tests time the 3-stage ring from the fresh and from the older aged
 library by hand with ``pidra/table.py`` at the slews that OpenSTA settled on

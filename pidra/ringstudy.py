@@ -8,8 +8,8 @@
 # library written here at that resistance. The library serves the comparison
 # only: it belongs to no ageing corner, and no released library is written
 # from it. Each site is timed whatever its DC check says, since the study's
-# resistance may lie past a cell's end of life (inv_4 X0_gd ends at 9.01 kOhm
-# by the DC scan, and 10 kOhm lies close to that).
+# resistance may lie past a cell's end of life (inv_4 X0_gd fails the check at
+# 10 kOhm).
 import json
 from pathlib import Path
 

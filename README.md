@@ -262,7 +262,11 @@ the two study sessions of 302 transients each, pytest 110 s with 700 passed
 and 3 listed misses), and signoff 37 s (`sky130_fresh`), 171 s
 (`sky130_aged`), 162 s (`sky130_aged_older`), 4 s and 2 s. The ring benches
 ran from 9 s (fresh corner) to 103 s (sample corner) beside the other benches
-of their configuration.
+of their configuration. Run alone on two cores of the same build (pinned with
+`taskset`, the machine otherwise idle), the three ring benches took 15, 28 and
+25 s. The two study sessions took 40 and 43 s each in the eight-core run, so
+they add about 40 s to a two-core characterisation; a two-core `.ci/run` was
+not made for this build.
 
 The characterisation sessions of the two-core run of commit ddb5a2d are listed
 in the following table, from `build/records/CELL/*.json`. The sites of inv_4, nand3_1 and buf_8
@@ -301,8 +305,21 @@ passed; the run was not released, because the unmet list holds 27 rows and 36
 derate factors were left out across the corners: at 512 kOhm the early
 factors of a rising input of mux2i_1 and buf_8, at 186 and 67.9 kOhm the
 factors left out at the CI corners (section 4.2), and at 24.7 kOhm the early
-factor of a rising input of inv_4. None was left out at 1.40 MOhm. Its report is `doc/release.md`. The outcome per resistance is
-listed in the following table.
+factor of a rising input of inv_4. None was left out at 1.40 MOhm.
+
+A fourth run (commit 04896db, 2026-12-21, eight sessions at a time on a copy
+of the CI build of commit 43a4b64) added the ring check to every corner where
+inv_4 works (section 4.3). It simulated the same 29 timed sessions and took
+53.0 minutes. The ring check passed at 1.40 MOhm to 67.9 kOhm, at 0.478 to
+0.653 of its bound, and missed at the three 24.7 kOhm corners, where the
+3-stage aged ring timed 164.86 ps from the aged library against 149.70 ps in
+ngspice (1.013 of the bound). inv_4 is therefore left out of those corners.
+A fifth run (commit f440d85), which simulated no session and took 8.1
+minutes, wrote the 12 corners from 1.40 MOhm to 67.9 kOhm, and both generated
+configurations of each said SIGNOFF PASS. It was not released, because the
+unmet list holds 30 rows and 34 derate factors are left out across the
+corners. Its report is `doc/release.md`. The outcome per resistance is listed
+in the following table.
 
 | R | corners (years at 1.6e-8, 3.2e-8, 6.4e-8) | cells written | ended by the DC check | left out for a miss |
 |---|---|---|---|---|
@@ -310,14 +327,15 @@ listed in the following table.
 | 512 kOhm | 34, 17, 8.5 | inv_4, nand3_1, mux2i_1, buf_8 | none | ebufn_2 |
 | 186 kOhm | 36, 18, 9 | all five | none | none |
 | 67.9 kOhm | 38, 19, 9.5 | inv_4, nand3_1, buf_8 | mux2i_1, ebufn_2 | none |
-| 24.7 kOhm | 40, 20, 10 | inv_4 | nand3_1, mux2i_1, ebufn_2 | buf_8 |
+| 24.7 kOhm | 40, 20, 10 | none, not written | nand3_1, mux2i_1, ebufn_2 | inv_4, buf_8 |
 | 9.01 kOhm | 42, 21, 10.5 | none, not written | inv_4, nand3_1, mux2i_1, ebufn_2 | buf_8 |
 | 3.28 kOhm and below | 44 to 48, 22 to 24, 11 to 12 | none, not written | all five | none |
 
 Each cell left out for a miss stands on the unmet list with its measured
 error. ebufn_2 at 512 kOhm and buf_8 at 24.7 kOhm miss signoff's factor of
-1.35 on one pin's rise plus fall energy (1.51 and 1.38), and buf_8 at
-9.01 kOhm also misses the envelope bench on delay and slew. No release is cut
+1.35 on one pin's rise plus fall energy (1.51 and 1.38), buf_8 at 9.01 kOhm
+also misses the envelope bench on delay and slew, and inv_4 at 24.7 kOhm
+misses the ring check. No release is cut
 while the list holds a row.
 
 ### 4.2 Early library and derate summary
@@ -383,8 +401,8 @@ The bound is 10% of the simulated period. The rings of the `.ci/run` of a
 clean clone of commit 43a4b64 on 2026-12-21 (eight cores) are listed in the
 following table, from the `ring.json` that each configuration's ring bench
 wrote. The error is the timed period against the simulated one as a share of
-10%, the SDF column is the period read back from the six-digit SDF file less
-the library's own, and the last column gives the aged ring read with the aged
+10%, the SDF column is how far the period read back from the six-digit SDF
+file lies from the library's own, and the last column gives the aged ring read with the aged
 library as `-max` and the early library as `-min`. The fresh rings of the aged
 configurations equal the fresh corner's.
 
@@ -413,9 +431,9 @@ configurations equal the fresh corner's.
 | 9.5 y | one site | X0_gd | 7 | 368.45 | 371.88 | 0.093 | 0.0003 | - |
 
 Every ring lies within 0.653 of the bound, and the 3-stage rings come
-closest. The opened ring starts from an ideal ramp and each stage drives one
-pin capacitance, so the timed 3-stage fresh ring reads 4.7% long, against
-0.5% and 0.4% at 5 and 7 stages. With one site in every stage, X0_gs gives
+closest. The timed 3-stage fresh ring reads 4.7% long, against 0.5% and 0.4%
+at 5 and 7 stages. No run traced the cause; the ideal ramp at the opened
+ring's input weighs most in the shortest ring. With one site in every stage, X0_gs gives
 the longer ring at both corners, while X0_gd runs faster than fresh (145.79,
 252.78 and 354.60 ps at 9.5 years). The early library's `-min` period lies
 above those X0_gd rings (157.32, 262.20 and 367.09 ps), so it does not bound
