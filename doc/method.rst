@@ -748,6 +748,7 @@ site whatever its DC check gives, because inv_4 ``X0_gd`` fails that check at
 10 kOhm (1.61 V for a 1, where 1.62 V is asked). The library belongs to no
 ageing corner and is never released.
 
-Two tests time the 3-stage ring from the fresh and from the older aged
-library by hand with ``pidra/table.py`` at the slews that OpenSTA settled on
-and the pin capacitance of A, and hold each path delay within 0.01 ps.
+Two tests recompute the 3-stage ring's path delays from the fresh and from
+the older aged library's tables with ``pidra/table.py``, at the slews that
+OpenSTA settled on and the pin capacitance of A, and hold each within
+0.01 ps of OpenSTA.

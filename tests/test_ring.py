@@ -22,7 +22,7 @@ INV = "sky130_fd_sc_hd__inv_4"
 LOAD = 0.005            # pF, pin A of both hand-made cells
 
 
-# ---------------------------------------------------------------- by hand
+# ---------------------------------------------------------------- linear-table library
 def hand(coefficients, slew):
     """One linear table of ring_inverter.lib at a slew in ns and the pin load."""
     a, b, c = coefficients
@@ -292,7 +292,7 @@ def chain_by_table(cell, start_edge, slew_ns, load_pf, stages):
 
 
 @pytest.mark.parametrize("library", ["tt_025C_1v80.lib", "tt_025C_1v80_gr6p4_9p5y.lib"])
-def test_timed_period_against_the_library_tables_by_hand(tmp_path, library):
+def test_timed_period_against_a_table_lookup_of_each_stage(tmp_path, library):
     path = kit.BUILD / "lib" / library
     if not path.is_file():
         pytest.fail(f"{path} is missing; make writes it before the tests run")

@@ -79,14 +79,15 @@ class Corner:
     name: str
     vdd: float
     temp: float
-    years: float
-    gr: float
+    years: float | None
+    gr: float | None
 
 
 
 
-def read_corner(environment):
-    """The corner as signoff hands it over in the environment."""
+def read_corner(environment, aged=True):
+    """The corner as signoff hands it over in the environment; a corner that is
+    not aged has no years or growth rate."""
     def need(name):
         value = environment.get(name, "").strip()
         if not value:
@@ -103,8 +104,8 @@ def read_corner(environment):
                   name=need("SIGNOFF_CORNER"),
                   vdd=to_number(need("SIGNOFF_VDD"), "SIGNOFF_VDD"),
                   temp=to_number(need("SIGNOFF_TEMP"), "SIGNOFF_TEMP"),
-                  years=to_number(need("SIGNOFF_YEARS"), "SIGNOFF_YEARS"),
-                  gr=to_number(need("SIGNOFF_GR"), "SIGNOFF_GR"))
+                  years=to_number(need("SIGNOFF_YEARS"), "SIGNOFF_YEARS") if aged else None,
+                  gr=to_number(need("SIGNOFF_GR"), "SIGNOFF_GR") if aged else None)
 
 
 

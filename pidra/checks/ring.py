@@ -16,8 +16,9 @@ from pathlib import Path
 
 import numpy as np
 
-from pidra.checks.reader import (BenchError, load_library, logical_lines, read_cell, read_netlist,
-                                 read_settings, read_sites, read_wave, report, to_number)
+from pidra.checks.envelope_bench import cores, read_corner
+from pidra.checks.reader import (BenchError, load_library, read_cell, read_netlist, read_settings,
+                                 read_sites, read_wave, report, site_subcircuit, to_number)
 from pidra.table import TableError
 
 # ---------------------------------------------------------------- settings
@@ -84,15 +85,6 @@ def rings(cell, sites, stages, cases):
 
 
 # ---------------------------------------------------------------- ngspice
-def subcircuit_ports(text, name, where):
-    """Ports of one .subckt of a netlist text."""
-    found = [line.split()[2:] for line in logical_lines(text)
-             if len(line.split()) > 1 and line.split()[0].lower() == ".subckt" and line.split()[1] == name]
-    if len(found) != 1:
-        raise BenchError(f"{where} defines subcircuit {name} {len(found)} times, not once")
-    return found[0]
-
-
 def stage_line(name, ports, subcircuit, supplies, node_in, node_out, where):
     """One stage instance: A from node_in, Y to node_out, each pg port at its rail."""
     nets = []
@@ -130,7 +122,10 @@ def write_deck(path, title, header, netlists, ring_list, supplies, vdd, stop, ma
         for stage, sub in enumerate(ring.subcircuits, 1):
             node_in = node(ring, stage)
             node_out = node(ring, stage % ring.stages + 1)
-            ports = subcircuit_ports(texts[sub], sub, netlists[sub])
+            try:
+                ports, _ = site_subcircuit(texts[sub], sub, sub, None, None, None)
+            except BenchError as error:
+                raise BenchError(f"{netlists[sub]}: {error}") from None
             lines.append(stage_line(f"x{node_in}", ports, sub, supplies, node_in, node_out, netlists[sub]))
             levels.append(f"v({node_in})={0.0 if stage % 2 else vdd!r}")
     text = DECK.read_text().format(title=title, header=header, netlists="\n".join(includes),
@@ -345,22 +340,6 @@ class Libraries:
     study: Path | None = None
 
 
-def read_environment(environment):
-    """Header, fresh netlist, folder, corner name, Vdd and temperature from signoff."""
-    def need(name):
-        value = environment.get(name, "").strip()
-        if not value:
-            raise BenchError(f"environment variable {name} is not set")
-        return value
-
-    header, netlist = Path(need("SIGNOFF_HEADER")).resolve(), Path(need("SIGNOFF_NETLIST")).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"no file at {path}")
-    return (header, netlist, Path(need("SIGNOFF_DIR")).resolve(), need("SIGNOFF_CORNER"),
-            to_number(need("SIGNOFF_VDD"), "SIGNOFF_VDD"), to_number(need("SIGNOFF_TEMP"), "SIGNOFF_TEMP"))
-
-
 def same_conditions(library, vdd, temp):
     """The library's thresholds give a period as the sum of two path delays, and
     its voltage and temperature are the corner's."""
@@ -377,7 +356,9 @@ def same_conditions(library, vdd, temp):
 
 def check(cell_name, environment, libraries, netlists, study_netlists, fresh_only, jobs, config=None):
     config = config or settings()
-    header, fresh_netlist, folder, corner, vdd, temp = read_environment(environment)
+    signoff = read_corner(environment, aged=False)
+    header, fresh_netlist, folder = signoff.header, signoff.netlist, signoff.folder
+    corner, vdd, temp = signoff.name, signoff.vdd, signoff.temp
 
     # the libraries, each holding the cells that its rings use
     fresh_library = load_library(libraries.fresh)
@@ -572,10 +553,9 @@ def main(argv=None):
         libraries = Libraries(fresh=Path(args.fresh), aged=folder / f"{corner}.lib",
                               early=folder / f"{corner}_early.lib", sites=folder / "sites" / f"{corner}.lib")
     netlists = Path(args.netlists) if args.netlists else Path("build/netlists/sites") / corner
-    cores = len(os.sched_getaffinity(0))
     try:
         result = check(args.cell, os.environ, libraries, netlists, study / "netlists", args.fresh_only,
-                       min(args.jobs or cores, cores))
+                       min(args.jobs or cores(), cores()))
     except (BenchError, TableError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
