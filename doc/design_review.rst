@@ -1018,3 +1018,139 @@ of the project's style guide. The findings are listed in the following table.
        the log.
      - ``config/checks.toml``; ``tests/test_ring.py``:
        ``test_a_deck_that_stops_short_fails``.
+
+10. Review of the load sites
+============================
+
+The load sites of the input-pin rule were reviewed twice. The architecture's
+amendment was reviewed before this build (findings H1 to H5, kept in the
+project's design review document, section 6), and each is answered here with
+the part of this build that covers it. The build plan (far-terminal classes
+from a switch-level evaluation, load-site netlists with ebufn_2's switch, the
+disable current and the leakage of a load-site cell) was then given, with the
+requirements, to one reviewer who had no part in it. The reviewer ran small
+ngspice decks on the kit's netlists (nand3_1 and inv_4 drivers and receivers
+at 186.4, 67.9, 24.7 and 9.01 kOhm, ebufn_2 load-site subcircuits with the
+switch, inv_4 leakage by port) and found L1 to L4. The reviewer's brief
+carried the registry rules and a shortened form of the project's style guide.
+The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - H1
+     - A disabled ebufn_2 Z tied through R to an ideal inverter of itself
+       has no operating point, and signoff's logic check of the site cell
+       would stop.
+     - high
+     - ``load_gd``'s far end is the finite-gain source
+       ``0.9 - 0.9*tanh(20*(v - 0.9))``, and in ebufn_2's load-site netlists
+       an ngspice switch driven by TE_B opens R while Z is disabled.
+     - ``tests/test_load_sites.py``:
+       ``test_three_state_switch_opens_the_load_while_disabled``,
+       ``test_load_site_of_a_three_state_output_opens_while_disabled``;
+       signoff's logic and arcs checks of the three ebufn_2 load-site cells in
+       ``sky130_aged`` (ebufn_2 has ended at the older corner).
+   * - H2
+     - mux2i_1 driving high against ``load_gd`` at 9.01 kOhm has no DC
+       solution with an ideal inverter, and the session would stop the
+       release on a cell that has simply ended.
+     - high
+     - The finite-gain inverter; the DC check reads the level and records
+       the cell as ended.
+     - ``tests/test_load_sites.py``:
+       ``test_mux2i_1_ends_cleanly_against_load_gd`` (levels 0.929 and
+       0.555 V).
+   * - H3
+     - A site's far terminal depends on the receiver's side state, and a
+       far terminal held high (nand3_1 ``X3_gd`` with B low) slows a falling
+       driver that ``load_gs`` and ``load_gd`` cannot bound.
+     - medium
+     - ``load_vdd``; a class per site and side state, derived by
+       ``pidra/sites.py`` and declared in ``config/sites.csv``. The third
+       chain belongs to the path check, not built yet (``pidra:path``).
+     - ``tests/test_sites.py``: ``test_declared_classes_match_the_derivation``
+       and the three tests of a class missing, extra or changed;
+       ``tests/test_load_sites_second.py`` (``load_vdd`` against nand3_1
+       ``X3_gd`` with B low).
+   * - H4
+     - ``load_gd``'s far end is stiffer than a weak receiver's output, so
+       the driver comes out fast behind a nand3_1 receiver.
+     - low
+     - The error is given per driver and receiving cell in the README.
+       The per-receiver table of the path check is not built yet
+       (``pidra:path``).
+     - ``tests/test_load_sites_second.py`` (nand3_1 driver, inv_4
+       receiver).
+   * - H5
+     - Load-site cells named ``CELL__load_gs`` would be missed by every
+       tool that finds site cells by ``__sbd_``.
+     - low
+     - Named ``CELL__sbd_load_gs``, ``CELL__sbd_load_vdd`` and
+       ``CELL__sbd_load_gd``.
+     - ``tests/test_ci_corners.py`` (each configuration's cell list against
+       the build's site list and DC records).
+   * - L1
+     - A stack node that floats with the pin low and passes the high level
+       with it high (nand3_1 ``X3_gs`` with C low, pattern Z then 1) was
+       classed as held high, so ``load_vdd`` stood for it on both edges. At
+       67.9 kOhm the rising driver output read 72.89 ps with ``load_vdd``
+       against 95.54 ps with the broken receiver (24% fast), and 48.89
+       against 98.64 ps at 24.7 kOhm.
+     - medium
+     - A class of its own, ``stack_high``, whose load site is ``load_gs``
+       for a rising driver output and ``load_vdd`` for a falling one (the
+       reviewer's runs: 95.98 ps against 95.54 ps rising, 85.02 ps against
+       82.48 ps falling). The ring times one cell a stage and refuses a
+       class whose two load sites differ; inv_4 has none.
+     - ``tests/test_sites.py``: ``test_far_class_of_nand3_1_sites``,
+       ``test_each_class_has_its_load_sites``; ``tests/test_ring.py``:
+       ``test_a_class_whose_load_sites_differ_by_edge_cannot_drive_a_ring``.
+   * - L2
+     - The floating class (nand3_1 ``X1_gs`` and ``X1_gd`` with A and C
+       low) takes no load site, and the fresh driver was off the broken
+       receiver by -1.41% (falling, 186.4 kOhm) to +1.34% (rising,
+       9.01 kOhm). The architecture names four classes, and this one and
+       ``stack_high`` are two more.
+     - low
+     - Kept, with the error stated in the method. The path check will time
+       such a side state when it is built.
+     - The reviewer's runs; no test of this build.
+   * - L3
+     - The plan worded the disable current of a load-site cell as the hold
+       current less the Rsbd current, which with ngspice's signs flips the
+       enabled current (-92.93 uA against 106.85 uA at 9.01 kOhm).
+     - low
+     - The session and the envelope bench add the Rsbd current to the hold
+       current, which gave the fresh cell's disable delay exactly in the
+       reviewer's runs at 9.01 and 186.4 kOhm.
+     - ``tests/test_load_sites.py``:
+       ``test_load_sites_leave_the_driver_current_of_a_disable_edge``.
+   * - L4
+     - A load-site cell's leakage counts Vdd^2/R in the state where its
+       driver feeds R, and the receiving site cell counts the same current
+       from its input source, so a path that adds the two counts it twice
+       (inv_4 ``load_gd`` and ``X0_gd`` sum to 34.6 uW where the two cells
+       draw 17.25 uW).
+     - low
+     - Leakage stays the power at the cell's own ports, as signoff and the
+       envelope bench measure it. The double count is stated in the method
+       for the path check, which combines leakage.
+     - Read in the plan; no test.
+
+The reviewer also worked cases that held: ngspice accepts a switch model
+inside a subcircuit, and the operating point exists in every input state of
+the three ebufn_2 load-site subcircuits at 186.4 and 9.01 kOhm, as do the
+transients of both TE_B edges at slews of 5 ps, 100 ps and 1 ns; a stack node
+that floats with the pin low and is grounded with it high (nand3_1 ``X1_gd``
+with A low and C high) is bounded by ``load_gs`` (96.96 ps against 94.64 ps
+rising); and the end of life of inv_4, nand3_1 and buf_8 holds at their last
+working corners. Not run by the reviewer: the side state changing while a
+floating node holds charge, the smooth switch, corners other than tt at 25 C,
+and OpenSTA.

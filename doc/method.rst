@@ -132,24 +132,14 @@ characterisation, library and envelope stages, which is the build of the two
 planted faults of ``sky130_aged_older``. It leaves out the ``sample`` stage,
 which judges the whole scan.
 
-5. Rules for parts not built yet
-================================
+5. Input-pin sites
+==================
 
-The following rules are set now and built with their parts. Each stands on the
-unmet list until it is built.
-
-=========================  =====================================================
-part                       rule
-=========================  =====================================================
-input-pin sites behind a   Every site on an input pin, gate-to-source and
-real driver                gate-to-drain, is simulated behind the weakest
-                           driver of the library at every aged corner: mux2i_1
-                           (two PMOS in series) for a high level and nand3_1
-                           (three NMOS in series) for a low one. The DC rule
-                           applies at the pin, and the path delay is compared
-                           with OpenSTA within 10%. A miss leaves the receiving
-                           cell out of that corner's aged library.
-=========================  =====================================================
+An input-pin site acts on the net that drives its pin, which its own cell's
+tables, taken under an ideal input ramp, cannot show. The rule first set here,
+each such site simulated behind the weakest driver of the library, was
+replaced in the architecture by load sites on every driver's output. They are
+built as section 16 describes.
 
 6. Aged library
 ===============
@@ -391,6 +381,8 @@ time step and the window measured at those points.
 ========================================================
 
 A site run takes its internal energy from the same transients as its delays.
+The rule below holds for the cell's own sites, and the load sites take the
+site circuit's own static powers instead (section 16).
 The current through Rsbd is static leakage of the aged cell, so the part of it
 that VPWR delivers is taken off the supply current at every instant, and the
 rest follows the rule of section 9 on the fresh circuit:
@@ -689,13 +681,15 @@ study         as one site, at 10 kOhm             as one site, from the study's 
 
 An aged corner runs the fresh, aged and one-site cases, and the fresh corner
 runs the fresh case and the study case. Both sites of inv_4 have pin A as
-their gate, and the architecture times the stage that drives such a site from
-its load-site cell. The load sites are not built yet
-(``pidra:input_pin_sites`` on the unmet list), so that stage is timed from
-the fresh library, and the ring's own simulation holds the load that the
-broken pin puts on it. The bound is 10% of the simulated
-period for every case but the study, which is reported beside the ring
-study's table 1 and not gated.
+their gate, so the stage that drives the broken stage is timed from the
+load-site cell of the site's far-terminal class (``load_gs`` for ``X0_gs``,
+``load_gd`` for ``X0_gd``, section 16), and the ring's own simulation holds
+the load that the broken pin puts on that stage. The three load sites of
+inv_4 are sites like the others, so each has its own aged ring and its own
+one-site ring, whose broken stage is its load-site cell and whose driver is
+fresh. The study breaks inv_4's own two sites alone. The bound is 10% of the
+simulated period for every case but the study, which is reported beside the
+ring study's table 1 and not gated.
 
 The ngspice deck holds every case of one stage count as a ring of its own in
 one circuit, built from the netlists that signoff hands the bench (the fresh
@@ -719,7 +713,8 @@ with equal input and output thresholds for each edge (N3, N5).
 The opened ring is a structural Verilog module of the stages from port
 ``in`` to port ``out``, where one more stage loads the last output. In the
 one-site case that load stage is the broken cell, since it stands for stage 1
-of the closed ring. ``sta/ring.tcl`` sets the input slew of each edge to the
+of the closed ring, and the last stage, which drives it, is the load-site
+cell. ``sta/ring.tcl`` sets the input slew of each edge to the
 last stage's output slew of the same edge and repeats until neither moves by
 0.1 ps or more, and it fails after 30 steps. With the aged library as
 ``-max`` and the early library as ``-min``, the min period must not be longer
@@ -738,11 +733,12 @@ figure                 definition
 ``ring_sdf_ratio``     worst period read back from the SDF file against the
                        library's own, as a share of 0.1 ps; at most 1
 ``ring_cases``         rings compared under the bound: 3 at the fresh corner and
-                       12 at an aged corner
+                       21 at an aged corner
 =====================  ===========================================================
 
 The study's site library (``build/study/ring_study.lib``, written by the
-``ringstudy`` stage) comes from sessions of inv_4's two sites at 10 kOhm,
+``ringstudy`` stage) comes from sessions of inv_4's two sites and three load
+sites at 10 kOhm,
 which the characterise stage runs beside the others. These sessions time the
 site whatever its DC check gives, because inv_4 ``X0_gd`` fails that check at
 10 kOhm (1.61 V for a 1, where 1.62 V is asked). The library belongs to no
@@ -752,3 +748,86 @@ Two tests recompute the 3-stage ring's path delays from the fresh and from
 the older aged library's tables with ``pidra/table.py``, at the slews that
 OpenSTA settled on and the pin capacitance of A, and hold each within
 0.01 ps of OpenSTA.
+
+16. Load sites
+==============
+
+An input-pin site sits across the ideal input source in its own cell's
+sessions, so its cell's tables show only the current that Rsbd injects at its
+far terminal, while its larger effect is on the net that drives the pin. That
+share is carried by the driver, as three load sites on every cell's output
+(architecture section 3). They are listed in the following table.
+
+============  ==========================================  =================================
+load site     Rsbd from the output to                     stands for
+============  ==========================================  =================================
+``load_gs``   VGND                                        a far terminal at VGND or on an
+                                                          NMOS stack
+``load_vdd``  VPWR                                        a far terminal held high
+``load_gd``   ``sbd_inv``, driven from VGND by            an inverting node of the
+              ``0.9 - 0.9*tanh(20*(v(out) - 0.9))``       receiver
+============  ==========================================  =================================
+
+The netlist stage adds the three rows (kind ``load``) to the site list of each
+cell, and ``config/sites.csv`` declares them, so every stage takes them as
+sites: each has a session at the CI corners and in ``make release``, a site
+cell ``CELL__sbd_load_gs`` (and so on) with its own netlist, the DC check of
+its cell, and a place in the aged library's largest and the early library's
+smallest entry. In ebufn_2's load-site netlists Rsbd reaches the far end
+through an ngspice switch (``Ssbd``, model ``sbd_enable`` inside the
+subcircuit, closed while v(VPWR) - v(TE_B) is above 0.9 V), so R is open while
+Z is disabled (design review H1). The finite gain of ``load_gd``'s source
+gives an operating point where a driver cannot hold its level, so the DC
+check reads the level and ends the cell (H2).
+
+The far terminal of an input-pin site depends on the receiving cell's other
+inputs (H3). ``pidra/sites.py`` classes it for every state of those inputs by
+a switch-level evaluation of the kit subcircuit: inputs and rails fixed, a
+device conducts when its gate is at the level that turns it on, nets joined
+by conducting channels take the rail of their group, and the evaluation
+repeats until no net changes, so that inner inverters settle. The far
+terminal's level with the pin low and with it high gives the class, and the
+class gives the load site that stands for the site on the driving net. They
+are listed in the following table, for a rising and a falling driver output.
+
+==============  ======================  ===============  ================
+class           far terminal            driver rises     driver falls
+==============  ======================  ===============  ================
+``vgnd``        VGND                    ``load_gs``      ``load_gs``
+``stack``       0 with the pin high,    ``load_gs``      ``load_gs``
+                0 or floating with it
+                low
+``inverting``   1 then 0                ``load_gd``      ``load_gd``
+``high``        1 then 1                ``load_vdd``     ``load_vdd``
+``stack_high``  floating then 1         ``load_gs``      ``load_vdd``
+``floating``    floating then floating  none (fresh)     none (fresh)
+==============  ======================  ===============  ================
+
+Any other pattern stops the netlist stage. The architecture names four
+classes. ``stack_high`` was split from ``high`` after the plan's review (L1):
+nand3_1 ``X3_gs`` with C low read 72.89 ps with ``load_vdd`` against
+95.54 ps with the broken receiver for a rising driver output at 67.9 kOhm,
+and 95.98 ps with ``load_gs``. ``floating`` (nand3_1 ``X1_gs`` and ``X1_gd``
+with A and C low) takes no load site, and the same review put the fresh
+driver within -1.41% to +1.34% of the broken receiver from 186.4 to
+9.01 kOhm (L2). The ring check and the path check pick the load site by the
+class in the receiver's side state.
+
+The internal energy of a load-site cell is taken against the site circuit's
+own static powers, split at the output's 50% crossing, with no share of the
+Rsbd current taken off, because R lies on the net outside the cell. This is
+the amended rule of architecture section 5, which the cell's own sites do not
+follow yet (section 11). A first build of the load sites took the share off
+as section 11 does, and signoff read nand3_1 ``load_gd``'s rise plus fall
+energy from B at 9.5 years as 7.296 fJ against 4.88 fJ from its own run (a
+factor of 1.50, where 1.35 is allowed). The aged energy check of ebufn_2
+(``pidra/checks/aged_energy.py``) takes the same rule for its load sites.
+
+The disable delay of an ebufn_2 load-site cell is taken from the driver's own
+current into Z, which is the hold source's current plus the Rsbd current, since
+Z is held at Vdd/2 and R takes a share of that current until the switch opens
+(L3). The session and the envelope bench add it back alike. Leakage is the
+power at the cell's own ports, as signoff and the envelope bench measure it,
+so ``load_gd``'s source, which stands for the receiver's supply, is not
+counted. A path that adds a load-site cell's leakage to the receiving site
+cell's counts Vdd^2/R twice in the state where the driver feeds R (L4).

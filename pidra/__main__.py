@@ -24,7 +24,11 @@ def main(argv=None):
     try:
         if args.stage == "netlist":
             from . import netlist
-            netlist.stage(args.cells or list(flow.load_toml("cells.toml")["cells"]), build)
+            specs = flow.load_toml("cells.toml")["cells"]
+            unknown = [name for name in args.cells or () if name not in specs]
+            if unknown:
+                raise flow.FlowError(f"cells {unknown} are not in config/cells.toml")
+            netlist.stage({name: specs[name] for name in args.cells or specs}, build)
         elif args.stage == "i0":
             from . import ageing
             ageing.stage_i0(build)

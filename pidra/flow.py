@@ -33,11 +33,12 @@ def _need(path, stage):
 
 def _sites(build):
     """Rows of sites.csv as dicts, devices space-separated as in the file."""
-    from .sites import read_sites_csv
+    from .sites import classes_text, read_sites_csv
     rows = []
     for site in read_sites_csv(_need(build / "sites.csv", "netlist")):
         rows.append({"cell": site.cell, "site": site.name, "kind": site.kind, "gate": site.gate,
-                     "terminal": site.terminal, "devices": " ".join(site.devices)})
+                     "terminal": site.terminal, "devices": " ".join(site.devices),
+                     "classes": classes_text(site.classes)})
     return rows
 
 
@@ -350,7 +351,7 @@ BENCH_ROWS = BENCHES["aged"][0][3]
 # benches that judge some cells only, by bench prefix; the others judge every working cell
 BENCH_CELLS = {"ring": {"sky130_fd_sc_hd__inv_4"}}
 # least value of each count row, by row prefix; ratio rows have max 1
-ROW_LEAST = {"envelope_points": 8, "early_points": 8, "derate_points": 1, "ring_cases": 12}
+ROW_LEAST = {"envelope_points": 8, "early_points": 8, "derate_points": 1, "ring_cases": 21}
 
 
 def judged_by(prefix, cell):
@@ -522,14 +523,19 @@ def libraries(build, scope="sample"):
 def site_entries(build, name, spec, runs, corner, netlist_folder):
     """Library entries of a working cell's site cells; writes each site netlist with the corner's R."""
     from .netlist import read_subckt, write_site_netlist
+    from .sites import INVERTER
     cell = read_subckt(name, build / "netlists" / f"{name}.sp")
     entries = []
     for site in [row for row in _sites(build) if row["cell"] == name]:
         site_name = f"{name}__sbd_{site['site']}"
         netlist = netlist_folder / f"{site_name}.sp"
         netlist.parent.mkdir(parents=True, exist_ok=True)
-        write_site_netlist(cell, session._site_object_from(name, site), corner["resistance"], netlist)
-        comment = f"Rsbd {site['gate']} to {site['terminal']}, {corner['resistance']:.6g} Ohm"
+        write_site_netlist(cell, session._site_object_from(name, site), corner["resistance"], netlist,
+                           spec.get("three_state"))
+        far = "an inverter of it" if site["terminal"] == INVERTER else site["terminal"]
+        comment = f"Rsbd {site['gate']} to {far}, {corner['resistance']:.6g} Ohm"
+        if spec.get("three_state") and site["kind"] == "load":
+            comment += f", open while {spec['three_state']} disables {site['gate']}"
         run = runs[site["site"]]
         edges = left_out(spec, [site["site"]])
         if edges:

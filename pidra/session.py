@@ -470,10 +470,16 @@ class Arcs:
         self.tables = {}
         self.capacitance = {}
 
+    def _own_statics(self):
+        # A load site's R lies outside the cell, on the net, so its energy is
+        # taken against the site circuit's own static powers, as the amended
+        # internal-energy rule has it, with no share of the Rsbd current taken off.
+        return self.site is None or self.site["kind"] == "load"
+
     def _static_pair(self, edge):
         # a site's Rsbd current is taken off by _supply, so the rest of its
         # leakage is the open circuit's
-        static = self.static if self.site is None else self._open_static()
+        static = self.static if self._own_statics() else self._open_static()
         return (static[state_before(edge, self.inputs)]["power"],
                 static[state_after(edge, self.inputs)]["power"])
 
@@ -517,7 +523,7 @@ class Arcs:
 
     def _supply(self, edge, waves):
         """VPWR current of a transient, less the part of a site's Rsbd current that it delivers."""
-        if self.site is None:
+        if self._own_statics():
             return waves["supply"]
         volts, share = self._share(edge)
         return waves["supply"] - np.interp(waves["stimulus"], volts, share) * waves["resistor"]
@@ -601,12 +607,16 @@ class Arcs:
             point = _point(edge, slew, self.loads[0])
             waves = transient(self.bench, edge, slew, self.loads[0], settle, self.site, point, (vdd / 2, None))
             time = waves["time"]
+            # a load site's R takes part of the held output's current, so it is added back
+            driver = waves["hold"]
+            if self.site and self.site["kind"] == "load":
+                driver = driver + waves["resistor"]
             try:
-                value, fall_time, share = measure.release(time, waves["stimulus"], waves["hold"], vdd,
+                value, fall_time, share = measure.release(time, waves["stimulus"], driver, vdd,
                                                           edge.direction, start, release)
             except measure.MeasureError as error:
                 self.bench.fail(point, str(error))
-            enabled = float(np.interp(start, time, waves["hold"]))
+            enabled = float(np.interp(start, time, driver))
             if not measure.settled(time, share, final / enabled, self.method["settled_share"]):
                 self.bench.fail(point, f"driver current has not settled to {final / enabled:.4g} "
                                        "of its enabled value")
@@ -789,7 +799,8 @@ def open_bench(job):
         cell = read_subckt(job.cell, job.netlist)
         first = job.runs[0][1] if job.runs else OPEN
         netlist = job.run_dir / f"{job.cell}__sbd_{job.site['site']}.sp"
-        write_site_netlist(cell, _site_object_from(job.cell, job.site), first, netlist)
+        write_site_netlist(cell, _site_object_from(job.cell, job.site), first, netlist,
+                           job.spec.get("three_state"))
         subckt = f"{job.cell}__sbd_{job.site['site']}"
     else:
         cell = read_subckt(job.cell, job.netlist)
@@ -837,6 +848,7 @@ def run(job):
 
 
 def _site_object_from(cell, row):
-    from .sites import Site
+    from .sites import Site, classes_from
     return Site(cell=cell, name=row["site"], kind=row["kind"], gate=row["gate"],
-                terminal=row["terminal"], devices=tuple(row["devices"].split()))
+                terminal=row["terminal"], devices=tuple(row["devices"].split()),
+                classes=classes_from(row.get("classes", "-"), f"site {row['site']} of {cell}"))

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import dataclasses
 import json
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -355,6 +354,21 @@ def test_site_rule_with_the_current_reversed():
     assert energy.internal == pytest.approx(VDD * 23e-15 - 10e-15 * VDD ** 2, rel=1e-6)
 
 
+def test_load_site_rule_takes_nothing_off_the_supply():
+    # a load site: the static powers given are the site circuit's own, which
+    # hold the steady Rsbd share, so only the triangle and the load remain
+    waves = rising_case(1e-6, 2e-6)
+    share_before = VDD * (1e-6 + 0.2e-6)
+    share_after = VDD * (2e-6 + 0.6e-6)
+    energy = check.edge_energy(waves, None, transient(), VDD, share_before, share_after, 1.62)
+    assert energy.through_site == 0.0
+    assert energy.supplied == pytest.approx(45.8604e-15, rel=1e-9)
+    # 2.16 uW * 80 ps + 4.68 uW * 900 ps
+    assert energy.static == pytest.approx(4.3848e-15, rel=1e-9)
+    # what VPWR gave, less the site circuit's statics and the load term
+    assert energy.internal == pytest.approx(45.8604e-15 - 4.3848e-15 - 29.16e-15, rel=1e-9)
+
+
 def test_falling_output_has_no_load_term():
     time = np.linspace(0.0, 1e-9, 1001)
     level = np.interp(time, [20e-12, 120e-12], [VDD, 0.0])
@@ -383,6 +397,14 @@ def site_run(tmp_path, site=Site("X7_gd", "gd", "A", "a_27_47#"), index=0):
                          tmp_path / check.LOG_FILE, transients, VDD, 100, index)
 
 
+def test_deck_of_a_load_site_opens_it_while_disabled(tmp_path):
+    run = site_run(tmp_path, Site("load_gd", "load", "Z", "sbd_inv"))
+    check.write_deck([run], NETLIST, NETLIST.read_text(), Path("/models/sky130.lib.spice"), 25.0)
+    text = run.deck.read_text()
+    assert "Bsbd sbd_inv VGND v = 0.9 - 0.9*tanh(20*(v(Z) - v(VGND) - 0.9))" in text
+    assert "Rsbd Z sbd_open 186401.68\nSsbd sbd_open sbd_inv VPWR TE_B sbdswitch\n" in text
+
+
 def test_deck(tmp_path):
     runs = [site_run(tmp_path), site_run(tmp_path, Site("X1_gs", "gs", "a_27_47#", "a_392_47#"), 1)]
     check.write_deck(runs, NETLIST, NETLIST.read_text(), Path("/models/sky130.lib.spice"), 25.0)
@@ -401,6 +423,7 @@ def test_deck(tmp_path):
             "wrdata X7_gd/sweep.txt vsite0#branch vopen#branch @r.xsite0.rsbd[i]\n"
             "wrdata X1_gs/sweep.txt vsite1#branch vopen#branch @r.xsite1.rsbd[i]\n") in text
     assert "let high_zsite1 = v(zsite1)\nprint high_zsite1\n" in text
+    assert "let low_psite1 = vsite1#branch\nprint low_psite1\n" in text
     assert text.count("\ntran ") == 4
     for index, site in enumerate(["X7_gd", "X1_gs"]):
         assert (f"wrdata {site}/largest_slew_fall.txt v(a) v(zsite{index}) vsite{index}#branch "
@@ -434,8 +457,8 @@ def test_deck_with_a_site_net_not_in_the_cell(tmp_path):
 
 # Z of the site circuit settles 0.1 V short of the rail. Rsbd carries A / R,
 # and VPWR delivers a quarter of it.
-GOOD_READINGS = {"low_open": "-1.0e-11", "low_zsite0": "0.0",
-                 "high_open": "-9.7e-06", "high_zsite0": "1.7"}
+GOOD_READINGS = {"low_open": "-1.0e-11", "low_zsite0": "0.0", "low_psite0": "-1.2e-11",
+                 "high_open": "-9.7e-06", "high_zsite0": "1.7", "high_psite0": "-9.9e-06"}
 FAKE_SHARE    = 0.25
 
 
@@ -478,7 +501,8 @@ def fake_results(run):
 
 def test_simulation_from_ngspice_results(tmp_path, monkeypatch):
     runs = [site_run(tmp_path), site_run(tmp_path, Site("X1_gs", "gs", "a_27_47#", "a_392_47#"), 1)]
-    readings = dict(GOOD_READINGS, low_zsite1="0.0", high_zsite1="1.7")
+    readings = dict(GOOD_READINGS, low_zsite1="0.0", high_zsite1="1.7", low_psite1="-1.2e-11",
+                    high_psite1="-9.9e-06")
 
     def run_deck(runs):
         for run in runs:
@@ -552,6 +576,7 @@ def test_missing_or_garbled_ngspice_result(tmp_path, monkeypatch, name):
     ({"high_open": None}, "no reading high_open"),
     ({"low_open": "nan"}, "reading low_open is not finite"),
     ({"high_zsite0": "1.5"}, "Z has not settled to 1.5 V"),
+    ({"low_psite0": None}, "no reading low_psite0"),
 ])
 def test_missing_or_unsettled_reading(tmp_path, monkeypatch, change, message):
     run = site_run(tmp_path)
@@ -730,7 +755,7 @@ def test_fresh_library_with_open_sites(tmp_path):
 
 @pytest.fixture(scope="module")
 def aged_run(tmp_path_factory):
-    """The eight sites in one deck on the built aged library, by the command line."""
+    """The eight sites and three load sites in one deck on the built aged library, by the command line."""
     if not AGED.is_file():
         pytest.fail(f"no aged library at {AGED}; the envelope stage writes it")
     try:
@@ -743,7 +768,7 @@ def aged_run(tmp_path_factory):
                                  + ["worst_ratio"]):
         pytest.fail(f"the check did not finish:\n{result.stdout}{result.stderr}")
     values = simulated(work)
-    if sorted(values) != sorted(KEYS) or any(len(sites) != 8 for sites in values.values()):
+    if sorted(values) != sorted(KEYS) or any(len(sites) != 11 for sites in values.values()):
         pytest.fail(f"the detail file of {work} lacks a point or a site")
     return result, figures, values
 

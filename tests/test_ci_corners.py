@@ -19,8 +19,8 @@ def small_build(tmp_path, monkeypatch, failing=()):
     build = tmp_path / "build"
     build.mkdir()
     write_corners(build, CORNERS)
-    rows = [f"{cell},{site},gd,A,Y,{site[:2]}" for cell in ("c1", "c2") for site in ("X0_gd", "X1_gd")]
-    (build / "sites.csv").write_text("cell,site,kind,gate,terminal,devices\n" + "\n".join(rows) + "\n")
+    rows = [f"{cell},{site},gd,A,Y,{site[:2]},-" for cell in ("c1", "c2") for site in ("X0_gd", "X1_gd")]
+    (build / "sites.csv").write_text("cell,site,kind,gate,terminal,devices,classes\n" + "\n".join(rows) + "\n")
     for cell in ("c1", "c2"):
         for site in ("X0_gd", "X1_gd"):
             works = (cell, site) not in failing

@@ -15,6 +15,7 @@ from pidra import flow, kit
 from pidra.checks import derate_check as check
 from pidra.checks import reader
 from pidra.checks.reader import BenchError
+from pidra.pending import read as read_pending
 
 ROOT    = Path(__file__).parent.parent
 LIB     = kit.BUILD / "lib"
@@ -236,7 +237,11 @@ def test_check_of_inv_4_at_the_sample_corner(tmp_path):
     assert float(figures["derate_bound_miss_ps"]) <= 2
     assert int(figures["derate_points"]) > 0
     detail = json.loads((tmp_path / "run" / "derate.json").read_text())
+    # every factor but those that the unmet list holds out of the file
+    prefix = f"pidra:left_out:derate:{corner}:{INV}:"
+    held = {tuple(key.removeprefix(prefix).split(":")) for _, key, _ in read_pending(ROOT / "signoff" / "pending")
+            if key.startswith(prefix)}
     assert {(item["edge"], item["sense"]) for item in detail["factors"]} == \
-        {(edge, sense) for edge in ("rise", "fall") for sense in ("late", "early")}
-    assert "Rsbd" in (tmp_path / "run" / next(name for name in os.listdir(tmp_path / "run")
-                                              if name.endswith("_X0_gd.sp") or name.endswith("_X0_gs.sp"))).read_text()
+        {(edge, sense) for edge in ("rise", "fall") for sense in ("late", "early")} - held
+    decks = [name for name in os.listdir(tmp_path / "run") if name.endswith(".sp") and "fresh" not in name]
+    assert decks and all("Rsbd" in (tmp_path / "run" / name).read_text() for name in decks)

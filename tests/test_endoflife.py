@@ -21,8 +21,8 @@ def ladder_build(tmp_path, monkeypatch, first_failure, rows=None):
     """Cell c1 of sites X0_gd and X1_gd; `first_failure` maps a site to the index of its first failing simulation."""
     build = tmp_path
     write_corners(build, LADDER)
-    (build / "sites.csv").write_text("cell,site,kind,gate,terminal,devices\n"
-                                     "c1,X0_gd,gd,A,Y,X0\nc1,X1_gd,gd,A,Y,X1\n")
+    (build / "sites.csv").write_text("cell,site,kind,gate,terminal,devices,classes\n"
+                                     "c1,X0_gd,gd,A,Y,X0,-\nc1,X1_gd,gd,A,Y,X1,-\n")
     for site in ("X0_gd", "X1_gd"):
         runs = []
         for index in range(3):

@@ -208,7 +208,7 @@ def test_site_subcircuit_refuses_a_foreign_net():
 
 # ---------------------------------------------------------------- bad inputs
 def test_garbled_sites_line():
-    with pytest.raises(BenchError, match=r"envelope_sites_garbled.csv line 6: expected 6 fields"):
+    with pytest.raises(BenchError, match=r"envelope_sites_garbled.csv line 6: expected 7 fields"):
         reader.read_sites(CASES / "envelope_sites_garbled.csv", CELL)
 
 
@@ -719,11 +719,12 @@ def test_two_points_end_to_end(tmp_path):
     detail = json.loads((root / "run" / "envelope.json").read_text())
     assert len(detail["arcs"]) == 4 * 2 and len(detail["leakage"]) == 2
     for item in detail["arcs"] + detail["leakage"]:
-        assert set(item["sites"]) == {"X0_gs", "X0_gd"}
+        assert set(item["sites"]) == {"X0_gs", "X0_gd", "load_gs", "load_vdd", "load_gd"}
         largest = max(own["simulated"] for own in item["sites"].values())
         assert item["simulated"] == largest
         assert item["sites"][item["site"]]["simulated"] == largest
     assert "Rsbd A Y 186401.68" in (root / "run" / f"{CELL}__sbd_X0_gd.sp").read_text()
+    assert "Rsbd Y sbd_inv 186401.68" in (root / "run" / f"{CELL}__sbd_load_gd.sp").read_text()
     assert "Rsbd" not in (root / "run" / f"{CELL}__fresh.sp").read_text()
     assert len(detail["early"]) == 4 * 2
     for item in detail["early"]:

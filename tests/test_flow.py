@@ -28,7 +28,7 @@ def scan(tmp_path, monkeypatch, works, sample="c_young", corners=CORNERS, older=
     build = tmp_path
     write_corners(build, corners)
     with open(build / "sites.csv", "w") as handle:
-        handle.write("cell,site,kind,gate,terminal,devices\nc1,X0_gd,gd,A,Y,X0\nc2,X0_gd,gd,A,Y,X0\n")
+        handle.write("cell,site,kind,gate,terminal,devices,classes\nc1,X0_gd,gd,A,Y,X0,-\nc2,X0_gd,gd,A,Y,X0,-\n")
     for cell in ("c1", "c2"):
         runs = [{"simulation": s, "works": works[(cell, s)],
                  "dc": [{"state": "A", "works": works[(cell, s)], "level": 1.0}]} for s in ("s1", "s2")]
@@ -130,8 +130,8 @@ def site_build(tmp_path, monkeypatch, works):
     """Cells c1 and c2 of two sites each at corner c_young; `works` maps (cell, site) to the DC verdict."""
     build = tmp_path
     write_corners(build, CORNERS)
-    rows = [f"{cell},{site},gd,A,Y,{site[:2]}" for cell in ("c1", "c2") for site in ("X0_gd", "X1_gd")]
-    (build / "sites.csv").write_text("cell,site,kind,gate,terminal,devices\n" + "\n".join(rows) + "\n")
+    rows = [f"{cell},{site},gd,A,Y,{site[:2]},-" for cell in ("c1", "c2") for site in ("X0_gd", "X1_gd")]
+    (build / "sites.csv").write_text("cell,site,kind,gate,terminal,devices,classes\n" + "\n".join(rows) + "\n")
     for (cell, site), verdict in works.items():
         run = {"simulation": "s1", "works": verdict,
                "dc": [{"state": "A", "works": verdict, "level": 1.0 if verdict else 1.3}]}

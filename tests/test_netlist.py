@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from pidra import kit
+from pidra import flow, kit
 from pidra.netlist import (NetlistError, cell_area, read_subckt, stage, write_netlist,
                            write_site_netlist)
 from pidra.sites import derive_sites, read_sites_csv
@@ -105,11 +105,12 @@ def test_site_netlist_rejects_foreign_site_and_bad_resistance(tmp_path):
 
 
 def test_stage(tmp_path):
-    sites = stage(CELLS, tmp_path)
+    specs = flow.load_toml("cells.toml")["cells"]
+    sites = stage({name: specs[name] for name in CELLS}, tmp_path)
     for cell_name in CELLS:
         assert read_subckt(cell_name, tmp_path / "netlists" / f"{cell_name}.sp") == read_subckt(cell_name)
     assert read_sites_csv(tmp_path / "sites.csv") == sites
-    assert len(sites) == 29
+    assert len(sites) == 29 + 3 * len(CELLS)
 
 
 # ------------------------------------------------------------ area

@@ -29,7 +29,8 @@ def corner(name):
 
 
 def site_rows(cell):
-    return [row for row in flow._sites(kit.BUILD) if row["cell"] == cell]
+    """The cell's own sites of the build, without its load sites."""
+    return [row for row in flow._sites(kit.BUILD) if row["cell"] == cell and row["kind"] != "load"]
 
 
 # ---------------------------------------------------------------- stand-in records
@@ -219,7 +220,7 @@ def test_interrupted_release_runs_only_the_missing_session(fresh_netlists, tmp_p
     specs = {INV: dict(SPECS[INV], slews=[0.05, 0.5], loads=[0.002, 0.02])}
     sample = corner("tt_025C_1v80_gr6p4_9y")
     simulations = {sample["simulation"]: sample["resistance"]}
-    rows, release = flow._sites(build), build / "release"
+    rows, release = site_rows(INV), build / "release"
     folder = release / "records" / INV
 
     # the two timed site sessions run first, then the fresh one
@@ -302,7 +303,7 @@ def test_generated_configuration_follows_the_dc_runs(tmp_path):
     assert f"--netlists {rel._relative(folder)}/netlists" in rings[0]["command"]
     bounds = {row["name"]: (row.get("min"), row.get("max")) for row in configuration["spec"]}
     assert bounds["ring_error_inv_4"] == (None, 1) and bounds["ring_sdf_inv_4"] == (None, 1)
-    assert bounds["ring_cases_inv_4"] == (12, None)
+    assert bounds["ring_cases_inv_4"] == (21, None)
     assert not any(row.startswith("ring_") and not row.endswith("inv_4") for row in bounds)
 
     # every bench command is one that its module's options accept; without

@@ -13,7 +13,7 @@ import pytest
 
 from pidra import kit
 from pidra.checks import ring
-from pidra.checks.reader import BenchError, load_library, read_cell
+from pidra.checks.reader import BenchError, Site, load_library, read_cell
 from pidra.table import lookup
 
 CASES = Path(__file__).parent / "cases"
@@ -219,14 +219,37 @@ def test_a_stage_port_that_is_no_pin_fails(tmp_path):
 
 
 # ---------------------------------------------------------------- cases, choice, bound
+SITES = [Site("X0_gs", "gs", "A", "VGND", (("-", "vgnd"),)), Site("X0_gd", "gd", "A", "Y", (("-", "inverting"),)),
+         Site("load_gs", "load", "Y", "VGND")]
+
+
 def test_rings_of_each_case():
-    made = {r.key: r for r in ring.rings("inv", ["X0_gs", "X0_gd"], [3], ("fresh", "aged", "site"))}
-    assert sorted(made) == ["aged_X0_gd_3", "aged_X0_gs_3", "fresh_3", "site_X0_gd_3", "site_X0_gs_3"]
+    made = {r.key: r for r in ring.rings("inv", SITES, [3], ("fresh", "aged", "site", "study"))}
+    assert sorted(made) == ["aged_X0_gd_3", "aged_X0_gs_3", "aged_load_gs_3", "fresh_3", "site_X0_gd_3",
+                            "site_X0_gs_3", "site_load_gs_3", "study_X0_gd_3", "study_X0_gs_3"]
     assert made["aged_X0_gd_3"].subcircuits == ["inv__sbd_X0_gd"] * 3
     assert made["aged_X0_gd_3"].cells == ["inv"] * 4
-    # stage 1 broken, and the load stage stands for stage 1 of the closed ring
+    # stage 1 broken, its driver from the load site of the site's class, and
+    # the load stage standing for stage 1 of the closed ring
     assert made["site_X0_gs_3"].subcircuits == ["inv__sbd_X0_gs", "inv", "inv"]
-    assert made["site_X0_gs_3"].cells == ["inv__sbd_X0_gs", "inv", "inv", "inv__sbd_X0_gs"]
+    assert made["site_X0_gs_3"].cells == ["inv__sbd_X0_gs", "inv", "inv__sbd_load_gs", "inv__sbd_X0_gs"]
+    assert made["site_X0_gd_3"].cells == ["inv__sbd_X0_gd", "inv", "inv__sbd_load_gd", "inv__sbd_X0_gd"]
+    assert made["study_X0_gd_3"].cells == made["site_X0_gd_3"].cells
+    # a load site's own ring keeps a fresh driver
+    assert made["site_load_gs_3"].cells == ["inv__sbd_load_gs", "inv", "inv", "inv__sbd_load_gs"]
+    five = {r.key: r for r in ring.rings("inv", SITES, [5], ("site",))}
+    assert five["site_X0_gs_5"].cells == ["inv__sbd_X0_gs"] + ["inv"] * 3 + ["inv__sbd_load_gs", "inv__sbd_X0_gs"]
+
+
+def test_a_class_whose_load_sites_differ_by_edge_cannot_drive_a_ring():
+    site = Site("X3_gs", "gs", "A", "a_193_47#", (("-", "stack_high"),))
+    with pytest.raises(BenchError, match="takes load_gs for a rising driver and load_vdd for a falling one"):
+        ring.rings("inv", [site], [3], ("site",))
+
+
+def test_a_ring_of_fewer_than_three_stages_stops():
+    with pytest.raises(BenchError, match="a ring of 1 stages"):
+        ring.rings("inv", SITES, [1], ("fresh",))
 
 
 def test_longest_site_period_is_kept_in_either_order():
@@ -394,9 +417,12 @@ def test_a_study_ring_that_stops_is_reported_and_gates_nothing(tmp_path, monkeyp
 def test_the_aged_case_keeps_the_longest_site_in_either_order(tmp_path, monkeypatch, longer):
     corner = "tt_025C_1v80_gr6p4_9y"
     other = "X0_gd" if longer == "X0_gs" else "X0_gs"
+    loads = ("load_gs", "load_vdd", "load_gd")
     simulated = {"fresh_3": 150.0, f"aged_{longer}_3": 148.0, f"aged_{other}_3": 140.0,
-                 "site_X0_gs_3": 150.0, "site_X0_gd_3": 149.0}
-    timed = {"fresh_3": 151.0, "aged_3": 163.0, "site_X0_gs_3": 151.0, "site_X0_gd_3": 150.0}
+                 "site_X0_gs_3": 150.0, "site_X0_gd_3": 149.0,
+                 **{f"aged_{load}_3": 139.0 for load in loads}, **{f"site_{load}_3": 150.0 for load in loads}}
+    timed = {"fresh_3": 151.0, "aged_3": 163.0, "site_X0_gs_3": 151.0, "site_X0_gd_3": 150.0,
+             **{f"site_{load}_3": 151.0 for load in loads}}
     stub_simulators(monkeypatch, simulated, timed)
     environment = dict(signoff_environment(tmp_path), SIGNOFF_CORNER=corner)
     folder = built(kit.BUILD / "lib")
@@ -407,5 +433,5 @@ def test_the_aged_case_keeps_the_longest_site_in_either_order(tmp_path, monkeypa
     rows = {row["case"]: row for row in json.loads(detail.read_text())["rows"]}
     assert rows["aged"]["site"] == longer and rows["aged"]["simulated_ps"] == pytest.approx(148.0, rel=1e-6)
     # against 140 ps the timed 163 ps would miss the bound
-    assert figures["ring_error_ratio"] == pytest.approx(15 / 14.8, rel=1e-3) and figures["ring_cases"] == 4
+    assert figures["ring_error_ratio"] == pytest.approx(15 / 14.8, rel=1e-3) and figures["ring_cases"] == 7
     assert rows["aged"]["early_ps"] < rows["aged"]["late_ps"]

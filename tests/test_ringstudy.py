@@ -10,7 +10,7 @@ from pidra import flow, kit, ringstudy, session
 
 def test_study_jobs_time_each_site_at_10_kohm(fresh_netlists):
     jobs = ringstudy.jobs(fresh_netlists)
-    assert sorted(job.site["site"] for job in jobs) == ["X0_gd", "X0_gs"]
+    assert sorted(job.site["site"] for job in jobs) == ["X0_gd", "X0_gs", "load_gd", "load_gs", "load_vdd"]
     assert all(job.study and job.runs == [("study", 10000.0, True)] for job in jobs)
     # its own folders, apart from the corners' records
     assert all(job.record.parent == fresh_netlists / "study" / "records" for job in jobs)

@@ -355,7 +355,8 @@ def write_deck(runs, netlist, netlist_text, model, temperature):
         try:
             # a site subcircuit keeps the ports of the kit cell, which the open circuit takes
             ports, subcircuit = site_subcircuit(netlist_text, CELL, name, run.site.gate,
-                                                run.site.terminal, run.resistance)
+                                                run.site.terminal, run.resistance,
+                                                ENABLE if run.site.kind == "load" else None)
         except BenchError as error:
             raise AgedEnergyError(str(error)) from None
         supply, output = f"vsite{run.index}", f"zsite{run.index}"
@@ -384,7 +385,9 @@ def write_deck(runs, netlist, netlist_text, model, temperature):
                   f"let {label}_open = vopen#branch", f"print {label}_open"]
         for run in runs:
             lines += [f"let {label}_zsite{run.index} = v(zsite{run.index})",
-                      f"print {label}_zsite{run.index}"]
+                      f"print {label}_zsite{run.index}",
+                      f"let {label}_psite{run.index} = vsite{run.index}#branch",
+                      f"print {label}_psite{run.index}"]
         lines.append("destroy all")
 
     # supply share of the Rsbd current
@@ -468,6 +471,7 @@ def reading(readings, name, where):
 class Statics:
     open: dict              # A level (low, high) to W out of VPWR of the open circuit
     output: dict            # A level to V at Z of the site circuit
+    own: dict = field(default_factory=dict)     # A level to W out of VPWR of the site circuit
 
 
 def read_statics(readings, vdd, where, index):
@@ -476,6 +480,7 @@ def read_statics(readings, vdd, where, index):
         # ngspice reports the current into the source's positive node
         statics.open[level] = -vdd * reading(readings, f"{level}_open", where)
         statics.output[level] = reading(readings, f"{level}_zsite{index}", where)
+        statics.own[level] = -vdd * reading(readings, f"{level}_psite{index}", where)
     return statics
 
 
@@ -582,12 +587,15 @@ class Energy:
 # from this rule, X5_gd about 2% lower and the other sites within 0.02%, and
 # moved the largest over sites by -1.9% to +13.5%.
 def edge_energy(waves, share, transient, vdd, before, after, swing):
-    """Internal energy of one edge by the site rule."""
+    """Internal energy of one edge by the site rule; with no share, as a load
+    site takes it, against the static powers given and nothing taken off."""
     time = waves.time
     end = float(time[-1])
     supplied = vdd * integral(time, waves.supply, transient.start, end)
-    taken = np.interp(waves.level, share.levels, share.values) * waves.resistor
-    through_site = vdd * integral(time, taken, transient.start, end)
+    through_site = 0.0
+    if share is not None:
+        taken = np.interp(waves.level, share.levels, share.values) * waves.resistor
+        through_site = vdd * integral(time, taken, transient.start, end)
     split = crossing(time, waves.output, vdd / 2, transient.edge, transient.start)
     static = before * (split - transient.start) + after * (end - split)
     charging = transient.load * vdd * swing if transient.edge == "rise" else 0.0
@@ -631,9 +639,13 @@ def site_result(run, readings, method):
         if not settled(time, output, statics.output[last], method["settled_share"], run.vdd):
             raise AgedEnergyError(f"{place}: Z has not settled to {statics.output[last]:.4g} V")
         waves = Waves(time, level, output, -branch, resistor)
+        # a load site's R lies on the net outside the cell, so the site
+        # circuit's own static powers are taken, as the sessions take them
+        load = run.site.kind == "load"
+        static = statics.own if load else statics.open
         try:
             energies[(transient.target, transient.edge)] = edge_energy(
-                waves, share, transient, run.vdd, statics.open[first], statics.open[last],
+                waves, None if load else share, transient, run.vdd, static[first], static[last],
                 statics.output[last] - statics.output[first])
         except AgedEnergyError as error:
             raise AgedEnergyError(f"{place}: {error}") from None

@@ -16,7 +16,7 @@ from pidra.checks.envelope_bench import (FRESH, SiteRun, cores, read_corner, run
                                          transient_cases, write_deck)
 from pidra.checks.reader import (BenchError, Site, breakdown_resistance, error_ratio, find_cell,
                                  load_library, read_cell, read_i0, read_netlist, read_settings,
-                                 read_sites, report, site_subcircuit, to_number, to_text,
+                                 load_enable, read_sites, report, site_subcircuit, to_number, to_text,
                                  when_state)
 from pidra.table import TableError
 
@@ -340,7 +340,8 @@ def check(cell_name, limits_path, environment, libraries, fresh_path, derates, j
         cases = [dataclasses.replace(case, key=f"c{index}") for index, case in enumerate(cases)]
         subcircuit_name = f"{cell_name}__derate_{site.name}"
         ports, subcircuit = site_subcircuit(netlist_text, cell_name, subcircuit_name,
-                                            site.gate or None, site.terminal or None, resistance)
+                                            site.gate or None, site.terminal or None, resistance,
+                                            load_enable(aged_cell, site))
         deck = corner.folder / f"{cell_name}__{site.name}.sp"
         write_deck(deck, corner, aged_cell, site, subcircuit_name, ports, subcircuit, cases, [],
                    fresh_library, [(cases[0].slew, cases[0].load)])

@@ -22,7 +22,8 @@ from pidra.checks.reader import (CURRENT_SHARE, SETTLE_DRIFT, SETTLE_SPAN, STEAD
                                  choose_points, common_grid, crossing, error_ratio, evaluate,
                                  function_pins, load_library, parse_function, read_cell, read_i0,
                                  read_netlist, read_settings, read_sites, read_wave, report,
-                                 side_states, site_subcircuit, to_number, when_state)
+                                 load_enable, side_states, site_subcircuit, to_number,
+                                 when_state)
 from pidra.table import TableError
 
 # ---------------------------------------------------------------- settings
@@ -58,6 +59,7 @@ SWITCH_OFF      = 1e15      # Ohm
 DISABLE_AFTER   = 3e-9      # s of disable window after the ramp
 RELEASE_UPPER   = 0.8       # current shares that bound the disable transition
 RELEASE_LOWER   = 0.2
+LOAD_CURRENT    = "@r.xcell.rsbd[i]"
 HOLD_LEVELS     = {"three_state_enable": {"rise": 0.0, "fall": 1.0},     # of Vdd, by output edge
                    "three_state_disable": {"rise": 0.5, "fall": 0.5}}
 
@@ -362,8 +364,12 @@ def write_deck(path, corner, aged, site, subcircuit_name, ports, subcircuit, cas
         lines.append(f".model holdswitch sw vt=0.5 vh=0 ron={SWITCH_ON!r} roff={SWITCH_OFF!r}")
 
     lines += ["", ".control", "set num_threads=1"]
-    if any(case.timing_type == "three_state_disable" for case in cases):
+    disables = any(case.timing_type == "three_state_disable" for case in cases)
+    if disables:
         lines += ["set wr_singlescale", "set wr_vecnames"]
+    # a load site's R takes part of the held output's current, which is not the driver's
+    if disables and site.kind == "load":
+        lines.append(f"save all {LOAD_CURRENT}")
     thresholds = library.thresholds
     for case in cases:
         ramp = _ramp(case.slew, case.input_edge, library)
@@ -388,7 +394,8 @@ def write_deck(path, corner, aged, site, subcircuit_name, ports, subcircuit, cas
 
         if case.timing_type == "three_state_disable":
             hold, _ = _hold_names(case.output)
-            lines.append(f"wrdata {wave_path(path, case).name} v({case.related.lower()}) i({hold})")
+            extra = f" {LOAD_CURRENT}" if site.kind == "load" else ""
+            lines.append(f"wrdata {wave_path(path, case).name} v({case.related.lower()}) i({hold}){extra}")
             lines.append("destroy all")
             continue
         crossing = f"{case.input_edge}=1"
@@ -444,13 +451,18 @@ def describe(case, library):
             + (f" with {state}" if state else ""))
 
 
-def disable_times(path, related, hold, vdd, threshold):
+def disable_times(path, related, hold, vdd, threshold, load=False):
     """Delay and transition of one disable edge, and the enabled current.
 
-    The current into the held output is divided by its value at the start of
-    the edge, so the share carries the sign and starts at 1.
+    The driver's current into the held output is divided by its value at the
+    start of the edge, so the share carries the sign and starts at 1. With a
+    load site, the current that its R takes from the output is added back.
     """
-    time, edge, current = read_wave(path, [f"v({related})", f"i({hold})"])
+    if load:
+        time, edge, current, resistor = read_wave(path, [f"v({related})", f"i({hold})", LOAD_CURRENT])
+        current = current + resistor
+    else:
+        time, edge, current = read_wave(path, [f"v({related})", f"i({hold})"])
     enabled = float(np.interp(RAMP_START, time, current))
     if enabled == 0 or abs(current[0] - enabled) > STEADY_SHARE * abs(enabled):
         raise BenchError(f"{path}: enabled current {enabled:.4g} A is zero or not steady "
@@ -475,12 +487,12 @@ def disable_times(path, related, hold, vdd, threshold):
     return released - start, lower - upper, enabled
 
 
-def case_values(case, reading, deck, library, vdd):
-    """Delay and transition of one case in seconds."""
+def case_values(case, reading, deck, library, vdd, load=False):
+    """Delay and transition of one case in seconds; `load` marks a load site's deck."""
     if case.timing_type == "three_state_disable":
         threshold = library.thresholds[f"input_threshold_pct_{case.input_edge}"]
         delay, transition, _ = disable_times(wave_path(deck, case), case.related.lower(),
-                                             _hold_names(case.output)[0], vdd, threshold)
+                                             _hold_names(case.output)[0], vdd, threshold, load)
         return delay, transition
 
     start = reading(f"{case.key}_in")
@@ -536,7 +548,8 @@ def run_site(run, cases, leaks, library, vdd):
 
     for case in cases:
         try:
-            delay, transition = case_values(case, reading, run.deck, library, vdd)
+            delay, transition = case_values(case, reading, run.deck, library, vdd,
+                                            run.site.kind == "load")
         except BenchError as error:
             run.failures.append(f"{describe(case, library)}: {error}")
             continue
@@ -812,7 +825,8 @@ def bench(cell_name, limits_path, environment, points_wanted=None, jobs=None, li
     for site, site_cell in zip(sites, site_cells):
         subcircuit_name = f"{cell_name}__bench_{site.name}"
         ports, subcircuit = site_subcircuit(netlist_text, cell_name, subcircuit_name,
-                                            site.gate, site.terminal, resistance)
+                                            site.gate, site.terminal, resistance,
+                                            load_enable(aged, site))
         deck = corner.folder / f"{site_cell.name}.sp"
         write_deck(deck, corner, aged, site, subcircuit_name, ports, subcircuit, cases, leaks,
                    aged_library, points)

@@ -18,8 +18,18 @@ from liberty.types import EscapedString
 from pidra.table import lookup
 
 # ---------------------------------------------------------------- settings
-SITES_HEADER    = ["cell", "site", "kind", "gate", "terminal", "devices"]
-SITE_KINDS      = {"gs", "gd"}
+SITES_HEADER    = ["cell", "site", "kind", "gate", "terminal", "devices", "classes"]
+SITE_KINDS      = {"gs", "gd", "load"}
+
+# load sites: far end of each, the load_gd inverter at 1.8 V, and the switch
+# that opens R while a three-state output is disabled
+LOAD_FAR        = {"load_gs": "VGND", "load_vdd": "VPWR", "load_gd": "sbd_inv"}
+FAR_CLASSES     = {"vgnd": ("load_gs", "load_gs"), "stack": ("load_gs", "load_gs"),
+                   "inverting": ("load_gd", "load_gd"), "high": ("load_vdd", "load_vdd"),
+                   "stack_high": ("load_gs", "load_vdd"), "floating": (None, None)}
+INVERTER_LEVEL  = 0.9       # V
+INVERTER_GAIN   = 20        # per V
+LOAD_SWITCH     = "sbd_open"
 TABLE_NAMES     = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SECONDS_A_YEAR  = 365.25 * 86400
 TIMING_TYPES    = ("combinational", "three_state_enable", "three_state_disable")
@@ -88,6 +98,15 @@ class Site:
     kind: str
     gate: str
     terminal: str
+    classes: tuple = ()     # (side state, class) of an input-pin site
+
+    def load_sites(self, side="-"):
+        """Load sites that stand for this input-pin site on its driving net,
+        for a rising and for a falling driver output."""
+        classes = dict(self.classes)
+        if side not in classes:
+            raise BenchError(f"site {self.name} has no far-terminal class in side state {side}")
+        return FAR_CLASSES[classes[side]]
 
 
 def read_sites(path, cell):
@@ -107,20 +126,37 @@ def read_sites(path, cell):
 
     sites = []
     for (number, _), row in zip(numbered[1:], rows[1:]):
-        if len(row) != len(SITES_HEADER) or not all(value.strip() for value in row[:5]):
+        if len(row) != len(SITES_HEADER) or not all(value.strip() for value in row):
             raise BenchError(f"{path} line {number}: expected {len(SITES_HEADER)} fields, "
                              f"got {row}")
-        name, site, kind, gate, terminal = (value.strip() for value in row[:5])
+        name, site, kind, gate, terminal, _, classes = (value.strip() for value in row)
         if kind not in SITE_KINDS:
-            raise BenchError(f"{path} line {number}: kind {kind!r} is neither gs nor gd")
+            raise BenchError(f"{path} line {number}: kind {kind!r} is not gs, gd or load")
+        if kind == "load" and LOAD_FAR.get(site) != terminal:
+            raise BenchError(f"{path} line {number}: load site {site} does not go to "
+                             f"{LOAD_FAR.get(site, 'a known far end')}")
+        classes = _classes(classes, f"{path} line {number}")
         if name == cell:
-            sites.append(Site(site, kind, gate, terminal))
+            sites.append(Site(site, kind, gate, terminal, classes))
     if not sites:
         raise BenchError(f"{path} declares no site of {cell}")
     names = [site.name for site in sites]
     if len(set(names)) != len(names):
         raise BenchError(f"{path} declares a site of {cell} twice")
     return sites
+
+
+def _classes(text, where):
+    if text == "-":
+        return ()
+    pairs = []
+    for item in text.split():
+        side, _, name = item.partition("=")
+        if not side or name not in FAR_CLASSES or side in dict(pairs):
+            raise BenchError(f"{where}: far-terminal class {item!r} is not SIDE=CLASS with CLASS "
+                             f"one of {', '.join(FAR_CLASSES)}, once a side state")
+        pairs.append((side, name))
+    return tuple(pairs)
 
 
 def read_i0(path):
@@ -622,9 +658,22 @@ def read_netlist(path, depth=0):
     return "\n".join(lines)
 
 
-def site_subcircuit(netlist_text, cell, name, gate, terminal, resistance):
+def load_enable(view, site):
+    """Three-state control pin that opens a load site's R, or None."""
+    if site.kind != "load" or not view.three_states:
+        return None
+    controls = {text.strip() for text in view.three_states.values()}
+    control = controls.pop()
+    if controls or control not in view.inputs:
+        raise BenchError(f"{view.name}: three-state control {view.three_states} is not one input pin")
+    return control
+
+
+def site_subcircuit(netlist_text, cell, name, gate, terminal, resistance, enable=None):
     """The kit subcircuit under a new name with Rsbd between two of its nets;
-    with no gate, the fresh cell under the new name."""
+    with no gate, the fresh cell under the new name. A load site's far end
+    sbd_inv is an inverter of the gate net, and with `enable` (the three-state
+    control pin) R is open while that pin is high."""
     lines = logical_lines(netlist_text)
     start = None
     for number, line in enumerate(lines):
@@ -646,14 +695,24 @@ def site_subcircuit(netlist_text, cell, name, gate, terminal, resistance):
         words = line.split()
         if words and not words[0].startswith("*"):
             nets.update(word.lower() for word in words[1:] if "=" not in word)
-    for net in (gate, terminal) if gate is not None else ():
+    inverter = terminal == LOAD_FAR["load_gd"]
+    named = [] if gate is None else [gate] + ([] if inverter else [terminal]) + ([enable] if enable else [])
+    for net in named:
         if net.lower() not in nets:
             raise BenchError(f"net {net} is not in subcircuit {cell}")
 
     body = [" ".join([".subckt", name] + lines[start].split()[2:])]
     body += lines[start + 1:end]
     if gate is not None:
-        body.append(f"Rsbd {gate} {terminal} {resistance!r}")
+        if inverter:
+            body.append(f"Bsbd {terminal} VGND v = {INVERTER_LEVEL!r} - {INVERTER_LEVEL!r}*"
+                        f"tanh({INVERTER_GAIN!r}*(v({gate}) - v(VGND) - {INVERTER_LEVEL!r}))")
+        if enable:
+            body += [f"Rsbd {gate} {LOAD_SWITCH} {resistance!r}",
+                     f"Ssbd {LOAD_SWITCH} {terminal} VPWR {enable} sbdswitch",
+                     f".model sbdswitch sw vt={INVERTER_LEVEL!r} vh=0 ron=1e-3 roff=1e15"]
+        else:
+            body.append(f"Rsbd {gate} {terminal} {resistance!r}")
     body.append(f".ends {name}")
     return ports, "\n".join(body) + "\n"
 

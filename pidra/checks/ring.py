@@ -68,19 +68,30 @@ class Ring:
 
 
 def rings(cell, sites, stages, cases):
-    """Every ring of the listed cases; `sites` are site names of the cell."""
+    """Every ring of the listed cases; `sites` are the cell's declared sites.
+
+    In a one-site ring the stage that drives an input-pin site is timed from
+    the load site of that site's far-terminal class, since the site acts on
+    the driving net; the study's rings break the cell's own sites alone."""
     result = []
     for count in stages:
+        if count < 3:
+            raise BenchError(f"a ring of {count} stages has no stage between the broken one and its driver")
         if "fresh" in cases:
             result.append(Ring("fresh", "", count, [cell] * count, [cell] * (count + 1)))
         for site in sites:
-            broken = f"{cell}__sbd_{site}"
+            broken = f"{cell}__sbd_{site.name}"
             if "aged" in cases:
-                result.append(Ring("aged", site, count, [broken] * count, [cell] * (count + 1)))
+                result.append(Ring("aged", site.name, count, [broken] * count, [cell] * (count + 1)))
+            rising, falling = site.load_sites() if site.classes else (None, None)
+            if rising != falling:
+                raise BenchError(f"site {site.name} takes {rising} for a rising driver and {falling} for "
+                                 "a falling one, and a ring times one cell a stage")
+            driver = f"{cell}__sbd_{rising}" if rising else cell
             for case in ("site", "study"):
-                if case in cases:
-                    result.append(Ring(case, site, count, [broken] + [cell] * (count - 1),
-                                       [broken] + [cell] * (count - 1) + [broken]))
+                if case in cases and not (case == "study" and site.kind == "load"):
+                    result.append(Ring(case, site.name, count, [broken] + [cell] * (count - 1),
+                                       [broken] + [cell] * (count - 2) + [driver, broken]))
     return result
 
 
@@ -365,7 +376,8 @@ def check(cell_name, environment, libraries, netlists, study_netlists, fresh_onl
     fresh_cell = read_cell(fresh_library, cell_name)
     if fresh_cell.inputs != ["A"] or list(fresh_cell.functions) != ["Y"]:
         raise BenchError(f"{cell_name} in {libraries.fresh} is no inverter with input A and output Y")
-    sites = [site.name for site in read_sites(SITES_FILE, cell_name)]
+    declared = read_sites(SITES_FILE, cell_name)
+    sites = [site.name for site in declared]
     cases = ("fresh", "study") if fresh_only else ("fresh", "aged", "site")
     site_library = libraries.study if fresh_only else libraries.sites
     site_netlists = Path(study_netlists if fresh_only else netlists)
@@ -381,7 +393,7 @@ def check(cell_name, environment, libraries, netlists, study_netlists, fresh_onl
     for library in loaded.values():
         same_conditions(library, vdd, temp)
 
-    ring_list = rings(cell_name, sites, config["stages"], cases)
+    ring_list = rings(cell_name, declared, config["stages"], cases)
     netlist_files = {cell_name: fresh_netlist}
     for site in sites:
         netlist_files[f"{cell_name}__sbd_{site}"] = site_netlists / f"{cell_name}__sbd_{site}.sp"
@@ -472,7 +484,7 @@ def check(cell_name, environment, libraries, netlists, study_netlists, fresh_onl
         for case in ("site", "study"):
             if case in cases:
                 comparisons += [(case, site, f"{case}_{site}_{count}", simulated.get(f"{case}_{site}_{count}"))
-                                for site in sites]
+                                for site in sites if f"{case}_{site}_{count}" in timed]
         for case, site, name, value in comparisons:
             row = {"case": case, "site": site, "stages": count, "gated": case in GATED}
             result = timed[name]

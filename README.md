@@ -12,7 +12,7 @@ Two commands serve a fresh machine, from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: netlists, I0, corners, the DC scan of all 29 sites, the five cells fresh and with every site at the two CI corners (all five at the sample corner, the three that still work half a year later), the end-of-life table, the fresh, site, aged and early libraries with their site maps, the derate files, and inv_4's site library at the ring study's 10 kOhm |
+| `make` | the main job: netlists, I0, corners, the DC scan of all 29 sites and 15 load sites, the five cells fresh and with every site at the two CI corners (all five at the sample corner, the three that still work half a year later), the end-of-life table, the fresh, site, aged and early libraries with their site maps, the derate files, and inv_4's site library at the ring study's 10 kOhm |
 | `make check` | the test command, which `.ci/run` calls: the main job and the pytest suite, on one worker a core |
 
 `make` creates `.venv` and installs the Python packages that the project imports
@@ -45,13 +45,13 @@ Signoff is run on `signoff/sky130_fresh.toml`, `signoff/sky130_aged.toml`,
 `signoff/sky130_aged_older.toml`, `signoff/sky130_early.toml` and
 `signoff/sky130_early_older.toml` by `make signoff`, and by `.ci/run` after the
 test command. Only its last line, SIGNOFF PASS, is signed off. In
-`sky130_aged` it simulates the 29 site cells and runs the project's envelope
+`sky130_aged` it simulates the 29 site cells and the 15 load-site cells and runs the project's envelope
 bench once for each of the five cells, which judges the aged cells, every
 site cell and the early tables, the derate check of each cell and the ring
 check of inv_4, and it plants the `fastest_site` fault in a copy of the
 project. In `sky130_fresh` it runs the disable bench and the fresh rings. In
 `sky130_aged_older` it does the same for the three cells that still work at
-the second CI corner and their 12 site cells, and plants the `growth_sign` and
+the second CI corner and their 21 site cells (nine of them load sites), and plants the `growth_sign` and
 `gd_for_gs` faults. The early library holds the aged cells under their kit
 names, and signoff refuses a cell twice in one corner, so each early library
 has a configuration of its own, whose cells the envelope bench judges with
@@ -184,12 +184,15 @@ unmet figures.
 
 The end of life of each cell at the three growth rates is listed in the
 following table. It was printed by `python -m pidra endoflife` from the DC
-scan of all default corners in the six-core `.ci/run` of commit ddb5a2d on
-2026-12-20, and a test holds it to the build of every run. A cell's last
+scan of all default corners in the `make` run of 2026-12-21 with the load
+sites, and a test holds it to the build of every run. A cell's last
 working age is the oldest default corner before the first at which any of its
 sites fails the DC check, and the last column gives each failing site there
 with its state furthest from its rail (output level) or from release (Z
-current against the enabled drive). A plain ngspice deck of inv_4 with a
+current against the enabled drive). The load sites moved no cell's last
+working age. Where a load site fails at the ending corner as well, it is
+listed there (inv_4, nand3_1, mux2i_1 and buf_8; at 3.28 kOhm buf_8's
+`load_gs` and `load_gd` hold 1.51 V for a 1, where `X0_gd` holds 1.483 V). A plain ngspice deck of inv_4 with a
 9.01 kOhm resistor from A to Y, as a second simulation, settles Y at the
 table's 1.5898 V (`tests/test_endoflife.py`, in every run). The three rates
 reach each resistance at ages in the ratio 4 to 2 to 1, so their rows share
@@ -197,21 +200,21 @@ their sites and values.
 
 | cell | growth rate (1/s) | last working age (y) | R (kOhm) | ends at (y) | R at the end (kOhm) | ending site: settled value (state) |
 |---|---|---|---|---|---|---|
-| inv_4 | 6.4e-08 | 10 | 24.73 | 10.5 | 9.01 | X0_gd: 1.59 V for a 1 (!A) |
-| inv_4 | 3.2e-08 | 20 | 24.73 | 21 | 9.01 | X0_gd: 1.59 V for a 1 (!A) |
-| inv_4 | 1.6e-08 | 40 | 24.73 | 42 | 9.01 | X0_gd: 1.59 V for a 1 (!A) |
-| nand3_1 | 6.4e-08 | 9.5 | 67.9 | 10 | 24.73 | X1_gd: 0.2024 V for a 0 (A&B&C); X3_gd: 1.492 V for a 1 (!A&B&C); X3_gs: 0.2024 V for a 0 (A&B&C) |
-| nand3_1 | 3.2e-08 | 19 | 67.9 | 20 | 24.73 | X1_gd: 0.2024 V for a 0 (A&B&C); X3_gd: 1.492 V for a 1 (!A&B&C); X3_gs: 0.2024 V for a 0 (A&B&C) |
-| nand3_1 | 1.6e-08 | 38 | 67.9 | 40 | 24.73 | X1_gd: 0.2024 V for a 0 (A&B&C); X3_gd: 1.492 V for a 1 (!A&B&C); X3_gs: 0.2024 V for a 0 (A&B&C) |
-| mux2i_1 | 6.4e-08 | 9 | 186.4 | 9.5 | 67.9 | X8_gd: 1.581 V for a 1 (A0&!A1&S); X9_gd: 1.581 V for a 1 (!A0&A1&!S) |
-| mux2i_1 | 3.2e-08 | 18 | 186.4 | 19 | 67.9 | X8_gd: 1.581 V for a 1 (A0&!A1&S); X9_gd: 1.581 V for a 1 (!A0&A1&!S) |
-| mux2i_1 | 1.6e-08 | 36 | 186.4 | 38 | 67.9 | X8_gd: 1.581 V for a 1 (A0&!A1&S); X9_gd: 1.581 V for a 1 (!A0&A1&!S) |
+| inv_4 | 6.4e-08 | 10 | 24.73 | 10.5 | 9.01 | X0_gd: 1.59 V for a 1 (!A); load_gd: 1.59 V for a 1 (!A); load_gs: 1.59 V for a 1 (!A) |
+| inv_4 | 3.2e-08 | 20 | 24.73 | 21 | 9.01 | X0_gd: 1.59 V for a 1 (!A); load_gd: 1.59 V for a 1 (!A); load_gs: 1.59 V for a 1 (!A) |
+| inv_4 | 1.6e-08 | 40 | 24.73 | 42 | 9.01 | X0_gd: 1.59 V for a 1 (!A); load_gd: 1.59 V for a 1 (!A); load_gs: 1.59 V for a 1 (!A) |
+| nand3_1 | 6.4e-08 | 9.5 | 67.9 | 10 | 24.73 | X1_gd: 0.2024 V for a 0 (A&B&C); X3_gd: 1.492 V for a 1 (!A&B&C); X3_gs: 0.2024 V for a 0 (A&B&C); load_gd: 1.492 V for a 1 (A&B&!C); load_gs: 1.492 V for a 1 (A&B&!C); load_vdd: 0.2975 V for a 0 (A&B&C) |
+| nand3_1 | 3.2e-08 | 19 | 67.9 | 20 | 24.73 | X1_gd: 0.2024 V for a 0 (A&B&C); X3_gd: 1.492 V for a 1 (!A&B&C); X3_gs: 0.2024 V for a 0 (A&B&C); load_gd: 1.492 V for a 1 (A&B&!C); load_gs: 1.492 V for a 1 (A&B&!C); load_vdd: 0.2975 V for a 0 (A&B&C) |
+| nand3_1 | 1.6e-08 | 38 | 67.9 | 40 | 24.73 | X1_gd: 0.2024 V for a 0 (A&B&C); X3_gd: 1.492 V for a 1 (!A&B&C); X3_gs: 0.2024 V for a 0 (A&B&C); load_gd: 1.492 V for a 1 (A&B&!C); load_gs: 1.492 V for a 1 (A&B&!C); load_vdd: 0.2975 V for a 0 (A&B&C) |
+| mux2i_1 | 6.4e-08 | 9 | 186.4 | 9.5 | 67.9 | X8_gd: 1.581 V for a 1 (A0&!A1&S); X9_gd: 1.581 V for a 1 (!A0&A1&!S); load_gd: 1.581 V for a 1 (A0&!A1&S); load_gs: 1.581 V for a 1 (A0&!A1&S) |
+| mux2i_1 | 3.2e-08 | 18 | 186.4 | 19 | 67.9 | X8_gd: 1.581 V for a 1 (A0&!A1&S); X9_gd: 1.581 V for a 1 (!A0&A1&!S); load_gd: 1.581 V for a 1 (A0&!A1&S); load_gs: 1.581 V for a 1 (A0&!A1&S) |
+| mux2i_1 | 1.6e-08 | 36 | 186.4 | 38 | 67.9 | X8_gd: 1.581 V for a 1 (A0&!A1&S); X9_gd: 1.581 V for a 1 (!A0&A1&!S); load_gd: 1.581 V for a 1 (A0&!A1&S); load_gs: 1.581 V for a 1 (A0&!A1&S) |
 | ebufn_2 | 6.4e-08 | 9 | 186.4 | 9.5 | 67.9 | X1_gd: Z current 25.61 uA, 24% of the enabled 106.9 uA (A&TE_B); X1_gs: Z current 23.64 uA, 22% of the enabled 106.9 uA (!A&TE_B); X5_gd: Z current 12.82 uA, 12% of the enabled 106.9 uA (!A&TE_B) |
 | ebufn_2 | 3.2e-08 | 18 | 186.4 | 19 | 67.9 | X1_gd: Z current 25.61 uA, 24% of the enabled 106.9 uA (A&TE_B); X1_gs: Z current 23.64 uA, 22% of the enabled 106.9 uA (!A&TE_B); X5_gd: Z current 12.82 uA, 12% of the enabled 106.9 uA (!A&TE_B) |
 | ebufn_2 | 1.6e-08 | 36 | 186.4 | 38 | 67.9 | X1_gd: Z current 25.61 uA, 24% of the enabled 106.9 uA (A&TE_B); X1_gs: Z current 23.64 uA, 22% of the enabled 106.9 uA (!A&TE_B); X5_gd: Z current 12.82 uA, 12% of the enabled 106.9 uA (!A&TE_B) |
-| buf_8 | 6.4e-08 | 10.5 | 9.01 | 11 | 3.282 | X0_gd: 1.483 V for a 1 (A) |
-| buf_8 | 3.2e-08 | 21 | 9.01 | 22 | 3.282 | X0_gd: 1.483 V for a 1 (A) |
-| buf_8 | 1.6e-08 | 42 | 9.01 | 44 | 3.282 | X0_gd: 1.483 V for a 1 (A) |
+| buf_8 | 6.4e-08 | 10.5 | 9.01 | 11 | 3.282 | X0_gd: 1.483 V for a 1 (A); load_gd: 1.51 V for a 1 (A); load_gs: 1.51 V for a 1 (A) |
+| buf_8 | 3.2e-08 | 21 | 9.01 | 22 | 3.282 | X0_gd: 1.483 V for a 1 (A); load_gd: 1.51 V for a 1 (A); load_gs: 1.51 V for a 1 (A) |
+| buf_8 | 1.6e-08 | 42 | 9.01 | 44 | 3.282 | X0_gd: 1.483 V for a 1 (A); load_gd: 1.51 V for a 1 (A); load_gs: 1.51 V for a 1 (A) |
 
 The `.ci/run` wall times with both aged corners are listed in the following
 table. The two-core and six-core runs were made at once on clean clones of
@@ -439,9 +442,8 @@ the longer ring at both corners, while X0_gd runs faster than fresh (145.79,
 above those X0_gd rings (157.32, 262.20 and 367.09 ps), so it does not bound
 them. Both sites of inv_4 have pin A as their gate, where Rsbd also loads the
 stage that drives the pin, and a site cell timed under an ideal input ramp
-cannot show that load. The load sites of the input-pin rule are meant to time
-it and are not built yet (`pidra:input_pin_sites` on the unmet list). The
-`-min` period is reported and not gated.
+cannot show that load. The load sites carry it now, and section 4.4 gives the
+rings timed with them. The `-min` period is reported and not gated.
 
 The study case times one X0_gd or X0_gs stage at 10 kOhm from a site library
 written for it, beside the ring-oscillator study's table 1 (Analysis of
@@ -458,9 +460,11 @@ breakdown.
 | 7 | 370.68 | 361.29 (-2.53%) | +0.14% | 370.92 (+0.06%) | 144 | 132 (-8.33%) |
 
 Both sets shorten the period with a gate-to-drain site, by less in sky130
-than in the study's 90 nm rings. OpenSTA from the site library moves the
-period by 0.3% at most, since the site cell is timed under an ideal input ramp
-in the same way, so the 3-stage study ring misses the 10% bound (12.5%). The study
+than in the study's 90 nm rings. OpenSTA from the site library moved the
+period by 0.3% at most in that run, since the site cell is timed under an
+ideal input ramp, so the 3-stage study ring missed the 10% bound (12.5%).
+With the driving stage timed from its load-site cell (section 4.4) the same
+ring reads within 0.421 of the bound. The study
 case is not gated, and inv_4 has ended at 10 kOhm by the DC check: its X0_gd
 site holds 1.61 V for a 1 there, short of the 1.62 V that the check asks.
 
