@@ -1031,7 +1031,8 @@ disable current and the leakage of a load-site cell) was then given, with the
 requirements, to one reviewer who had no part in it. The reviewer ran small
 ngspice decks on the kit's netlists (nand3_1 and inv_4 drivers and receivers
 at 186.4, 67.9, 24.7 and 9.01 kOhm, ebufn_2 load-site subcircuits with the
-switch, inv_4 leakage by port) and found L1 to L4. The reviewer's brief
+switch, inv_4 leakage by port) and found L1 to L4, and the build's own
+signoff runs found P1 and P2. The reviewer's brief
 carried the registry rules and a shortened form of the project's style guide.
 The findings are listed in the following table.
 
@@ -1143,6 +1144,29 @@ The findings are listed in the following table.
        envelope bench measure it. The double count is stated in the method
        for the path check, which combines leakage.
      - Read in the plan; no test.
+   * - P1
+     - Found by the build's own signoff run: ebufn_2 ``load_gd``'s enable
+       edge that falls Z, whose R closes when TE_B crosses 50% and starts
+       Z's fall before the driver turns on, read 59.07 ps in its
+       fall_transition table at 0.644 ns and 5.02 fF against 53.17 ps from
+       signoff's run (11.1%, allowed 5%). ``load_gs``'s table has the same
+       shape.
+     - medium
+     - The edge is left out of both load-site cells, as it already was of
+       the aged cell, and the unmet list holds it with its error.
+     - ``config/cells.toml``; the ``sky130_aged`` arcs check in ``.ci/run``.
+   * - P2
+     - Found by the build's own signoff run: with the Rsbd share taken off
+       the supply as for a cell's own sites, nand3_1 ``load_gd``'s rise plus
+       fall energy from B at 9.5 years read 7.296 fJ against 4.88 fJ from
+       signoff's run (1.50, allowed 1.35).
+     - high
+     - A load-site cell's energy is taken against the site circuit's own
+       static powers, the amended rule of the architecture, in the sessions
+       and in the aged energy check alike.
+     - ``tests/test_aged_energy.py``:
+       ``test_load_site_rule_takes_nothing_off_the_supply``; the
+       ``sky130_aged_older`` arcs check in ``.ci/run``.
 
 The reviewer also worked cases that held: ngspice accepts a switch model
 inside a subcircuit, and the operating point exists in every input state of

@@ -791,12 +791,11 @@ class gives the load site that stands for the site on the driving net. They
 are listed in the following table, for a rising and a falling driver output.
 
 ==============  ======================  ===============  ================
-class           far terminal            driver rises     driver falls
+class           far terminal, pin low   driver rises     driver falls
+                then pin high
 ==============  ======================  ===============  ================
 ``vgnd``        VGND                    ``load_gs``      ``load_gs``
-``stack``       0 with the pin high,    ``load_gs``      ``load_gs``
-                0 or floating with it
-                low
+``stack``       0 or floating, then 0   ``load_gs``      ``load_gs``
 ``inverting``   1 then 0                ``load_gd``      ``load_gd``
 ``high``        1 then 1                ``load_vdd``     ``load_vdd``
 ``stack_high``  floating then 1         ``load_gs``      ``load_vdd``

@@ -158,7 +158,7 @@ def switch_levels(cell, levels):
     raise SiteError(f"cell {cell.name}: switch levels do not settle with inputs {levels}")
 
 
-def far_class(cell, site, inputs, side):
+def far_class(cell, site, side):
     """Class of an input-pin site's far terminal in one side state."""
     if site.terminal == GROUND:
         return "vgnd"
@@ -188,7 +188,7 @@ def derive_classes(cell, site, inputs):
     result = []
     for bits in itertools.product((1, 0), repeat=len(others)):
         side = dict(zip(others, bits))
-        result.append((when(side) or NO_OTHER_INPUT, far_class(cell, site, inputs, side)))
+        result.append((when(side) or NO_OTHER_INPUT, far_class(cell, site, side)))
     return tuple(result)
 
 

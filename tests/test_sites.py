@@ -95,14 +95,14 @@ def test_a_changed_class_is_found():
 def test_far_class_of_nand3_1_sites(site_name, side, expected):
     cell = read_subckt(CELLS[1])
     site = next(site for site in derive_sites(cell) if site.name == site_name)
-    assert far_class(cell, site, ["A", "B", "C"], side) == expected
+    assert far_class(cell, site, side) == expected
 
 
 def test_a_far_terminal_that_follows_its_gate_has_no_class():
     cell = read_subckt("follower", CASES / "far_classes.sp")
     site = next(site for site in derive_sites(cell) if site.name == "X4_gs")
     with pytest.raises(SiteError, match=r"far terminal n2 is at 0 and 1 .* which no class covers"):
-        far_class(cell, site, ["A"], {})
+        far_class(cell, site, {})
 
 
 @pytest.mark.parametrize("far, rising, falling", [

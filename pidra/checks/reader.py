@@ -27,7 +27,7 @@ LOAD_FAR        = {"load_gs": "VGND", "load_vdd": "VPWR", "load_gd": "sbd_inv"}
 FAR_CLASSES     = {"vgnd": ("load_gs", "load_gs"), "stack": ("load_gs", "load_gs"),
                    "inverting": ("load_gd", "load_gd"), "high": ("load_vdd", "load_vdd"),
                    "stack_high": ("load_gs", "load_vdd"), "floating": (None, None)}
-INVERTER_LEVEL  = 0.9       # V
+HALF_SUPPLY     = 0.9       # V, load_gd's inverter midpoint and the switch threshold
 INVERTER_GAIN   = 20        # per V
 LOAD_SWITCH     = "sbd_open"
 TABLE_NAMES     = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -705,12 +705,12 @@ def site_subcircuit(netlist_text, cell, name, gate, terminal, resistance, enable
     body += lines[start + 1:end]
     if gate is not None:
         if inverter:
-            body.append(f"Bsbd {terminal} VGND v = {INVERTER_LEVEL!r} - {INVERTER_LEVEL!r}*"
-                        f"tanh({INVERTER_GAIN!r}*(v({gate}) - v(VGND) - {INVERTER_LEVEL!r}))")
+            body.append(f"Bsbd {terminal} VGND v = {HALF_SUPPLY!r} - {HALF_SUPPLY!r}*"
+                        f"tanh({INVERTER_GAIN!r}*(v({gate}) - v(VGND) - {HALF_SUPPLY!r}))")
         if enable:
             body += [f"Rsbd {gate} {LOAD_SWITCH} {resistance!r}",
                      f"Ssbd {LOAD_SWITCH} {terminal} VPWR {enable} sbdswitch",
-                     f".model sbdswitch sw vt={INVERTER_LEVEL!r} vh=0 ron=1e-3 roff=1e15"]
+                     f".model sbdswitch sw vt={HALF_SUPPLY!r} vh=0 ron=1e-3 roff=1e15"]
         else:
             body.append(f"Rsbd {gate} {terminal} {resistance!r}")
     body.append(f".ends {name}")

@@ -83,15 +83,16 @@ def rings(cell, sites, stages, cases):
             broken = f"{cell}__sbd_{site.name}"
             if "aged" in cases:
                 result.append(Ring("aged", site.name, count, [broken] * count, [cell] * (count + 1)))
-            rising, falling = site.load_sites() if site.classes else (None, None)
-            if rising != falling:
-                raise BenchError(f"site {site.name} takes {rising} for a rising driver and {falling} for "
-                                 "a falling one, and a ring times one cell a stage")
-            driver = f"{cell}__sbd_{rising}" if rising else cell
             for case in ("site", "study"):
-                if case in cases and not (case == "study" and site.kind == "load"):
-                    result.append(Ring(case, site.name, count, [broken] + [cell] * (count - 1),
-                                       [broken] + [cell] * (count - 2) + [driver, broken]))
+                if case not in cases or (case == "study" and site.kind == "load"):
+                    continue
+                rising, falling = site.load_sites() if site.classes else (None, None)
+                if rising != falling:
+                    raise BenchError(f"site {site.name} takes {rising} for a rising driver and {falling} "
+                                     "for a falling one, and a ring times one cell a stage")
+                driver = f"{cell}__sbd_{rising}" if rising else cell
+                result.append(Ring(case, site.name, count, [broken] + [cell] * (count - 1),
+                                   [broken] + [cell] * (count - 2) + [driver, broken]))
     return result
 
 

@@ -66,9 +66,10 @@ row.
 The design is kept in the project's architecture document, and
 `doc/method.rst` gives the rules added since. The review table is
 `doc/design_review.rst`. In brief, `pidra/netlist.py` writes each cell from
-the kit's SPICE, `pidra/sites.py` derives the breakdown sites, `decks/i0.sp`
-measures the defect current I0, and `pidra/session.py` runs one ngspice
-session per cell and site. The session loads the models once and then steps
+the kit's SPICE, `pidra/sites.py` derives the breakdown sites with the
+far-terminal classes of the input-pin sites and adds three load sites on each
+output, `decks/i0.sp` measures the defect current I0, and `pidra/session.py`
+runs one ngspice session per cell and site. The session loads the models once and then steps
 through resistances, input states, slews and loads with `alter`. The growth
 rates are the three that the ring-oscillator study assumes (Analysis of
 Performance Degradation of Integrated Circuits due to Transistor Aging Effects
@@ -126,6 +127,8 @@ share of its bound (5% or 2 ps, leakage 5% or 2 nW), "aged" against the
 largest over the bench's own site runs and "site" each site's own run against
 its site cell. Every table was compared at 10 off-grid points, among them the
 first and last interval of both axes, and the bench's R was 186401.7 Ohm.
+That run came before the load sites, and section 4.4 gives the figures with
+them.
 
 | cell | tables | aged arcs | site arcs | leakage, aged and site | worst point |
 |---|---|---|---|---|---|
@@ -270,6 +273,22 @@ of their configuration. Run alone on two cores of the same build (pinned with
 25 s. The two study sessions took 40 and 43 s each in the eight-core run, so
 they add about 40 s to a two-core characterisation; a two-core `.ci/run` was
 not made for this build.
+
+The load sites (section 4.4) added 15 sessions at each CI corner and three
+study sessions. In the `make` run of commit 4604571 on eight cores, with the
+machine otherwise idle, the characterisation took 1,158 s against 768 s
+before them, and its 54 sessions and five study sessions ran 8,858 s of
+session time, 2,579 s of it in the 15 load-site sessions. The `.ci/run` of a
+clean clone of the same commit pinned with `taskset` to six cores took
+2,441 s: `make check` 1,798 s (characterisation 1,570 s, pytest 166 s with
+742 passed and 3 listed misses), and signoff 54 s (`sky130_fresh`), 296 s
+(`sky130_aged`), 283 s (`sky130_aged_older`), 6 s and 4 s. A second clean
+clone ran beside it, pinned to the other two cores, and was stopped when its
+`.ci/run` had run 60 minutes: its characterisation had finished 36 of its
+59 sessions (42,820 transients). The load sites therefore take the two-core
+`.ci/run` further past its 60 minutes (`pidra:ci_two_cores`). The order of
+architecture section 8 for that case (the analysis cost cut first, then the
+aged sample narrowed, mux2i_1 first) is not applied in this build.
 
 The characterisation sessions of the two-core run of commit ddb5a2d are listed
 in the following table, from `build/records/CELL/*.json`. The sites of inv_4, nand3_1 and buf_8
@@ -467,6 +486,110 @@ With the driving stage timed from its load-site cell (section 4.4) the same
 ring reads within 0.421 of the bound. The study
 case is not gated, and inv_4 has ended at 10 kOhm by the DC check: its X0_gd
 site holds 1.61 V for a 1 there, short of the 1.62 V that the check asks.
+
+### 4.4 Load sites
+
+Every cell carries three load sites on its output, `load_gs`, `load_vdd`
+and `load_gd`, which stand on the driving net for the input-pin sites of the
+cell that it drives (method section 16). The site library of the sample
+corner holds the 29 site cells and 15 load-site cells, and that of the older
+corner 21, nine of them load sites. The 21 input-pin sites take a class in
+each state of their cell's other inputs, 64 in all, as listed in the
+following table from `config/sites.csv`.
+
+| class | load site, driver rising | load site, driver falling | site and side states |
+|---|---|---|---|
+| `vgnd` | `load_gs` | `load_gs` | 14 |
+| `stack` | `load_gs` | `load_gs` | 18 |
+| `inverting` | `load_gd` | `load_gd` | 18 |
+| `high` | `load_vdd` | `load_vdd` | 6 |
+| `stack_high` | `load_gs` | `load_vdd` | 6 |
+| `floating` | none | none | 2 |
+
+The figures below come from signoff's runs of the five configurations in
+the `.ci/run` of a clean clone of commit 4604571 on 2026-12-21 (six cores),
+which all read SIGNOFF PASS. Signoff's runs on the `make` build of the same
+commit on eight cores gave the same figures. Signoff simulated every load-site cell in its logic and arcs
+checks at both CI corners, and the envelope bench ran the load sites with
+each cell's own sites. Its figures with the load sites are listed in the
+following table, each the worst as a share of its bound, with the worst
+load-site cell's own ratio and the share of the aged library's entries that a
+load site set (from `CORNER.sites.json`).
+
+| corner | cell | aged arcs | site arcs | worst load-site cell | aged entries from a load site |
+|---|---|---|---|---|---|
+| 9 y | inv_4 | 0.485 | 0.494 | 0.494 (`load_gs`) | 65% |
+| 9 y | nand3_1 | 0.440 | 0.758 | 0.758 (`load_gs`) | 44% |
+| 9 y | mux2i_1 | 0.365 | 0.583 | 0.583 (`load_gs`) | 30% |
+| 9 y | ebufn_2 | 0.297 | 0.426 | 0.328 (each) | 15% |
+| 9 y | buf_8 | 0.504 | 0.433 | 0.425 (`load_gd`) | 15% |
+| 9.5 y | inv_4 | 0.478 | 0.495 | 0.487 (`load_gs`) | 66% |
+| 9.5 y | nand3_1 | 0.582 | 0.728 | 0.728 (`load_gs`) | 48% |
+| 9.5 y | buf_8 | 0.577 | 0.445 | 0.430 (`load_gd`) | 15% |
+
+The leakage ratios stayed below 4e-5 and the early ratios equal the site
+ratios or lie below them. Two changes were needed before signoff passed. The
+enable edge that falls Z is left out of ebufn_2's `load_gs` and `load_gd`
+cells, since their R closes when TE_B crosses 50% and starts Z's fall before
+the driver turns on (signoff read `load_gd`'s fall_transition 11.1% off
+between grid points, and the aged cell leaves the edge out already). And the
+internal energy of a load-site cell is taken against the site circuit's own
+static powers (method section 16), after signoff read nand3_1 `load_gd`'s
+energy from B at 9.5 years 1.50 times its own run's with the share rule of
+the cell's own sites. The derate summary lost inv_4's early factor for a
+rising input at 9 years, which now lies 4.01 ps above the early table (it was
+written before), and the other left-out factors of both corners moved with
+the early tables; the unmet list holds each with its new figure.
+
+The second simulations of `tests/test_load_sites_second.py` time nand3_1
+(input A, B and C high, 0.1 ns slew) driving a receiver with 5 fF on its
+output at 67.9 kOhm, once from the driver's load-site netlist with a fresh
+receiver and once from the fresh driver with the receiver broken at its own
+site. Their figures, as printed by `pytest -s` on that file at commit
+4604571, are listed in the following table as the driver's delay for a
+rising and a falling input.
+
+| load site | broken receiver | rising input (ps) | falling input (ps) |
+|---|---|---|---|
+| `load_gs` | inv_4 `X0_gs` | 72.405 against 72.405 | 122.736 against 122.736 |
+| `load_gd` | inv_4 `X0_gd` | 72.768 against 72.492 (+0.38%) | 94.082 against 93.781 (+0.32%) |
+| `load_vdd` | nand3_1 `X3_gd`, B low | 52.484 against 52.136 (+0.67%) | 52.457 against 52.827 (-0.70%) |
+| `load_gs` (swapped) | inv_4 `X0_gd` | -0.12% | +30.88% |
+| `load_gd` (swapped) | inv_4 `X0_gs` | +0.50% | -23.35% |
+
+`load_gs` and inv_4 `X0_gs` are the same circuit, a resistor from the driven
+net to VGND, so their agreement shows only that the netlist writer places R
+where it should. `load_gd`'s stiff far end leaves the nand3_1 driver 0.3 to
+0.4% fast behind an inv_4 receiver (design review H4); the figure behind a
+nand3_1 receiver belongs to the path check, which is not built yet
+(`pidra:path`). A swapped receiver differs only on the falling input. On a
+rising input the driver's output falls, and until the receiver switches both
+resistors pull the net towards VGND.
+
+With the driving stage of a one-site ring timed from its load-site cell, the
+rings of the same signoff runs are listed in the following table for three
+stages, where the effect is largest (method section 15). The 5- and 7-stage
+one-site rings lay within 0.051 of the bound.
+
+| corner | case | site | ngspice (ps) | OpenSTA (ps) | error |
+|---|---|---|---|---|---|
+| 9 y | aged | `load_gs` and `X0_gs` (longest) | 151.96 | 160.41 | 0.556 |
+| 9 y | one site | `X0_gs`, driver `load_gs` | 152.17 | 159.29 | 0.468 |
+| 9 y | one site | `X0_gd`, driver `load_gd` | 151.48 | 158.52 | 0.465 |
+| 9.5 y | aged | `X0_gs` (longest) | 151.39 | 162.25 | 0.717 |
+| 9.5 y | one site | `X0_gs`, driver `load_gs` | 152.01 | 159.09 | 0.466 |
+| 9.5 y | one site | `X0_gd`, driver `load_gd` | 150.17 | 157.06 | 0.459 |
+| fresh | study, 10 kOhm | `X0_gd`, driver `load_gd` | 142.18 | 148.16 | 0.421 |
+
+The one-site rings now follow the simulated change: at 9.5 years OpenSTA
+moves the 3-stage `X0_gd` ring by -1.47% against ngspice's -1.38%, where the
+fresh driver gave -0.05%, and the study's 3-stage `X0_gd` ring at 10 kOhm by
+-7.06% against -6.63%, within the bound where it missed by 12.5% before. The
+aged rings came out longer, since the aged library now takes the largest over
+the load sites as well (0.717 of the bound at 9.5 years against 0.653). The
+early library's `-min` period (150.47 ps at 9.5 years, three stages) still
+lies above the ring with `X0_gd` in every stage (145.79 ps), while it bounds
+the 5- and 7-stage rings (250.78 and 351.09 ps against 252.78 and 354.60 ps).
 
 ## 5. Benchmarks
 
