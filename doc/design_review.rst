@@ -1022,10 +1022,10 @@ of the project's style guide. The findings are listed in the following table.
 10. Review of the load sites
 ============================
 
-The load sites of the input-pin rule were reviewed twice. The architecture's
-amendment was reviewed before this build (findings H1 to H5, kept in the
-project's design review document, section 6), and each is answered here with
-the part of this build that covers it. The build plan (far-terminal classes
+The load sites of the input-pin rule went to a reviewer twice. The
+architecture's amendment went to one before this build, and its findings H1
+to H5 are kept in the project's design review document, section 6. Each is
+answered here with the part of this build that covers it. The build plan (far-terminal classes
 from a switch-level evaluation, load-site netlists with ebufn_2's switch, the
 disable current and the leakage of a load-site cell) was then given, with the
 requirements, to one reviewer who had no part in it. The reviewer ran small

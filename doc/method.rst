@@ -809,8 +809,9 @@ nand3_1 ``X3_gs`` with C low read 72.89 ps with ``load_vdd`` against
 and 95.98 ps with ``load_gs``. ``floating`` (nand3_1 ``X1_gs`` and ``X1_gd``
 with A and C low) takes no load site, and the same review put the fresh
 driver within -1.41% to +1.34% of the broken receiver from 186.4 to
-9.01 kOhm (L2). The ring check and the path check pick the load site by the
-class in the receiver's side state.
+9.01 kOhm (L2). The ring check picks the load site by the class of the
+broken stage's site, and the path check will pick it by the class in the
+receiving cell's side state when it is built.
 
 The internal energy of a load-site cell is taken against the site circuit's
 own static powers, split at the output's 50% crossing, with no share of the

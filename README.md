@@ -286,7 +286,10 @@ clean clone of the same commit pinned with `taskset` to six cores took
 clone ran beside it, pinned to the other two cores, and was stopped when its
 `.ci/run` had run 60 minutes: its characterisation had finished 36 of its
 59 sessions (42,820 transients). The load sites therefore take the two-core
-`.ci/run` further past its 60 minutes (`pidra:ci_two_cores`). The order of
+`.ci/run` further past its 60 minutes (`pidra:ci_two_cores`). On all eight
+cores, alone on the machine, the `.ci/run` of a clean clone of commit 8cbb6e8
+took 1,757 s: `make check` 1,354 s (characterisation 1,136 s, pytest 144 s
+with 742 passed and 3 listed misses), and signoff 34, 155, 205, 5 and 3 s. The order of
 architecture section 8 for that case (the analysis cost cut first, then the
 aged sample narrowed, mux2i_1 first) is not applied in this build.
 
