@@ -143,15 +143,18 @@ def report(label, site, broken):
 
 
 # ------------------------------------------------------------ tests
+# a swapped receiver must be rejected by the same comparison
 @pytest.mark.spice
 @pytest.mark.xdist_group("load_sites_second")
-@pytest.mark.parametrize("site, broken, label", [
-    ("gs_site", "gs_broken", "load_gs against inv_4 X0_gs"),
-    ("gd_site", "gd_broken", "load_gd against inv_4 X0_gd"),
+@pytest.mark.parametrize("site, broken, label, expected", [
+    ("gs_site", "gs_broken", "load_gs against inv_4 X0_gs", True),
+    ("gd_site", "gd_broken", "load_gd against inv_4 X0_gd", True),
+    ("gs_site", "gd_broken", "load_gs against inv_4 X0_gd", False),
+    ("gd_site", "gs_broken", "load_gd against inv_4 X0_gs", False),
 ])
-def test_load_site_equals_its_broken_receiver(readings, site, broken, label):
+def test_load_site_against_a_broken_receiver(readings, site, broken, label, expected):
     text = report(label, readings()[site], readings()[broken])
-    assert agrees(readings()[site], readings()[broken]), text
+    assert agrees(readings()[site], readings()[broken]) == expected, text
 
 
 @pytest.mark.spice
@@ -163,14 +166,3 @@ def test_load_vdd_against_nand3_x3_gd_with_b_low(readings):
     report("load_vdd against nand3_1 X3_gd with B low", site, broken)
     for value in (*site.values(), *broken.values()):
         assert math.isfinite(value) and value > 0
-
-
-@pytest.mark.spice
-@pytest.mark.xdist_group("load_sites_second")
-@pytest.mark.parametrize("site, broken, label", [
-    ("gs_site", "gd_broken", "load_gs against inv_4 X0_gd"),
-    ("gd_site", "gs_broken", "load_gd against inv_4 X0_gs"),
-])
-def test_swapped_receiver_is_rejected(readings, site, broken, label):
-    text = report(label, readings()[site], readings()[broken])
-    assert not agrees(readings()[site], readings()[broken]), text
