@@ -6,7 +6,7 @@ import json
 import numpy as np
 import pytest
 
-from pidra import kit, session
+from pidra import flow, kit, session
 from pidra.netlist import NetlistError, read_subckt, write_site_netlist
 from pidra.sites import Site, read_sites_csv
 from conftest import build_run, run_jobs
@@ -67,7 +67,8 @@ def test_mux2i_1_ends_cleanly_against_load_gd(fresh_netlists):
     assert not run["works"]
     failing = [row for row in run["dc"] if not row["works"]]
     assert {row["state"] for row in failing} == {row["state"] for row in run["dc"]}
-    assert all(0.18 < row["level"] < 1.62 for row in failing)
+    rail = flow.load_toml("method.toml")["dc"]["rail_share"] * 1.8
+    assert all(rail < row["level"] < 1.8 - rail for row in failing)
 
 
 @pytest.mark.spice

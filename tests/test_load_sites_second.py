@@ -10,6 +10,7 @@ import subprocess
 import pytest
 
 from pidra import kit, netlist, sites
+from pidra.checks.reader import read_settings
 
 INV  = "sky130_fd_sc_hd__inv_4"
 NAND = "sky130_fd_sc_hd__nand3_1"
@@ -25,9 +26,9 @@ RISE_AT   = 0.1e-9        # s
 FALL_AT   = 1.6e-9        # s
 STOP      = 3e-9          # s
 STEP      = 0.5e-12       # s
-TOLERANCE = 0.01
 
 EDGES = ("rise", "fall")
+SHARE = read_settings(kit.CONFIG / "checks.toml", "load_sites", ["second_pct"])["second_pct"] / 100
 
 # ------------------------------------------------------------ circuits
 # Each receiver's Rsbd is placed between its port nets, outside the kit cell.
@@ -131,7 +132,7 @@ def differences(site, broken):
 
 
 def agrees(site, broken):
-    return all(abs(value) <= TOLERANCE for value in differences(site, broken).values())
+    return all(abs(value) <= SHARE for value in differences(site, broken).values())
 
 
 def report(label, site, broken):
