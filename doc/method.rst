@@ -205,7 +205,11 @@ item                   setting
 =====================  ===========================================================
 points                 10 a table (``config/checks.toml``), fixed by its own seed,
                        each strictly inside a grid interval. The first and last
-                       intervals of both axes are always among them.
+                       intervals of both axes are always among them. The
+                       fixed points of ``[envelope.fixed]`` follow for the
+                       cells that it names (buf_8 2, nand3_1 3), each of
+                       which must lie strictly inside the grid and on no grid
+                       point.
 arcs                   every timing group of the aged cell, keyed by related
                        pin, timing type and ``when``, in every side state that
                        its ``when`` allows and that sensitises it, by the
@@ -529,6 +533,14 @@ working cell is left out is not written either, and the report says so. The
 first release run left out ebufn_2 at 512 kOhm and buf_8 at 24.7 and
 9.01 kOhm, and the ring check left out inv_4 at 24.7 kOhm (README section
 4.1).
+
+Each written corner is also put through the grid check (README section 4),
+at the geometric midpoints of every cell's grid: the site, aged and early
+tables of its working cells and the fresh tables, with sessions of the
+midpoint grid at the corner's R whose records go under
+``build/release/grid/records`` and are reused on the terms of a timed
+record. A table that misses the 5% or 2 ps bound at a midpoint stops the
+release, and the report gives the worst share of each cell and corner.
 
 The early configuration ``sky130_early-CORNER`` lists the early library alone
 and judges each cell by the envelope bench with ``--early``, and it is run after

@@ -46,13 +46,13 @@ def main(argv=None):
             print(text, end="")
             print(f"wrote {path}")
         elif args.stage == "gridcheck":
-            for row in flow.grid_check(build, args.cells):
-                slew, load, table, simulated = row["at"] or (0, 0, 0, 0)
-                arc = row["timing_type"] + (f" when {row['when']}" if row["when"] else "")
-                print(f"{row['cell']} {row['site']:6s} {row['pin']} {arc} {row['edge']:4s} "
-                      f"{row['kind']:10s} worst {row['ratio']:.2f} of the bound at slew "
-                      f"{slew:.4g} ns load {load:.4g} pF: table {table * 1e12:.2f} ps, "
-                      f"ngspice {simulated * 1e12:.2f} ps")
+            from . import gridcheck
+            rows = gridcheck.stage(build, args.cells)
+            print("\n".join(gridcheck.lines(rows)))
+            missed = sum(row["ratio"] > 1 for row in rows)
+            if missed:
+                raise flow.FlowError(f"{missed} of {len(rows)} tables miss the bound between grid points "
+                                     f"(build/checks/grid.json)")
         elif args.stage == "libraries":
             for path in flow.libraries(build, args.scope):
                 print(f"wrote {path}")

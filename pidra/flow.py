@@ -551,7 +551,7 @@ def write_library(path, corner, entries, comment, library_name=None):
     return path
 
 
-# ---------------------------------------------------------------- grid check
+# ---------------------------------------------------------------- limits
 def spec_limits(name="sky130_fresh"):
     path = kit.ROOT / "signoff" / f"{name}.limits.toml"
     try:
@@ -560,79 +560,3 @@ def spec_limits(name="sky130_fresh"):
         return limits["arc_error_pct"] / 100.0, limits["arc_error_ps"] * 1e-12
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         raise FlowError(f"{path} does not give arc_error_pct and arc_error_ps: {error}") from None
-
-
-def _midpoints(axis):
-    return [(a + b) / 2 for a, b in zip(axis, axis[1:])]
-
-
-def grid_jobs(build, cells):
-    """Every cell of the timed grids at the midpoints of its intervals."""
-    result = []
-    for job in jobs(build, cells):
-        timed = [run for run in job.runs if run[2]]
-        if not timed:
-            continue
-        spec = dict(job.spec, slews=_midpoints(job.spec["slews"]), loads=_midpoints(job.spec["loads"]))
-        site = job.site["site"] if job.site else "fresh"
-        result.append(session.Job(cell=job.cell, spec=spec, method=job.method, netlist=job.netlist,
-                                  run_dir=build / "run" / "grid" / job.cell / site,
-                                  record=build / "checks" / "grid" / job.cell / f"{site}.json",
-                                  site=job.site, runs=timed))
-    return result
-
-
-def worst_miss(slews, loads, table, middle_slews, middle_loads, simulated, share, floor):
-    """Largest miss of the table against runs between its points, as a share of the bound.
-
-    `slews` and `loads` are in seconds and farads, the middle axes in ns and pF."""
-    from .table import lookup
-    worst = (0.0, None)
-    for i, slew in enumerate(middle_slews):
-        for j, load in enumerate(middle_loads):
-            value = simulated[i][j]
-            looked_up = lookup(slews, loads, table, slew * 1e-9, load * 1e-12)
-            ratio = abs(looked_up - value) / max(share * abs(value), floor)
-            if ratio > worst[0]:
-                worst = (ratio, (slew, load, looked_up, value))
-    return worst
-
-
-def _arc_key(arc):
-    return (arc["pin"], arc.get("timing_type", "combinational"), arc["sense"], arc.get("when"),
-            arc["output_edge"])
-
-
-def grid_check(build, cells=None):
-    """Worst miss between grid points, as a share of the specification's bound."""
-    share, floor = spec_limits()
-    todo = grid_jobs(build, cells)
-    with multiprocessing.get_context("spawn").Pool(workers(), maxtasksperchild=1) as pool:
-        results = pool.map(_run_job, todo, chunksize=1)
-    errors = [error for _, error in results if error]
-    if errors:
-        raise FlowError("grid check stopped:\n  " + "\n  ".join(errors))
-    report = []
-    for job in todo:
-        site = job.site["site"] if job.site else None
-        main = json.loads(_record_path(build, job.cell, site).read_text())
-        middle = json.loads(job.record.read_text())
-        for run in middle["runs"]:
-            reference = next(r for r in main["runs"] if r["simulation"] == run["simulation"])
-            slews = [s * 1e-9 for s in main["grid"]["slews"]]
-            loads = [c * 1e-12 for c in main["grid"]["loads"]]
-            for arc in run.get("arcs", []):
-                base = next(a for a in reference["arcs"]
-                            if _arc_key(a) == _arc_key(arc))
-                for kind in ("delay", "transition"):
-                    if base.get(kind) is None:
-                        continue
-                    ratio, at = worst_miss(slews, loads, base[kind], job.spec["slews"],
-                                           job.spec["loads"], arc[kind], share, floor)
-                    report.append({"cell": job.cell, "site": site or "fresh", "pin": arc["pin"],
-                                   "timing_type": arc["timing_type"], "when": arc["when"],
-                                   "edge": arc["output_edge"], "kind": kind, "ratio": ratio, "at": at})
-    path = build / "checks" / "grid.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(report, indent=1))
-    return report

@@ -15,7 +15,7 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_compl
 from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
-from . import derate, envelope, flow, kit, liberty, session
+from . import derate, envelope, flow, gridcheck, kit, liberty, session
 from .logic import Function
 
 CONFIGURATION = "sky130_aged"
@@ -490,6 +490,27 @@ def assemble(build, candidate, corners, specs, cells, rows, timed, ended, fresh,
     return written, empty
 
 
+# ---------------------------------------------------------------- grid check
+def grid_check(build, release, written, timed, fresh, specs, method, workers, say=print):
+    """Every table of each written corner against ngspice at the midpoints of its
+    grid; the rows go into each corner's item. Returns the sessions and
+    transients simulated."""
+    plan = [(item["corner"], item["cells"]) for item in written]
+    jobs, todo = gridcheck.middle_jobs(build, release / "grid", specs, method, plan, list(fresh))
+    done = run_sessions(todo, workers, say)
+    rows = gridcheck.check(plan, specs, jobs,
+                           lambda cell, corner: {site: run for site, (_, run)
+                                                 in timed[(cell, corner["simulation"])].items()},
+                           lambda cell: fresh[cell][1], lambda corner: flow.spec_limits(CONFIGURATION),
+                           list(fresh))
+    for item in written:
+        item["grid"] = [row for row in rows if row["corner"] == item["corner"]["name"]]
+    fresh_rows = [row for row in rows if row["library"] == "fresh"]
+    for line in gridcheck.lines(rows):
+        say(f"release: grid check {line}")
+    return done, fresh_rows
+
+
 # ---------------------------------------------------------------- judging
 def read_verdict(text):
     """The verdict word of signoff's last line, or None when that line is no verdict."""
@@ -573,6 +594,10 @@ def standing(written, rows):
                                f"{item.get(key, {}).get('verdict', 'nothing')}")
         for key, reason in item.get("derate_left_out", []):
             reasons.append(f"{name}: derate factor {key} is left out: {reason}")
+        for row in item.get("grid", []):
+            if row["ratio"] > 1:
+                reasons.append(f"{name}: {row['cell']} {row['library']} table misses between grid points, "
+                               f"{row['ratio']:.3f} of the bound: {gridcheck.describe(row)}")
         energy = item.get("aged_energy")
         if energy is not None and not energy["passed"]:
             reasons.append(f"{name}: the aged energy check failed (log {energy['log']})")
@@ -644,7 +669,32 @@ def _ended_text(ended):
     return "; ".join(parts) or "none"
 
 
-def report_text(run, written, empty, reasons, pending=()):
+def grid_lines(written, fresh_rows=()):
+    """Worst share of the bound between grid points per corner and cell, by library."""
+    lines = ["", "## Tables between grid points", "",
+             "Every delay and transition table written was compared with ngspice runs at the geometric "
+             "midpoint of every interval of its grid, the aged table against the largest and the early table "
+             "against the smallest of the runs there. The worst error of each cell is given in the "
+             "following table as a share of the 5% or 2 ps bound, with the site that gave it.", "",
+             "| corner | cell | site tables | aged | early | tables past the bound |", "|---|---|---|---|---|---|"]
+    fresh = gridcheck.summary(fresh_rows)
+    for (corner, cell, _), entry in fresh.items():
+        lines.append(f"| {corner} | {cell.split('__')[-1]} | - | - | - | "
+                     f"{entry['missed']} of {entry['tables']} (fresh, worst {_ratio(entry['worst']['ratio'])}) |")
+    for item in written:
+        result = gridcheck.summary(item.get("grid", []))
+        for cell in item["cells"]:
+            cells = [result.get((item["corner"]["name"], cell, library)) for library in ("site", "aged", "early")]
+            shares = [f"{_ratio(entry['worst']['ratio'])} ({entry['worst']['site']})" if entry else "not run"
+                      for entry in cells]
+            missed = sum(entry["missed"] for entry in cells if entry)
+            tables = sum(entry["tables"] for entry in cells if entry)
+            lines.append(f"| {item['corner']['name']} | {cell.split('__')[-1]} | " + " | ".join(shares)
+                         + f" | {missed} of {tables} |")
+    return lines
+
+
+def report_text(run, written, empty, reasons, pending=(), fresh_grid=()):
     lines = [
         "# Release report",
         "",
@@ -654,7 +704,8 @@ def report_text(run, written, empty, reasons, pending=()):
         f"Run: {run['date']}, commit {run['commit']}, folder {run['folder']}, "
         f"{run['workers']} sessions at a time on "
         f"{run['cores']} cores, {run['seconds'] / 60:.1f} minutes in all. Sessions simulated in this run: "
-        f"{run['sessions']} ({run['transients']:,} transients); every other run was read from a "
+        f"{run['sessions']} ({run['transients']:,} transients), and {run.get('grid_sessions', 0)} at the "
+        f"midpoints of the grids ({run.get('grid_transients', 0):,} transients); every other run was read from a "
         "finished session record. The growth rates are the study's assumptions, not fitted to sky130.",
         "",
         f"Outcome: {'released' if not reasons else 'not released'}.",
@@ -685,6 +736,7 @@ def report_text(run, written, empty, reasons, pending=()):
                          + " | ".join(_ps(value) if prefix == "derate_bound" else _ratio(value)
                                       for prefix, value in values)
                          + f" | {'-' if points is None else int(points)} |")
+    lines += grid_lines(written, fresh_grid)
     lines += ["", "The cells that have ended by the DC check at each written corner are listed in "
               "the following table, each with its failing sites and input states.", "",
               "| corner | cells ended |", "|---|---|"]
@@ -756,16 +808,21 @@ def stage(build=kit.BUILD, workers=None, say=print):
                 f"out for a miss ({', '.join(item['left_out'])})")
         else:
             say(f"release: {item['corner']['name']} not written, no cell works there")
+    (grid_sessions, grid_transients), fresh_grid = grid_check(build, release, written, timed, fresh, specs,
+                                                              method, workers, say)
     judge(written, workers, say)
 
     say(f"release: {len(pending)} rows on {_relative(PENDING)}")
     for _, key, reason in pending:
         say(f"  {key:48s} {reason}")
     reasons = standing(written, pending)
+    reasons += [f"fresh {row['cell']} table misses between grid points, {row['ratio']:.3f} of the bound: "
+                f"{gridcheck.describe(row)}" for row in fresh_grid if row["ratio"] > 1]
     run = {"date": datetime.date.today().isoformat(), "commit": _commit(), "workers": workers,
            "folder": _relative(candidate),
            "cores": os.cpu_count(), "seconds": clock.monotonic() - began,
-           "sessions": sessions, "transients": transients}
-    REPORT.write_text(report_text(run, written, empty, reasons, pending))
+           "sessions": sessions, "transients": transients,
+           "grid_sessions": grid_sessions, "grid_transients": grid_transients}
+    REPORT.write_text(report_text(run, written, empty, reasons, pending, fresh_grid))
     say(f"release: report {_relative(REPORT)}")
     return finish(release, candidate, reasons)

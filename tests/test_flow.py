@@ -108,19 +108,6 @@ def test_older_corner_not_in_the_list_fails(tmp_path, monkeypatch):
         scan(tmp_path, monkeypatch, OLDER_WORKS, older={"corner": "nokit", "cells": ["c1"]})
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_miss_between_points(order):
-    slews, loads = [1e-11, 1e-10], [1e-15, 1e-14]
-    table = [[10e-12, 20e-12], [30e-12, 40e-12]]
-    # midpoint of the table is 25 ps; two runs miss it by 1 ps and by 3 ps
-    misses = [26e-12, 28e-12][::order]
-    ratio, at = flow.worst_miss(slews, loads, table, [0.055, 0.055], [0.0055], [[misses[0]], [misses[1]]],
-                                0.05, 2e-12)
-    # 3 ps against the larger of 5% of 28 ps and 2 ps
-    assert ratio == pytest.approx(3e-12 / 2e-12)
-    assert at[3] == 28e-12
-
-
 def test_limits_come_from_the_locked_file():
     assert flow.spec_limits() == (0.05, pytest.approx(2e-12))
 

@@ -429,6 +429,28 @@ def test_release_rule():
     assert rel.standing([], []) == ["no corner was written"]
 
 
+def grid_row(ratio, library="aged", corner_name="a"):
+    return {"corner": corner_name, "cell": INV, "library": library, "ratio": ratio, "site": "X0_gd",
+            "pin": "A", "timing_type": "combinational", "when": None, "edge": "rise", "kind": "delay",
+            "slew_ns": 1.0, "load_pf": 0.01, "table": 30e-12, "simulated": 28e-12, "misses": 1, "points": 4}
+
+
+@pytest.mark.parametrize("ratio, stops", [(1.001, True), (0.999, False)])
+def test_table_past_the_bound_between_grid_points_stops_the_release(ratio, stops):
+    reasons = rel.standing([dict(item("a"), grid=[grid_row(0.5), grid_row(ratio, "early")])], [])
+    assert bool(reasons) is stops
+    if stops:
+        assert reasons[0].startswith(f"a: {INV} early table misses between grid points, {ratio:.3f}")
+
+
+def test_report_gives_the_worst_share_between_grid_points():
+    written = [dict(item("a"), corner={"name": "a", "resistance": 1e5}, cells=[INV],
+                    grid=[grid_row(0.4, "site"), grid_row(1.2, "site"), grid_row(0.7), grid_row(0.3, "early")])]
+    text = "\n".join(rel.grid_lines(written, [grid_row(0.2, "fresh", kit.CORNER)]))
+    assert "| a | inv_4 | 1.200 (X0_gd) | 0.700 (X0_gd) | 0.300 (X0_gd) | 1 of 4 |" in text
+    assert f"| {kit.CORNER} | inv_4 | - | - | - | 0 of 1 (fresh, worst 0.200) |" in text
+
+
 def fill(folder, text):
     folder.mkdir(parents=True)
     (folder / "mark").write_text(text)

@@ -48,10 +48,15 @@ def moved(before, after, share, floor):
     return worst
 
 
+def _arc_key(arc):
+    return (arc["pin"], arc.get("timing_type", "combinational"), arc["sense"], arc.get("when"),
+            arc["output_edge"])
+
+
 def _tables(path):
     record = json.loads(path.read_text())
     arcs = record["runs"][0]["arcs"]
-    return {flow._arc_key(arc): arc for arc in arcs}
+    return {_arc_key(arc): arc for arc in arcs}
 
 
 def _build_tables(record, run, slews, loads):
@@ -59,7 +64,7 @@ def _build_tables(record, run, slews, loads):
     grid = record["grid"]
     rows = [grid["slews"].index(slew) for slew in slews]
     columns = [grid["loads"].index(load) for load in loads]
-    return {flow._arc_key(arc): {kind: [[arc[kind][i][j] for j in columns] for i in rows]
+    return {_arc_key(arc): {kind: [[arc[kind][i][j] for j in columns] for i in rows]
                                  for kind in ("delay", "transition")}
             for arc in run["arcs"]}
 

@@ -20,10 +20,10 @@ import numpy as np
 from pidra.checks.reader import (CURRENT_SHARE, SETTLE_DRIFT, SETTLE_SPAN, STEADY_SHARE,
                                  BenchError, Site, arc_label, breakdown_resistance,
                                  choose_points, common_grid, crossing, error_ratio, evaluate,
-                                 function_pins, load_library, parse_function, read_cell, read_i0,
-                                 read_netlist, read_settings, read_sites, read_wave, report,
-                                 load_enable, side_states, site_subcircuit, to_number,
-                                 when_state)
+                                 fixed_points, function_pins, load_library, parse_function,
+                                 read_cell, read_i0, read_netlist, read_settings, read_sites,
+                                 read_wave, report, load_enable, place_fixed, side_states,
+                                 site_subcircuit, to_number, when_state)
 from pidra.table import TableError
 
 # ---------------------------------------------------------------- settings
@@ -815,6 +815,10 @@ def bench(cell_name, limits_path, environment, points_wanted=None, jobs=None, li
     seed = envelope["seed"]
     count = envelope["points"] if points_wanted is None else points_wanted
     points = choose_points(index_1, index_2, count, seed)
+    # intervals where a table once missed, compared on every run after the drawn points
+    fixed = place_fixed(index_1, index_2, fixed_points(CHECKS_FILE, "envelope", cell_name),
+                        aged_library.time_scale, aged_library.capacity_scale)
+    points += fixed
     cases = transient_cases(aged, site_cells, points, aged_library)
     leaks = leakage_cases(aged)
 
@@ -853,7 +857,7 @@ def bench(cell_name, limits_path, environment, points_wanted=None, jobs=None, li
     kept_from = {run.site.name: str(run.kept) for run in runs if run.kept}
     run_files = {run.site.name: {"deck": str(run.deck), "log": str(run.log)} for run in runs}
     common = {"cell": cell_name, "corner": corner.name, "resistance_ohm": resistance,
-              "i0": i0, "i0_vdd": i0_vdd, "seed": seed,
+              "i0": i0, "i0_vdd": i0_vdd, "seed": seed, "fixed_points": len(fixed),
               "points": [{"slew_ns": slew * aged_library.time_scale / 1e-9,
                           "load_pf": load * aged_library.capacity_scale / 1e-12} for slew, load in points],
               "decks": run_files, "kept": kept_from}

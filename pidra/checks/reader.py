@@ -590,6 +590,49 @@ def _significant(value):
     return float(f"{value:.{POINT_DIGITS}g}")
 
 
+def fixed_points(path, table, cell):
+    """Points that a bench compares beside its drawn ones: [slew ns, load pF] pairs
+    under [TABLE.fixed] for the cell, none where the cell has no entry."""
+    path = Path(path)
+    try:
+        content = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"no settings file at {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{path} is not valid TOML: {error}") from None
+    fixed = content.get(table, {}).get("fixed", {})
+    if not isinstance(fixed, dict):
+        raise BenchError(f"{path} [{table}.fixed] is not a table of cells")
+    entries = fixed.get(cell, [])
+    if not isinstance(entries, list):
+        raise BenchError(f"{path} [{table}.fixed] {cell} is not a list of [slew, load] pairs")
+    points = []
+    for entry in entries:
+        if not isinstance(entry, list) or len(entry) != 2 \
+                or any(isinstance(value, bool) or not isinstance(value, (int, float))
+                       or not math.isfinite(value) or value <= 0 for value in entry):
+            raise BenchError(f"{path} [{table}.fixed] {cell} holds {entry!r}, not a pair of "
+                             "positive numbers [slew ns, load pF]")
+        points.append((float(entry[0]), float(entry[1])))
+    return points
+
+
+def place_fixed(index_1, index_2, points, time_scale, capacity_scale):
+    """Fixed points in library units; each must lie strictly inside an interval of both axes."""
+    placed = []
+    for slew_ns, load_pf in points:
+        slew, load = slew_ns * 1e-9 / time_scale, load_pf * 1e-12 / capacity_scale
+        for axis, value, name in ((index_1, slew, f"slew {slew_ns} ns"), (index_2, load, f"load {load_pf} pF")):
+            if not axis[0] < value < axis[-1]:
+                raise BenchError(f"fixed point at {slew_ns} ns, {load_pf} pF: {name} lies outside the "
+                                 f"grid {axis[0]:g} to {axis[-1]:g}")
+            if any(math.isclose(value, grid, rel_tol=1e-9) for grid in axis):
+                raise BenchError(f"fixed point at {slew_ns} ns, {load_pf} pF: {name} lies on a grid "
+                                 "point, where no interpolation is tested")
+        placed.append((slew, load))
+    return placed
+
+
 def choose_points(index_1, index_2, count, seed):
     """Off-grid points, the four corner intervals first, the rest at random."""
     count = int(count)
