@@ -236,6 +236,19 @@ def test_garbled_fixed_points_fail(tmp_path, entry):
         reader.fixed_points(path, "envelope", "c")
 
 
+@pytest.mark.parametrize("text", ['envelope = 3\n', '[envelope]\nfixed = 3\n', '[envelope\n'])
+def test_garbled_fixed_table_fails(tmp_path, text):
+    path = tmp_path / "checks.toml"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        reader.fixed_points(path, "envelope", "c")
+
+
+def test_missing_settings_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="no settings file"):
+        reader.fixed_points(tmp_path / "checks.toml", "envelope", "c")
+
+
 @pytest.mark.parametrize("point, match", [((4.0, 0.02), "on a grid point"), ((2.0, 0.04), "on a grid point"),
                                           ((0.5, 0.02), "outside the grid"), ((2.0, 0.2), "outside the grid")])
 def test_fixed_point_on_or_off_the_grid_fails(point, match):

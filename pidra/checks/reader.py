@@ -69,15 +69,19 @@ def to_number(text, where):
     return value
 
 
-def read_settings(path, table, keys):
-    """Numbers of one TOML table; a missing key or a non-number stops the bench."""
-    path = Path(path)
+def _read_toml(path):
     try:
-        content = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise BenchError(f"no settings file at {path}") from None
     except tomllib.TOMLDecodeError as error:
         raise BenchError(f"{path} is not valid TOML: {error}") from None
+
+
+def read_settings(path, table, keys):
+    """Numbers of one TOML table; a missing key or a non-number stops the bench."""
+    path = Path(path)
+    content = _read_toml(path)
     if not isinstance(content.get(table), dict):
         raise BenchError(f"{path} has no table [{table}]")
     values = {}
@@ -594,13 +598,10 @@ def fixed_points(path, table, cell):
     """Points that a bench compares beside its drawn ones: [slew ns, load pF] pairs
     under [TABLE.fixed] for the cell, none where the cell has no entry."""
     path = Path(path)
-    try:
-        content = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise BenchError(f"no settings file at {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path} is not valid TOML: {error}") from None
-    fixed = content.get(table, {}).get("fixed", {})
+    section = _read_toml(path).get(table, {})
+    if not isinstance(section, dict):
+        raise BenchError(f"{path} [{table}] is not a table")
+    fixed = section.get("fixed", {})
     if not isinstance(fixed, dict):
         raise BenchError(f"{path} [{table}.fixed] is not a table of cells")
     entries = fixed.get(cell, [])
