@@ -1167,6 +1167,12 @@ The findings are listed in the following table.
      - ``tests/test_aged_energy.py``:
        ``test_load_site_rule_takes_nothing_off_the_supply``; the
        ``sky130_aged_older`` arcs check in ``.ci/run``.
+   * - P3
+     - Site tables of nand3_1 and buf_8 missed 3.46 of the bound between
+       grid points, where no bench point fell.
+     - high
+     - Grid points added where the every-midpoint grid check missed.
+     - ``python -m pidra gridcheck``; the bench's fixed points in ``.ci/run``.
 
 The reviewer also worked cases that held: ngspice accepts a switch model
 inside a subcircuit, and the operating point exists in every input state of

@@ -28,7 +28,8 @@ Each stage reads only what an earlier stage wrote under `build/`,
 and prints its wall time. `make site CELL=... SITE=... CORNER=...` reruns one
 site at one corner and the libraries (method section 4). `make bench` runs the
 benchmarks of section 5. `make release` writes and judges every default
-corner outside CI (section 4.1).
+corner outside CI (section 4.1). `.venv/bin/python -m pidra gridcheck`, run
+after `make`, is the grid check of section 4, also outside CI.
 
 ## 2. Tools
 
@@ -91,44 +92,68 @@ machine of this project, and are read from the files named beside them.
 
 The fresh library holds the five cells. Their figures are listed in the
 following table. The kit median errors come from the `signoff run` of
-`sky130_fresh` in the `.ci/run` of a clean clone of commit e17fcac on
-2026-12-20 (six cores of this machine), as the median of |own - kit| / kit
-over each cell's rows of
-`build/signoff/sky130_fresh/models/reference.tt_025C_1v80.csv`. Signoff's own
-figure over all 3,264 rows was 7.82%, and the specification allows 25%. The
-misses between grid points come from `python -m pidra gridcheck` on 2026-12-20,
-which simulated every interval midpoint of every fresh table, as a share of the
-5% or 2 ps bound, before the 1.2 ns slew was added to mux2i_1 and ebufn_2. The
-grid is slews by loads.
+`sky130_fresh` in the `.ci/run` of a clean clone of commit 888aa9d on
+2026-12-22 (eight cores), as the median of |own - kit| / kit over each cell's
+rows of `build/signoff/sky130_fresh/models/reference.tt_025C_1v80.csv`.
+Signoff's own figure over all 4,384 rows was 7.64%, and the specification
+allows 25%. The grid is slews by loads, and the last column is the fresh
+tables' worst miss in the grid check below (its run is named in section 4.4),
+as a share of the 5% or 2 ps bound.
 
 | cell | grid | kit median error | worst miss between points |
 |---|---|---|---|
-| inv_4 | 10 by 15 | 5.75% | 0.80, A to Y fall delay at 0.725 ns and 8 fF |
-| nand3_1 | 11 by 10 | 7.04% | 0.65, A to Y fall delay at 0.644 ns and 0.59 fF |
-| mux2i_1 | 11 by 10 | 8.39% | 0.90, A0 to Y fall delay at 1.22 ns and 0.56 fF |
-| ebufn_2 | 12 by 10 | 5.78% | 0.74, TE_B to Z disable (0 to Z) at 1.22 ns |
-| buf_8 | 14 by 12 | 15.14% | 0.88, A to X rise delay at 5.0 ns and 12.4 fF |
+| inv_4 | 10 by 15 | 5.75% | 0.79, A to Y fall delay at 0.704 ns and 7.75 fF |
+| nand3_1 | 15 by 13 | 5.91% | 0.52, A to Y fall delay at 1.386 ns and 1.08 fF |
+| mux2i_1 | 11 by 10 | 8.39% | 0.53, A0 to Y fall delay at 0.612 ns and 0.54 fF |
+| ebufn_2 | 12 by 10 | 5.78% | 0.46, TE_B to Z disable (0 to Z) at 0.612 ns and 7.65 fF |
+| buf_8 | 16 by 16 | 14.93% | 0.57, A to X rise delay at 0.931 ns and 4.29 fF |
+
+Each grid spans at least the kit's range for its cell and gains points where
+the grid check misses. The grid check, `.venv/bin/python -m pidra gridcheck`
+after `make`, simulates the geometric midpoint of every interval of each
+cell's grid in both axes, for the fresh cell and for every site cell, load
+sites included, at both CI corners with Rsbd at the corner's R, in the
+method's own stimulus. At each midpoint it compares a site table with the site's
+own run, the aged table with the largest over the site runs and the early
+table with the smallest over the site runs and the fresh run (method sections
+6 and 13), and a table past the 5% or 2 ps bound at any midpoint fails the
+stage. Its records (`build/checks/grid/records`) are reused while the cell's
+inputs and grid are unchanged. It is not part of `.ci/run`: its 49 sessions
+ran 3,270 s of session time (section 4.4), about 27 minutes on two cores,
+which would take the two-core run further past its 60 minutes
+(`pidra:ci_two_cores`), and the envelope bench's fixed points keep the
+intervals where it found misses under CI. `make release` runs the same check
+at each corner that it writes (section 4.1). nand3_1 and buf_8 carry points
+that only their site, aged and early tables need, since at slow input slews
+the delay of their site cells changes sign and bows along the load axis:
+nand3_1 the slews
+0.05, 0.094, 0.34 and 0.64 ns and the loads 4.3, 8.5 and 16.5 fF, and buf_8
+the slews 1.98 and 3.6 ns and the loads 12.5, 68, 93 and 210 fF. Section 4.4
+gives the check's figures per cell and corner beside the envelope bench's, and
+what the added points cost.
 
 In the same signoff run the `disable` bench read 0.417 of its bound on the
 ebufn_2 disable tables at 10 off-grid points a table, and 0.644 of its
 allowance against the 50 kOhm pulled run. The planted `disable_edges` fault
 was caught there at 58.5 times the bound. `python -m pidra.checks.power_hand`,
-run on the fresh library of that clean clone, agreed with its internal energy
+run on the fresh library of the `make` build of commit 67634b9, which equals
+that clone's byte for byte, agreed with its internal energy
 tables within 0.055 of the 5% bound at all six points, the worst being mux2i_1
 S to Y fall_power at 64.9 ps and 2.29 fF (14.54 fJ in the table, 14.58 fJ by
 the hand sum).
 
 The aged library and the site library of the sample corner hold all five
-cells and their 29 site cells. The envelope bench judged them in the same
-`.ci/run`, once for each cell, and its figures are read from
+cells and their 29 site cells. The envelope bench judged them in the
+`.ci/run` of a clean clone of commit e17fcac on 2026-12-20 (six cores), once
+for each cell, and its figures are read from
 `build/signoff/sky130_aged/spec/envelope_CELL/tt_025C_1v80_gr6p4_9y/envelope.json`.
 They are listed in the following table. Each ratio is the worst error as a
 share of its bound (5% or 2 ps, leakage 5% or 2 nW), "aged" against the
 largest over the bench's own site runs and "site" each site's own run against
 its site cell. Every table was compared at 10 off-grid points, among them the
 first and last interval of both axes, and the bench's R was 186401.7 Ohm.
-That run came before the load sites, and section 4.4 gives the figures with
-them.
+That run came before the load sites and the grown grids of nand3_1 and buf_8,
+and section 4.4 gives the figures with them.
 
 | cell | tables | aged arcs | site arcs | leakage, aged and site | worst point |
 |---|---|---|---|---|---|
@@ -356,6 +381,13 @@ in the following table.
 | 9.01 kOhm | 42, 21, 10.5 | none, not written | inv_4, nand3_1, mux2i_1, ebufn_2 | buf_8 |
 | 3.28 kOhm and below | 44 to 48, 22 to 24, 11 to 12 | none, not written | all five | none |
 
+`make release` also puts every corner that it writes through the grid check
+of section 4, at the geometric midpoints of each cell's grid and the corner's
+R: a site, aged or early table past the bound at a midpoint is a reason not to
+release, and the report gives the worst share of each cell and corner. No
+release run has been made with it; the table above comes from runs before it,
+on the grids that nand3_1 and buf_8 had then.
+
 Each cell left out for a miss stands on the unmet list with its measured
 error. ebufn_2 at 512 kOhm and buf_8 at 24.7 kOhm miss signoff's factor of
 1.35 on one pin's rise plus fall energy (1.51 and 1.38), buf_8 at 9.01 kOhm
@@ -367,15 +399,12 @@ while the list holds a row.
 
 Each aged corner also gets an early library, whose delay and transition
 entries are the smallest over the cell's sites and the fresh cell, with a site
-map beside it, and a derate file for OpenSTA (method sections 13 and 14). In
-the `.ci/run` of a clean clone of commit 53acacb on 2026-12-21 (eight cores),
-the envelope bench read the early tables against the smallest over its own
-site and fresh runs at 0.40 to 0.49 of the bound at 9 years (inv_4 0.491,
-nand3_1 0.399, mux2i_1 0.456, ebufn_2 0.401, buf_8 0.422) and 0.44 to 0.61 at
-9.5 years (inv_4 0.495, nand3_1 0.611, buf_8 0.444), at 10 points a table,
-and all four aged and early configurations said SIGNOFF PASS. The early
-libraries and derate files of that run equal the ones of this machine's build
-byte for byte.
+map beside it, and a derate file for OpenSTA (method sections 13 and 14).
+Section 4.4 gives the envelope bench's and the grid check's figures of the
+early tables. In the `.ci/run` of a clean clone of commit 888aa9d on
+2026-12-22 (eight cores) all four aged and early configurations said SIGNOFF
+PASS, and its early libraries and derate files equal the ones of the `make`
+build of section 4.4 byte for byte.
 
 The factors of both CI corners are listed in the following table, from the
 derate files of the same run. A factor is taken where both delays of its ratio
@@ -392,26 +421,26 @@ although OpenSTA derates their fresh tables.
 
 | corner | cell | input | late, taken at | early, taken at | worst miss outside the domain, late / early |
 |---|---|---|---|---|---|
-| 9 y | inv_4 | rise | 1.00004, A to Y fall at 0.3 ns, 2.2 fF | 0.815631, A to Y fall at 1.25 ns, 10 fF | 0.01 ps / 24.08 ps |
-| 9 y | inv_4 | fall | 1.00204, A to Y rise at 0.005 ns, 200 fF | 0.98176, A to Y rise at 0.9 ns, 0.4 fF | -0.02 ps / -0.20 ps |
-| 9 y | nand3_1 | rise | 2.75382 left out, B to Y fall at 1.6 ns, 0.778 fF | 0.53314 left out, A to Y fall at 1.2 ns, 1.51 fF | 44.64 ps / 39.63 ps |
-| 9 y | nand3_1 | fall | 1.00573, C to Y rise at 0.00949 ns, 160 fF | 0.720094, B to Y rise at 1.6 ns, 0.4 fF | -0.11 ps / -5.20 ps |
-| 9 y | mux2i_1 | rise | 1.93465, S to Y fall when !A0&A1 at 1.6 ns, 0.4 fF | 0.197814 left out, S to Y fall when !A0&A1 at 1.6 ns, 2.29 fF | none / 47.57 ps |
-| 9 y | mux2i_1 | fall | 1.09829, A0 to Y rise at 1.6 ns, 0.4 fF | 0.723844, S to Y rise when !A0&A1 at 1.6 ns, 0.4 fF | none / none |
+| 9 y | inv_4 | rise | 1.10727, A to Y fall at 1.25 ns, 10 fF | 0.690795 left out, A to Y fall at 1.6 ns, 16 fF | 16.83 ps / 46.57 ps |
+| 9 y | inv_4 | fall | 1.03568, A to Y rise at 1.6 ns, 0.4 fF | 0.916688, A to Y rise at 1.6 ns, 0.4 fF | -0.4104 ps / -0.7842 ps |
+| 9 y | nand3_1 | rise | 2.75382 left out, B to Y fall at 1.6 ns, 0.778 fF | 0.187897 left out, B to Y fall at 1.6 ns, 2.95 fF | 44.64 ps / 99.04 ps |
+| 9 y | nand3_1 | fall | 1.12388, A to Y rise at 1.6 ns, 0.4 fF | 0.664812, A to Y rise at 1.6 ns, 0.4 fF | -2.299 ps / -4.996 ps |
+| 9 y | mux2i_1 | rise | 1.93465, S to Y fall when !A0&A1 at 1.6 ns, 0.4 fF | 0.19781 left out, S to Y fall when !A0&A1 at 1.6 ns, 2.29 fF | none / 72.18 ps |
+| 9 y | mux2i_1 | fall | 1.10959, A1 to Y rise at 1.6 ns, 0.4 fF | 0.683586, A1 to Y rise at 1.6 ns, 0.4 fF | none / none |
 | 9 y | ebufn_2 | rise | 1.03745, TE_B to Z rise disable at 0.005 ns, 2.5 fF | 0.57004 left out, A to Z rise at 1.6 ns, 2.5 fF | none / 85.53 ps |
-| 9 y | ebufn_2 | fall | 1.09416, A to Z fall at 1.6 ns, 89.5 fF | 0.726669, A to Z fall at 1.6 ns, 2.5 fF | none / none |
-| 9 y | buf_8 | rise | 1.00601, A to X rise at 0.005 ns, 5300 fF | 0.27594 left out, A to X rise at 4.7 ns, 28.6 fF | 0.29 ps / 100.34 ps |
+| 9 y | ebufn_2 | fall | 1.09416, A to Z fall at 1.6 ns, 89.5 fF | 0.722083, TE_B to Z rise enable at 1.6 ns, 2.5 fF | none / none |
+| 9 y | buf_8 | rise | 1.04746, A to X rise at 4.2 ns, 1.03 fF | 0.27594 left out, A to X rise at 4.7 ns, 28.6 fF | 3.576 ps / 100.3 ps |
 | 9 y | buf_8 | fall | 1.03767, A to X fall at 5.3 ns, 794 fF | 0.907415, A to X fall at 5.3 ns, 0.4 fF | none / none |
-| 9.5 y | inv_4 | rise | 1.00011, A to Y fall at 1.25 ns, 10 fF | 0.642677 left out, A to Y fall at 1.6 ns, 16 fF | 0.02 ps / 50.89 ps |
-| 9.5 y | inv_4 | fall | 1.00527, A to Y rise at 0.005 ns, 200 fF | 0.953673, A to Y rise at 0.9 ns, 1.2 fF | -0.06 ps / -0.51 ps |
-| 9.5 y | nand3_1 | rise | 5.46164 left out, B to Y fall at 1.6 ns, 0.778 fF | 0.281016 left out, A to Y fall at 1.2 ns, 2.95 fF | 123.71 ps / 89.98 ps |
-| 9.5 y | nand3_1 | fall | 1.01515, C to Y rise at 0.00949 ns, 160 fF | 0.307338, B to Y rise at 1.6 ns, 0.4 fF | -0.29 ps / -12.80 ps |
-| 9.5 y | buf_8 | rise | 1.01672, A to X rise at 0.005 ns, 5300 fF | 0.256688 left out, A to X rise at 3.3 ns, 28.6 fF | 0.81 ps / 217.89 ps |
+| 9.5 y | inv_4 | rise | 1.29873, A to Y fall at 1.25 ns, 10 fF | 0.452994 left out, A to Y fall at 1.25 ns, 16 fF | 47.26 ps / 98.8 ps |
+| 9.5 y | inv_4 | fall | 1.10386, A to Y rise at 1.6 ns, 0.4 fF | 0.784624, A to Y rise at 1.6 ns, 0.4 fF | -1.194 ps / -2.007 ps |
+| 9.5 y | nand3_1 | rise | 5.46164 left out, B to Y fall at 1.6 ns, 0.778 fF | 0.0852969 left out, A to Y fall at 1.6 ns, 11.2 fF | 123.7 ps / 245.2 ps |
+| 9.5 y | nand3_1 | fall | 1.39742, A to Y rise at 1.6 ns, 0.4 fF | 0.154383, A to Y rise at 1.6 ns, 0.4 fF | -7.383 ps / -12.66 ps |
+| 9.5 y | buf_8 | rise | 1.13184, A to X rise at 4.2 ns, 1.03 fF | 0.177695 left out, A to X rise at 4.7 ns, 93 fF | 9.945 ps / 221.6 ps |
 | 9.5 y | buf_8 | fall | 1.1096, A to X fall at 5.3 ns, 794 fF | 0.76653, A to X fall at 5.3 ns, 0.4 fF | none / none |
 
 In the same run the derate check put OpenSTA's derated delay at each written
-factor's point within 0.0007 to 0.0041 of its bound of the ngspice run of the
-site that set it, and within 0.095 for ebufn_2, whose factor points lie at
+factor's point within 0.0002 to 0.019 of its bound of the ngspice run of the
+site that set it, and within 0.64 for ebufn_2, whose factor points lie at
 2.5 fF, below Z's own 3.02 fF that OpenSTA adds to the load, so they were
 compared at 3.02 fF (design review K3). No late-derated delay lay below the
 aged table, and no early-derated one above the early table, at any grid point
@@ -509,40 +538,77 @@ following table from `config/sites.csv`.
 | `stack_high` | `load_gs` | `load_vdd` | 6 |
 | `floating` | none | none | 2 |
 
-The figures below come from signoff's runs of the five configurations in
-the `.ci/run` of a clean clone of commit 4604571 on 2026-12-21 (six cores),
-which all read SIGNOFF PASS. Signoff's runs on the `make` build of the same
-commit on eight cores gave the same figures. Signoff simulated every load-site cell in its logic and arcs
-checks at both CI corners, and the envelope bench ran the load sites with
-each cell's own sites. Its figures with the load sites are listed in the
-following table, each the worst as a share of its bound, with the worst
-load-site cell's own ratio and the share of the aged library's entries that a
-load site set (from `CORNER.sites.json`).
+The figures below come from signoff's runs of the five configurations in the
+`.ci/run` of a clean clone of commit 888aa9d on 2026-12-22 (eight cores),
+which all read SIGNOFF PASS, and from the grid check (section 4) on the build
+of `make` of commit 67634b9 on this machine that day, whose libraries, site
+maps and derate files equal those of the clean clone byte for byte. The grid
+check took 434 s on eight cores for 49 sessions, 57,208 transients and 3,270 s
+of session time. Signoff simulated every
+load-site cell in its logic and arcs checks at both CI corners, and the
+envelope bench ran the load sites with each cell's own sites at its 10 drawn
+points a table and, for nand3_1 and buf_8, the fixed points of
+`config/checks.toml` (3 and 2). The figures are listed in the following table,
+each the worst as a share of the 5% or 2 ps bound over the site cells (each
+against its own run), the aged table (against the largest over the site runs)
+and the early table (against the smallest over the site and fresh runs), with
+the worst load-site cell's own bench ratio and the share of the aged library's
+entries that a load site set (from `CORNER.sites.json`).
 
-| corner | cell | aged arcs | site arcs | worst load-site cell | aged entries from a load site |
-|---|---|---|---|---|---|
-| 9 y | inv_4 | 0.485 | 0.494 | 0.494 (`load_gs`) | 65% |
-| 9 y | nand3_1 | 0.440 | 0.758 | 0.758 (`load_gs`) | 44% |
-| 9 y | mux2i_1 | 0.365 | 0.583 | 0.583 (`load_gs`) | 30% |
-| 9 y | ebufn_2 | 0.297 | 0.426 | 0.328 (each) | 15% |
-| 9 y | buf_8 | 0.504 | 0.433 | 0.425 (`load_gd`) | 15% |
-| 9.5 y | inv_4 | 0.478 | 0.495 | 0.487 (`load_gs`) | 66% |
-| 9.5 y | nand3_1 | 0.582 | 0.728 | 0.728 (`load_gs`) | 48% |
-| 9.5 y | buf_8 | 0.577 | 0.445 | 0.430 (`load_gd`) | 15% |
+| corner | cell | bench points a table | bench: site / aged / early | every midpoint: site / aged / early | worst load-site cell | aged entries from a load site |
+|---|---|---|---|---|---|---|
+| 9 y | inv_4 | 10 | 0.494 / 0.485 / 0.494 | 0.792 / 0.759 / 0.789 | 0.494 (`load_gs`) | 66% |
+| 9 y | nand3_1 | 13 | 0.416 / 0.440 / 0.416 | 0.889 / 0.482 / 0.889 | 0.416 (`load_gs`) | 45% |
+| 9 y | mux2i_1 | 10 | 0.583 / 0.365 / 0.583 | 0.976 / 0.584 / 0.976 | 0.583 (`load_gs`) | 31% |
+| 9 y | ebufn_2 | 10 | 0.426 / 0.297 / 0.401 | 0.886 / 0.510 / 0.886 | 0.328 (each) | 15% |
+| 9 y | buf_8 | 12 | 0.511 / 0.476 / 0.512 | 0.668 / 0.567 / 0.665 | 0.479 (`load_vdd`, `load_gd`) | 15% |
+| 9.5 y | inv_4 | 10 | 0.495 / 0.478 / 0.487 | 0.883 / 0.686 / 0.883 | 0.487 (`load_gs`) | 67% |
+| 9.5 y | nand3_1 | 13 | 0.798 / 0.602 / 0.798 | 0.959 / 0.854 / 0.959 | 0.798 (`load_gs`) | 49% |
+| 9.5 y | buf_8 | 12 | 0.587 / 0.475 / 0.592 | 0.728 / 0.669 / 0.735 | 0.482 (`load_vdd`) | 15% |
 
-The leakage ratios stayed below 4e-5 and the early ratios equal the site
-ratios or lie below them. Two changes were needed before signoff passed. The
-enable edge that falls Z is left out of ebufn_2's `load_gs` and `load_gd`
-cells, since their R closes when TE_B crosses 50% and starts Z's fall before
-the driver turns on (signoff read `load_gd`'s fall_transition 11.1% off
-between grid points, and the aged cell leaves the edge out already). And the
-internal energy of a load-site cell is taken against the site circuit's own
-static powers (method section 16), after signoff read nand3_1 `load_gd`'s
-energy from B at 9.5 years 1.50 times its own run's with the share rule of
-the cell's own sites. The derate summary lost inv_4's early factor for a
-rising input at 9 years, which now lies 4.01 ps above the early table (it was
-written before), and the other left-out factors of both corners moved with
-the early tables; the unmet list holds each with its new figure.
+The grid check compared 784 tables (48 fresh, 608 site, 64 aged and 64 early
+tables) and none lay past the bound at any midpoint. Its worst points were
+nand3_1 `load_gs` B to Y fall delay at 9.5 years (1.006 ns and 6.98 fF, 35.77
+ps in the table against 37.69 ps), mux2i_1 `load_gs` A1 to Y fall delay at 9
+years (0.612 ns and 0.535 fF, 33.66 ps against 35.61 ps), and for buf_8 the
+early A to X rise delay at 9.5 years (0.931 ns and 4.29 fF, 112.70 ps from
+`X0_gd` against 117.00 ps). The bench's fixed points lie in the intervals
+where the grid check found the site, aged and early tables of nand3_1 and
+buf_8 past the bound on their earlier grids, and none of its drawn points did;
+they read at most 0.798 (nand3_1 `load_gs` C to Y cell_fall at 0.612 ns and
+1.08 fF, 9.5 years) and 0.430 (buf_8 `X0_gs` A to X cell_rise at 4.991 ns and
+73.99 fF, 9.5 years).
+
+The added points cost transients in every session of nand3_1 and buf_8. In the
+`.ci/run` of a clean clone of commit 888aa9d on 2026-12-22 (eight cores, the
+machine otherwise idle), nand3_1's 10 sessions ran 27,474 transients in 1,018
+s of session time and buf_8's 8 sessions 7,710 in 835 s, against 16,416 in 650
+s and 5,070 in 592 s in the `.ci/run` of a clean clone of commit 57498ab, run
+just before it on the same machine with the earlier grids while a 15 s hand
+check and a 43 s pytest file ran beside its characterisation. All 49 sessions
+ran 66,922 transients against 53,224 (13,698 more), and 3,759 s of session
+time against 3,171 s. The characterisation took 501 s against 432 s, `make
+check` 582 s against 514 s, the `signoff run` of `sky130_aged_older` 114 s
+against 93 s, and the `.ci/run` 792 s against 704 s in all. No two-core run
+was made; the 588 s of added session time come to about 5 minutes on two
+cores, on top of the two-core run that already ends past its 60 minutes
+(`pidra:ci_two_cores`). The ring benches of both runs wrote the same figures
+(0.556 of the bound at 9 years and 0.717 at 9.5 years), since inv_4's grid is
+unchanged, and the derate check's figures of the two runs are equal as well.
+
+The leakage ratios stayed below 4e-5. Two changes were needed before signoff
+passed with the load sites. The enable edge that falls Z is left out of
+ebufn_2's `load_gs` and `load_gd` cells, since their R closes when TE_B
+crosses 50% and starts Z's fall before the driver turns on (signoff read
+`load_gd`'s fall_transition 11.1% off between grid points, and the aged cell
+leaves the edge out already). And the internal energy of a load-site cell is
+taken against the site circuit's own static powers (method section 16), after
+signoff read nand3_1 `load_gd`'s energy from B at 9.5 years 1.50 times its own
+run's with the share rule of the cell's own sites. The derate summary lost
+inv_4's early factor for a rising input at 9 years, which now lies 4.01 ps
+above the early table (it was written before), and the other left-out factors
+of both corners moved with the early tables; the unmet list holds each with
+its new figure.
 
 The second simulations of `tests/test_load_sites_second.py` time nand3_1
 (input A, B and C high, 0.1 ns slew) driving a receiver with 5 fF on its
