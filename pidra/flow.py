@@ -158,6 +158,16 @@ def _run_job(job):
         return None, f"{job.name}: {error}"
 
 
+def run_jobs(todo, what):
+    """Every session of the list, one a worker; a failed one stops `what` after the others end."""
+    with multiprocessing.get_context("spawn").Pool(min(workers(), len(todo)), maxtasksperchild=1) as pool:
+        results = pool.map(_run_job, todo, chunksize=1)
+    errors = [error for _, error in results if error]
+    if errors:
+        raise FlowError(f"{what} stopped:\n  " + "\n  ".join(errors))
+    return results
+
+
 def characterise(build, cells=None, fresh=None, aged=None, scope="sample", sites=None, corners=None):
     todo = jobs(build, cells, fresh, aged, scope, sites, corners)
     if cells is None and sites is None and corners is None and scope == "sample":
@@ -166,11 +176,7 @@ def characterise(build, cells=None, fresh=None, aged=None, scope="sample", sites
         todo += ringstudy.jobs(build)
     if not todo:
         raise FlowError("no session to run")
-    with multiprocessing.get_context("spawn").Pool(min(workers(), len(todo)), maxtasksperchild=1) as pool:
-        results = pool.map(_run_job, todo, chunksize=1)
-    errors = [error for _, error in results if error]
-    if errors:
-        raise FlowError("characterisation stopped:\n  " + "\n  ".join(errors))
+    results = run_jobs(todo, "characterisation")
     if corners:
         return [str(merge_record(_record_path(build, job.cell, job.site["site"]), job.record)) for job in todo]
     return [path for path, _ in results]
@@ -427,8 +433,9 @@ def without(run, edges, name):
 
 
 # ---------------------------------------------------------------- libraries
-def dc_runs(build, cell, corner):
-    """Run of every site of a cell at one corner, each holding at least its DC check."""
+def dc_runs(build, cell, corner, grid=None):
+    """Run of every site of a cell at one corner, each holding at least its DC check;
+    with `grid` ({"slews", "loads"}), each record must have been timed on it."""
     runs = {}
     for site in [row for row in _sites(build) if row["cell"] == cell]:
         path = _need(_record_path(build, cell, site["site"]), "characterise")
@@ -441,16 +448,18 @@ def dc_runs(build, cell, corner):
                     and r.get("simulation") == corner["simulation"]), None)
         if run is None or not isinstance(run.get("works"), bool) or not isinstance(run.get("dc"), list):
             raise FlowError(f"{path} holds no DC check at {corner['name']}")
+        if grid is not None and record.get("grid") != grid:
+            raise FlowError(f"{path} was timed on another grid than config/cells.toml gives {cell}")
         runs[site["site"]] = run
     if not runs:
         raise FlowError(f"{cell} has no site in {build / 'sites.csv'}")
     return runs
 
 
-def site_runs(build, cell, corner):
+def site_runs(build, cell, corner, grid=None):
     """Runs of every site of a cell at one corner, and the DC rows of the sites that fail there."""
     runs, failing = {}, {}
-    for site, run in dc_runs(build, cell, corner).items():
+    for site, run in dc_runs(build, cell, corner, grid).items():
         if not run["works"]:
             failing[site] = [row for row in run["dc"] if not row["works"]]
         elif "arcs" not in run:

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import json
 import math
-import multiprocessing
 
 from . import envelope, flow, kit, session
 from .table import TableError, lookup
@@ -207,16 +206,6 @@ def middle_run(job, simulation):
     return run
 
 
-def run_jobs(todo):
-    if not todo:
-        return
-    with multiprocessing.get_context("spawn").Pool(min(flow.workers(), len(todo)), maxtasksperchild=1) as pool:
-        results = pool.map(flow._run_job, todo, chunksize=1)
-    errors = [error for _, error in results if error]
-    if errors:
-        raise GridError("grid check stopped:\n  " + "\n  ".join(errors))
-
-
 # ---------------------------------------------------------------- check
 def check(plan, specs, jobs, runs_of, fresh_of, limits_of, fresh_cells):
     """Rows of every table of the plan's cells, fresh ones once.
@@ -292,14 +281,10 @@ def _limits_of(corner):
 
 def _grid_runs(build, specs):
     def runs_of(cell, corner):
-        runs, failing = flow.site_runs(build, cell, corner)
+        grid = {"slews": specs[cell]["slews"], "loads": specs[cell]["loads"]}
+        runs, failing = flow.site_runs(build, cell, corner, grid)
         if failing:
             raise GridError(f"{cell} has ended at {corner['name']}")
-        grid = {"slews": specs[cell]["slews"], "loads": specs[cell]["loads"]}
-        for site in runs:
-            path = flow._record_path(build, cell, site)
-            if json.loads(path.read_text()).get("grid") != grid:
-                raise GridError(f"{path} was timed on another grid than config/cells.toml gives {cell}")
         return runs
     return runs_of
 
@@ -320,7 +305,8 @@ def stage(build=kit.BUILD, cells=None):
     fresh_cells = [cell for cell in config["fresh"] if cell in cells]
     jobs, todo = middle_jobs(build, build / "checks" / "grid", specs, flow.load_toml("method.toml"),
                              plan, fresh_cells)
-    run_jobs(todo)
+    if todo:
+        flow.run_jobs(todo, "grid check")
     rows = check(plan, specs, jobs, _grid_runs(build, specs),
                  lambda cell: flow.fresh_run(build, cell, specs[cell]), _limits_of, fresh_cells)
     path = build / "checks" / "grid.json"

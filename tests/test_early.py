@@ -174,6 +174,16 @@ def test_fresh_record_of_another_grid_fails(tmp_path):
         flow.fresh_run(build, CELL, spec)
 
 
+def test_site_record_of_another_grid_fails(tmp_path):
+    sites = [row["site"] for row in flow._sites(kit.BUILD) if row["cell"] == CELL]
+    build = _small_build(tmp_path, sites)
+    spec = flow.load_toml("cells.toml")["cells"][CELL]
+    grid = {"slews": spec["slews"], "loads": spec["loads"]}
+    assert set(flow.site_runs(build, CELL, _sample_corner(), grid)[0]) == set(sites)
+    with pytest.raises(flow.FlowError, match=rf"{sites[0]}\.json was timed on another grid"):
+        flow.site_runs(build, CELL, _sample_corner(), dict(grid, loads=grid["loads"][:-1]))
+
+
 # ---------------------------------------------------------------- sample run
 def _text(value):
     return str(value).strip('"')
